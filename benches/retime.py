@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+# Retiming bench: sampler decisions into the four deserialisers, setup and hold at the retiming flops
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from flexreach import spice  # noqa: E402
+
+PERIOD = 156.25e-12
+FREQUENCY = 1 / PERIOD
+SOURCE_OHMS = 200
+CLOCK_AMPLITUDE = 0.15
+DATA_OHMS = 50
+DATA_COMMON = 0.5
+DATA_EDGE = 15e-12
+BITS = 22
+SETTLE = 4 * PERIOD
+STOP = (BITS + 1) * PERIOD
+STEP = 1e-12
+
+# The transient starts from initial conditions. At an operating point the AC-coupled clock
+# buffers sit at their trip point and every flop behind them is metastable, which does not
+# converge. The coupled nodes start near the trip point, and both clocks start 45 degrees into
+# their cycle so that no buffer starts on a balanced input.
+CLOCK_LEAD = 0.125
+TRIP = 0.48
+
+# sampler input in mV, cycled bit by bit; the sign follows a PRBS7
+AMPLITUDES_MV = (1, 150, 1, 150, 3, 40, 1, 150, 10, 150, 1, 20)
+
+# stream: sampler clock, retiming clock, offset of its firing in periods
+STREAMS = {
+    "de": ("ckd", "ckdb", 0.0),
+    "do": ("ckdb", "ckd", 0.5),
+    "ee": ("cke", "ckd", 0.25),
+    "eo": ("ckeb", "ckdb", 0.75),
+}
+
+# bits of one word (q3 newest) relative to the de bit in q_de3, in firing index
+WORD_ORDER = {"de": 0, "do": -1, "ee": -1, "eo": -1}
+
+
+def prbs7(count, seed=0x5A):
+    state = seed & 0x7F
+    bits = []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits.append(new)
+    return bits
+
+
+def stream_bits(name):
+    """Input signs and amplitudes of one sampler, bit k fired in period k."""
+    shift = {"de": 0, "do": 11, "ee": 23, "eo": 37}[name]
+    signs = prbs7(BITS + shift)[shift:]
+    amplitudes = [AMPLITUDES_MV[(k + shift) % len(AMPLITUDES_MV)] for k in range(BITS)]
+    return signs, amplitudes
+
+
+def data_source(name, offset):
+    """Differential PWL into one sampler. Bit k holds from the reset phase before its firing to the one after."""
+    signs, amplitudes = stream_bits(name)
+    points_p, points_n = [(0.0, DATA_COMMON)], [(0.0, DATA_COMMON)]
+    for k in range(BITS):
+        volts = (1 if signs[k] else -1) * amplitudes[k] * 1e-3 / 2
+        start = (k - 1 + offset - CLOCK_LEAD) * PERIOD + 125e-12
+        if start < 0:
+            start = 0.0
+        points_p += [(start, points_p[-1][1]), (start + DATA_EDGE, DATA_COMMON + volts)]
+        points_n += [(start, points_n[-1][1]), (start + DATA_EDGE, DATA_COMMON - volts)]
+    lines = []
+    for side, points in (("p", points_p), ("n", points_n)):
+        text = " ".join(f"{time:.4e} {volts:.5f}" for time, volts in points[1:] if time > 0)
+        lines.append(f"Vin_{name}{side} src_{name}{side} 0 PWL(0 {DATA_COMMON} {text})")
+        lines.append(f"Rin_{name}{side} src_{name}{side} in_{name}{side} {DATA_OHMS}")
+    return "\n".join(lines)
+
+
+def deck(title):
+    lines = [spice.preamble(title)]
+    lines.append("Vdd vdd 0 {vdd}")
+
+    # bias: 50 uA into four unit stacks
+    lines.append("Ibias vdd vbn 50u")
+    lines.append("Nref1 vbn vbn vref 0 nmos_lvt l=20n nfin=2 m=4")
+    lines.append("Nref2 vref vbn 0 0 nmos_lvt l=20n nfin=2 m=4")
+    lines.append("Cvbn vbn 0 20f")
+    lines.append(".ic v(vbn)=0.42 v(vref)=0.1")
+
+    # clock sources, 200 ohm a side, the edge clock 90 degrees behind
+    for clock, phase in (("d", 360 * CLOCK_LEAD), ("e", 360 * CLOCK_LEAD - 90)):
+        lines.append(f"Vck{clock}p s{clock}p 0 SIN(0.5 {CLOCK_AMPLITUDE} {FREQUENCY:.6e} 0 0 {phase})")
+        lines.append(f"Vck{clock}n s{clock}n 0 SIN(0.5 {-CLOCK_AMPLITUDE} {FREQUENCY:.6e} 0 0 {phase})")
+        lines.append(f"Rck{clock}p s{clock}p pi{clock}p {SOURCE_OHMS}")
+        lines.append(f"Rck{clock}n s{clock}n pi{clock}n {SOURCE_OHMS}")
+        lines.append(f"Xclkbuf_{clock} pi{clock}p pi{clock}n ck{clock} ck{clock}b ckx{clock} vdd 0 clkbuf")
+    lines.append("Cckxe ckxe 0 1f")
+
+    # samplers at trim code 32, each with its own input
+    for name, (clock, _, offset) in STREAMS.items():
+        lines.append(data_source(name, offset))
+        lines.append(f"Xsampler_{name} in_{name}p in_{name}n {clock} out_{name} outb_{name} "
+                     f"xp_{name} xn_{name} vdd 0 sampler")
+        lines.append(f"Xtrim_{name} 0 0 0 0 0 vdd {clock} xp_{name} xn_{name} vbn vdd 0 trim_dac")
+        lines.append(f"Coutb_{name} outb_{name} 0 0.5f")
+
+    # divider and deserialisers as in the lane
+    lines.append("Xdivider ckxd ck3g2 ck1g6 vdd 0 divider")
+    lines.append("Cck1g6 ck1g6 0 2f")
+    for name, (_, retime, _) in STREAMS.items():
+        qs = " ".join(f"q_{name}{bit}" for bit in range(4))
+        lines.append(f"Xdeser_{name} out_{name} {retime} ckd ckdb ck1g6 {qs} vdd 0 deser")
+        lines += [f"Cq_{name}{bit} q_{name}{bit} 0 1f" for bit in range(4)]
+
+    probes = ["ckd", "ckdb", "cke", "ckeb", "ck1g6"] + [f"out_{name}" for name in STREAMS]
+    probes += [f"q_{name}{bit}" for name in STREAMS for bit in range(4)]
+    probes += [f"xdeser_{name}.bit{bit}" for name in STREAMS for bit in range(4)]
+    probes += [f"xdeser_{name}.wp" for name in STREAMS]
+    vectors = " ".join(f"v({probe})" for probe in probes)
+    for clock in ("d", "e"):
+        for side in ("p", "n"):
+            lines.append(f".ic v(pi{clock}{side})=0.5 v(s{clock}{side})=0.5 "
+                         f"v(xclkbuf_{clock}.a{side})={{{TRIP}*vdd}}")
+    lines.append(f".tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e} uic")
+    lines.append(".control\nrun\n"
+                 f"wrdata retime.txt {vectors}\n.endc\n.end\n")
+    return "\n".join(lines), probes
+
+
+def crossings(time, volts, level, rising):
+    """Times where volts crosses level, rising or falling, by linear interpolation."""
+    above = volts >= level
+    if rising:
+        index = np.where(~above[:-1] & above[1:])[0]
+    else:
+        index = np.where(above[:-1] & ~above[1:])[0]
+    v0, v1 = volts[index], volts[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def both_edges(time, volts, level):
+    return np.sort(np.concatenate([crossings(time, volts, level, True), crossings(time, volts, level, False)]))
+
+
+def retime_window(fires, data_edges, clock_edges, period):
+    """Setup and hold of every data transition against the retiming clock.
+
+    Bit k fires at fires[k] and is retimed on the first clock edge at least a quarter period later.
+    A transition inside (fires[k], fires[k+1]) belongs to bit k: its setup is taken against bit k's
+    retiming edge and its hold against bit k-1's. A transition after its own retiming edge comes out
+    as negative setup.
+    """
+    setups, holds = [], []
+    fires = np.asarray(fires)
+    clock_edges = np.asarray(clock_edges)
+    for k in range(1, len(fires) - 1):
+        later = clock_edges[clock_edges > fires[k] + period / 4]
+        earlier = clock_edges[clock_edges > fires[k - 1] + period / 4]
+        if not len(later) or not len(earlier):
+            continue
+        inside = data_edges[(data_edges > fires[k]) & (data_edges < fires[k + 1])]
+        if len(inside) > 1:
+            raise ValueError(f"{len(inside)} data transitions after one firing at {fires[k]:.4e}")
+        for edge in inside:
+            setups.append(later[0] - edge)
+            holds.append(edge - earlier[0])
+    if not setups:
+        raise ValueError("no data transition to time")
+    return min(setups), min(holds), len(setups)
+
+
+def capture_window(capture_edges, data_edges):
+    """Time from the last data transition before each capture edge, and to the first one after it."""
+    setups, holds = [], []
+    for edge in capture_edges:
+        before = data_edges[data_edges < edge]
+        after = data_edges[data_edges > edge]
+        if len(before) and len(after):
+            setups.append(edge - before[-1])
+            holds.append(after[0] - edge)
+    if not setups:
+        raise ValueError("no capture edge with data on both sides")
+    return min(setups), min(holds)
+
+
+def duty(time, volts, level, start):
+    rises = crossings(time, volts, level, True)
+    rises = rises[rises > start]
+    if len(rises) < 5:
+        raise ValueError("too few clock cycles for a duty cycle")
+    falls = crossings(time, volts, level, False)
+    falls = falls[falls > rises[0]]
+    count = min(len(rises) - 1, len(falls))
+    if count < 4:
+        raise ValueError("too few clock cycles for a duty cycle")
+    return float(np.mean((falls[:count] - rises[:count]) / np.diff(rises)[:count]))
+
+
+def word_errors(q_values, decided):
+    """Compare each captured 16-bit word with the decided bits in WORD_ORDER.
+
+    q_values[name] is an array (captures x 4) of q0..q3; decided[name] maps firing index to bit.
+    The de index of q_de3 is searched, because the divider starts in any state. Returns the bit
+    errors of the best alignment of each word, how many captures changed that alignment by
+    other than one word, and how many words could be checked.
+    """
+    errors, slips, checked, previous = 0, 0, 0, None
+    for row in range(len(q_values["de"])):
+        best = None
+        for index in sorted(decided["de"]):
+            wrong = 0
+            complete = True
+            for name, shift in WORD_ORDER.items():
+                for bit in range(4):
+                    firing = index + shift - (3 - bit)
+                    if firing not in decided[name]:
+                        complete = False
+                        break
+                    wrong += int(q_values[name][row, bit] != decided[name][firing])
+                if not complete:
+                    break
+            if complete and (best is None or wrong < best[0]):
+                best = (wrong, index)
+        if best is None:
+            continue
+        checked += 1
+        errors += best[0]
+        if previous is not None and best[1] - previous != 4:
+            slips += 1
+        previous = best[1]
+    return errors, slips, checked
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    level = vdd / 2
+    folder = spice.run_folder("retime")
+    text, probes = deck("retime: samplers into the deserialisers")
+    spice.run(text, folder, "retime")
+    time, values = spice.read_wrdata(folder / "retime.txt", len(probes))
+    wave = {probe: values[:, column] for column, probe in enumerate(probes)}
+
+    def logic(probe, when):
+        return np.interp(when, time, wave[probe]) > level
+
+    # decisions and retiming windows, stream by stream
+    figures = {}
+    decided = {}
+    decision_errors = 0
+    transitions = 0
+    small_transitions = 0
+    for name, (clock, retime, offset) in STREAMS.items():
+        fires = crossings(time, wave[clock], level, True)
+        fires = fires[(fires > SETTLE) & (fires < STOP - PERIOD)]
+        signs, amplitudes = stream_bits(name)
+        decided[name] = {}
+        for fire in fires:
+            index = int(np.floor((fire - (offset - CLOCK_LEAD) * PERIOD - 140e-12) / PERIOD)) + 1
+            if not 0 <= index < BITS:
+                continue
+            bit = int(logic(f"out_{name}", fire + 0.85 * PERIOD))
+            decided[name][index] = bit
+            if amplitudes[index] >= 10 and bit != signs[index]:
+                decision_errors += 1
+            if amplitudes[index] == 1 and decided[name].get(index - 1, bit) != bit:
+                small_transitions += 1
+        data_edges = both_edges(time, wave[f"out_{name}"], level)
+        clock_edges = crossings(time, wave[retime], level, True)
+        setup, hold, count = retime_window(fires, data_edges, clock_edges, PERIOD)
+        figures[f"setup_{name}_ps"] = setup * 1e12
+        figures[f"hold_{name}_ps"] = hold * 1e12
+        transitions += count
+    figures["setup_min_ps"] = min(figures[f"setup_{name}_ps"] for name in STREAMS)
+    figures["hold_min_ps"] = min(figures[f"hold_{name}_ps"] for name in STREAMS)
+
+    # word flops: shift register against the delayed word clock inside each deserialiser
+    setups, holds = [], []
+    for name in STREAMS:
+        edges = crossings(time, wave[f"xdeser_{name}.wp"], level, True)
+        edges = edges[edges > SETTLE + 2 * PERIOD]
+        bit_edges = np.sort(np.concatenate([both_edges(time, wave[f"xdeser_{name}.bit{bit}"], level)
+                                            for bit in range(4)]))
+        setup, hold = capture_window(edges, bit_edges)
+        setups.append(setup)
+        holds.append(hold)
+    figures["setup_word_ps"] = min(setups) * 1e12
+    figures["hold_word_ps"] = min(holds) * 1e12
+
+    # the 16 outputs at the logic's capture edge, in the fixed order
+    captures = crossings(time, wave["ck1g6"], level, True)
+    captures = captures[captures > SETTLE + 4 * PERIOD]
+    q_values = {name: np.array([[int(logic(f"q_{name}{bit}", when)) for bit in range(4)] for when in captures])
+                for name in STREAMS}
+    errors, slips, checked = word_errors(q_values, decided)
+    if checked < 2:
+        raise spice.SpiceError(f"{checked} complete words at ck1g6, too few to check the order")
+
+    figures["word_bit_errors"] = errors
+    figures["word_slips"] = slips
+    figures["words_checked"] = checked
+    figures["decision_errors"] = decision_errors
+    figures["transitions_timed"] = transitions
+    figures["transitions_1mv"] = small_transitions
+    figures["duty_ckd_pct"] = duty(time, wave["ckd"], level, STOP / 2) * 100
+    figures["duty_cke_pct"] = duty(time, wave["cke"], level, STOP / 2) * 100
+    for key, value in figures.items():
+        print(f"{key} = {value:.2f}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, ValueError, KeyError) as error:
+        print(f"retime: {error}", file=sys.stderr)
+        sys.exit(1)

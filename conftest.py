@@ -1,0 +1,1 @@
+# the repository root on the import path for the tests

@@ -1,0 +1,195 @@
+"""Phase of the interpolator and clock buffer against the bench clock, code by code."""
+
+import os
+import re
+from collections import namedtuple
+from pathlib import Path
+
+import numpy as np
+
+from flexreach import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 6.4e9
+PERIOD = 1.0 / FREQUENCY
+EDGE = 10e-12
+BIAS = 50e-6
+STEP = 2e-12
+CHANGE_PHASE = 100e-12
+
+RAMP = 50e-12
+
+Sweep = namedtuple("Sweep", "delays supply_ma log")
+
+
+def subckt_ports(name):
+    """Port names of a circuit's subcircuit, or None when its file does not exist yet."""
+    path = ROOT / "circuits" / f"{name}.sp"
+    if not path.is_file():
+        return None
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+([^\n]*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise spice.SpiceError(f"{path}: no .subckt {name}")
+    return [port for port in match.group(1).split() if "=" not in port]
+
+
+def divider_instance(clock, prefix):
+    """The divider on the buffer's ckx output, or a small capacitor while circuits/divider.sp is missing."""
+    ports = subckt_ports("divider")
+    if ports is None:
+        return f"C{prefix}div {clock} 0 {{1f*cscale}}\n", []
+    nets = [clock]
+    outputs = []
+    for port in ports[1:]:
+        if port.lower() == "vdd":
+            nets.append("vdd_load")
+        elif port.lower() == "vss":
+            nets.append("0")
+        else:
+            nets.append(f"{prefix}_{port}")
+            outputs.append(f"{prefix}_{port}")
+    text = f"X{prefix}div {' '.join(nets)} divider\n"
+    text += "".join(f"C{net} {net} 0 {{0.5f*cscale}}\n" for net in outputs)
+    return text, outputs
+
+
+def bench_clocks():
+    """Quadrature 6.4 GHz sines, 0.5 V common mode, 0.4 Vpp a side, each from 50 ohm."""
+    lines = ["* bench clocks"]
+    for name, phase in (("ck_i", 0), ("ck_q", -90), ("ck_ib", 180), ("ck_qb", 90)):
+        lines.append(f"Vsrc_{name} src_{name} 0 sin(0.5 0.2 {FREQUENCY:g} 0 0 {phase})")
+        lines.append(f"Rsrc_{name} src_{name} {name} 50")
+    return "\n".join(lines) + "\n"
+
+
+def bias():
+    """The lane's bias reference: 50 uA into four unit stacks."""
+    return ("* bias reference\n"
+            f"Ibias vdd_bias vbn {BIAS:g}\n"
+            "Nref1 vbn vbn vref 0 nmos_lvt l=20n nfin=2 m=4\n"
+            "Nref2 vref vbn 0 0 nmos_lvt l=20n nfin=2 m=4\n")
+
+
+def control_sources(schedule, skew=None):
+    """PWL sources for c0..c17. schedule is a list of (time, word); skew maps a line to extra delay."""
+    skew = skew or {}
+    vdd = supply_voltage()
+    lines = ["* control lines, logic levels with real edges"]
+    for bit in range(18):
+        level = [(schedule[0][1] >> bit) & 1]
+        points = [(0.0, level[0])]
+        for time, word in schedule[1:]:
+            value = (word >> bit) & 1
+            if value != points[-1][1]:
+                start = time + skew.get(bit, 0.0)
+                points += [(start, points[-1][1]), (start + EDGE, value)]
+        pwl = " ".join(f"{t:.5e} {v * vdd:g}" for t, v in points)
+        lines.append(f"Vc{bit} c{bit} 0 pwl({pwl})")
+    return "\n".join(lines) + "\n"
+
+
+def pi_chain(prefix="pd"):
+    """pi, clkbuf, two samplers on each of ck and ckb, the divider on ckx."""
+    ctl = " ".join(f"c{bit}" for bit in range(18))
+    text = (f"Xpi ck_i ck_ib ck_q ck_qb {ctl} pi_p pi_n vbn vdd_pi 0 pi\n"
+            "Xbuf pi_p pi_n ck ckb ckx vdd_load 0 clkbuf\n")
+    for clock in ("ck", "ckb"):
+        for index in range(2):
+            name = f"{clock}{index}"
+            text += (f"Xs{name} data_p data_n {clock} so{name}p so{name}n sx{name}p sx{name}n "
+                     f"vdd_load 0 sampler\n"
+                     f"Cso{name}p so{name}p 0 {{1f*cscale}}\nCso{name}n so{name}n 0 {{1f*cscale}}\n")
+    divider, outputs = divider_instance("ckx", prefix)
+    return text + divider, outputs
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise spice.SpiceError("SIGNOFF_VDD is not set: run benches through signoff")
+    return float(value)
+
+
+def supplies():
+    """Supplies ramped from zero, the interpolator on its own.
+
+    The operating point of the whole chain does not converge (the rank clock and the
+    dynamic flop nodes sit at the trip point), so the run starts powered down with uic.
+    """
+    ramp = f"pwl(0 0 {RAMP:g} {supply_voltage():g})"
+    return ("* supplies, the interpolator on its own\n"
+            f"Vdd_pi vdd_pi 0 {ramp}\nVdd_load vdd_load 0 {ramp}\nVdd_bias vdd_bias 0 {ramp}\n"
+            f"Vdd vdd 0 {ramp}\nVdata_p data_p 0 0.51\nVdata_n data_n 0 0.49\n")
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level (linear interpolation between points)."""
+    above = value > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    v0, v1 = value[index], value[index + 1]
+    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
+
+
+def unwrap(raw):
+    """Delays made continuous: each step taken as the one nearest to zero modulo a period."""
+    delays = [raw[0] % PERIOD]
+    for value in raw[1:]:
+        step = (value - delays[-1]) % PERIOD
+        if step > PERIOD / 2:
+            step -= PERIOD
+        delays.append(delays[-1] + step)
+    return np.array(delays)
+
+
+def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase"):
+    """Step the codes 0..63 and back to 0, each for a few cycles, and return the ck delay of every code."""
+    if len(words) != 64:
+        raise ValueError("64 control words are needed")
+    hold = cycles * PERIOD + PERIOD / 64
+    # Each change lands half a cycle from the rank clock edge of the code before, which
+    # moves a 64th of a period a code. Code 0 is taken again at the end, once settled.
+    codes = list(range(64)) + [0]
+    changes = [settle * PERIOD + index * hold + CHANGE_PHASE for index in range(len(codes))]
+    schedule = [(0.0, words[0])] + [(time, words[code]) for time, code in zip(changes[1:], codes[1:])]
+    stop = changes[-1] + hold
+    chain, _ = pi_chain()
+    deck = (preamble + supplies() + bench_clocks() + bias() + control_sources(schedule) + chain
+            + "* run\n"
+            + f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic\n"
+            f".meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={stop:.4e}\n"
+            ".control\nset wr_singlescale\nrun\n"
+            "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n)\n"
+            ".endc\n.end\n")
+    log = spice.run(deck, folder, name)
+    supply = -spice.measures(log, ["ipi"])["ipi"] * 1e3
+    time, data = read_columns(Path(folder) / "pi_phase.txt", 3)
+    reference = crossings(time, data[:, 0], 0.0)
+    edges = crossings(time, data[:, 1], 0.5 * supply_voltage())
+    raw = {}
+    for index, code in enumerate(codes[1:], start=1):
+        window_end = changes[index + 1] if index + 1 < len(changes) else stop
+        inside = edges[(edges > changes[index] + PERIOD) & (edges <= window_end)]
+        if len(inside) == 0:
+            raise spice.SpiceError(f"code {code}: no ck edge a cycle after its change")
+        before = reference[reference <= inside[-1]]
+        if len(before) == 0:
+            raise spice.SpiceError(f"code {code}: no bench clock edge before ck")
+        raw[code] = inside[-1] - before[-1]
+    return Sweep(unwrap(np.array([raw[code] for code in range(64)])), supply, log)
+
+
+def read_columns(path, count):
+    """wr_singlescale data: one time column, then the vectors."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise spice.SpiceError(f"missing waveform {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != count + 1:
+        raise spice.SpiceError(f"{path}: {data.shape[1]} columns, expected {count + 1}")
+    return data[:, 0], data[:, 1:]
+
+
+def pi_phase(folder, preamble, words, cycles=3):
+    """Delay of ck after the bench ck_i rising zero crossing for every code, in seconds, increasing with code."""
+    return sweep(folder, preamble, words, cycles).delays
