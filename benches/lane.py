@@ -13,18 +13,21 @@ from flexreach import measure, pi_phase, prbs, rtl, sampler_timing, spice  # noq
 UI = 78.125e-12
 PERIOD = 2 * UI
 EDGE = 15e-12
-START = 100e-12
+RAMP = 200e-12
+START = 1.5e-9
 TRIM = 32
 BOOST = {"long": 6, "short": 0}
 PATTERN = prbs.prbs7(127)
 
 # run lengths in bits
-CHARACTERISE_BITS = 127 + 40
-SETTLE_BITS = 48
+CHARACTERISE_BITS = 127 + 32
+SETTLE_BITS = 32
 COMPARE_WORDS = 32
-TAIL_BITS = 40
+TAIL_BITS = 16
 
 STREAMS = ("de", "do", "ee", "eo")
+CODE_STRIDE = 4
+STEP = 2e-12
 
 
 def bus(prefix, count):
@@ -61,13 +64,36 @@ def bench_clocks():
     return "\n".join(lines)
 
 
-def supplies():
-    """Lane supply apart from the bench's, so that its energy is the lane's alone."""
+def supplies(vcm, vcm_node):
+    """Lane supply apart from the bench's, so that its energy is the lane's alone.
+
+    The self-biased clock buffer inputs leave the operating point without a solution, so the run
+    starts powered down (uic) and the supplies ramp up. The pads and vcm start at vcm, as they would
+    after the board's coupling capacitors have charged.
+    """
+    ramp = f"PWL(0 0 {RAMP:g} {{vdd}})"
     return "\n".join([
-        "Vdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
+        f"Vdd vdd 0 {ramp}",
+        f"Vbench vbench 0 {ramp}",
         "Ibias vbench ibias 50u",
+        f".ic v(pad_p)={vcm:.4f} v(pad_n)={vcm:.4f} v({vcm_node})={vcm:.4f}",
     ])
+
+
+def common_mode(folder):
+    """The termination's vcm at this corner, from an operating point of rx_term alone."""
+    deck = spice.preamble("* termination common mode") + "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Ibias vdd ibias 50u",
+        "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
+        ".control",
+        "op",
+        "let common = v(vcm)",
+        "print common",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return spice.measures(spice.run(deck, folder, "common_mode"), ["common"])["common"]
 
 
 def statics(boost, cal):
@@ -77,29 +103,31 @@ def statics(boost, cal):
     return "\n".join(lines)
 
 
-def characterise_eye(channel, folder):
+def characterise_eye(channel, folder, vcm):
     """Eye at the sampler input, the front end loaded by the samplers and deserialisers, clocked by the bench clocks."""
     bits = prbs.prbs7(CHARACTERISE_BITS)
     stop = START + len(bits) * UI
+    # Each sampler output carries the deserialiser's retiming flip-flop, the only part of it that
+    # loads the sampler. The rest of the deserialiser and the divider add nothing to the eye.
     back = []
     for stream, clock, retime in (("de", "ckd", "ckdb"), ("do", "ckdb", "ckd"), ("ee", "cke", "ckd"), ("eo", "ckeb", "ckdb")):
         back.append(f"Xs{stream} samp_p samp_n {clock} o{stream} ob{stream} x{stream}p x{stream}n vdd 0 sampler")
         back.append(f"Xt{stream} {bus(f'trim_{stream}', 6)} {clock} x{stream}p x{stream}n ibias vdd 0 trim_dac")
-        back.append(f"Xd{stream} o{stream} {retime} ckd ckdb ck1g6 {bus(f'q{stream}', 4)} vdd 0 deser")
+        back.append(f"Xr{stream} o{stream} {retime} r{stream} vdd 0 deser_rise")
     deck = spice.preamble("* lane characterisation: eye at the sampler input",
                           ["circuits/ctle.sp", f"channels/{channel}.sp"])
     deck += "\n".join([
-        supplies(), bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
+        supplies(vcm, "vcm"), bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
         "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd 0 ctle",
         "Xckd ck_i ck_ib ckd ckdb ckdx vdd 0 clkbuf",
         "Xcke ck_q ck_qb cke ckeb ckex vdd 0 clkbuf",
-        "Xdivider ckdx ck3g2 ck1g6 vdd 0 divider",
         *back,
-        f".tran 0.5p {stop:.4e} 0 1p",
+        f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save v(samp_p) v(samp_n)",
         "run",
         "wrdata eye.txt v(samp_p) v(samp_n)",
         ".endc",
@@ -107,8 +135,24 @@ def characterise_eye(channel, folder):
     ]) + "\n"
     spice.run(deck, folder, "characterise")
     time, columns = spice.read_vectors(folder / "eye.txt", ["v(samp_p)", "v(samp_n)"])
-    skip = START + 40 * UI
+    skip = START + 30 * UI
     return measure.eye(time, columns["v(samp_p)"] - columns["v(samp_n)"], UI, PATTERN, skip)
+
+
+def code_delays(table):
+    """Clock buffer delay after ck_i for every code, from a sweep of every fourth code.
+
+    The interpolator bench holds its INL to a few degrees, so a straight line between measured
+    codes four apart is within a fraction of a picosecond, at a quarter of the cost of a full sweep.
+    """
+    measured = list(range(0, 64, CODE_STRIDE))
+    preamble = spice.preamble("* decision instant against code")
+    delays = pi_phase.sweep(spice.run_folder("pi_phase"), preamble, table, measured=measured).delays
+    codes = measured + [64]
+    delays = np.append(delays, delays[0] + PERIOD)
+    if np.any(np.diff(delays) <= 0):
+        raise RuntimeError("measured code delays do not rise with code")
+    return np.interp(np.arange(64), codes, delays)
 
 
 def wrap(delta, period):
@@ -131,12 +175,12 @@ def choose_codes(decision, centre):
     return code_d, code_e, data_miss[code_d], edge_miss
 
 
-def lane_deck(channel, bits, code_d, code_e, table, stop):
+def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
     outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
     saved = " ".join(f"v({name})" for name in outputs.split())
     return spice.preamble("* transistor lane: PRBS7 over the trace",
                           ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
-        supplies(), bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
+        supplies(vcm, "xlane.vcm"), bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
         levels("pi_d", table[code_d], 18),
         levels("pi_e", table[code_e], 18),
         "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias",
@@ -145,10 +189,11 @@ def lane_deck(channel, bits, code_d, code_e, table, stop):
         "+ boost0 boost1 boost2 cal",
         f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)}",
         f"+ {outputs} ck1g6 vdd 0 rx_lane",
-        f".tran 0.5p {stop:.4e} 0 1p",
+        f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
         "run",
         f"wrdata lane.txt v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
         ".endc",
@@ -157,21 +202,23 @@ def lane_deck(channel, bits, code_d, code_e, table, stop):
 
 
 def recover(time, columns, vdd, settle):
-    """Data and edge bits in time order from the 16 outputs, captured on ck1g6's rising edges."""
+    """Data and edge bits in time order from the 16 outputs, captured on ck1g6's rising edges.
+
+    Within a capture the samples run, 39 ps apart, ee0 do0 eo0 de0 ee1 do1 ... eo3 de3, so data
+    bits sit at odd places and each is followed by its edge sample (de3's is the next word's ee0).
+    """
     names = [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
     lines = np.column_stack([columns[name] for name in names])
     keep = time >= settle
     words = measure.sample_bus(time[keep], columns["v(ck1g6)"][keep], lines[keep], vdd / 2, "rise")
     if len(words) < COMPARE_WORDS + 1:
         raise RuntimeError(f"only {len(words)} words after settling")
-    words = words[:COMPARE_WORDS]
-    data, edges = [], []
-    for word in words:
-        de, do, ee, eo = word[0:4], word[4:8], word[8:12], word[12:16]
+    samples = []
+    for word in words[:COMPARE_WORDS]:
+        stream = dict(zip(STREAMS, (word[0:4], word[4:8], word[8:12], word[12:16])))
         for index in range(4):
-            data += [int(de[index]), int(do[index])]
-            edges += [int(ee[index]), int(eo[index])]
-    return data, edges
+            samples += [int(stream[name][index]) for name in ("ee", "do", "eo", "de")]
+    return samples[1::2], samples[2::2]
 
 
 def main():
@@ -182,12 +229,12 @@ def main():
     table = rtl.pi_table()
 
     # eye centre at the sampler input
-    folder = spice.run_folder("characterise")
-    front = characterise_eye(channel, folder)
+    vcm = common_mode(spice.run_folder("common_mode"))
+    front = characterise_eye(channel, spice.run_folder("characterise"), vcm)
     centre = front["centre"]
 
     # decision instant of each code: clock buffer crossing plus the sampler's own offset
-    crossing = np.asarray(pi_phase.code_delays(spice.run_folder("pi_phase"), table))
+    crossing = code_delays(table)
     aperture = sampler_timing.decision_offset(spice.run_folder("aperture"))
     decision = crossing + aperture
     code_d, code_e, miss_d, miss_e = choose_codes(decision, centre)
@@ -204,7 +251,7 @@ def main():
     bits = prbs.prbs7(SETTLE_BITS + 8 * COMPARE_WORDS + TAIL_BITS)
     stop = START + len(bits) * UI
     folder = spice.run_folder("lane")
-    spice.run(lane_deck(channel, bits, code_d, code_e, table, stop), folder, "lane")
+    spice.run(lane_deck(channel, bits, code_d, code_e, table, stop, vcm), folder, "lane")
     names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
     names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
     time, columns = spice.read_vectors(folder / "lane.txt", names)

@@ -78,15 +78,13 @@ def pulse_widths(time, value, level):
     return np.diff(edges)
 
 
-def slips(edges, ratio):
-    """Times the divided clock leaves its grid of ratio bench periods by more than half a period."""
-    if len(edges) < 3:
+def slips(divided, clock, ratio):
+    """Periods of the divided clock that do not hold exactly ratio rising edges of the clock."""
+    if len(divided) < 3:
         raise ValueError("the divided clock has fewer than three edges")
-    offset = edges - edges[0]
-    count = np.round(offset / PERIOD)
-    expected = ratio * np.arange(len(edges))
-    drift = count - expected
-    return int(np.count_nonzero(np.diff(drift)))
+    counts = np.array([np.count_nonzero((clock > start) & (clock <= end))
+                       for start, end in zip(divided[:-1], divided[1:])])
+    return int(np.count_nonzero(counts != ratio))
 
 
 def main():
@@ -100,8 +98,8 @@ def main():
     start = 16 * PERIOD - PERIOD / 2
     deck = (spice.preamble("* pi glitch", ()) + pi_phase.supplies() + pi_phase.bench_clocks()
             + pi_phase.bias() + control_text(words, events) + chain
-            + "* run\n"
-            f".tran {pi_phase.STEP:g} {stop:.4e} 0 {pi_phase.STEP:g} uic\n"
+            + "* run\n" + pi_phase.OPTIONS
+            + f".tran {pi_phase.STEP:g} {stop:.4e} 0 {pi_phase.STEP:g} uic\n"
             ".control\nset wr_singlescale\nrun\n"
             f"wrdata glitch.txt v(ck) v(pi_p)-v(pi_n) v({divided[0]})\n"
             ".endc\n.end\n")
@@ -113,9 +111,10 @@ def main():
     widths = np.concatenate([pulse_widths(time, data[:, 0], vdd / 2),
                              pulse_widths(time, data[:, 1], 0.0)])
     edges = pi_phase.crossings(time, data[:, 2], vdd / 2)
+    clock = pi_phase.crossings(time, data[:, 0], vdd / 2)
     print(f"# {len(events)} control changes, {len(edges)} ck1g6 edges")
     print(f"min_pulse_ps = {np.min(widths) * 1e12:.3f}")
-    print(f"divider_slips = {slips(edges, 4)}")
+    print(f"divider_slips = {slips(edges, clock, 4)}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
     return 0
 

@@ -20,7 +20,13 @@ DATA_EDGE = 15e-12
 BITS = 22
 SETTLE = 4 * PERIOD
 STOP = (BITS + 1) * PERIOD
-STEP = 1e-12
+STEP = 2e-12
+
+# ngspice's default charge tolerance (1e-14 C) is above the charge on any node here, so the
+# step control never shortens the step at a clock edge. At ff a whole edge then falls inside
+# one or two 2 ps steps, and sooner or later the Newton iteration fails there ("timestep too
+# small", at whichever node is worst). A tighter tolerance brings the step control back.
+CHARGE_TOLERANCE = 1e-16
 
 # The transient starts from initial conditions. At an operating point the AC-coupled clock
 # buffers sit at their trip point and every flop behind them is metastable, which does not
@@ -120,12 +126,13 @@ def deck(title):
     probes = ["ckd", "ckdb", "cke", "ckeb", "ck1g6"] + [f"out_{name}" for name in STREAMS]
     probes += [f"q_{name}{bit}" for name in STREAMS for bit in range(4)]
     probes += [f"xdeser_{name}.bit{bit}" for name in STREAMS for bit in range(4)]
-    probes += [f"xdeser_{name}.wp" for name in STREAMS]
+    probes += [f"xdeser_{name}.wck" for name in STREAMS]
     vectors = " ".join(f"v({probe})" for probe in probes)
     for clock in ("d", "e"):
         for side in ("p", "n"):
             lines.append(f".ic v(pi{clock}{side})=0.5 v(s{clock}{side})=0.5 "
                          f"v(xclkbuf_{clock}.a{side})={{{TRIP}*vdd}}")
+    lines.append(f".options chgtol={CHARGE_TOLERANCE:.0e}")
     lines.append(f".tran {STEP:.3e} {STOP:.4e} 0 {STEP:.3e} uic")
     lines.append(".control\nrun\n"
                  f"wrdata retime.txt {vectors}\n.endc\n.end\n")
@@ -205,34 +212,47 @@ def word_errors(q_values, decided):
     """Compare each captured 16-bit word with the decided bits in WORD_ORDER.
 
     q_values[name] is an array (captures x 4) of q0..q3; decided[name] maps firing index to bit.
-    The de index of q_de3 is searched, because the divider starts in any state. Returns the bit
-    errors of the best alignment of each word, how many captures changed that alignment by
-    other than one word, and how many words could be checked.
+    The divider starts in any state, so the de index of q_de3 in the first capture is searched:
+    the alignment with the lowest error rate over its complete words wins, and a later capture
+    holds the de bit four firings on. A capture whose own best alignment is another one, with
+    fewer errors, is a slip. Returns the bit errors at that alignment, the slips, and the count
+    of words checked.
     """
-    errors, slips, checked, previous = 0, 0, 0, None
-    for row in range(len(q_values["de"])):
-        best = None
-        for index in sorted(decided["de"]):
-            wrong = 0
-            complete = True
-            for name, shift in WORD_ORDER.items():
-                for bit in range(4):
-                    firing = index + shift - (3 - bit)
-                    if firing not in decided[name]:
-                        complete = False
-                        break
-                    wrong += int(q_values[name][row, bit] != decided[name][firing])
-                if not complete:
-                    break
-            if complete and (best is None or wrong < best[0]):
-                best = (wrong, index)
-        if best is None:
+    rows = len(q_values["de"])
+
+    def wrong(row, index):
+        count = 0
+        for name, shift in WORD_ORDER.items():
+            for bit in range(4):
+                firing = index + shift - (3 - bit)
+                if firing not in decided[name]:
+                    return None
+                count += int(q_values[name][row, bit] != decided[name][firing])
+        return count
+
+    candidates = range(min(decided["de"]) - 4 * rows, max(decided["de"]) + 1)
+    best = None
+    for first in candidates:
+        counts = [wrong(row, first + 4 * row) for row in range(rows)]
+        complete = [count for count in counts if count is not None]
+        if not complete:
+            continue
+        key = (sum(complete) / len(complete), -len(complete))
+        if best is None or key < best[0]:
+            best = (key, counts)
+    if best is None:
+        return 0, 0, 0
+
+    errors, slips, checked = 0, 0, 0
+    _, counts = best
+    for row, count in enumerate(counts):
+        if count is None:
             continue
         checked += 1
-        errors += best[0]
-        if previous is not None and best[1] - previous != 4:
+        errors += count
+        own = [wrong(row, index) for index in sorted(decided["de"])]
+        if min((value for value in own if value is not None), default=count) < count:
             slips += 1
-        previous = best[1]
     return errors, slips, checked
 
 
@@ -281,7 +301,7 @@ def main():
     # word flops: shift register against the delayed word clock inside each deserialiser
     setups, holds = [], []
     for name in STREAMS:
-        edges = crossings(time, wave[f"xdeser_{name}.wp"], level, True)
+        edges = crossings(time, wave[f"xdeser_{name}.wck"], level, True)
         edges = edges[edges > SETTLE + 2 * PERIOD]
         bit_edges = np.sort(np.concatenate([both_edges(time, wave[f"xdeser_{name}.bit{bit}"], level)
                                             for bit in range(4)]))

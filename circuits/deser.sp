@@ -1,94 +1,111 @@
 * Retiming flop and 1:4 deserialiser of one sampler stream
 .subckt deser d ckr ck ckb ck1g6 q0 q1 q2 q3 vdd vss
 
-* retiming flop, on the rising edge of ckr (ck or ckb, by stream)
-Nr1_n rn ckr vss vss nmos_lvt l=20n nfin=2     $ one flop of clock load
-Nr1_p rn ckr vdd vdd pmos_lvt l=20n nfin=2     $ same as Nr1_n
-Nr2_n rp rn vss vss nmos_lvt l=20n nfin=2      $ same as Nr1_n
-Nr2_p rp rn vdd vdd pmos_lvt l=20n nfin=2      $ same as Nr1_p
-Xretime d rp rn retimed vdd vss deser_dff
+* retiming, on the rising edge of ckr (ck or ckb, by stream)
+Xretime d ckr dr vdd vss deser_rise
 
-* shift clock, one inverter from each phase so that ck and ckb carry equal loads
-Ns1_n sp ckb vss vss nmos_lvt l=20n nfin=3     $ four flops of clock load
-Ns1_p sp ckb vdd vdd pmos_lvt l=20n nfin=3     $ same as Ns1_n
-Ns2_n sn ck vss vss nmos_lvt l=20n nfin=3      $ same as Ns1_n
-Ns2_p sn ck vdd vdd pmos_lvt l=20n nfin=3      $ same as Ns1_p
-
-* shift register, on the rising edge of ck for every stream
-Xalign retimed sp sn bit3 vdd vss deser_dff
-Xshift1 bit3 sp sn bit2 vdd vss deser_dff
-Xshift2 bit2 sp sn bit1 vdd vss deser_dff
-Xshift3 bit1 sp sn bit0 vdd vss deser_dff
+* shift register, moved by the rising edge of ck
+* Two stages clock on ck and two on the falling edge of ckb, so that ck and ckb carry the same
+* load. The retiming flop and the first stage invert twice between them, and the other stages
+* carry an output inverter, so every bit reaches the word flops in the polarity of d.
+Xalign dr ck bit3 vdd vss deser_rise
+Xshift1 bit3 ckb s1b vdd vss deser_fall
+Nshift1_n bit2 s1b vss vss nmos_lvt l=20n nfin=1 $ drives two flop inputs
+Nshift1_p bit2 s1b vdd vdd pmos_lvt l=20n nfin=1 $ as Nshift1_n
+Xshift2 bit2 ck s2b vdd vss deser_rise
+Nshift2_n bit1 s2b vss vss nmos_lvt l=20n nfin=1 $ as Nshift1_n
+Nshift2_p bit1 s2b vdd vdd pmos_lvt l=20n nfin=1 $ as Nshift1_n
+Xshift3 bit1 ckb s3b vdd vss deser_fall
+Nshift3_n bit0 s3b vss vss nmos_lvt l=20n nfin=1 $ drives one flop input
+Nshift3_p bit0 s3b vdd vdd pmos_lvt l=20n nfin=1 $ as Nshift3_n
 
 * word clock
-* The word flops take the falling edge of ck1g6 about 25 ps late (tt), which places their
-* capture near the middle of the shift register's bit. ck1g6 itself falls only 40 to 70 ps
-* after the rising edge of ck that moves the shift register.
-Nw1_n wd1 ck1g6 vss vss nmos_lvt l=20n nfin=1  $ weak on purpose, delay stage
-Nw1_p wd1 ck1g6 vdd vdd pmos_lvt l=20n nfin=1  $ same as Nw1_n
-Cwd1 wd1 vss {0.5f*cscale}                      $ sets the delay of the first stage
-Nw2_n wd2 wd1 vss vss nmos_lvt l=20n nfin=1    $ as Nw1_n
-Nw2_p wd2 wd1 vdd vdd pmos_lvt l=20n nfin=1    $ as Nw1_p
-Cwd2 wd2 vss {0.5f*cscale}                      $ as Cwd1
-Nw3_n wp wd2 vss vss nmos_lvt l=20n nfin=2     $ four flops of clock load
-Nw3_p wp wd2 vdd vdd pmos_lvt l=20n nfin=2     $ same as Nw3_n
-Nw4_n wn wp vss vss nmos_lvt l=20n nfin=2      $ same as Nw3_n
-Nw4_p wn wp vdd vdd pmos_lvt l=20n nfin=2      $ same as Nw3_p
+* One slow inverter turns the falling edge of ck1g6 into the rising edge of wck about 15 ps
+* later (tt). With the divider's own delay this places the capture about 70 ps after the edge
+* of ck that moved the shift register (tt), past the settling of its bits at 10 to 25 ps.
+Nword_n wck ck1g6 vss vss nmos_lvt l=20n nfin=1 $ smallest, the delay is wanted
+Nword_p wck ck1g6 vdd vdd pmos_lvt l=20n nfin=1 $ as Nword_n
 
-* word flops, launched on the falling edge of ck1g6, q0 oldest
-Xword0 bit0 wp wn q0 vdd vss deser_dff
-Xword1 bit1 wp wn q1 vdd vss deser_dff
-Xword2 bit2 wp wn q2 vdd vss deser_dff
-Xword3 bit3 wp wn q3 vdd vss deser_dff
+* word flops, q0 oldest
+Xword0 bit0 wck w0b vdd vss deser_rise
+Nword0_n q0 w0b vss vss nmos_lvt l=20n nfin=2 $ static output into the logic's wiring
+Nword0_p q0 w0b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Xword1 bit1 wck w1b vdd vss deser_rise
+Nword1_n q1 w1b vss vss nmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword1_p q1 w1b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Xword2 bit2 wck w2b vdd vss deser_rise
+Nword2_n q2 w2b vss vss nmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword2_p q2 w2b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Xword3 bit3 wck w3b vdd vss deser_rise
+Nword3_n q3 w3b vss vss nmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword3_p q3 w3b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
 
 * wire loads
-Cwrn rn vss {0.15f*cscale*wire_scale}
-Cwrp rp vss {0.15f*cscale*wire_scale}
-Cwsp sp vss {0.15f*cscale*wire_scale}
-Cwsn sn vss {0.15f*cscale*wire_scale}
-Cwwd1 wd1 vss {0.15f*cscale*wire_scale}
-Cwwd2 wd2 vss {0.15f*cscale*wire_scale}
-Cwwp wp vss {0.15f*cscale*wire_scale}
-Cwwn wn vss {0.15f*cscale*wire_scale}
-Cwretimed retimed vss {0.15f*cscale*wire_scale}
+Cwdr dr vss {0.15f*cscale*wire_scale}
 Cwbit3 bit3 vss {0.15f*cscale*wire_scale}
+Cws1b s1b vss {0.15f*cscale*wire_scale}
 Cwbit2 bit2 vss {0.15f*cscale*wire_scale}
+Cws2b s2b vss {0.15f*cscale*wire_scale}
 Cwbit1 bit1 vss {0.15f*cscale*wire_scale}
+Cws3b s3b vss {0.15f*cscale*wire_scale}
 Cwbit0 bit0 vss {0.15f*cscale*wire_scale}
+Cwwck wck vss {0.15f*cscale*wire_scale}
+Cww0b w0b vss {0.15f*cscale*wire_scale}
+Cww1b w1b vss {0.15f*cscale*wire_scale}
+Cww2b w2b vss {0.15f*cscale*wire_scale}
+Cww3b w3b vss {0.15f*cscale*wire_scale}
 .ends deser
 
-* static master-slave flop, rising edge of cp, cn its complement
-.subckt deser_dff d cp cn q vdd vss
+* TSPC flop, rising edge of ck, inverted output
+* The stages hold their state on gate capacitance for up to half a clock cycle, which is 312 ps
+* in the word flops.
+.subckt deser_rise d ck qb vdd vss
 
-* master, open while cp is low
-Nt1_n d cn m vss nmos_lvt l=20n nfin=2         $ passes d to m in a few ps, light load on d
-Nt1_p d cp m vdd pmos_lvt l=20n nfin=2         $ same as Nt1_n
-Nm_n mb m vss vss nmos_lvt l=20n nfin=2        $ drives the slave gate and keeper
-Nm_p mb m vdd vdd pmos_lvt l=20n nfin=2        $ same as Nm_n
-Nkm_p1 km1 mb vdd vdd pmos_lvt l=20n nfin=1    $ keeper, smallest device, clocked off while m is written
-Nkm_p2 m cn km1 vdd pmos_lvt l=20n nfin=1      $ keeper clock gate
-Nkm_n2 m cp km2 vss nmos_lvt l=20n nfin=1      $ keeper clock gate
-Nkm_n1 km2 mb vss vss nmos_lvt l=20n nfin=1    $ keeper, smallest device
+* input stage, follows d while ck is low
+Nin_p1 in1 d vdd vdd pmos_lvt l=20n nfin=1 $ smallest: light load on d and on the clock
+Nin_p2 a ck in1 vdd pmos_lvt l=20n nfin=1 $ as Nin_p1
+Nin_n a d vss vss nmos_lvt l=20n nfin=1 $ as Nin_p1
 
-* slave, open while cp is high
-Nt2_n mb cp s vss nmos_lvt l=20n nfin=2        $ as Nt1_n
-Nt2_p mb cn s vdd pmos_lvt l=20n nfin=2        $ as Nt1_p
-Ns_n sb s vss vss nmos_lvt l=20n nfin=2        $ drives the slave keeper only
-Ns_p sb s vdd vdd pmos_lvt l=20n nfin=2        $ same as Ns_n
-Nks_p1 ks1 sb vdd vdd pmos_lvt l=20n nfin=1    $ as Nkm_p1
-Nks_p2 s cp ks1 vdd pmos_lvt l=20n nfin=1      $ keeper clock gate
-Nks_n2 s cn ks2 vss nmos_lvt l=20n nfin=1      $ keeper clock gate
-Nks_n1 ks2 sb vss vss nmos_lvt l=20n nfin=1    $ as Nkm_n1
-No_n q s vss vss nmos_lvt l=20n nfin=2         $ output inverter, drives the next flop or a lane output
-No_p q s vdd vdd pmos_lvt l=20n nfin=2         $ same as No_n
+* precharged stage, evaluates while ck is high
+Nev_p b ck vdd vdd pmos_lvt l=20n nfin=1 $ precharge has half a cycle
+Nev_n1 b a ev1 vss nmos_slvt l=20n nfin=2 $ discharges b before the output stage can follow it
+Nev_n2 ev1 ck vss vss nmos_slvt l=20n nfin=2 $ as Nev_n1
+
+* output stage, drives while ck is high
+Nout_p qb b vdd vdd pmos_lvt l=20n nfin=1 $ as Nin_p1
+Nout_n1 qb ck out1 vss nmos_rvt l=20n nfin=1 $ rvt: turns on after Nev_n2, keeps the precharge glitch shallow
+Nout_n2 out1 b vss vss nmos_rvt l=20n nfin=1 $ as Nout_n1
 
 * wire loads
-Cwm m vss {0.15f*cscale*wire_scale}
-Cwmb mb vss {0.15f*cscale*wire_scale}
-Cws s vss {0.15f*cscale*wire_scale}
-Cwsb sb vss {0.15f*cscale*wire_scale}
-Cwkm1 km1 vss {0.15f*cscale*wire_scale}
-Cwkm2 km2 vss {0.15f*cscale*wire_scale}
-Cwks1 ks1 vss {0.15f*cscale*wire_scale}
-Cwks2 ks2 vss {0.15f*cscale*wire_scale}
-.ends deser_dff
+Cwin1 in1 vss {0.15f*cscale*wire_scale}
+Cwa a vss {0.15f*cscale*wire_scale}
+Cwb b vss {0.15f*cscale*wire_scale}
+Cwev1 ev1 vss {0.15f*cscale*wire_scale}
+Cwout1 out1 vss {0.15f*cscale*wire_scale}
+.ends deser_rise
+
+* TSPC flop, falling edge of ckb, inverted output, the dual of deser_rise
+.subckt deser_fall d ckb qb vdd vss
+
+* input stage, follows d while ckb is high
+Nin_n1 in1 d vss vss nmos_lvt l=20n nfin=1 $ as in deser_rise
+Nin_n2 a ckb in1 vss nmos_lvt l=20n nfin=1 $ as Nin_n1
+Nin_p a d vdd vdd pmos_lvt l=20n nfin=1 $ as Nin_n1
+
+* discharged stage, evaluates while ckb is low
+Nev_n b ckb vss vss nmos_lvt l=20n nfin=1 $ as Nin_n1
+Nev_p1 b a ev1 vdd pmos_slvt l=20n nfin=2 $ as in deser_rise
+Nev_p2 ev1 ckb vdd vdd pmos_slvt l=20n nfin=2 $ as in deser_rise
+
+* output stage, drives while ckb is low
+Nout_n qb b vss vss nmos_lvt l=20n nfin=1 $ as Nin_n1
+Nout_p1 qb ckb out1 vdd pmos_rvt l=20n nfin=1 $ as in deser_rise
+Nout_p2 out1 b vdd vdd pmos_rvt l=20n nfin=1 $ as in deser_rise
+
+* wire loads
+Cwin1 in1 vss {0.15f*cscale*wire_scale}
+Cwa a vss {0.15f*cscale*wire_scale}
+Cwb b vss {0.15f*cscale*wire_scale}
+Cwev1 ev1 vss {0.15f*cscale*wire_scale}
+Cwout1 out1 vss {0.15f*cscale*wire_scale}
+.ends deser_fall

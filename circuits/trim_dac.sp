@@ -1,109 +1,106 @@
-* Offset-binary trim current into the sampler's integrating nodes
+* Offset trim: resistor voltage DAC into an auxiliary pair on the sampler's integrating nodes
 .subckt trim_dac t0 t1 t2 t3 t4 t5 clk xp xn vbn vdd vss
 
-* local bias
-Nr1 pg vbn rm vss nmos_lvt l=20n nfin=2 $ one unit stack, 12.5 uA
-Nr2 rm vbn vss vss nmos_lvt l=20n nfin=2 $ unit stack, lower device
-Npd pg pg vdd vdd pmos_lvt l=20n nfin=1 m=16 $ divides the unit current by 16
-Npo vt pg vdd vdd pmos_lvt l=20n nfin=1 $ 0.8 uA into the lvt diode
-* The cells are slvt and their reference is lvt, both in weak inversion. The cell current then
-* rises about 1.9 times from ss to ff, as the sampler's input gm does, so the step holds over corners.
-Nd vt vt vdm vss nmos_lvt l=20n nfin=1 m=17 $ sets the cell current, about 1.4 mV a step at tt
-Nd2 vdm vt vss vss nmos_lvt l=20n nfin=1 m=17 $ stacked like the cells
+* The threshold moves by gm(aux)/gm(main) times the DAC voltage. The auxiliary pair is the same
+* device at the same current density as the sampler's input pair, so that ratio holds over the
+* corners, and the DAC voltage is a resistor ratio of vdd. vbn is not used.
 
-* shared cascodes, keep the code-dependent cell capacitance off xp and xn
-Ncn en vbn dn vss nmos_slvt l=20n nfin=8 $ carries up to 64 units with dn above 0.09 V
-Ncp ep vbn dp vss nmos_slvt l=20n nfin=8 $ matches Ncn
+* bit complements
+Nib0 b0 t0 vss vss nmos_lvt l=20n nfin=1 $ drives one unit inverter
+Npib0 b0 t0 vdd vdd pmos_lvt l=20n nfin=1 $ as Nib0
+Nib1 b1 t1 vss vss nmos_lvt l=20n nfin=1 $ two unit inverters
+Npib1 b1 t1 vdd vdd pmos_lvt l=20n nfin=1 $ as Nib1
+Nib2 b2 t2 vss vss nmos_lvt l=20n nfin=1 $ four unit inverters, static, speed does not matter
+Npib2 b2 t2 vdd vdd pmos_lvt l=20n nfin=1 $ as Nib2
+Nib3 b3 t3 vss vss nmos_lvt l=20n nfin=2 $ eight unit inverters
+Npib3 b3 t3 vdd vdd pmos_lvt l=20n nfin=2 $ as Nib3
+Nib4 b4 t4 vss vss nmos_lvt l=20n nfin=2 $ 16 unit inverters
+Npib4 b4 t4 vdd vdd pmos_lvt l=20n nfin=2 $ as Nib4
+Nib5 b5 t5 vss vss nmos_lvt l=20n nfin=4 $ 32 unit inverters
+Npib5 b5 t5 vdd vdd pmos_lvt l=20n nfin=4 $ as Nib5
 
-* evaluation steering
-* The current goes to vdd while clk is low. Drawn through the precharge devices, it lowers xp or xn
-* by an amount that depends on the corner and moves the threshold.
-Nck ckb clk vss vss nmos_lvt l=20n nfin=1 $ local clock inverter, light load on clk
-Npck ckb clk vdd vdd pmos_lvt l=20n nfin=1 $ local clock inverter
-Nen xn clk en vss nmos_lvt l=20n nfin=2 $ to xn while clk is high
-Nep xp clk ep vss nmos_lvt l=20n nfin=2 $ matches Nen
-Nvn vdd ckb en vss nmos_lvt l=20n nfin=2 $ holds en near vdd - vth so xn sees no charge step
-Nvp vdd ckb ep vss nmos_lvt l=20n nfin=2 $ matches Nvn
+* true side, gp = vdd*code/64 before the network below
+* Each unit is an inverter of one fin and 1.28 Mohm, and bit k is 2^k units in parallel, so the
+* switch resistance (about 1 % of a unit) scales with the weight and the steps stay equal.
+Nup0 up0 b0 vss vss nmos_lvt l=20n nfin=1 m=1 $ one unit
+Npup0 up0 b0 vdd vdd pmos_lvt l=20n nfin=1 m=1 $ one unit
+Rup0 up0 gp {1.28meg*rscale} $ unit resistor, 20 kohm for all 64 units in parallel
+Nup1 up1 b1 vss vss nmos_lvt l=20n nfin=1 m=2 $ two units
+Npup1 up1 b1 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ two units
+Rup1 up1 gp {640k*rscale} $ two units
+Nup2 up2 b2 vss vss nmos_lvt l=20n nfin=1 m=4 $ four units
+Npup2 up2 b2 vdd vdd pmos_lvt l=20n nfin=1 m=4 $ four units
+Rup2 up2 gp {320k*rscale} $ four units
+Nup3 up3 b3 vss vss nmos_lvt l=20n nfin=1 m=8 $ eight units
+Npup3 up3 b3 vdd vdd pmos_lvt l=20n nfin=1 m=8 $ eight units
+Rup3 up3 gp {160k*rscale} $ eight units
+Nup4 up4 b4 vss vss nmos_lvt l=20n nfin=1 m=16 $ 16 units
+Npup4 up4 b4 vdd vdd pmos_lvt l=20n nfin=1 m=16 $ 16 units
+Rup4 up4 gp {80k*rscale} $ 16 units
+Nup5 up5 b5 vss vss nmos_lvt l=20n nfin=1 m=32 $ 32 units
+Npup5 up5 b5 vdd vdd pmos_lvt l=20n nfin=1 m=32 $ 32 units
+Rup5 up5 gp {40k*rscale} $ 32 units
+Nzp zp vdd vss vss nmos_lvt l=20n nfin=1 $ 64th unit, always low
+Npzp zp vdd vdd vdd pmos_lvt l=20n nfin=1 $ off, keeps the unit's capacitance equal
+Rzp zp gp {1.28meg*rscale} $ unit resistor
 
-* extra unit that centres code 32
-Nux dp vt sx vss nmos_slvt l=20n nfin=1 m=2 $ one unit, always on the xp side
-Nvx sx vt vss vss nmos_slvt l=20n nfin=1 m=2 $ stacked against DIBL
+* complement side, gn = vdd*(64 - code)/64, so gp - gn is zero at code 32
+Nun0 un0 t0 vss vss nmos_lvt l=20n nfin=1 m=1 $ as Nup0
+Npun0 un0 t0 vdd vdd pmos_lvt l=20n nfin=1 m=1 $ as Npup0
+Run0 un0 gn {1.28meg*rscale} $ as Rup0
+Nun1 un1 t1 vss vss nmos_lvt l=20n nfin=1 m=2 $ as Nup1
+Npun1 un1 t1 vdd vdd pmos_lvt l=20n nfin=1 m=2 $ as Npup1
+Run1 un1 gn {640k*rscale} $ as Rup1
+Nun2 un2 t2 vss vss nmos_lvt l=20n nfin=1 m=4 $ as Nup2
+Npun2 un2 t2 vdd vdd pmos_lvt l=20n nfin=1 m=4 $ as Npup2
+Run2 un2 gn {320k*rscale} $ as Rup2
+Nun3 un3 t3 vss vss nmos_lvt l=20n nfin=1 m=8 $ as Nup3
+Npun3 un3 t3 vdd vdd pmos_lvt l=20n nfin=1 m=8 $ as Npup3
+Run3 un3 gn {160k*rscale} $ as Rup3
+Nun4 un4 t4 vss vss nmos_lvt l=20n nfin=1 m=16 $ as Nup4
+Npun4 un4 t4 vdd vdd pmos_lvt l=20n nfin=1 m=16 $ as Npup4
+Run4 un4 gn {80k*rscale} $ as Rup4
+Nun5 un5 t5 vss vss nmos_lvt l=20n nfin=1 m=32 $ as Nup5
+Npun5 un5 t5 vdd vdd pmos_lvt l=20n nfin=1 m=32 $ as Npup5
+Run5 un5 gn {40k*rscale} $ as Rup5
+Nzn zn vss vss vss nmos_lvt l=20n nfin=1 $ off, as Npzp
+Npzn zn vss vdd vdd pmos_lvt l=20n nfin=1 $ 64th unit, always high
+Rzn zn gn {1.28meg*rscale} $ as Rzp
 
-* bit 0
-Nib0 tb0 t0 vss vss nmos_lvt l=20n nfin=1 $ complement for the xp switch
-Npib0 tb0 t0 vdd vdd pmos_lvt l=20n nfin=1 $ complement for the xp switch
-Nu0 c0 vt s0 vss nmos_slvt l=20n nfin=1 m=2 $ 1 unit(s) of 2 fins
-Nv0 s0 vt vss vss nmos_slvt l=20n nfin=1 m=2 $ stacked: the upper device cuts DIBL as dn moves
-Nsn0 dn t0 c0 vss nmos_lvt l=20n nfin=1 $ 1 to xn (raises the threshold)
-Nsp0 dp tb0 c0 vss nmos_lvt l=20n nfin=1 $ 0 to xp
+* level and scale
+Rlp vdd gp {20k*rscale} $ equal to the units' 20 kohm, lifts the common mode to 3/4 vdd
+Rln vdd gn {20k*rscale} $ as Rlp
+Rs gp gn {3.65k*rscale} $ 1.65 mV of gp - gn a code, 1.5 mV at the sampler input at tt
+Cgp gp vss {2f*cscale} $ holds gp against the pair's kickback, 20 ps with the network
+Cgn gn vss {2f*cscale} $ as Cgp
 
-* bit 1
-Nib1 tb1 t1 vss vss nmos_lvt l=20n nfin=1 $ complement for the xp switch
-Npib1 tb1 t1 vdd vdd pmos_lvt l=20n nfin=1 $ complement for the xp switch
-Nu1 c1 vt s1 vss nmos_slvt l=20n nfin=1 m=4 $ 2 unit(s) of 2 fins
-Nv1 s1 vt vss vss nmos_slvt l=20n nfin=1 m=4 $ stacked: the upper device cuts DIBL as dn moves
-Nsn1 dn t1 c1 vss nmos_lvt l=20n nfin=1 $ 1 to xn (raises the threshold)
-Nsp1 dp tb1 c1 vss nmos_lvt l=20n nfin=1 $ 0 to xp
-
-* bit 2
-Nib2 tb2 t2 vss vss nmos_lvt l=20n nfin=1 $ complement for the xp switch
-Npib2 tb2 t2 vdd vdd pmos_lvt l=20n nfin=1 $ complement for the xp switch
-Nu2 c2 vt s2 vss nmos_slvt l=20n nfin=1 m=8 $ 4 unit(s) of 2 fins
-Nv2 s2 vt vss vss nmos_slvt l=20n nfin=1 m=8 $ stacked: the upper device cuts DIBL as dn moves
-Nsn2 dn t2 c2 vss nmos_lvt l=20n nfin=2 $ 1 to xn (raises the threshold)
-Nsp2 dp tb2 c2 vss nmos_lvt l=20n nfin=2 $ 0 to xp
-
-* bit 3
-Nib3 tb3 t3 vss vss nmos_lvt l=20n nfin=1 $ complement for the xp switch
-Npib3 tb3 t3 vdd vdd pmos_lvt l=20n nfin=1 $ complement for the xp switch
-Nu3 c3 vt s3 vss nmos_slvt l=20n nfin=1 m=16 $ 8 unit(s) of 2 fins
-Nv3 s3 vt vss vss nmos_slvt l=20n nfin=1 m=16 $ stacked: the upper device cuts DIBL as dn moves
-Nsn3 dn t3 c3 vss nmos_lvt l=20n nfin=4 $ 1 to xn (raises the threshold)
-Nsp3 dp tb3 c3 vss nmos_lvt l=20n nfin=4 $ 0 to xp
-
-* bit 4
-Nib4 tb4 t4 vss vss nmos_lvt l=20n nfin=1 $ complement for the xp switch
-Npib4 tb4 t4 vdd vdd pmos_lvt l=20n nfin=1 $ complement for the xp switch
-Nu4 c4 vt s4 vss nmos_slvt l=20n nfin=1 m=32 $ 16 unit(s) of 2 fins
-Nv4 s4 vt vss vss nmos_slvt l=20n nfin=1 m=32 $ stacked: the upper device cuts DIBL as dn moves
-Nsn4 dn t4 c4 vss nmos_lvt l=20n nfin=8 $ 1 to xn (raises the threshold)
-Nsp4 dp tb4 c4 vss nmos_lvt l=20n nfin=8 $ 0 to xp
-
-* bit 5
-Nib5 tb5 t5 vss vss nmos_lvt l=20n nfin=1 $ complement for the xp switch
-Npib5 tb5 t5 vdd vdd pmos_lvt l=20n nfin=1 $ complement for the xp switch
-Nu5 c5 vt s5 vss nmos_slvt l=20n nfin=1 m=64 $ 32 unit(s) of 2 fins
-Nv5 s5 vt vss vss nmos_slvt l=20n nfin=1 m=64 $ stacked: the upper device cuts DIBL as dn moves
-Nsn5 dn t5 c5 vss nmos_lvt l=20n nfin=16 $ 1 to xn (raises the threshold)
-Nsp5 dp tb5 c5 vss nmos_lvt l=20n nfin=16 $ 0 to xp
+* auxiliary pair, a copy of the sampler's input pair and tail
+Nan xn gp atail vss nmos_lvt l=20n nfin=8 $ same as the input device, so the gain ratio is about 1
+Nap xp gn atail vss nmos_lvt l=20n nfin=8 $ as Nan
+Nat atail clk vss vss nmos_lvt l=20n nfin=16 $ same as the sampler's tail, same current density
 
 * wire loads
-Cw1 pg vss {0.15f*cscale*wire_scale}
-Cw2 rm vss {0.15f*cscale*wire_scale}
-Cw3 vt vss {0.15f*cscale*wire_scale}
-Cw4 vdm vss {0.15f*cscale*wire_scale}
-Cw5 sx vss {0.15f*cscale*wire_scale}
-Cw6 dn vss {0.15f*cscale*wire_scale}
-Cw7 dp vss {0.15f*cscale*wire_scale}
-Cw8 en vss {0.15f*cscale*wire_scale}
-Cw9 ep vss {0.15f*cscale*wire_scale}
-Cw10 ckb vss {0.15f*cscale*wire_scale}
-Cw11 tb0 vss {0.15f*cscale*wire_scale}
-Cw12 c0 vss {0.15f*cscale*wire_scale}
-Cw13 s0 vss {0.15f*cscale*wire_scale}
-Cw14 tb1 vss {0.15f*cscale*wire_scale}
-Cw15 c1 vss {0.15f*cscale*wire_scale}
-Cw16 s1 vss {0.15f*cscale*wire_scale}
-Cw17 tb2 vss {0.15f*cscale*wire_scale}
-Cw18 c2 vss {0.15f*cscale*wire_scale}
-Cw19 s2 vss {0.15f*cscale*wire_scale}
-Cw20 tb3 vss {0.15f*cscale*wire_scale}
-Cw21 c3 vss {0.15f*cscale*wire_scale}
-Cw22 s3 vss {0.15f*cscale*wire_scale}
-Cw23 tb4 vss {0.15f*cscale*wire_scale}
-Cw24 c4 vss {0.15f*cscale*wire_scale}
-Cw25 s4 vss {0.15f*cscale*wire_scale}
-Cw26 tb5 vss {0.15f*cscale*wire_scale}
-Cw27 c5 vss {0.15f*cscale*wire_scale}
-Cw28 s5 vss {0.15f*cscale*wire_scale}
+Cw1 b0 vss {0.15f*cscale*wire_scale}
+Cw2 b1 vss {0.15f*cscale*wire_scale}
+Cw3 b2 vss {0.15f*cscale*wire_scale}
+Cw4 b3 vss {0.15f*cscale*wire_scale}
+Cw5 b4 vss {0.15f*cscale*wire_scale}
+Cw6 b5 vss {0.15f*cscale*wire_scale}
+Cw7 up0 vss {0.15f*cscale*wire_scale}
+Cw8 up1 vss {0.15f*cscale*wire_scale}
+Cw9 up2 vss {0.15f*cscale*wire_scale}
+Cw10 up3 vss {0.15f*cscale*wire_scale}
+Cw11 up4 vss {0.15f*cscale*wire_scale}
+Cw12 up5 vss {0.15f*cscale*wire_scale}
+Cw13 zp vss {0.15f*cscale*wire_scale}
+Cw14 un0 vss {0.15f*cscale*wire_scale}
+Cw15 un1 vss {0.15f*cscale*wire_scale}
+Cw16 un2 vss {0.15f*cscale*wire_scale}
+Cw17 un3 vss {0.15f*cscale*wire_scale}
+Cw18 un4 vss {0.15f*cscale*wire_scale}
+Cw19 un5 vss {0.15f*cscale*wire_scale}
+Cw20 zn vss {0.15f*cscale*wire_scale}
+Cw21 gp vss {0.15f*cscale*wire_scale}
+Cw22 gn vss {0.15f*cscale*wire_scale}
+Cw23 atail vss {0.15f*cscale*wire_scale}
 .ends

@@ -16,8 +16,9 @@ EDGE = 10e-12
 BIAS = 50e-6
 STEP = 2e-12
 CHANGE_PHASE = 100e-12
-
 RAMP = 50e-12
+# Trapezoidal integration stalls in the sampler at ff (timestep too small near 1 ns), gear does not.
+OPTIONS = ".options method=gear\n"
 
 Sweep = namedtuple("Sweep", "delays supply_ma log")
 
@@ -90,7 +91,7 @@ def control_sources(schedule, skew=None):
 
 
 def pi_chain(prefix="pd"):
-    """pi, clkbuf, two samplers on each of ck and ckb, the divider on ckx."""
+    """pi, clkbuf, two samplers with their trim DACs at code 32 on each of ck and ckb, the divider on ckx."""
     ctl = " ".join(f"c{bit}" for bit in range(18))
     text = (f"Xpi ck_i ck_ib ck_q ck_qb {ctl} pi_p pi_n vbn vdd_pi 0 pi\n"
             "Xbuf pi_p pi_n ck ckb ckx vdd_load 0 clkbuf\n")
@@ -99,6 +100,7 @@ def pi_chain(prefix="pd"):
             name = f"{clock}{index}"
             text += (f"Xs{name} data_p data_n {clock} so{name}p so{name}n sx{name}p sx{name}n "
                      f"vdd_load 0 sampler\n"
+                     f"Xt{name} 0 0 0 0 0 vdd_load {clock} sx{name}p sx{name}n vbn vdd_load 0 trim_dac\n"
                      f"Cso{name}p so{name}p 0 {{1f*cscale}}\nCso{name}n so{name}n 0 {{1f*cscale}}\n")
     divider, outputs = divider_instance("ckx", prefix)
     return text + divider, outputs
@@ -120,7 +122,9 @@ def supplies():
     ramp = f"pwl(0 0 {RAMP:g} {supply_voltage():g})"
     return ("* supplies, the interpolator on its own\n"
             f"Vdd_pi vdd_pi 0 {ramp}\nVdd_load vdd_load 0 {ramp}\nVdd_bias vdd_bias 0 {ramp}\n"
-            f"Vdd vdd 0 {ramp}\nVdata_p data_p 0 0.51\nVdata_n data_n 0 0.49\n")
+            "* sampler data, held, from 50 ohm so the kickback has somewhere to go\n"
+            "Vdata_p data_ps 0 0.51\nRdata_p data_ps data_p 50\n"
+            "Vdata_n data_ns 0 0.49\nRdata_n data_ns data_n 50\n")
 
 
 def crossings(time, value, level, rising=True):
@@ -142,20 +146,24 @@ def unwrap(raw):
     return np.array(delays)
 
 
-def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase"):
-    """Step the codes 0..63 and back to 0, each for a few cycles, and return the ck delay of every code."""
+def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measured=tuple(range(64))):
+    """Step through the measured codes and back to the first, each for a few cycles, and return their ck delays."""
     if len(words) != 64:
         raise ValueError("64 control words are needed")
-    hold = cycles * PERIOD + PERIOD / 64
+    measured = list(measured)
+    if not measured or len(set(measured)) != len(measured) or not all(0 <= code < 64 for code in measured):
+        raise ValueError("measured codes must be distinct codes 0..63")
+    stride = (measured[1] - measured[0]) % 64 if len(measured) > 1 else 1
+    hold = cycles * PERIOD + stride * PERIOD / 64
     # Each change lands half a cycle from the rank clock edge of the code before, which
-    # moves a 64th of a period a code. Code 0 is taken again at the end, once settled.
-    codes = list(range(64)) + [0]
+    # moves a 64th of a period a code. The first code is taken again at the end, once settled.
+    codes = measured + measured[:1]
     changes = [settle * PERIOD + index * hold + CHANGE_PHASE for index in range(len(codes))]
     schedule = [(0.0, words[0])] + [(time, words[code]) for time, code in zip(changes[1:], codes[1:])]
     stop = changes[-1] + hold
     chain, _ = pi_chain()
     deck = (preamble + supplies() + bench_clocks() + bias() + control_sources(schedule) + chain
-            + "* run\n"
+            + "* run\n" + OPTIONS
             + f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic\n"
             f".meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={stop:.4e}\n"
             ".control\nset wr_singlescale\nrun\n"
@@ -176,7 +184,7 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase"):
         if len(before) == 0:
             raise spice.SpiceError(f"code {code}: no bench clock edge before ck")
         raw[code] = inside[-1] - before[-1]
-    return Sweep(unwrap(np.array([raw[code] for code in range(64)])), supply, log)
+    return Sweep(unwrap(np.array([raw[code] for code in measured])), supply, log)
 
 
 def read_columns(path, count):

@@ -5,6 +5,8 @@ is enough: a bench-side accumulator (a capacitor fed by a behavioural current th
 latch output) moves the input after every decision, by a step that halves each time.
 """
 
+from pathlib import Path
+
 import numpy as np
 
 from flexreach import spice
@@ -12,7 +14,7 @@ from flexreach import spice
 PERIOD = 156.25e-12
 COMMON = 0.525
 SOURCE_OHMS = 50
-LOAD = "{1f*cscale}"
+LOAD = "{0.15f*cscale*wire_scale}"
 BITS = 6
 
 # accumulator: 1 pF, update pulses 20 ps wide with 2 ps ramps, 55 ps after the clock edge
@@ -21,48 +23,59 @@ UPDATE_DELAY = 55e-12
 UPDATE_WIDTH = 20e-12
 UPDATE_RAMP = 2e-12
 
+# clock cycles after the start before the first measured decision, while the clock buffer
+# settles from its initial conditions
+START = 5
+
 # the decision instant accumulator holds time as volts, 1 V a nanosecond
 VOLTS_PER_SECOND = 1e9
 
 
 # deck parts
 
-def clock_drive():
-    """6.4 GHz sine through 50 ohm into an inverter chain, giving a rail-to-rail clk on its own supply."""
-    return "\n".join([
-        ".subckt sampler_bench_clock in out vdd vss",
-        "Nn1 a in vss vss nmos_lvt l=20n nfin=2",
-        "Np1 a in vdd vdd pmos_lvt l=20n nfin=2",
-        "Nn2 b a vss vss nmos_lvt l=20n nfin=4",
-        "Np2 b a vdd vdd pmos_lvt l=20n nfin=4",
-        "Nn3 c b vss vss nmos_lvt l=20n nfin=8",
-        "Np3 c b vdd vdd pmos_lvt l=20n nfin=8",
-        "Nn4 out c vss vss nmos_lvt l=20n nfin=8",
-        "Np4 out c vdd vdd pmos_lvt l=20n nfin=8",
-        "Ca a vss {0.15f*cscale*wire_scale}",
-        "Cb b vss {0.15f*cscale*wire_scale}",
-        "Cc c vss {0.15f*cscale*wire_scale}",
-        ".ends",
-        "Vclock_supply vddck 0 {vdd}",
-        f"Vclock clock_source 0 SIN({{vdd/2}} 0.2 {1 / PERIOD:.6g} 0 0 -90)",
-        f"Rclock clock_source clock_in {SOURCE_OHMS}",
-        "Xclock clock_in clk vddck 0 sampler_bench_clock",
-    ])
+def clock_drive(clock="clk", clock_bar="clk_b"):
+    """The project's clock buffer on a 6.4 GHz differential sine through 50 ohm a side.
+
+    Every transient starts from initial conditions (uic), because at an operating point the
+    AC-coupled buffer sits at its trip point and the flops behind it are metastable. The coupled
+    nodes start near the trip point and the sine starts 45 degrees into its cycle, so that the
+    buffer never starts on a balanced input.
+    """
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += [
+            f"Vclock_{side} clock_source_{side} 0 SIN(0.5 {sign * 0.2:g} {1 / PERIOD:.6g} 0 0 45)",
+            f"Rclock_{side} clock_source_{side} clock_in_{side} {SOURCE_OHMS}",
+            f".ic v(xclock.a{side})={{0.48*vdd}}",
+        ]
+    lines += [
+        f"Xclock clock_in_p clock_in_n {clock} {clock_bar} clock_divider vdd 0 clkbuf",
+        f"Cclock_divider clock_divider 0 {LOAD}",
+    ]
+    return "\n".join(lines)
 
 
 def default_drive():
-    """Bench clock, one sampler with its trim DAC, the bias reference and a 1 fF load on each output."""
+    """Clock buffer, one sampler with its trim DAC, the bias reference, and the deserialiser's
+    input stage on outp (data even, retimed on the falling clock edge).
+
+    The load is the deserialiser's retiming flop, taken from deser.sp, and not the whole deserialiser with its divider: those switch every cycle and tripled the
+    cost of the trim sweep without touching the sampler's output node.
+    """
     return "\n".join([
-        clock_drive(),
         "Vdd vdd 0 {vdd}",
+        clock_drive(),
         "Vbias_supply vddb 0 {vdd}",
         "Ibias vddb vbn 50u",
         "Nref1 vbn vbn vref 0 nmos_lvt l=20n nfin=2 m=4",
         "Nref2 vref vbn 0 0 nmos_lvt l=20n nfin=2 m=4",
+        ".ic v(vbn)=0.42 v(vref)=0.1",
         "Xsampler inp inn clk outp outn xp xn vdd 0 sampler",
         "Xtrim t0 t1 t2 t3 t4 t5 clk xp xn vbn vdd 0 trim_dac",
-        f"Cload_p outp 0 {LOAD}",
-        f"Cload_n outn 0 {LOAD}",
+        "Xretime outp clk_b retimed vdd 0 deser_rise",
+        f"Cwire_p outp 0 {LOAD}",
+        f"Cwire_n outn 0 {LOAD}",
+        f"Cwire_retimed retimed 0 {LOAD}",
     ])
 
 
@@ -126,7 +139,7 @@ def accumulator(sign):
 
 def transient(stop, vectors, name):
     return "\n".join([
-        f".tran 0.5p {stop:.6e} 0 1p",
+        f".tran 0.5p {stop:.6e} 0 1p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -154,7 +167,7 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def clock_edges(folder, preamble, drive, reference="clk", cycles=8):
+def clock_edges(folder, preamble, drive, reference="clk", cycles=START + 4):
     """Rising 50 % crossings of the reference clock with the inputs held at the common mode."""
     deck = preamble + "\n".join([
         drive,
@@ -207,13 +220,13 @@ def clock_to_output(time, clock, outp, outn, vdd, start):
     return np.array(delays)
 
 
-def clock_to_q(folder, preamble, drive, phase, amplitude, cycles=10, name="clock_to_q"):
+def clock_to_q(folder, preamble, drive, phase, amplitude, cycles=4, name="clock_to_q"):
     """Worst clock-to-output delay with the input alternating +-amplitude each cycle, and supply power.
 
     The input changes half a period after each decision, through 50 ohm with 10 ps edges.
     The power is the mean of the source Vdd over whole cycles.
     """
-    first = 3
+    first = START
     points_p, points_n = [(0.0, COMMON - amplitude / 2)], [(0.0, COMMON + amplitude / 2)]
     sign = -1
     for k in range(first - 1, first + cycles + 1):
@@ -259,9 +272,9 @@ def charge_per_volt(time, current, segments):
     return values
 
 
-def input_capacitance(folder, preamble, drive, phase, ramp=40e-3, cycles=8):
+def input_capacitance(folder, preamble, drive, phase, ramp=40e-3, cycles=4):
     """Mean input capacitance of each side, clocked, at code 32: each side in turn ramps up and back down."""
-    first = 2
+    first = START
     start = phase + first * PERIOD + PERIOD / 2
     span = cycles * PERIOD
     segments = []
@@ -292,35 +305,36 @@ def input_capacitance(folder, preamble, drive, phase, ramp=40e-3, cycles=8):
 
 # threshold search
 
-def threshold_sweep(folder, preamble, drive, phase, codes, nominal_step, first=(12e-3, 12), later=(1e-3, 6),
-                    settle=3, name="sweep"):
+def threshold_sweep(folder, preamble, drive, phase, codes, nominal_step, first=(12e-3, 12), later=(0.3e-3, 4),
+                    idle=2, name="sweep"):
     """Thresholds, in volts, for codes taken in order within one transient.
 
     The first code is searched around (code - 32) x nominal_step with a wide window. Each later
-    search starts from the previous result plus the nominal step times the code change, with a
-    narrow window, so a code costs only later[1] + settle cycles. The DAC's cascode nodes take a
-    few cycles to settle after a code change, and a search that starts sooner drifts by up to
-    half a step. A search that ends at the edge of its window raises.
+    search starts from the previous result plus the nominal step times the code change, and
+    takes later[1] decisions in a window of about +-2 x later[0]. The code changes right after
+    the previous code's last update, idle + 1 clock cycles before its own first decision. With
+    fewer than two idle cycles the steps alternate by up to 0.45 mV at tt, because the DAC's
+    gates are still settling. A search that ends at the edge of its window raises, because the
+    step then lies outside the window.
     """
     codes = list(codes)
     if not codes:
         raise ValueError("no codes")
-    start_cycle = 3
+    settle = UPDATE_DELAY + UPDATE_WIDTH + 5e-12
+    edge = phase + START * PERIOD
     update_edges, step_list, changes, base, marks = [], [], [], [(0.0, 0.0)], []
-    cycle = start_cycle
     for index, code in enumerate(codes):
         first_step, steps = first if index == 0 else later
         centre = (code - 32) * nominal_step if index == 0 else (code - codes[index - 1]) * nominal_step
-        begin = phase + (cycle + settle - 1) * PERIOD
-        change = phase + (cycle - 1) * PERIOD + UPDATE_DELAY + UPDATE_WIDTH + 5e-12
-        changes.append((0.0 if index == 0 else change, code))
-        base += [(change, base[-1][1]), (change + 5e-12, base[-1][1] + centre)]
+        change = 0.0 if index == 0 else edge - (idle + 1) * PERIOD + settle
+        changes.append((change, code))
+        base += [(change + 1e-12, base[-1][1]), (change + 6e-12, base[-1][1] + centre)]
         for k in range(steps):
-            update_edges.append(begin + k * PERIOD)
+            update_edges.append(edge + k * PERIOD)
             step_list.append(first_step / 2 ** k)
-        end = begin + (steps - 1) * PERIOD + UPDATE_DELAY + UPDATE_WIDTH + 2e-12
-        marks.append((change, end, first_step, steps))
-        cycle += steps + settle
+        last = edge + (steps - 1) * PERIOD
+        marks.append((change + 6e-12, last + settle, first_step, steps))
+        edge = last + (idle + 1) * PERIOD
     stop = marks[-1][1] + 5e-12
     deck = preamble + "\n".join([
         drive,
@@ -339,13 +353,13 @@ def threshold_sweep(folder, preamble, drive, phase, codes, nominal_step, first=(
     time, columns = spice.read_vectors(folder / f"{name}.txt", ["v(acc)", "v(base)"])
     total = columns["v(acc)"] + columns["v(base)"]
     results = []
-    for code, (change, end, first_step, steps) in zip(codes, marks):
-        before = float(np.interp(change + 20e-12, time, total))
+    for code, (start, end, first_step, steps) in zip(codes, marks):
+        before = float(np.interp(start + 1e-12, time, total))
         after = float(np.interp(end, time, total))
         window = 2 * first_step - 1.5 * first_step / 2 ** (steps - 1)
         if abs(after - before) >= window:
             raise spice.SpiceError(f"threshold at code {code} lies outside its search window "
-                                   f"({before * 1e3:.2f} +- {2 * first_step * 1e3:.1f} mV)")
+                                   f"({before * 1e3:.2f} +- {2 * first_step * 1e3:.2f} mV)")
         results.append(after)
     return results
 
@@ -367,7 +381,7 @@ def trim_figures(thresholds):
 # decision instant
 
 def decision_offset(folder, preamble=None, drive=None, reference="clk", amplitude=40e-3, edge=15e-12,
-                    first_step=16e-12, steps=11):
+                    first_step=16e-12, steps=10):
     """Decision instant of the sampler after the reference clock's rising 50 % crossing, in seconds.
 
     The drive text instantiates the clock source and the sampler. It must connect the sampler
@@ -381,7 +395,7 @@ def decision_offset(folder, preamble=None, drive=None, reference="clk", amplitud
     if drive is None:
         drive = default_drive()
     phase = clock_edges(folder, preamble, drive, reference)
-    first = 4
+    first = START + 1
     edges = edge_times(phase, first, steps + 1, every=2)
     gate, ramp = [(0.0, 0.0)], [(0.0, 0.0)]
     for clock in edges:

@@ -15,6 +15,11 @@ OSDI = PDK_ROOT / "asap7/models/osdi/bsimcmg.osdi"
 # log lines that void a run even when ngspice exits with 0
 FATAL = re.compile(r"(^|\s)(error|fatal|aborted|timestep too small|singular matrix|"
                    r"could not find|unknown subckt|no such|failed)", re.IGNORECASE)
+# Notes that ngspice prints while it steps gmin or the sources towards an operating point. They
+# void nothing once the stepping ends with a solution, which a latch's symmetric state often needs.
+STEPPING = re.compile(r"warning: (singular matrix|dynamic gmin stepping failed|true gmin stepping failed)",
+                      re.IGNORECASE)
+STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 BENIGN = re.compile(r"warning: model issue|^\s*$", re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
 
@@ -61,6 +66,8 @@ def run(deck, folder, name):
     text = log.read_text(errors="replace") if log.exists() else ""
     text += result.stdout.decode(errors="replace")
     bad = [line for line in text.splitlines() if FATAL.search(line) and not BENIGN.search(line)]
+    if STEPPING_DONE.search(text):
+        bad = [line for line in bad if not STEPPING.search(line)]
     if result.returncode != 0 or bad:
         raise SpiceError(f"{path}: exit {result.returncode}; " + "; ".join(bad[:5]))
     return text

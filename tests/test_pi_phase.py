@@ -79,19 +79,18 @@ def test_pulse_widths_find_a_runt():
 
 
 def test_slips_on_a_steady_and_a_slipped_divider():
-    steady = 10e-12 + 4 * PERIOD * np.arange(20) + 2e-12 * np.sin(np.arange(20))
-    assert pi_glitch.slips(steady, 4) == 0
-    slipped = steady.copy()
-    slipped[8:] += PERIOD
-    assert pi_glitch.slips(slipped, 4) == 1
-    early = steady.copy()
-    early[12:] -= 2 * PERIOD
-    assert pi_glitch.slips(early, 4) == 1
+    clock = 5e-12 + PERIOD * np.arange(80) + 20e-12 * np.arange(80) / 80
+    steady = clock[::4][1:] + 30e-12
+    assert pi_glitch.slips(steady, clock, 4) == 0
+    slipped = np.sort(np.append(steady, steady[6] + 2 * PERIOD))
+    assert pi_glitch.slips(slipped, clock, 4) == 2
+    missing = np.delete(steady, 9)
+    assert pi_glitch.slips(missing, clock, 4) == 1
 
 
 def test_slips_reject_a_dead_divider():
     with pytest.raises(ValueError):
-        pi_glitch.slips(np.array([1e-9]), 4)
+        pi_glitch.slips(np.array([1e-9]), np.arange(10) * PERIOD, 4)
 
 
 def test_skew_groups_both_orders(monkeypatch):

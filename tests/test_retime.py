@@ -1,0 +1,138 @@
+"""Timing measurements of the retime bench on signals with known answers."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import retime  # noqa: E402
+
+PERIOD = 100e-12
+
+
+def square(time, rise, fall, period):
+    phase = np.mod(time - rise, period)
+    return np.where(phase < fall - rise, 1.0, 0.0)
+
+
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    volts = np.array([0.0, 1.0, 1.0, 0.0])
+    assert retime.crossings(time, volts, 0.25, True) == pytest.approx([0.25])
+    assert retime.crossings(time, volts, 0.25, False) == pytest.approx([2.75])
+
+
+def test_duty_cycle_of_a_known_clock():
+    time = np.arange(0, 20 * PERIOD, 0.1e-12)
+    volts = square(time, 10e-12, 40e-12, PERIOD)
+    assert retime.duty(time, volts, 0.5, 2 * PERIOD) == pytest.approx(0.30, abs=0.005)
+
+
+def test_retime_window_known_answer():
+    fires = np.arange(10) * PERIOD
+    clocks = fires + 50e-12
+    # bit k changes 20 ps after its firing, so setup is 30 ps and hold 70 ps
+    data = fires[1:-1] + 20e-12
+    setup, hold, count = retime.retime_window(fires, data, clocks, PERIOD)
+    assert setup == pytest.approx(30e-12)
+    assert hold == pytest.approx(70e-12)
+    assert count == len(data)
+
+
+def test_retime_window_takes_the_worst_in_either_order():
+    fires = np.arange(10) * PERIOD
+    clocks = fires + 50e-12
+    late = fires[1:-1] + np.where(np.arange(8) % 2, 20e-12, 35e-12)
+    early = fires[1:-1] + np.where(np.arange(8) % 2, 35e-12, 20e-12)
+    for data in (late, early):
+        setup, hold, _ = retime.retime_window(fires, data, clocks, PERIOD)
+        assert setup == pytest.approx(15e-12)
+        assert hold == pytest.approx(70e-12)
+
+
+def test_late_decision_shows_as_negative_setup():
+    fires = np.arange(10) * PERIOD
+    clocks = fires + 50e-12
+    data = fires[1:-1] + 20e-12
+    data[3] = fires[4] + 60e-12
+    setup, _, _ = retime.retime_window(fires, data, clocks, PERIOD)
+    assert setup == pytest.approx(-10e-12)
+
+
+def test_no_transition_fails():
+    fires = np.arange(10) * PERIOD
+    with pytest.raises(ValueError):
+        retime.retime_window(fires, np.array([]), fires + 50e-12, PERIOD)
+
+
+def test_glitch_fails():
+    fires = np.arange(10) * PERIOD
+    data = np.array([fires[3] + 20e-12, fires[3] + 25e-12])
+    with pytest.raises(ValueError):
+        retime.retime_window(fires, data, fires + 50e-12, PERIOD)
+
+
+def test_capture_window_known_answer():
+    captures = np.array([100e-12, 300e-12])
+    data = np.array([60e-12, 180e-12, 280e-12, 390e-12])
+    setup, hold = retime.capture_window(captures, data)
+    assert setup == pytest.approx(20e-12)
+    assert hold == pytest.approx(80e-12)
+
+
+def words(decided, first, count):
+    """q values in the fixed order for captures whose q_de3 holds de bit first + 4 * row."""
+    out = {}
+    for name, shift in retime.WORD_ORDER.items():
+        out[name] = np.array([[decided[name][first + 4 * row + shift - (3 - bit)] for bit in range(4)]
+                              for row in range(count)])
+    return out
+
+
+def random_streams(seed=1):
+    generator = np.random.default_rng(seed)
+    return {name: {index: int(generator.integers(2)) for index in range(40)} for name in retime.STREAMS}
+
+
+def test_word_order_clean():
+    decided = random_streams()
+    assert retime.word_errors(words(decided, 10, 5), decided) == (0, 0, 5)
+
+
+def test_word_order_catches_a_stream_one_bit_off():
+    decided = random_streams()
+    q_values = words(decided, 10, 5)
+    shifted = {index - 1: bit for index, bit in decided["eo"].items()}
+    q_values["eo"] = words({**decided, "eo": shifted}, 10, 5)["eo"]
+    errors, _, _ = retime.word_errors(q_values, decided)
+    assert errors > 0
+
+
+def test_word_order_catches_a_slip():
+    decided = random_streams()
+    q_values = words(decided, 10, 5)
+    later = words(decided, 12, 5)
+    for name in q_values:
+        q_values[name][3:] = later[name][2:4]
+    _, slips, _ = retime.word_errors(q_values, decided)
+    assert slips > 0
+
+
+def test_word_order_skips_a_capture_older_than_the_streams():
+    decided = random_streams()
+    q_values = words(decided, 6, 5)
+    for name in q_values:
+        q_values[name][0] = [1, 0, 0, 1]
+    # the first word holds edge and data odd bits 2 to 5, before the first decided firing
+    later = {name: {index: bit for index, bit in bits.items() if index >= 4} for name, bits in decided.items()}
+    assert retime.word_errors(q_values, later) == (0, 0, 4)
+
+
+def test_constant_outputs_fail_the_word_order():
+    decided = random_streams()
+    q_values = {name: np.zeros((5, 4), dtype=int) for name in retime.STREAMS}
+    errors, _, checked = retime.word_errors(q_values, decided)
+    assert checked > 0
+    assert errors > 0
