@@ -8,13 +8,14 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import measure, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
+from flexreach import lane, measure, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
 
-UI = 78.125e-12
-PERIOD = 2 * UI
+UI = lane.UI
 EDGE = 15e-12
 RAMP = 200e-12
 START = 1.5e-9
+# trapezoidal integration stalls on the bias node at clock edges
+OPTIONS = ".options method=gear"
 TRIM = 32
 BOOST = {"long": 6, "short": 0}
 PATTERN = prbs.prbs7(127)
@@ -25,7 +26,7 @@ SETTLE_BITS = 32
 COMPARE_WORDS = 32
 TAIL_BITS = 16
 
-STREAMS = ("de", "do", "ee", "eo")
+STREAMS = lane.STREAMS
 CODE_STRIDE = 4
 STEP = 2e-12
 
@@ -61,6 +62,15 @@ def bench_clocks():
     for name, phase in (("ck_i", 0), ("ck_q", -90), ("ck_ib", 180), ("ck_qb", 90)):
         lines.append(f"V{name} {name}_src 0 SIN(0.5 0.2 6.4G 0 0 {phase})")
         lines.append(f"R{name} {name}_src {name} 50")
+    return "\n".join(lines)
+
+
+def buffer_clocks():
+    """Sines standing in for the interpolators' outputs: 0.45 V common mode, 0.2 Vpp a side, 200 ohm."""
+    lines = []
+    for name, phase in (("pid_p", 0), ("pid_n", 180), ("pie_p", -90), ("pie_n", 90)):
+        lines.append(f"V{name} {name}_src 0 SIN(0.45 0.1 6.4G 0 0 {phase})")
+        lines.append(f"R{name} {name}_src {name} 200")
     return "\n".join(lines)
 
 
@@ -104,7 +114,11 @@ def statics(boost, cal):
 
 
 def characterise_eye(channel, folder, vcm):
-    """Eye at the sampler input, the front end loaded by the samplers and deserialisers, clocked by the bench clocks."""
+    """Eye at the sampler input, the front end loaded by the samplers and their retiming flip-flops.
+
+    The clock buffers are driven at the interpolators' output level from 200 ohm. The interpolators
+    themselves would double the cost of this run and play no part in the eye.
+    """
     bits = prbs.prbs7(CHARACTERISE_BITS)
     stop = START + len(bits) * UI
     # Each sampler output carries the deserialiser's retiming flip-flop, the only part of it that
@@ -114,15 +128,20 @@ def characterise_eye(channel, folder, vcm):
         back.append(f"Xs{stream} samp_p samp_n {clock} o{stream} ob{stream} x{stream}p x{stream}n vdd 0 sampler")
         back.append(f"Xt{stream} {bus(f'trim_{stream}', 6)} {clock} x{stream}p x{stream}n ibias vdd 0 trim_dac")
         back.append(f"Xr{stream} o{stream} {retime} r{stream} vdd 0 deser_rise")
+        back += [f"Cw{net} {net} 0 {{1f*cscale*wire_scale}}" for net in (f"o{stream}", f"ob{stream}", f"r{stream}")]
     deck = spice.preamble("* lane characterisation: eye at the sampler input",
                           ["circuits/ctle.sp", f"channels/{channel}.sp"])
     deck += "\n".join([
-        supplies(vcm, "vcm"), bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
+        supplies(vcm, "vcm"), buffer_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
         "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd 0 ctle",
-        "Xckd ck_i ck_ib ckd ckdb ckdx vdd 0 clkbuf",
-        "Xcke ck_q ck_qb cke ckeb ckex vdd 0 clkbuf",
+        "Xckd pid_p pid_n ckd ckdb ckdx vdd 0 clkbuf",
+        "Xcke pie_p pie_n cke ckeb ckex vdd 0 clkbuf",
         *back,
+        # the lane's estimated routes
+        *[f"Cw{net} {net} 0 {{2f*cscale*wire_scale}}" for net in ("samp_p", "samp_n", "ckd", "ckdb", "cke", "ckeb")],
+        *[f"Cw{net} {net} 0 {{1f*cscale*wire_scale}}" for net in ("vcm", "ckdx", "ckex")],
+        OPTIONS,
         f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
         ".control",
         "set wr_singlescale",
@@ -148,31 +167,7 @@ def code_delays(table):
     measured = list(range(0, 64, CODE_STRIDE))
     preamble = spice.preamble("* decision instant against code")
     delays = pi_phase.sweep(spice.run_folder("pi_phase"), preamble, table, measured=measured).delays
-    codes = measured + [64]
-    delays = np.append(delays, delays[0] + PERIOD)
-    if np.any(np.diff(delays) <= 0):
-        raise RuntimeError("measured code delays do not rise with code")
-    return np.interp(np.arange(64), codes, delays)
-
-
-def wrap(delta, period):
-    """delta folded into [-period/2, period/2)."""
-    return (delta + period / 2) % period - period / 2
-
-
-def choose_codes(decision, centre):
-    """Data code whose decision instant sits nearest the eye centre, and the edge code the logic pairs with it.
-
-    decision[code] is the data-even sampler's decision instant after ck_i's rising crossing. The odd
-    samplers fire on the falling edge one UI later, so the data code is judged modulo one UI. The
-    logic always runs the edge interpolator 16 codes (half a UI) after the data one, and so does this bench.
-    """
-    decision = np.asarray(decision)
-    data_miss = np.abs(wrap(decision - centre, UI))
-    code_d = int(np.argmin(data_miss))
-    code_e = (code_d + 16) % 64
-    edge_miss = wrap(decision[code_e] - decision[code_d] - UI / 2, PERIOD)
-    return code_d, code_e, data_miss[code_d], edge_miss
+    return lane.interpolate_delays(measured, delays)
 
 
 def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
@@ -189,6 +184,9 @@ def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
         "+ boost0 boost1 boost2 cal",
         f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)}",
         f"+ {outputs} ck1g6 vdd 0 rx_lane",
+        # the logic's inputs
+        *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in outputs.split() + ["ck1g6"]],
+        OPTIONS,
         f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
         ".control",
         "set wr_singlescale",
@@ -202,23 +200,14 @@ def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
 
 
 def recover(time, columns, vdd, settle):
-    """Data and edge bits in time order from the 16 outputs, captured on ck1g6's rising edges.
-
-    Within a capture the samples run, 39 ps apart, ee0 do0 eo0 de0 ee1 do1 ... eo3 de3, so data
-    bits sit at odd places and each is followed by its edge sample (de3's is the next word's ee0).
-    """
+    """Data and edge bits in time order from the 16 outputs, captured on ck1g6's rising edges."""
     names = [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
     lines = np.column_stack([columns[name] for name in names])
     keep = time >= settle
     words = measure.sample_bus(time[keep], columns["v(ck1g6)"][keep], lines[keep], vdd / 2, "rise")
     if len(words) < COMPARE_WORDS + 1:
         raise RuntimeError(f"only {len(words)} words after settling")
-    samples = []
-    for word in words[:COMPARE_WORDS]:
-        stream = dict(zip(STREAMS, (word[0:4], word[4:8], word[8:12], word[12:16])))
-        for index in range(4):
-            samples += [int(stream[name][index]) for name in ("ee", "do", "eo", "de")]
-    return samples[1::2], samples[2::2]
+    return lane.unpack_words(words[:COMPARE_WORDS])
 
 
 def main():
@@ -237,7 +226,7 @@ def main():
     crossing = code_delays(table)
     aperture = sampler_timing.decision_offset(spice.run_folder("aperture"))
     decision = crossing + aperture
-    code_d, code_e, miss_d, miss_e = choose_codes(decision, centre)
+    code_d, code_e, miss_d, miss_e = lane.choose_codes(decision, centre)
     print(f"# eye centre {centre * 1e12:.1f} ps modulo one UI, from a front-end run of {CHARACTERISE_BITS} bits")
     print(f"# sampler decision {aperture * 1e12:.1f} ps after its clock; code {code_d} places data "
           f"{miss_d * 1e12:.1f} ps from the centre, and code {code_e} places edge {miss_e * 1e12:+.1f} ps "

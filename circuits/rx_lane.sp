@@ -35,34 +35,37 @@ Xdeser_ee out_ee ckd ckd ckdb ck1g6 q_ee0 q_ee1 q_ee2 q_ee3 vdd vss deser
 Xdeser_eo out_eo ckdb ckd ckdb ck1g6 q_eo0 q_eo1 q_eo2 q_eo3 vdd vss deser
 
 * wire loads
-Cw_vcm vcm vss {0.15f*cscale*wire_scale}
-Cw_samp_p samp_p vss {0.15f*cscale*wire_scale}
-Cw_samp_n samp_n vss {0.15f*cscale*wire_scale}
-Cw_pid_p pid_p vss {0.15f*cscale*wire_scale}
-Cw_pid_n pid_n vss {0.15f*cscale*wire_scale}
-Cw_pie_p pie_p vss {0.15f*cscale*wire_scale}
-Cw_pie_n pie_n vss {0.15f*cscale*wire_scale}
-Cw_ckd ckd vss {0.15f*cscale*wire_scale}
-Cw_ckdb ckdb vss {0.15f*cscale*wire_scale}
-Cw_ckdx ckdx vss {0.15f*cscale*wire_scale}
-Cw_cke cke vss {0.15f*cscale*wire_scale}
-Cw_ckeb ckeb vss {0.15f*cscale*wire_scale}
-Cw_ckex ckex vss {0.15f*cscale*wire_scale}
-Cw_ck3g2 ck3g2 vss {0.15f*cscale*wire_scale}
-Cw_out_de out_de vss {0.15f*cscale*wire_scale}
-Cw_out_de_b out_de_b vss {0.15f*cscale*wire_scale}
+* Routes between blocks, estimated at about 0.13 fF a micron: the sampler input and clock buses
+* cross four samplers and four deserialisers (about 15 um), the other nets join neighbours (about
+* 7 um). ngspice with the kit's models also fails to converge on a clock edge into a bare output.
+Cw_samp_p samp_p vss {2f*cscale*wire_scale}
+Cw_samp_n samp_n vss {2f*cscale*wire_scale}
+Cw_ckd ckd vss {2f*cscale*wire_scale}
+Cw_ckdb ckdb vss {2f*cscale*wire_scale}
+Cw_cke cke vss {2f*cscale*wire_scale}
+Cw_ckeb ckeb vss {2f*cscale*wire_scale}
+Cw_vcm vcm vss {1f*cscale*wire_scale}
+Cw_pid_p pid_p vss {1f*cscale*wire_scale}
+Cw_pid_n pid_n vss {1f*cscale*wire_scale}
+Cw_pie_p pie_p vss {1f*cscale*wire_scale}
+Cw_pie_n pie_n vss {1f*cscale*wire_scale}
+Cw_ckdx ckdx vss {1f*cscale*wire_scale}
+Cw_ckex ckex vss {1f*cscale*wire_scale}
+Cw_ck3g2 ck3g2 vss {1f*cscale*wire_scale}
+Cw_out_de out_de vss {1f*cscale*wire_scale}
+Cw_out_de_b out_de_b vss {1f*cscale*wire_scale}
+Cw_out_do out_do vss {1f*cscale*wire_scale}
+Cw_out_do_b out_do_b vss {1f*cscale*wire_scale}
+Cw_out_ee out_ee vss {1f*cscale*wire_scale}
+Cw_out_ee_b out_ee_b vss {1f*cscale*wire_scale}
+Cw_out_eo out_eo vss {1f*cscale*wire_scale}
+Cw_out_eo_b out_eo_b vss {1f*cscale*wire_scale}
 Cw_xde_p xde_p vss {0.15f*cscale*wire_scale}
 Cw_xde_n xde_n vss {0.15f*cscale*wire_scale}
-Cw_out_do out_do vss {0.15f*cscale*wire_scale}
-Cw_out_do_b out_do_b vss {0.15f*cscale*wire_scale}
 Cw_xdo_p xdo_p vss {0.15f*cscale*wire_scale}
 Cw_xdo_n xdo_n vss {0.15f*cscale*wire_scale}
-Cw_out_ee out_ee vss {0.15f*cscale*wire_scale}
-Cw_out_ee_b out_ee_b vss {0.15f*cscale*wire_scale}
 Cw_xee_p xee_p vss {0.15f*cscale*wire_scale}
 Cw_xee_n xee_n vss {0.15f*cscale*wire_scale}
-Cw_out_eo out_eo vss {0.15f*cscale*wire_scale}
-Cw_out_eo_b out_eo_b vss {0.15f*cscale*wire_scale}
 Cw_xeo_p xeo_p vss {0.15f*cscale*wire_scale}
 Cw_xeo_n xeo_n vss {0.15f*cscale*wire_scale}
 .ends rx_lane

@@ -95,3 +95,128 @@ First review of the plan
      - minor
      - ``make budget`` lists both as misses with their cause.
      - Not yet covered: ``make budget`` is not built.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, without simulation, gave five more cases.
+Each was checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - Lock is the start of the last error-free stretch, with no minimum length, so a lane at
+       300 ppm that slips once an interpolator turn ends a 100,000-bit run with a short clean
+       tail and passes the error, bit and lock-time rows.
+     - serious
+     - The model bench must fail any run whose last error-free stretch is under 100,000 bits,
+       and count ``model.short_bits`` only inside it.
+     - Not yet covered: the model bench is not built.
+   * - R2-2
+     - Nothing fixed the launch edge of ``q_*`` against ``ck1g6``, so a launch on the capture
+       edge would violate hold in the logic while every row passed.
+     - serious
+     - ``q_*`` are launched on the falling edge of ``ck1g6`` and captured on the rising edge.
+       The lane bench measures the earliest and latest launch delay at every corner.
+     - Lane rows ``lane_q_delay_min`` (at least 10 ps) and ``lane_q_delay_max`` (at most
+       200 ps). The flow's input delays are not yet covered: the flow is not built.
+   * - R2-3
+     - The vcm divider charges the board's coupling capacitors through about 7.5 kohm, a 1.5 ms
+       time constant with 100 nF, so calibration right after power-up runs with the CTLE pair
+       nearly off and keeps wrong trims.
+     - serious
+     - A low-impedance precharge of vcm while ``rst_n`` is low, a stated largest coupling
+       capacitor and minimum reset time, and a start-up run from discharged capacitors.
+     - Not yet covered. The lane benches start with the coupling capacitors charged, so they
+       cannot show it.
+   * - R2-4
+     - The coding of the 18 interpolator lines, their polarity and the trim sign were not
+       written down, so an RTL decoder and a circuit that disagree could both pass their own
+       benches.
+     - serious
+     - The bit table and the trim sign are in the README's interface section. The ``pi``,
+       ``pi_glitch`` and ``lane`` benches take their control words from the RTL decoder by
+       simulation.
+     - ``tests/test_pi_decoder.py`` on the simulated table; benches ``pi`` and ``lane``.
+   * - R2-5
+     - A reset at code 32 while tracking would jump the interpolators to code 0 in one step, a
+       runt clock into the dividers and the register block.
+     - serious
+     - The phase accumulator and the interpolator registers are reset by ``cfg_rst_n`` only and
+       hold their code while ``rst_n`` is low, with a logic case that asserts ``rst_n`` at
+       code 32.
+     - Not yet covered: the loop logic is not built.
+
+Review of the first lane's additions
+------------------------------------
+
+The first lane added detail that the plan left open: the bias distribution, the interpolator bit
+table, the trim sign, the launch edge of ``q_*``, the trim DAC on the sampler's integrating
+nodes, the clock buffer outputs and the way the lane bench picks its codes. A reviewer who had no
+part in them worked cases through them before the blocks were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L-1
+     - A trim current from the fixed bias moves the threshold in proportion to the sampler's
+       gain, which falls by about 2 from ff to ss, while the 1.3 to 1.8 mV step window allows
+       1.38. A 12.5 uA unit is also about six steps.
+     - serious
+     - The trim DAC is a resistor ladder into an auxiliary pair that copies the sampler's input
+       pair, so the step is a ratio of like devices.
+     - Bench ``sampler`` at every corner, rows ``trim_range``, ``trim_step_min`` and
+       ``trim_step_max``.
+   * - L-2
+     - A pair fed the full bench sine has its tail squeezed to 0.08 V at ss 0 C, which
+       compresses the interpolator's output and raises its INL.
+     - minor
+     - The interpolator's inputs are attenuated to about 0.31 of the bench swing.
+     - Bench ``pi`` at every corner (INL 1.3 to 3.4 degrees).
+   * - L-3
+     - Each sign flip falls on the same code step as a steering line, so a rank that catches
+       them on either side of its edge holds a code two steps away for one cycle.
+     - minor
+     - Not yet fixed in the decoder. The rank takes all 18 lines on one edge, away from the
+       output crossing.
+     - In part: bench ``pi_glitch`` shows no runt and no divider slip with 10 ps of skew; the
+       two-code excursion itself is not measured.
+   * - L-4
+     - The launch delay of ``q_*`` was printed but held to nothing, so a launch on the wrong edge
+       would still pass.
+     - minor
+     - Rows on the earliest and latest launch delay.
+     - Lane rows ``lane_q_delay_min`` and ``lane_q_delay_max``.
+   * - L-5
+     - An unclocked trim current keeps flowing during precharge, so most of the step comes from
+       the precharge device's resistance.
+     - serious
+     - The auxiliary pair's tail is clocked with the sampler's, and the sampler is always
+       characterised with its DAC.
+     - Bench ``sampler``.
+   * - L-6
+     - The data clock buffer carries the deserialiser's retiming loads and the edge buffer does
+       not, so the edge samplers fire about a code early at ss.
+     - minor
+     - Not yet fixed (dummy loads on the edge clock buffer).
+     - The lane bench prints the edge interpolator's miss against half a UI at every corner.
+   * - L-7
+     - The lane bench picks its own codes, while the specification wants the codes that the
+       real logic finds on the model.
+     - serious
+     - The edge code is the data code plus 16, as the logic sets it. Codes from the logic on the
+       model wait for the model and the logic.
+     - Not yet covered.

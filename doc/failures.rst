@@ -105,6 +105,17 @@ Timestep too small at ff
    (1e-14 C) is above every node charge here, so the step never shrinks at an edge. The lane and
    retiming benches set ``chgtol=1e-16`` and gear integration.
 
+Lane runs stopped by NaN on clock edges
+   The lane and its characterisation stopped with "timestep too small" within the first
+   nanoseconds, always on a fast edge of a clock-buffer output that overshot a rail, most often
+   at ff and at tt once the loads on some outputs were taken away. ngspice's linear solve returns
+   NaN there at every step size. A three-inverter chain with a bare output shows it with the
+   7nm_FF models and passes with 1 fF on its output, and no tolerance, solver or pivot option
+   helped. The lane's nets between blocks now carry estimated route capacitance (2 fF on the
+   sampler input and clock buses, 1 fF elsewhere) instead of the 0.15 fF of a local net, the
+   bench loads the outputs with the logic's inputs, and the lane runs use gear integration.
+   The model expression that produces the NaN is not found.
+
 Lane too slow to simulate
    The first full characterisation took 600 CPU seconds for 167 bits, because ngspice spends
    about 32 us of CPU per BSIM-CMG instance per time point. The deserialiser was redesigned with

@@ -1,0 +1,70 @@
+"""Lane bench arithmetic: the codes chosen from characterisation, and the bits read off the outputs."""
+
+import numpy as np
+
+UI = 78.125e-12
+PERIOD = 2 * UI
+STREAMS = ("de", "do", "ee", "eo")
+# time order of one word's samples, 39 ps apart, per index 0..3
+WORD_ORDER = ("ee", "do", "eo", "de")
+
+
+def wrap(delta, period):
+    """delta folded into [-period/2, period/2)."""
+    return (np.asarray(delta) + period / 2) % period - period / 2
+
+
+def interpolate_delays(measured, delays):
+    """Delays of all 64 codes from those of the measured codes, by straight lines, wrapping 63 to 0.
+
+    measured must rise from 0, and delays must be unwrapped so that they rise with code.
+    """
+    measured = list(measured)
+    delays = np.asarray(delays, dtype=float)
+    if len(measured) < 2 or len(measured) != len(delays) or measured[0] != 0 or np.any(np.diff(measured) <= 0):
+        raise ValueError("measured codes must rise from 0, one delay each")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("delays must be finite")
+    codes = measured + [64]
+    delays = np.append(delays, delays[0] + PERIOD)
+    if np.any(np.diff(delays) <= 0):
+        raise ValueError("measured code delays do not rise with code")
+    return np.interp(np.arange(64), codes, delays)
+
+
+def choose_codes(decision, centre):
+    """Data code whose decision instant sits nearest the eye centre, and the edge code paired with it.
+
+    decision[code] is the data-even sampler's decision instant after ck_i's rising crossing. The odd
+    samplers fire on the falling edge one UI later, so the data code is judged modulo one UI. The
+    logic runs the edge interpolator 16 codes (half a UI) after the data one, and so does the bench.
+    Returns the codes, the data miss (magnitude) and the edge miss (signed), in seconds.
+    """
+    decision = np.asarray(decision, dtype=float)
+    if decision.shape != (64,) or not np.all(np.isfinite(decision)) or not np.isfinite(centre):
+        raise ValueError("64 finite decision instants and a finite centre are needed")
+    data_miss = np.abs(wrap(decision - centre, UI))
+    code_d = int(np.argmin(data_miss))
+    code_e = (code_d + 16) % 64
+    edge_miss = float(wrap(decision[code_e] - decision[code_d] - UI / 2, PERIOD))
+    return code_d, code_e, float(data_miss[code_d]), edge_miss
+
+
+def unpack_words(words):
+    """Data and edge bits in time order from captured words of the 16 outputs.
+
+    A word holds q_de0..3, q_do0..3, q_ee0..3, q_eo0..3 in that column order. Within it the samples
+    run ee0 do0 eo0 de0 ee1 ... eo3 de3, so data bits sit at odd places and each is followed by its
+    edge sample (de3's is the next word's ee0).
+    """
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != 16 or len(words) == 0:
+        raise ValueError("words must be rows of 16 bits")
+    if not np.isin(words, (0, 1)).all():
+        raise ValueError("words must hold 0 and 1 only")
+    samples = []
+    for word in words:
+        stream = dict(zip(STREAMS, (word[0:4], word[4:8], word[8:12], word[12:16])))
+        for index in range(4):
+            samples += [int(stream[name][index]) for name in WORD_ORDER]
+    return samples[1::2], samples[2::2]
