@@ -15,8 +15,12 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# The other rows of the lane bench (the model's eye) are not measured yet, so the target judges
+# the lane's own line: it fails unless the run printed errors=0 with the bits it compared.
 lane: setup
-	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER)
+	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)-$(CHANNEL) \
+		| tee build/lane-$(CORNER)-$(CHANNEL).log
+	grep -q "^lane $(CORNER): .*errors=0, bits_compared=" build/lane-$(CORNER)-$(CHANNEL).log
 
 pytest: setup
 	python3 -m pytest -q tests

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from flexreach import pi_phase, rtl, spice  # noqa: E402
+from flexreach import measure, pi_phase, rtl, spice  # noqa: E402
 
 PERIOD = pi_phase.PERIOD
 SKEW = 10e-12
@@ -70,8 +70,8 @@ def control_text(words, events):
 
 def pulse_widths(time, value, level):
     """Widths of every complete high and low pulse."""
-    rising = pi_phase.crossings(time, value, level, rising=True)
-    falling = pi_phase.crossings(time, value, level, rising=False)
+    rising = measure.crossings(time, value, level, "rise")
+    falling = measure.crossings(time, value, level, "fall")
     edges = np.sort(np.concatenate([rising, falling]))
     if len(edges) < 3:
         raise ValueError("fewer than three edges")
@@ -110,8 +110,8 @@ def main():
     vdd = pi_phase.supply_voltage()
     widths = np.concatenate([pulse_widths(time, data[:, 0], vdd / 2),
                              pulse_widths(time, data[:, 1], 0.0)])
-    edges = pi_phase.crossings(time, data[:, 2], vdd / 2)
-    clock = pi_phase.crossings(time, data[:, 0], vdd / 2)
+    edges = measure.crossings(time, data[:, 2], vdd / 2, "rise")
+    clock = measure.crossings(time, data[:, 0], vdd / 2, "rise")
     print(f"# {len(events)} control changes, {len(edges)} ck1g6 edges")
     print(f"min_pulse_ps = {np.min(widths) * 1e12:.3f}")
     print(f"divider_slips = {slips(edges, clock, 4)}")

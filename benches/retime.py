@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import spice  # noqa: E402
+from flexreach import measure, prbs, spice  # noqa: E402
 
 PERIOD = 156.25e-12
 FREQUENCY = 1 / PERIOD
@@ -50,20 +50,10 @@ STREAMS = {
 WORD_ORDER = {"de": 0, "do": -1, "ee": -1, "eo": -1}
 
 
-def prbs7(count, seed=0x5A):
-    state = seed & 0x7F
-    bits = []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits.append(new)
-    return bits
-
-
 def stream_bits(name):
     """Input signs and amplitudes of one sampler, bit k fired in period k."""
     shift = {"de": 0, "do": 11, "ee": 23, "eo": 37}[name]
-    signs = prbs7(BITS + shift)[shift:]
+    signs = prbs.prbs7(BITS + shift, seed=0x5A)[shift:]
     amplitudes = [AMPLITUDES_MV[(k + shift) % len(AMPLITUDES_MV)] for k in range(BITS)]
     return signs, amplitudes
 
@@ -139,19 +129,9 @@ def deck(title):
     return "\n".join(lines), probes
 
 
-def crossings(time, volts, level, rising):
-    """Times where volts crosses level, rising or falling, by linear interpolation."""
-    above = volts >= level
-    if rising:
-        index = np.where(~above[:-1] & above[1:])[0]
-    else:
-        index = np.where(above[:-1] & ~above[1:])[0]
-    v0, v1 = volts[index], volts[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
-
-
 def both_edges(time, volts, level):
-    return np.sort(np.concatenate([crossings(time, volts, level, True), crossings(time, volts, level, False)]))
+    rises = measure.crossings(time, volts, level, "rise")
+    return np.sort(np.concatenate([rises, measure.crossings(time, volts, level, "fall")]))
 
 
 def retime_window(fires, data_edges, clock_edges, period):
@@ -196,11 +176,11 @@ def capture_window(capture_edges, data_edges):
 
 
 def duty(time, volts, level, start):
-    rises = crossings(time, volts, level, True)
+    rises = measure.crossings(time, volts, level, "rise")
     rises = rises[rises > start]
     if len(rises) < 5:
         raise ValueError("too few clock cycles for a duty cycle")
-    falls = crossings(time, volts, level, False)
+    falls = measure.crossings(time, volts, level, "fall")
     falls = falls[falls > rises[0]]
     count = min(len(rises) - 1, len(falls))
     if count < 4:
@@ -275,7 +255,7 @@ def main():
     transitions = 0
     small_transitions = 0
     for name, (clock, retime, offset) in STREAMS.items():
-        fires = crossings(time, wave[clock], level, True)
+        fires = measure.crossings(time, wave[clock], level, "rise")
         fires = fires[(fires > SETTLE) & (fires < STOP - PERIOD)]
         signs, amplitudes = stream_bits(name)
         decided[name] = {}
@@ -290,7 +270,7 @@ def main():
             if amplitudes[index] == 1 and decided[name].get(index - 1, bit) != bit:
                 small_transitions += 1
         data_edges = both_edges(time, wave[f"out_{name}"], level)
-        clock_edges = crossings(time, wave[retime], level, True)
+        clock_edges = measure.crossings(time, wave[retime], level, "rise")
         setup, hold, count = retime_window(fires, data_edges, clock_edges, PERIOD)
         figures[f"setup_{name}_ps"] = setup * 1e12
         figures[f"hold_{name}_ps"] = hold * 1e12
@@ -301,7 +281,7 @@ def main():
     # word flops: shift register against the delayed word clock inside each deserialiser
     setups, holds = [], []
     for name in STREAMS:
-        edges = crossings(time, wave[f"xdeser_{name}.wck"], level, True)
+        edges = measure.crossings(time, wave[f"xdeser_{name}.wck"], level, "rise")
         edges = edges[edges > SETTLE + 2 * PERIOD]
         bit_edges = np.sort(np.concatenate([both_edges(time, wave[f"xdeser_{name}.bit{bit}"], level)
                                             for bit in range(4)]))
@@ -312,7 +292,7 @@ def main():
     figures["hold_word_ps"] = min(holds) * 1e12
 
     # the 16 outputs at the logic's capture edge, in the fixed order
-    captures = crossings(time, wave["ck1g6"], level, True)
+    captures = measure.crossings(time, wave["ck1g6"], level, "rise")
     captures = captures[captures > SETTLE + 4 * PERIOD]
     q_values = {name: np.array([[int(logic(f"q_{name}{bit}", when)) for bit in range(4)] for when in captures])
                 for name in STREAMS}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flexreach import spice
+from flexreach import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 6.4e9
@@ -127,14 +127,6 @@ def supplies():
             "Vdata_n data_ns 0 0.49\nRdata_n data_ns data_n 50\n")
 
 
-def crossings(time, value, level, rising=True):
-    """Times where value crosses level (linear interpolation between points)."""
-    above = value > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    v0, v1 = value[index], value[index + 1]
-    return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
-
-
 def unwrap(raw):
     """Delays made continuous: each step taken as the one nearest to zero modulo a period."""
     delays = [raw[0] % PERIOD]
@@ -172,8 +164,8 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measure
     log = spice.run(deck, folder, name)
     supply = -spice.measures(log, ["ipi"])["ipi"] * 1e3
     time, data = read_columns(Path(folder) / "pi_phase.txt", 3)
-    reference = crossings(time, data[:, 0], 0.0)
-    edges = crossings(time, data[:, 1], 0.5 * supply_voltage())
+    reference = measure.crossings(time, data[:, 0], 0.0, "rise")
+    edges = measure.crossings(time, data[:, 1], 0.5 * supply_voltage(), "rise")
     raw = {}
     for index, code in enumerate(codes[1:], start=1):
         window_end = changes[index + 1] if index + 1 < len(changes) else stop

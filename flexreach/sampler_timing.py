@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flexreach import spice
+from flexreach import measure, spice
 
 PERIOD = 156.25e-12
 COMMON = 0.525
@@ -152,21 +152,6 @@ def transient(stop, vectors, name):
 
 # waveform helpers
 
-def crossings(time, values, level, rising=True):
-    """Interpolated times where values cross level in one direction."""
-    time = np.asarray(time, float)
-    values = np.asarray(values, float)
-    if time.shape != values.shape or time.size < 2:
-        raise ValueError("time and values must be equal, non-trivial arrays")
-    above = values >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def clock_edges(folder, preamble, drive, reference="clk", cycles=START + 4):
     """Rising 50 % crossings of the reference clock with the inputs held at the common mode."""
     deck = preamble + "\n".join([
@@ -179,7 +164,7 @@ def clock_edges(folder, preamble, drive, reference="clk", cycles=START + 4):
     spice.run(deck, folder, "edges")
     time, columns = spice.read_vectors(folder / "edges.txt", [f"v({reference})", "v(vdd)"])
     vdd = float(np.median(columns["v(vdd)"]))
-    edges = crossings(time, columns[f"v({reference})"], vdd / 2)
+    edges = measure.crossings(time, columns[f"v({reference})"], vdd / 2, "rise")
     if len(edges) < 3:
         raise spice.SpiceError(f"reference clock {reference} has {len(edges)} rising edges in {cycles} cycles")
     period = float(np.mean(np.diff(edges[-3:])))
@@ -201,7 +186,7 @@ def clock_to_output(time, clock, outp, outn, vdd, start):
     A cycle in which neither output moves raises, because every decision in the run must change
     the latch (the input alternates sign).
     """
-    edges = crossings(time, clock, vdd / 2)
+    edges = measure.crossings(time, clock, vdd / 2, "rise")
     edges = edges[(edges >= start) & (edges < time[-1] - PERIOD)]
     if len(edges) == 0:
         raise ValueError("no clock edges to measure")
@@ -210,7 +195,7 @@ def clock_to_output(time, clock, outp, outn, vdd, start):
         moved = []
         for wave in (outp, outn):
             for rising in (True, False):
-                found = crossings(time, wave, vdd / 2, rising)
+                found = measure.crossings(time, wave, vdd / 2, "rise" if rising else "fall")
                 found = found[(found > edge) & (found < edge + PERIOD)]
                 if len(found):
                     moved.append(found[0] - edge)
@@ -434,8 +419,8 @@ def decision_offset(folder, preamble=None, drive=None, reference="clk", amplitud
 def step_to_clock(time, difference, clock, vdd, expected):
     """Rising zero crossing of the input difference minus the clock's 50 % crossing, in the last cycle."""
     window = (time > expected - PERIOD / 2) & (time < expected + PERIOD / 2)
-    steps = crossings(time[window], difference[window], 0.0)
-    clocks = crossings(time[window], clock[window], vdd / 2)
+    steps = measure.crossings(time[window], difference[window], 0.0, "rise")
+    clocks = measure.crossings(time[window], clock[window], vdd / 2, "rise")
     if len(steps) != 1 or len(clocks) != 1:
         raise spice.SpiceError(f"last cycle holds {len(steps)} data steps and {len(clocks)} clock edges, expected 1 each")
     return float(steps[0] - clocks[0])

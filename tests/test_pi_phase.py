@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pi as pi_bench  # noqa: E402
 import pi_glitch  # noqa: E402
-from flexreach import pi_phase  # noqa: E402
+from flexreach import measure, pi_phase  # noqa: E402
 
 PERIOD = pi_phase.PERIOD
 
@@ -18,8 +18,8 @@ PERIOD = pi_phase.PERIOD
 def test_crossings_of_a_sine():
     time = np.linspace(0, 3 * PERIOD, 3001)
     value = np.sin(2 * np.pi * time / PERIOD - 0.5)
-    rising = pi_phase.crossings(time, value, 0.0)
-    falling = pi_phase.crossings(time, value, 0.0, rising=False)
+    rising = measure.crossings(time, value, 0.0, "rise")
+    falling = measure.crossings(time, value, 0.0, "fall")
     first = 0.5 / (2 * np.pi) * PERIOD
     assert rising[0] == pytest.approx(first, abs=1e-15)
     assert falling[0] == pytest.approx(first + PERIOD / 2, abs=1e-15)

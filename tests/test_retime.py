@@ -17,13 +17,6 @@ def square(time, rise, fall, period):
     return np.where(phase < fall - rise, 1.0, 0.0)
 
 
-def test_crossings_interpolate_both_directions():
-    time = np.array([0.0, 1.0, 2.0, 3.0])
-    volts = np.array([0.0, 1.0, 1.0, 0.0])
-    assert retime.crossings(time, volts, 0.25, True) == pytest.approx([0.25])
-    assert retime.crossings(time, volts, 0.25, False) == pytest.approx([2.75])
-
-
 def test_duty_cycle_of_a_known_clock():
     time = np.arange(0, 20 * PERIOD, 0.1e-12)
     volts = square(time, 10e-12, 40e-12, PERIOD)

@@ -24,20 +24,6 @@ def latch_waves(time, edges, delays):
     return outp, outn
 
 
-# crossings
-
-def test_crossings_rising_and_falling():
-    time = np.linspace(0, 10e-12, 11)
-    values = np.array([0, 0, 0.2, 0.4, 0.6, 0.6, 0.4, 0.2, 0, 0, 0])
-    assert st.crossings(time, values, 0.35)[0] == pytest.approx(2.75e-12)
-    assert st.crossings(time, values, 0.35, rising=False)[0] == pytest.approx(6.25e-12)
-
-
-def test_crossings_rejects_mismatched_arrays():
-    with pytest.raises(ValueError):
-        st.crossings(np.arange(5), np.arange(4), 0.5)
-
-
 # clock to output
 
 def test_clock_to_output_known_delay():

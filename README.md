@@ -34,10 +34,48 @@ oscillator of its own.
 ## Results
 
 Every figure below is from the schematic (no layout exists), simulated in ngspice with
-BSIM-CMG, and names the sign-off bench and corner that made it. A transient run proves no low
-error rate: the lane figures are the bits of one run, not a rate.
+BSIM-CMG by the sign-off run of `.ci/run` in a clean clone (`signoff run`, bench named in the
+last column, at the corner of its column). A transient run proves no low error rate: the lane
+figures are the bits of one run, not a rate.
 
-RESULTS_TABLE
+| figure | limit | tt | ss | ff | bench |
+|---|---|---|---|---|---|
+| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | not run, see below | `lane` |
+| edge samples in error where two equal bits leave no transition (checked) | 0 | 0 (126) | 0 (126) | not run | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | 143 mVppd | 171 mVppd | not run | `lane` |
+| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.875 UI | 0.867 UI | not run | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.229 pJ/bit | 0.204 pJ/bit | not run | `lane` |
+| q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.7 to 40.9 ps | 47.2 to 58.0 ps | not run | `lane` |
+| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 13.0, 11.9 dB | | `ctle` |
+| CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss | | 0.58, 0.56 dB | | `ctle` |
+| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 0.00001 mVpp | 0.0014 mVpp | 0.000001 mVpp | `cal_feedthrough` |
+| interpolator INL over 64 codes | at most 18 deg | 1.27 deg | 3.41 deg | 0.90 deg | `pi` |
+| smallest interpolator step, wrap included | at least 0.1 deg | 4.92 deg | 4.49 deg | 4.94 deg | `pi` |
+| narrowest clock pulse through quadrant steps, 10 ps skew | at least 60 ps | 72.9 ps | 73.2 ps | 75.3 ps | `pi_glitch` |
+| sampler offset after trim, 20 seeds (before trim) | at most 12 mV | 2.44 (43.9) mV | 1.94 (43.1) mV | 3.06 (43.9) mV | `offset` |
+| sampler clock to output | at most 45 ps | 22.3 ps | 30.3 ps | 18.0 ps | `sampler` |
+| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 100.5 mV, 1.46 to 1.69 mV | 97.0 mV, 1.46 to 1.69 mV | 106.7 mV, 1.69 to 1.76 mV | `sampler` |
+| retiming setup, hold, sampler input 1 to 150 mV, worst of 0 and 100 C | at least 20 ps | | 48.0, 50.5 ps | 58.2, 46.7 ps | `retime` |
+
+The lane's codes come from characterisation in the same run: the eye centre from a front-end
+run of 159 bits, each code's clock-buffer delay from a sweep of every fourth code, and the
+sampler's decision instant from a data step swept across its clock. At tt the data interpolator
+landed on code 16 and the edge one on code 32; trims stay at code 32 and the boost at 6.
+`make lane CHANNEL=short` (tt, boost 0) also compared 256 bits with no error, with an eye of
+181 mVppd and 0.957 UI at the sampler input.
+
+The lane at ff does not run yet: ngspice returns NaN in its linear solve on a fast clock-buffer
+edge with the kit's 7nm_FF models, and no solver option helped (`doc/failures.rst`). The other
+benches run at ff. The lane bench takes about 910 to 960 CPU seconds a corner against a budget of 600.
+Both are on the open list, with every row of the specification that waits for the model, the
+logic and the flow.
+
+The eye below is from a lane run at tt (`signoff sim`, the same figures as the table), plotted by
+`benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
+plotted by `channels/plot_loss.py`.
+
+![eye at the sampler input, tt, long trace](doc/eye_tt_long.png)
+![channel loss](doc/channel_loss.png)
 
 ## Getting started
 
