@@ -66,7 +66,7 @@ landed on code 16 and the edge one on code 32; trims stay at code 32 and the boo
 
 The lane at ff does not run yet: ngspice returns NaN in its linear solve on a fast clock-buffer
 edge with the kit's 7nm_FF models, and no solver option helped (`doc/failures.rst`). The other
-benches run at ff. The lane bench takes about 910 to 960 CPU seconds a corner against a budget of 600.
+benches run at ff. The lane bench took 720 to 960 CPU seconds a corner in the runs so far, against a budget of 600.
 Both are on the open list, with every row of the specification that waits for the model, the
 logic and the flow.
 
