@@ -114,7 +114,10 @@ Lane runs stopped by NaN on clock edges
    helped. The lane's nets between blocks now carry estimated route capacitance (2 fF on the
    sampler input and clock buses, 1 fF elsewhere) instead of the 0.15 fF of a local net, the
    bench loads the outputs with the logic's inputs, and the lane runs use gear integration.
-   The model expression that produces the NaN is not found.
+   The model expression that produces the NaN is not found. At ff the lane still stopped. A charge
+   tolerance of 1e-16 C carried the ff characterisation and the interpolator sweep through, but
+   the lane run itself then took more than 25 CPU minutes without finishing, so it was not
+   adopted, and the lane at ff stays open.
 
 Lane too slow to simulate
    The first full characterisation took 600 CPU seconds for 167 bits, because ngspice spends
