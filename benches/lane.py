@@ -56,15 +56,6 @@ def far_end(channel, bits):
     ])
 
 
-def bench_clocks():
-    """Quadrature 6.4 GHz sines, 0.5 V common mode, 0.4 Vpp a side, 50 ohm each; ck_i rises through 0.5 V at t = 0."""
-    lines = []
-    for name, phase in (("ck_i", 0), ("ck_q", -90), ("ck_ib", 180), ("ck_qb", 90)):
-        lines.append(f"V{name} {name}_src 0 SIN(0.5 0.2 6.4G 0 0 {phase})")
-        lines.append(f"R{name} {name}_src {name} 50")
-    return "\n".join(lines)
-
-
 def buffer_clocks():
     """Sines standing in for the interpolators' outputs: 0.45 V common mode, 0.2 Vpp a side, 200 ohm."""
     lines = []
@@ -175,7 +166,7 @@ def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
     saved = " ".join(f"v({name})" for name in outputs.split())
     return spice.preamble("* transistor lane: PRBS7 over the trace",
                           ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
-        supplies(vcm, "xlane.vcm"), bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
+        supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
         levels("pi_d", table[code_d], 18),
         levels("pi_e", table[code_e], 18),
         "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias",
