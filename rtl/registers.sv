@@ -1,0 +1,125 @@
+// Register block on the configuration reset, so that it can be written while the lane is
+// held in reset. Read data follow the address one word later.
+`timescale 1ps / 1fs
+module registers
+  import cdr_pkg::*;
+(
+  input  logic                        clk,
+  input  logic                        cfg_reset_n,
+  input  logic [3:0]                  addr,
+  input  logic [15:0]                 wdata,
+  input  logic                        write,
+  input  state_t                      state,
+  input  logic [3:0]                  cal_flags,
+  input  logic [2:0]                  timeouts,
+  input  logic                        checker_lock,
+  input  logic [15:0]                 checker_errors,
+  input  logic [5:0]                  trim_de,
+  input  logic [5:0]                  trim_do,
+  input  logic [5:0]                  trim_ee,
+  input  logic [5:0]                  trim_eo,
+  input  logic signed [FREQ_BITS-1:0] freq,
+  input  logic [5:0]                  code_d,
+  input  logic [5:0]                  code_e,
+  output logic [15:0]                 rdata,
+  output logic                        mode_write,
+  output logic [2:0]                  boost,
+  output logic [2:0]                  phase_gain_acq,
+  output logic [2:0]                  phase_gain_trk,
+  output logic [1:0]                  freq_gain_acq,
+  output logic [1:0]                  freq_gain_trk,
+  output logic [15:0]                 acq_time,
+  output logic                        prbs_sel
+);
+
+  logic        mode;
+  logic [2:0]  boost_short, boost_long;
+  logic [15:0] read_word;
+
+  assign mode_write = write && (addr == ADDR_MODE);
+
+  // writable fields
+  always_ff @(posedge clk or negedge cfg_reset_n) begin
+    if (!cfg_reset_n) begin
+      mode <= MODE_RESET;
+      boost_short <= BOOST_SHORT_RESET;
+      boost_long <= BOOST_LONG_RESET;
+      phase_gain_acq <= PHASE_GAIN_ACQ_RESET;
+      phase_gain_trk <= PHASE_GAIN_TRK_RESET;
+      freq_gain_acq <= FREQ_GAIN_ACQ_RESET;
+      freq_gain_trk <= FREQ_GAIN_TRK_RESET;
+      acq_time <= ACQ_TIME_RESET;
+      prbs_sel <= PRBS_SEL_RESET;
+    end else if (write) begin
+      case (addr)
+        ADDR_MODE: mode <= wdata[0];
+        ADDR_BOOST: begin
+          boost_short <= wdata[BOOST_SHORT_POS +: 3];
+          boost_long <= wdata[BOOST_LONG_POS +: 3];
+        end
+        ADDR_GAIN: begin
+          phase_gain_acq <= wdata[PHASE_GAIN_ACQ_POS +: 3];
+          phase_gain_trk <= wdata[PHASE_GAIN_TRK_POS +: 3];
+          freq_gain_acq <= wdata[FREQ_GAIN_ACQ_POS +: 2];
+          freq_gain_trk <= wdata[FREQ_GAIN_TRK_POS +: 2];
+        end
+        ADDR_ACQ_TIME: acq_time <= wdata;
+        ADDR_PRBS: prbs_sel <= wdata[0];
+        default: ;
+      endcase
+    end
+  end
+
+  // boost of the selected trace, every word
+  always_ff @(posedge clk or negedge cfg_reset_n) begin
+    if (!cfg_reset_n) boost <= MODE_RESET ? BOOST_LONG_RESET : BOOST_SHORT_RESET;
+    else boost <= mode ? boost_long : boost_short;
+  end
+
+  // read-back
+  always_comb begin
+    read_word = '0;
+    case (addr)
+      ADDR_MODE: read_word[0] = mode;
+      ADDR_BOOST: begin
+        read_word[BOOST_SHORT_POS +: 3] = boost_short;
+        read_word[BOOST_LONG_POS +: 3] = boost_long;
+      end
+      ADDR_GAIN: begin
+        read_word[PHASE_GAIN_ACQ_POS +: 3] = phase_gain_acq;
+        read_word[PHASE_GAIN_TRK_POS +: 3] = phase_gain_trk;
+        read_word[FREQ_GAIN_ACQ_POS +: 2] = freq_gain_acq;
+        read_word[FREQ_GAIN_TRK_POS +: 2] = freq_gain_trk;
+      end
+      ADDR_ACQ_TIME: read_word = acq_time;
+      ADDR_PRBS: read_word[0] = prbs_sel;
+      ADDR_STATUS: begin
+        read_word[STATUS_STATE_POS +: 3] = state;
+        read_word[STATUS_CAL_FLAG_POS +: 4] = cal_flags;
+        read_word[STATUS_TIMEOUT_POS +: 3] = timeouts;
+        read_word[STATUS_LOCK_POS] = checker_lock;
+      end
+      ADDR_TRIM_DATA: begin
+        read_word[0 +: 6] = trim_de;
+        read_word[HIGH_HALF_POS +: 6] = trim_do;
+      end
+      ADDR_TRIM_EDGE: begin
+        read_word[0 +: 6] = trim_ee;
+        read_word[HIGH_HALF_POS +: 6] = trim_eo;
+      end
+      ADDR_ERRORS: read_word = checker_errors;
+      ADDR_FREQ: read_word = 16'(freq);
+      ADDR_CODE: begin
+        read_word[0 +: 6] = code_d;
+        read_word[HIGH_HALF_POS +: 6] = code_e;
+      end
+      default: ;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge cfg_reset_n) begin
+    if (!cfg_reset_n) rdata <= '0;
+    else rdata <= read_word;
+  end
+
+endmodule

@@ -1,0 +1,137 @@
+// Register block: reset values, writes, read-back and the boost of the selected trace
+`timescale 1ps / 1fs
+module tb_registers;
+  import cdr_pkg::*;
+
+  logic        clk = 1'b0;
+  logic        cfg_reset_n = 1'b0;
+  logic [3:0]  addr = '0;
+  logic [15:0] wdata = '0;
+  logic        write = 1'b0;
+  logic [15:0] rdata;
+  logic        mode_write;
+  logic [2:0]  boost, phase_gain_acq, phase_gain_trk;
+  logic [1:0]  freq_gain_acq, freq_gain_trk;
+  logic [15:0] acq_time;
+  logic        prbs_sel;
+  state_t      state = STATE_TRACK;
+
+  registers dut (
+    .clk, .cfg_reset_n, .addr, .wdata, .write, .state, .cal_flags(4'b1010),
+    .timeouts(3'b101), .checker_lock(1'b1), .checker_errors(16'hBEEF), .trim_de(6'd1),
+    .trim_do(6'd2), .trim_ee(6'd3), .trim_eo(6'd63), .freq(-12'sd1049), .code_d(6'd50),
+    .code_e(6'd2), .rdata, .mode_write, .boost, .phase_gain_acq, .phase_gain_trk,
+    .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel
+  );
+
+  always #625 clk = ~clk;
+
+  task automatic report(input string name, input bit passed, input string detail);
+    if (passed) $display("pass %s", name);
+    else $display("fail %s %s", name, detail);
+  endtask
+
+  task automatic read(input logic [3:0] address, output logic [15:0] value);
+    @(negedge clk);
+    addr = address;
+    @(negedge clk);
+    value = rdata;
+  endtask
+
+  task automatic write_word(input logic [3:0] address, input logic [15:0] value);
+    @(negedge clk);
+    addr = address;
+    wdata = value;
+    write = 1'b1;
+    @(negedge clk);
+    write = 1'b0;
+  endtask
+
+  logic [15:0] value;
+  bit ok;
+  int pulses;
+
+  always @(posedge clk) if (mode_write) pulses++;
+
+  initial begin
+    pulses = 0;
+    #2000;
+    cfg_reset_n = 1'b1;
+
+    // reset values
+    read(ADDR_MODE, value);
+    ok = value == 16'h0001;
+    read(ADDR_BOOST, value);
+    ok = ok && value == 16'h0060;
+    read(ADDR_GAIN, value);
+    ok = ok && value == 16'h1336;
+    read(ADDR_ACQ_TIME, value);
+    ok = ok && value == 16'd3200;
+    read(ADDR_PRBS, value);
+    ok = ok && value == 16'h0000;
+    report("reset_values", ok && boost == 3'd6 && phase_gain_acq == 3'd6
+           && phase_gain_trk == 3'd3 && freq_gain_acq == 2'd3 && freq_gain_trk == 2'd1
+           && acq_time == 16'd3200 && !prbs_sel, $sformatf("last read %h", value));
+
+    // writes and read-back, unused bits read zero
+    write_word(ADDR_BOOST, 16'hFF25);
+    write_word(ADDR_GAIN, 16'hFFFF);
+    write_word(ADDR_ACQ_TIME, 16'd64);
+    write_word(ADDR_PRBS, 16'hFFFF);
+    read(ADDR_BOOST, value);
+    ok = value == 16'h0025;
+    read(ADDR_GAIN, value);
+    ok = ok && value == 16'h3377;
+    read(ADDR_ACQ_TIME, value);
+    ok = ok && value == 16'd64;
+    read(ADDR_PRBS, value);
+    report("write_read_back", ok && value == 16'h0001 && prbs_sel && acq_time == 16'd64,
+           $sformatf("last read %h", value));
+
+    // boost follows the selected trace from the next word
+    ok = boost == 3'd2;
+    write_word(ADDR_MODE, 16'h0000);
+    @(negedge clk);
+    ok = ok && boost == 3'd5 && pulses == 1;
+    write_word(ADDR_MODE, 16'h0001);
+    @(negedge clk);
+    report("boost_follows_mode", ok && boost == 3'd2 && pulses == 2,
+           $sformatf("boost %0d pulses %0d", boost, pulses));
+    write_word(ADDR_BOOST, 16'h0070);
+    @(negedge clk);
+    report("boost_follows_field", boost == 3'd7, $sformatf("boost %0d", boost));
+
+    // status read-back
+    read(ADDR_STATUS, value);
+    ok = value == 16'h15A3;
+    read(ADDR_TRIM_DATA, value);
+    ok = ok && value == 16'h0201;
+    read(ADDR_TRIM_EDGE, value);
+    ok = ok && value == 16'h3F03;
+    read(ADDR_ERRORS, value);
+    ok = ok && value == 16'hBEEF;
+    read(ADDR_FREQ, value);
+    ok = ok && value == 16'hFBE7;
+    read(ADDR_CODE, value);
+    ok = ok && value == 16'h0232;
+    read(4'hF, value);
+    report("status_read_back", ok && value == 16'h0000, $sformatf("last read %h", value));
+
+    // status registers ignore writes
+    write_word(ADDR_ERRORS, 16'h1234);
+    read(ADDR_ERRORS, value);
+    report("status_read_only", value == 16'hBEEF && pulses == 2, $sformatf("%h", value));
+
+    // the configuration reset restores every field
+    cfg_reset_n = 1'b0;
+    #10;
+    cfg_reset_n = 1'b1;
+    read(ADDR_GAIN, value);
+    report("reset_restores", value == 16'h1336 && boost == 3'd6 && acq_time == 16'd3200,
+           $sformatf("gain %h boost %0d", value, boost));
+
+    $display("done");
+    $finish(0);
+  end
+
+endmodule
