@@ -1,0 +1,435 @@
+"""Builds and runs of the lane model in Verilator, and the files that its runs write."""
+
+import math
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = ("model/rx_model_pkg.sv", "model/rx_model.sv")
+COLUMNS = ("time_ps", "data", "code_d", "code_e", "freq", "state", "cal", "cal_flag", "trim_de", "trim_do",
+           "trim_ee", "trim_eo", "boost", "checker_lock", "checker_errors", "status")
+WORD_DTYPE = np.dtype([("time_ps", float)] + [(name, np.int64) for name in COLUMNS[1:]])
+PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "prbs7_inverted")
+MAX_EVENTS = 16  # rst_n pulses and register writes that lane_top takes
+
+
+class ModelError(RuntimeError):
+    """A build or run of the model failed."""
+
+
+class RecordError(ValueError):
+    """A record, sent-bits, eye or sample file is missing, truncated or garbled."""
+
+
+# sources
+
+def logic_sources():
+    """The logic's sources under rtl/, packages first, testbenches left out."""
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.name == "cdr_logic.sv" for path in files):
+        raise ModelError("rtl/cdr_logic.sv does not exist")
+    packages = [path for path in files if path.stem.endswith("_pkg")]
+    return packages + [path for path in files if path not in packages]
+
+
+def register_addresses():
+    """Register addresses by name (mode, boost, ...) from the ADDR_ localparams of rtl/cdr_pkg.sv."""
+    path = ROOT / "rtl/cdr_pkg.sv"
+    if not path.is_file():
+        raise ModelError(f"{path} does not exist")
+    found = re.findall(r"localparam\s+logic\s*\[3:0\]\s*ADDR_(\w+)\s*=\s*4'h([0-9a-fA-F])\s*;", path.read_text())
+    if not found:
+        raise ModelError(f"{path} defines no ADDR_ localparam")
+    return {name.lower(): int(value, 16) for name, value in found}
+
+
+# build and run
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise ModelError(f"{name} not found")
+    return path
+
+
+def build(folder, top="lane_top", sources=None):
+    """Verilator binary of `top` in folder/obj. By default the model, lane_top and the logic."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if sources is None:
+        sources = [ROOT / path for path in MODEL_SOURCES] + logic_sources() + [ROOT / "model/lane_top.sv"]
+    sources = [Path(path) for path in sources]
+    for path in sources:
+        if not path.is_file():
+            raise ModelError(f"missing source {path}")
+    command = [_tool("verilator"), "--binary", "--timing", "--x-initial", "unique", "-Wno-ZERODLY", "--top-module", top,
+               "-Mdir", "obj", "-j", "2", "--build-jobs", "2"] + [str(path) for path in sources]
+    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    (folder / "build.log").write_text(result.stdout + result.stderr)
+    binary = folder / "obj" / f"V{top}"
+    if result.returncode != 0 or not binary.is_file():
+        raise ModelError(f"verilator failed on {top}: {_tail(result.stdout + result.stderr)}")
+    # Every variable starts at 1, so that a reset held low from time 0 still shows its edge.
+    return [str(binary), "+verilator+rand+reset+1"]
+
+
+def build_icarus(folder, top, sources):
+    """Icarus image of `top`, for the checks that need four-state values (x and z)."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{top}.vvp"
+    command = [_tool("iverilog"), "-g2012", "-s", top, "-o", str(image)] + [str(path) for path in sources]
+    result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed on {top}: {_tail(result.stderr)}")
+    return [_tool("vvp"), "-n", str(image)]
+
+
+@dataclass
+class Run:
+    returncode: int
+    output: str
+    cpu_seconds: float
+
+
+def run(command, folder, plusargs, check=True):
+    """Run a built bench in `folder` with +key=value plusargs. A non-zero exit raises unless check is off."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    arguments = list(command) + [f"+{key}={value}" for key, value in plusargs.items()]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if check and (result.returncode != 0 or re.search(r"%Fatal|%Error|FATAL", output)):
+        raise ModelError(f"{Path(command[0]).name} exited {result.returncode}: {_tail(output)}")
+    return Run(result.returncode, output, cpu)
+
+
+def _tail(text, lines=8):
+    return " | ".join(text.strip().splitlines()[-lines:])
+
+
+# scenarios of lane_top
+
+@dataclass
+class Scenario:
+    """One closed-loop run. Writes are (register name or address, value, time in ns)."""
+    params: str
+    trace: str = "long"
+    ppm: float = 0.0
+    pattern: str = "prbs7"
+    seed: int = 1
+    run_ns: float = 28000.0
+    cfg_release_ns: float = 10.0
+    rst_release_ns: float = 100.0
+    writes: list = field(default_factory=list)
+    rst_pulses: list = field(default_factory=list)
+    noise_mv: float = None
+    jitter_ui: float = None
+
+    def plusargs(self, record, sent):
+        if self.trace not in ("long", "short"):
+            raise ValueError(f"trace must be long or short, not {self.trace!r}")
+        if self.pattern not in PATTERNS:
+            raise ValueError(f"pattern must be one of {PATTERNS}, not {self.pattern!r}")
+        if len(self.writes) > MAX_EVENTS or len(self.rst_pulses) > MAX_EVENTS:
+            raise ValueError(f"at most {MAX_EVENTS} writes and {MAX_EVENTS} rst_n pulses")
+        arguments = {"params": Path(self.params).resolve(), "trace": self.trace, "ppm": f"{self.ppm:g}",
+                     "pattern": self.pattern, "seed": int(self.seed), "run_ns": f"{self.run_ns:g}",
+                     "cfg_release_ns": f"{self.cfg_release_ns:g}", "rst_release_ns": f"{self.rst_release_ns:g}",
+                     "record": record, "sent": sent}
+        if self.noise_mv is not None:
+            arguments["noise_mv"] = f"{self.noise_mv:g}"
+        if self.jitter_ui is not None:
+            arguments["jitter_ui"] = f"{self.jitter_ui:g}"
+        addresses = None
+        for index, (register, value, at_ns) in enumerate(self.writes):
+            if isinstance(register, str):
+                addresses = addresses or register_addresses()
+                if register not in addresses:
+                    raise ValueError(f"unknown register {register!r}")
+                register = addresses[register]
+            arguments[f"write{index}"] = f"{int(register)},{int(value)},{at_ns:g}"
+        for index, (at_ns, width_ns) in enumerate(self.rst_pulses):
+            arguments[f"rst_pulse{index}"] = f"{at_ns:g},{width_ns:g}"
+        return arguments
+
+
+@dataclass
+class Result:
+    record: "Record"
+    sent: "Sent"
+    cpu_seconds: float
+    folder: Path
+
+
+def run_scenario(command, folder, scenario):
+    """Run lane_top for one scenario in `folder` and read back its record and sent bits."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    record_path, sent_path = folder / "record.txt", folder / "sent.txt"
+    for path in (record_path, sent_path):
+        path.unlink(missing_ok=True)
+    outcome = run(command, folder, scenario.plusargs(record_path, sent_path))
+    return Result(read_record(record_path), read_sent(sent_path), outcome.cpu_seconds, folder)
+
+
+# records
+
+@dataclass
+class Event:
+    time_ps: float
+    what: str
+    values: tuple
+
+
+@dataclass
+class Record:
+    run: dict
+    events: list
+    words: np.ndarray
+    end_ps: float
+
+    def releases(self):
+        """Times at which rst_n rose, in ps."""
+        return [event.time_ps for event in self.events if event.what == "rst_n" and event.values == (1,)]
+
+
+def _lines(path, kind):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{kind} file {path} does not exist")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise RecordError(f"{path}: the first line must be a comment naming the writer")
+    return path, lines
+
+
+def _float(text, path, number):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{path} line {number}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{path} line {number}: {text!r} is not finite")
+    return value
+
+
+def _int(text, path, number, base=10):
+    try:
+        return int(text, base)
+    except ValueError:
+        raise RecordError(f"{path} line {number}: {text!r} is not an integer") from None
+
+
+def read_record(path):
+    """A lane_top record: scenario lines, events, one row a word, and the end line."""
+    path, lines = _lines(path, "record")
+    run_items, events, rows, end_ps, columns = {}, [], [], None, None
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if end_ps is not None:
+            raise RecordError(f"{path} line {number}: text after the end line")
+        kind = fields[0]
+        if kind == "run" and len(fields) == 3:
+            run_items[fields[1]] = fields[2]
+        elif kind == "columns":
+            if tuple(fields[1:]) != COLUMNS:
+                raise RecordError(f"{path} line {number}: columns {fields[1:]} are not {list(COLUMNS)}")
+            columns = True
+        elif kind == "event" and len(fields) >= 3:
+            values = tuple(_int(value, path, number) for value in fields[3:])
+            events.append(Event(_float(fields[1], path, number), fields[2], values))
+        elif kind == "word" and len(fields) == 1 + len(COLUMNS):
+            if columns is None:
+                raise RecordError(f"{path} line {number}: a word before the columns line")
+            for name, text in (("data", fields[2]), ("status", fields[-1])):
+                if not re.fullmatch(r"[0-9a-fA-F]{4}", text):
+                    raise RecordError(f"{path} line {number}: {name} {text!r} is not 4 hex digits")
+            rows.append((_float(fields[1], path, number), int(fields[2], 16))
+                        + tuple(_int(value, path, number) for value in fields[3:-1]) + (int(fields[-1], 16),))
+        elif kind == "end" and len(fields) == 2:
+            end_ps = _float(fields[1], path, number)
+        else:
+            raise RecordError(f"{path} line {number}: unexpected line {line[:60]!r}")
+    if end_ps is None:
+        raise RecordError(f"{path}: no end line, so the run did not finish")
+    if not rows:
+        raise RecordError(f"{path}: no word")
+    words = np.array(rows, dtype=WORD_DTYPE)
+    if np.any(np.diff(words["time_ps"]) <= 0):
+        raise RecordError(f"{path}: word times do not rise")
+    return Record(run_items, events, words, end_ps)
+
+
+def write_record(path, record):
+    """Write a Record in lane_top's format."""
+    lines = ["# record written by flexreach.model.write_record"]
+    lines += [f"run {key} {value}" for key, value in record.run.items()]
+    lines.append("columns " + " ".join(COLUMNS))
+    events = sorted(record.events, key=lambda event: event.time_ps)
+    rows = iter(record.words)
+    pending = next(rows, None)
+    for event in events + [None]:
+        while pending is not None and (event is None or pending["time_ps"] < event.time_ps):
+            values = " ".join(str(int(pending[name])) for name in COLUMNS[2:-1])
+            lines.append(f"word {pending['time_ps']:.3f} {int(pending['data']):04x} {values} {int(pending['status']):04x}")
+            pending = next(rows, None)
+        if event is not None:
+            lines.append(f"event {event.time_ps:.3f} {event.what} " + " ".join(str(value) for value in event.values))
+    lines.append(f"end {record.end_ps:.3f}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def words_array(times_ps, data, **columns):
+    """A word array for write_record: times and data, other columns zero unless given."""
+    words = np.zeros(len(times_ps), dtype=WORD_DTYPE)
+    words["time_ps"] = times_ps
+    words["data"] = data
+    for name, values in columns.items():
+        words[name] = values
+    return words
+
+
+# sent bits
+
+@dataclass
+class Sent:
+    pattern: str
+    start_ps: float
+    ui_far_ps: float
+    ppm: float
+    bits: np.ndarray
+
+
+def read_sent(path):
+    """The far end's bits: bit k spans start + k * ui_far .. start + (k + 1) * ui_far."""
+    path, lines = _lines(path, "sent-bits")
+    if len(lines) < 3:
+        raise RecordError(f"{path}: too short")
+    header = lines[1].split()
+    if len(header) != 5 or header[0] != "sent" or header[1] not in PATTERNS:
+        raise RecordError(f"{path} line 2: expected 'sent PATTERN START_PS UI_FAR_PS PPM'")
+    start, ui_far, ppm = (_float(value, path, 2) for value in header[2:])
+    if ui_far <= 0:
+        raise RecordError(f"{path} line 2: UI must be positive")
+    tail = lines[-1].split()
+    if len(tail) != 2 or tail[0] != "end":
+        raise RecordError(f"{path}: no end line, so the run did not finish")
+    count = _int(tail[1], path, len(lines))
+    text = "".join(line.strip() for line in lines[2:-1])
+    if re.search(r"[^01]", text):
+        raise RecordError(f"{path}: bit lines hold characters other than 0 and 1")
+    if len(text) != count:
+        raise RecordError(f"{path}: {len(text)} bits where the end line says {count}")
+    bits = np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+    return Sent(header[1], start, ui_far, ppm, bits.astype(np.uint8))
+
+
+def write_sent(path, sent):
+    bits = "".join(str(int(bit)) for bit in sent.bits)
+    lines = ["# sent bits written by flexreach.model.write_sent",
+             f"sent {sent.pattern} {sent.start_ps:.6f} {sent.ui_far_ps:.9f} {sent.ppm:.6f}"]
+    lines += [bits[i:i + 64] for i in range(0, len(bits), 64)]
+    lines.append(f"end {len(bits)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# eye dumps and sample logs
+
+@dataclass
+class Eye:
+    trace: str
+    boost: int
+    times: np.ndarray  # s
+    volts: np.ndarray  # V at the sampler input, differential
+    ui_far: float      # s
+    start: float       # s, far-end start of bit 0
+    pattern: str
+    ppm: float
+
+
+def read_eye(path):
+    path, lines = _lines(path, "eye")
+    header = lines[1].split() if len(lines) > 1 else []
+    if len(header) != 10 or header[0] != "eye":
+        raise RecordError(f"{path} line 2: expected 'eye TRACE BOOST T0_PS DT_PS N UI_FAR_PS START_PS PATTERN PPM'")
+    t0, dt = _float(header[3], path, 2), _float(header[4], path, 2)
+    count = _int(header[5], path, 2)
+    values = lines[2:]
+    if len(values) != count:
+        raise RecordError(f"{path}: {len(values)} values where the header says {count}")
+    volts = np.array([_float(value, path, number) for number, value in enumerate(values, start=3)])
+    times = (t0 + dt * np.arange(count)) * 1e-12
+    return Eye(header[1], _int(header[2], path, 2), times, volts, _float(header[6], path, 2) * 1e-12,
+               _float(header[7], path, 2) * 1e-12, header[8], _float(header[9], path, 2))
+
+
+def eye(command, folder, params, trace, boost, from_ns, to_ns, pattern="prbs7", ppm=0.0):
+    """v_in of the model without noise on a 1 ps grid from from_ns to to_ns (eye dump mode)."""
+    folder = Path(folder).resolve()
+    path = folder / "eye.txt"
+    path.unlink(missing_ok=True)
+    run(command, folder, {"params": Path(params).resolve(), "trace": trace, "pattern": pattern, "ppm": f"{ppm:g}",
+                          "eye": path, "eye_boost": int(boost), "eye_from_ns": f"{from_ns:g}",
+                          "eye_to_ns": f"{to_ns:g}", "record": folder / "eye_record.txt"})
+    return read_eye(path)
+
+
+SAMPLE_DTYPE = np.dtype([("stream", "U2"), ("cycle", np.int64), ("nominal_ps", float), ("instant_ps", float),
+                         ("code", np.int64), ("turns", np.int64), ("v_mv", float), ("threshold_mv", float),
+                         ("noise_mv", float), ("decision", np.int64)])
+
+
+def read_samples(path):
+    """The model's log of every sampling event (+samples=FILE)."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"sample log {path} does not exist")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 10 or fields[0] not in ("de", "do", "ee", "eo"):
+            raise RecordError(f"{path} line {number}: unexpected line {line[:60]!r}")
+        rows.append(tuple([fields[0]] + [_int(value, path, number) for value in fields[1:2]]
+                          + [_float(value, path, number) for value in fields[2:4]]
+                          + [_int(value, path, number) for value in fields[4:6]]
+                          + [_float(value, path, number) for value in fields[6:9]]
+                          + [_int(fields[9], path, number)]))
+    if not rows:
+        raise RecordError(f"{path}: no sample")
+    return np.array(rows, dtype=SAMPLE_DTYPE)
+
+
+def read_captures(path):
+    """Words of the open-loop testbench: capture time (ps) and {q_eo, q_ee, q_do, q_de} as 16 bits."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"capture file {path} does not exist")
+    times, words = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 2 or not re.fullmatch(r"[0-9a-fA-F]{4}", fields[1]):
+            raise RecordError(f"{path} line {number}: unexpected line {line[:60]!r}")
+        times.append(_float(fields[0], path, number))
+        words.append(int(fields[1], 16))
+    if not words:
+        raise RecordError(f"{path}: no capture")
+    return np.array(times), np.array(words)
+
+
+def capture_bits(words):
+    """Rows of 16 bits, q_de0..3 q_do0..3 q_ee0..3 q_eo0..3, as flexreach.lane.unpack_words takes them."""
+    words = np.asarray(words, dtype=np.int64)
+    return (words[:, None] >> np.arange(16)) & 1

@@ -1,0 +1,638 @@
+// Real-number model of the receive lane, from far end to q_* and ck1g6. The sampler input is the
+// sent sequence convolved with the characterised pulse response of the trace and boost in use,
+// each of the four samplers compares it with its trimmed threshold plus noise at the decision
+// instant of its interpolator code, and the decisions are retimed and deserialised 1:4 as in the
+// transistor lane. Parameters come from the characterisation file named by +params.
+`timescale 1ps / 1fs
+module rx_model
+  import rx_model_pkg::*;
+(
+  input  logic [17:0] pi_d,
+  input  logic [17:0] pi_e,
+  input  logic [5:0]  trim_de,
+  input  logic [5:0]  trim_do,
+  input  logic [5:0]  trim_ee,
+  input  logic [5:0]  trim_eo,
+  input  logic [2:0]  boost,
+  input  logic        cal,
+  input  logic        lane_running,
+  output logic [3:0]  q_de,
+  output logic [3:0]  q_do,
+  output logic [3:0]  q_ee,
+  output logic [3:0]  q_eo,
+  output logic        ck1g6
+);
+
+  localparam real PI = 3.14159265358979;
+
+  // sampler latch output after the decision instant, and q_* after ck1g6 falls
+  localparam real LATCH_PS = 30.0;
+  localparam real LAUNCH_PS = 40.0;
+
+  // text and table limits
+  localparam int MAX_WORDS = 8192;
+  localparam int MAX_PULSE_POINTS = 65536;
+
+  localparam int NOISE = 0;
+  localparam int JITTER = 1;
+
+  // characterisation
+  string corner;
+  real ui_ps, ck_period_ps, start_ps;
+  real decision_ps [4][64];
+  real offset_mv [4];
+  real trim_step_mv [4];
+  real cal_residual_mvpp, cal_dc_mv;
+  real noise_mv, jitter_ui;
+  bit  have_pulse [2][8];
+  bit  have_dc [2][8];
+  real pulse_t0_ps [2][8];
+  real pulse_dt_ps [2][8];
+  int  pulse_first [2][8];
+  int  pulse_count [2][8];
+  real dc_mv [2][8];
+  real pulse_mv [MAX_PULSE_POINTS];
+  int  pulse_points;
+
+  // scenario
+  int       trace;
+  real      ppm, ui_far_ps, launch_ps;
+  pattern_t pattern;
+  string    pattern_text;
+  int       divider_phase;
+  bit       ready = 1'b0;
+
+  // far end
+  logic [31:0] pattern_state;
+  bit          sent [];
+  int          sent_count = 0;
+  int          sent_fd = 0;
+  logic [63:0] sent_line;
+
+  // random sources, one state each
+  longint unsigned random_state [2];
+
+  // samplers, retiming and deserialiser
+  logic       latch [4];
+  logic       retimed [4];
+  logic [3:0] shift [4];
+  logic [3:0] launch_word [4];
+  event       launch;
+  int         data_even_events = 0;
+  int         samples_fd = 0;
+
+  // parameter file reading
+  // Words are kept as positions in the line rather than as an array of strings, which not
+  // every simulator stores.
+
+  string line_text;
+  int    word_begin [MAX_WORDS];
+  int    word_end [MAX_WORDS];
+  int    word_count;
+  string parameter_path;
+  int    line_number;
+
+  typedef enum int {
+    KEY_CORNER, KEY_UI, KEY_CK_PERIOD, KEY_START, KEY_PULSE, KEY_DC, KEY_DECISION, KEY_OFFSET,
+    KEY_TRIM_STEP, KEY_CAL_RESIDUAL, KEY_CAL_DC, KEY_NOISE, KEY_JITTER, KEY_UNKNOWN
+  } key_t;
+
+  bit seen [16][16];
+
+  function automatic void fail_line(string why);
+    $fatal(1, "rx_model: %s line %0d: %s", parameter_path, line_number, why);
+  endfunction
+
+  function automatic void split(string line);
+    int begin_at;
+    line_text = line;
+    word_count = 0;
+    begin_at = -1;
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i == line.len() || is_space(line[i])) begin
+        if (begin_at >= 0) begin
+          if (word_count == MAX_WORDS) fail_line($sformatf("more than %0d words on one line", MAX_WORDS));
+          word_begin[word_count] = begin_at;
+          word_end[word_count] = i - 1;
+          word_count++;
+        end
+        begin_at = -1;
+      end else if (begin_at < 0) begin
+        begin_at = i;
+      end
+    end
+  endfunction
+
+  function automatic string word(int index);
+    return line_text.substr(word_begin[index], word_end[index]);
+  endfunction
+
+  function automatic key_t key_of(string name);
+    if (name == "corner") return KEY_CORNER;
+    if (name == "ui_ps") return KEY_UI;
+    if (name == "ck_period_ps") return KEY_CK_PERIOD;
+    if (name == "start_ps") return KEY_START;
+    if (name == "pulse") return KEY_PULSE;
+    if (name == "dc") return KEY_DC;
+    if (name == "decision") return KEY_DECISION;
+    if (name == "offset") return KEY_OFFSET;
+    if (name == "trim_step") return KEY_TRIM_STEP;
+    if (name == "cal_residual_mvpp") return KEY_CAL_RESIDUAL;
+    if (name == "cal_dc_mv") return KEY_CAL_DC;
+    if (name == "noise_mv") return KEY_NOISE;
+    if (name == "jitter_ui") return KEY_JITTER;
+    return KEY_UNKNOWN;
+  endfunction
+
+  function automatic void mark_seen(key_t key, int index, string label);
+    if (seen[key][index]) fail_line($sformatf("'%s' given twice", label));
+    seen[key][index] = 1;
+  endfunction
+
+  function automatic void expect_words(int count);
+    if (word_count != count)
+      fail_line($sformatf("'%s' takes %0d values, not %0d", word(0), count - 1, word_count - 1));
+  endfunction
+
+  function automatic real number(int index);
+    string text;
+    text = word(index);
+    if (!is_number(text)) fail_line($sformatf("'%s' is not a number", text));
+    return text.atoreal();
+  endfunction
+
+  function automatic int count(int index);
+    string text;
+    text = word(index);
+    if (!is_count(text)) fail_line($sformatf("'%s' is not a count", text));
+    return text.atoi();
+  endfunction
+
+  function automatic int stream_word(int index);
+    int stream;
+    stream = stream_index(word(index));
+    if (stream < 0) fail_line($sformatf("unknown stream '%s'", word(index)));
+    return stream;
+  endfunction
+
+  function automatic int channel_word(int index);
+    int channel;
+    channel = channel_index(word(index));
+    if (channel < 0) fail_line($sformatf("unknown channel '%s'", word(index)));
+    return channel;
+  endfunction
+
+  function automatic int boost_word(int index);
+    int code;
+    code = count(index);
+    if (code > 7) fail_line($sformatf("boost %0d out of 0..7", code));
+    return code;
+  endfunction
+
+  task automatic read_parameters(string path);
+    int fd, channel, code, stream, points;
+    string line;
+    key_t key;
+
+    parameter_path = path;
+    pulse_points = 0;
+    for (int i = 0; i < 16; i++)
+      for (int j = 0; j < 16; j++) seen[i][j] = 0;
+    for (int c = 0; c < 2; c++)
+      for (int b = 0; b < 8; b++) begin
+        have_pulse[c][b] = 0;
+        have_dc[c][b] = 0;
+      end
+    noise_mv = 1.0;
+    jitter_ui = 0.01;
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "rx_model: cannot open parameter file '%s'", path);
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      split(line);
+      if (line_number == 1 && (word_count == 0 || !is_comment(word(0))))
+        fail_line("the first line must be a comment naming the generator");
+      if (word_count == 0 || is_comment(word(0))) continue;
+      key = key_of(word(0));
+      if (key == KEY_UNKNOWN) fail_line($sformatf("unknown keyword '%s'", word(0)));
+      if (word_count < 2) fail_line($sformatf("'%s' has no value", word(0)));
+
+      case (key)
+        KEY_PULSE: begin
+          if (word_count < 6) fail_line("pulse needs CHANNEL BOOST T0_PS DT_PS N and N values");
+          channel = channel_word(1);
+          code = boost_word(2);
+          mark_seen(key, 8 * channel + code, $sformatf("pulse %s %0d", word(1), code));
+          points = count(5);
+          expect_words(6 + points);
+          if (points < 2) fail_line("a pulse response needs at least two points");
+          pulse_t0_ps[channel][code] = number(3);
+          pulse_dt_ps[channel][code] = number(4);
+          if (pulse_dt_ps[channel][code] <= 0) fail_line("DT_PS must be positive");
+          if (pulse_points + points > MAX_PULSE_POINTS)
+            fail_line($sformatf("more than %0d pulse response points in all", MAX_PULSE_POINTS));
+          pulse_first[channel][code] = pulse_points;
+          pulse_count[channel][code] = points;
+          for (int i = 0; i < points; i++) pulse_mv[pulse_points + i] = 1000.0 * number(6 + i);
+          pulse_points += points;
+          have_pulse[channel][code] = 1;
+        end
+        KEY_DC: begin
+          expect_words(4);
+          channel = channel_word(1);
+          code = boost_word(2);
+          mark_seen(key, 8 * channel + code, $sformatf("dc %s %0d", word(1), code));
+          dc_mv[channel][code] = number(3);
+          have_dc[channel][code] = 1;
+        end
+        KEY_DECISION, KEY_OFFSET, KEY_TRIM_STEP: begin
+          expect_words(key == KEY_DECISION ? 66 : 3);
+          stream = stream_word(1);
+          mark_seen(key, stream, {word(0), " ", word(1)});
+          if (key == KEY_DECISION)
+            for (int i = 0; i < 64; i++) decision_ps[stream][i] = number(2 + i);
+          else if (key == KEY_OFFSET)
+            offset_mv[stream] = number(2);
+          else
+            trim_step_mv[stream] = number(2);
+        end
+        KEY_CORNER: begin
+          expect_words(2);
+          mark_seen(key, 0, word(0));
+          corner = word(1);
+        end
+        default: begin
+          expect_words(2);
+          mark_seen(key, 0, word(0));
+          case (key)
+            KEY_UI: ui_ps = number(1);
+            KEY_CK_PERIOD: ck_period_ps = number(1);
+            KEY_START: start_ps = number(1);
+            KEY_CAL_RESIDUAL: cal_residual_mvpp = number(1);
+            KEY_CAL_DC: cal_dc_mv = number(1);
+            KEY_NOISE: noise_mv = number(1);
+            default: jitter_ui = number(1);
+          endcase
+        end
+      endcase
+    end
+    $fclose(fd);
+    if (line_number == 0) $fatal(1, "rx_model: parameter file '%s' is empty", path);
+
+    // completeness
+    for (int i = 0; i < 4; i++) begin
+      if (!seen[KEY_DECISION][i]) $fatal(1, "rx_model: %s has no decision line for %s", path, stream_name(i));
+      if (!seen[KEY_OFFSET][i]) $fatal(1, "rx_model: %s has no offset line for %s", path, stream_name(i));
+      if (!seen[KEY_TRIM_STEP][i]) $fatal(1, "rx_model: %s has no trim_step line for %s", path, stream_name(i));
+    end
+    if (!seen[KEY_CORNER][0]) $fatal(1, "rx_model: %s names no corner", path);
+    if (!seen[KEY_UI][0] || !seen[KEY_CK_PERIOD][0] || !seen[KEY_START][0])
+      $fatal(1, "rx_model: %s lacks ui_ps, ck_period_ps or start_ps", path);
+    if (!seen[KEY_CAL_RESIDUAL][0] || !seen[KEY_CAL_DC][0])
+      $fatal(1, "rx_model: %s lacks cal_residual_mvpp or cal_dc_mv", path);
+    if (ui_ps <= 0 || ck_period_ps - 2 * ui_ps > 1e-6 || 2 * ui_ps - ck_period_ps > 1e-6)
+      $fatal(1, "rx_model: %s: ck_period_ps %g must be twice ui_ps %g", path, ck_period_ps, ui_ps);
+    if (noise_mv < 0 || jitter_ui < 0) $fatal(1, "rx_model: %s: negative noise_mv or jitter_ui", path);
+
+    // Each table must rise with code over less than one turn, or the turn count would not
+    // describe the interpolator.
+    for (int i = 0; i < 4; i++) begin
+      for (int c = 1; c < 64; c++)
+        if (decision_ps[i][c] <= decision_ps[i][c - 1])
+          $fatal(1, "rx_model: %s: decision %s does not rise at code %0d", path, stream_name(i), c);
+      if (decision_ps[i][63] - decision_ps[i][0] >= ck_period_ps)
+        $fatal(1, "rx_model: %s: decision %s spans more than one turn", path, stream_name(i));
+    end
+
+    for (int c = 0; c < 2; c++)
+      for (int b = 0; b < 8; b++)
+        if (have_pulse[c][b] != have_dc[c][b])
+          $fatal(1, "rx_model: %s: %s boost %0d has a pulse or a dc line but not both",
+                 path, channel_name(c), b);
+  endtask
+
+  // random sources
+
+  function automatic real uniform(int source);
+    longint unsigned z;
+    random_state[source] += 64'h9E37_79B9_7F4A_7C15;
+    z = random_state[source];
+    z = (z ^ (z >> 30)) * 64'hBF58_476D_1CE4_E5B9;
+    z = (z ^ (z >> 27)) * 64'h94D0_49BB_1331_11EB;
+    z = z ^ (z >> 31);
+    return (real'(z >> 11) + 0.5) / 9007199254740992.0;
+  endfunction
+
+  function automatic real gaussian(int source);
+    real radius, angle;
+    radius = $sqrt(-2.0 * $ln(uniform(source)));
+    angle = 2.0 * PI * uniform(source);
+    return radius * $cos(angle);
+  endfunction
+
+  // far end
+
+  function automatic real bit_start_ps(int k);
+    return start_ps + k * ui_far_ps;
+  endfunction
+
+  function automatic logic sent_bit(int k);
+    logic value;
+    while (sent_count <= k) begin
+      value = pattern_bit(pattern, pattern_state);
+      pattern_state = pattern_next(pattern, pattern_state);
+      if (sent_count == sent.size()) sent = new[2 * sent.size() + 1024](sent);
+      sent[sent_count] = value;
+      sent_count++;
+      if (sent_fd != 0) begin
+        sent_line[63 - (sent_count - 1) % 64] = value;
+        if (sent_count % 64 == 0) $fwrite(sent_fd, "%b\n", sent_line);
+      end
+    end
+    return sent[k];
+  endfunction
+
+  function automatic real symbol(logic value);
+    return value ? 1.0 : -1.0;
+  endfunction
+
+  // sampler input
+
+  function automatic real pulse_response_mv(int channel, int code, real t);
+    real x;
+    int i, first;
+    x = (t - pulse_t0_ps[channel][code]) / pulse_dt_ps[channel][code];
+    if (x < 0 || x > pulse_count[channel][code] - 1) return 0.0;
+    i = int'($floor(x));
+    first = pulse_first[channel][code];
+    if (i == pulse_count[channel][code] - 1) return pulse_mv[first + i];
+    return pulse_mv[first + i] + (x - i) * (pulse_mv[first + i + 1] - pulse_mv[first + i]);
+  endfunction
+
+  function automatic void fatal_no_pulse(int code, real t);
+    $fatal(1, "rx_model: no pulse response for the %s trace at boost %0d (t = %.1f ps)",
+           channel_name(trace), code, t);
+  endfunction
+
+  // The logic selects its boost and steps its codes once its lane reset is released
+  // (lane_running). Before that its configuration reset may set any code and the boost of either
+  // trace, so a code may jump and a missing pulse response gives no signal.
+  always @(boost or lane_running or ready)
+    if (ready && lane_running && !$isunknown(boost) && !have_pulse[trace][boost])
+      fatal_no_pulse(int'(boost), $realtime);
+
+  function automatic real v_in_mv(real t, logic cal_high, int code);
+    int k_first, k_last;
+    real sum, span;
+
+    if (cal_high) begin
+      k_last = (t < start_ps) ? 0 : int'($floor((t - start_ps) / ui_far_ps));
+      return cal_dc_mv + cal_residual_mvpp / 2.0 * symbol(sent_bit(k_last));
+    end
+
+    if (!have_pulse[trace][code]) begin
+      if (lane_running) fatal_no_pulse(code, t);
+      return 0.0;
+    end
+
+    span = (pulse_count[trace][code] - 1) * pulse_dt_ps[trace][code];
+    k_first = int'($ceil((t - pulse_t0_ps[trace][code] - span - start_ps) / ui_far_ps));
+    k_last = int'($floor((t - pulse_t0_ps[trace][code] - start_ps) / ui_far_ps));
+    if (k_first < 0) k_first = 0;
+    sum = dc_mv[trace][code];
+    for (int k = k_first; k <= k_last; k++)
+      sum += symbol(sent_bit(k)) * pulse_response_mv(trace, code, t - bit_start_ps(k));
+    return sum;
+  endfunction
+
+  // samplers
+
+  function automatic logic [17:0] interpolator_lines(int stream);
+    return (stream == DE || stream == DO) ? pi_d : pi_e;
+  endfunction
+
+  function automatic logic [5:0] trim(int stream);
+    case (stream)
+      DE: return trim_de;
+      DO: return trim_do;
+      EE: return trim_ee;
+      default: return trim_eo;
+    endcase
+  endfunction
+
+  function automatic void check_known(string name, logic [17:0] value, real t);
+    if ($isunknown(value)) $fatal(1, "rx_model: %s is unknown (%b) at %.1f ps", name, value, t);
+  endfunction
+
+  function automatic int code_of(int stream, real t);
+    logic [17:0] lines;
+    int code;
+    lines = interpolator_lines(stream);
+    check_known((stream == DE || stream == DO) ? "pi_d" : "pi_e", lines, t);
+    code = pi_code(lines);
+    if (code < 0)
+      $fatal(1, "rx_model: %s = %b at %.1f ps is no interpolator word",
+             (stream == DE || stream == DO) ? "pi_d" : "pi_e", lines, t);
+    return code;
+  endfunction
+
+  // Decides 1 when v_in > offset + (trim - 32) * trim_step + noise.
+  real last_v_mv, last_threshold_mv, last_noise_mv;
+
+  function automatic logic decide(int stream, real t);
+    check_known({"trim_", stream_name(stream)}, 18'(trim(stream)), t);
+    check_known("boost", 18'(boost), t);
+    check_known("cal", 18'(cal), t);
+    check_known("lane_running", 18'(lane_running), t);
+    last_v_mv = v_in_mv(t, cal, int'(boost));
+    last_threshold_mv = offset_mv[stream] + (real'(trim(stream)) - 32.0) * trim_step_mv[stream];
+    last_noise_mv = noise_mv * gaussian(NOISE);
+    return last_v_mv > last_threshold_mv + last_noise_mv;
+  endfunction
+
+  // clocks of the retiming, the deserialiser and ck1g6
+
+  // ckd rising (data even). The shift registers move first, so the streams retimed on this
+  // edge enter one cycle later, as in the transistor deserialiser.
+  function automatic void ckd_rise();
+    for (int i = 0; i < 4; i++) shift[i] = {retimed[i], shift[i][3:1]};
+    retimed[EE] = latch[EE];
+    retimed[DO] = latch[DO];
+
+    data_even_events++;
+    case ((data_even_events + divider_phase) % 4)
+      0: ck1g6 = 1'b1;
+      2: begin
+        ck1g6 = 1'b0;
+        for (int i = 0; i < 4; i++) launch_word[i] = shift[i];
+        -> launch;
+      end
+      default: ;
+    endcase
+  endfunction
+
+  function automatic void ckd_fall();
+    retimed[DE] = latch[DE];
+    retimed[EO] = latch[EO];
+  endfunction
+
+  // 1:4 words, launched after ck1g6 falls
+  initial forever begin
+    @(launch);
+    #(launch_ps);
+    q_de = launch_word[DE];
+    q_do = launch_word[DO];
+    q_ee = launch_word[EE];
+    q_eo = launch_word[EO];
+  end
+
+  // One sampler: it fires at n * T_ck + decision[code] + turns * T_ck + jitter. The turn count
+  // follows the code across the 63 to 0 wrap, so that a step moves the sample by one code.
+  task automatic run_sampler(int stream);
+    int cycle, turns, code, next_code, step;
+    real nominal, instant, previous;
+    logic value;
+
+    // The first code is read half a cycle in, once the logic's reset has set the lines.
+    wait (ready);
+    #(ck_period_ps / 2.0 - $realtime);
+    code = code_of(stream, $realtime);
+    cycle = 1;
+    turns = 0;
+    previous = -1.0e30;
+    forever begin
+      nominal = (cycle + turns) * ck_period_ps + decision_ps[stream][code];
+      instant = nominal + jitter_ui * ui_ps * gaussian(JITTER);
+      if (instant <= previous || instant < $realtime)
+        $fatal(1, "rx_model: sampling instant of %s runs backwards: %.4f ps, now %.4f ps, previous %.4f ps",
+               stream_name(stream), instant, $realtime, previous);
+      #(instant - $realtime);
+
+      value = decide(stream, instant);
+      if (samples_fd != 0)
+        $fwrite(samples_fd, "%s %0d %.4f %.4f %0d %0d %.6f %.6f %.6f %0d\n", stream_name(stream), cycle,
+                nominal, instant, code, turns, last_v_mv, last_threshold_mv, last_noise_mv, value);
+      if (stream == DE) ckd_rise();
+      if (stream == DO) ckd_fall();
+
+      // the latch settles, then the interpolator rank takes the code of the next firing
+      #(LATCH_PS);
+      latch[stream] = value;
+      next_code = code_of(stream, $realtime);
+      step = (next_code - code + 64) % 64;
+      if (step > 1 && step < 63 && lane_running)
+        $fatal(1, "rx_model: %s code stepped from %0d to %0d between two samples at %.1f ps",
+               (stream == DE || stream == DO) ? "pi_d" : "pi_e", code, next_code, $realtime);
+      if (code == 63 && next_code == 0) turns++;
+      if (code == 0 && next_code == 63) turns--;
+      code = next_code;
+      previous = instant;
+      cycle++;
+    end
+  endtask
+
+  // eye dump: v_in without noise on a 1 ps grid
+
+  task automatic dump_eye(string path, int code, real from_ps, real to_ps);
+    int fd, points;
+    if (!have_pulse[trace][code]) fatal_no_pulse(code, $realtime);
+    fd = $fopen(path, "w");
+    if (fd == 0) $fatal(1, "rx_model: cannot write eye file '%s'", path);
+    points = int'($floor(to_ps - from_ps)) + 1;
+    $fwrite(fd, "# rx_model eye dump, corner %s, parameters %s\n", corner, parameter_path);
+    $fwrite(fd, "eye %s %0d %.6f 1 %0d %.9f %.6f %s %.6f\n", channel_name(trace), code,
+            from_ps, points, ui_far_ps, start_ps, pattern_text, ppm);
+    for (int i = 0; i < points; i++)
+      $fwrite(fd, "%.6f\n", v_in_mv(from_ps + i, 1'b0, code) / 1000.0);
+    $fclose(fd);
+  endtask
+
+  // set-up
+
+  initial begin
+    string path, text;
+    int seed, code;
+    real from_ns, to_ns;
+
+    q_de = '0;
+    q_do = '0;
+    q_ee = '0;
+    q_eo = '0;
+    ck1g6 = 1'b0;
+    for (int i = 0; i < 4; i++) begin
+      latch[i] = 1'b0;
+      retimed[i] = 1'b0;
+      shift[i] = '0;
+    end
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "rx_model: +params=FILE is required");
+    read_parameters(path);
+
+    text = "long";
+    void'($value$plusargs("trace=%s", text));
+    trace = channel_index(text);
+    if (trace < 0) $fatal(1, "rx_model: +trace=%s is neither long nor short", text);
+    pattern_text = "prbs7";
+    void'($value$plusargs("pattern=%s", pattern_text));
+    if (pattern_index(pattern_text) < 0) $fatal(1, "rx_model: unknown +pattern=%s", pattern_text);
+    pattern = pattern_t'(pattern_index(pattern_text));
+    ppm = 0.0;
+    void'($value$plusargs("ppm=%f", ppm));
+    ui_far_ps = ui_ps / (1.0 + ppm * 1e-6);
+    void'($value$plusargs("noise_mv=%f", noise_mv));
+    void'($value$plusargs("jitter_ui=%f", jitter_ui));
+    launch_ps = LAUNCH_PS;
+    void'($value$plusargs("launch_ps=%f", launch_ps));
+    if (launch_ps <= 0 || launch_ps >= 2.0 * ck_period_ps)
+      $fatal(1, "rx_model: +launch_ps=%g must lie within half a ck1g6 period", launch_ps);
+    divider_phase = 0;
+    void'($value$plusargs("divider_phase=%d", divider_phase));
+    if (divider_phase < 0 || divider_phase > 3) $fatal(1, "rx_model: +divider_phase=%0d is not 0..3", divider_phase);
+    seed = 1;
+    void'($value$plusargs("seed=%d", seed));
+    random_state[NOISE] = 64'(seed) * 64'hD1B5_4A32_D192_ED03;
+    random_state[JITTER] = 64'(seed) * 64'hD1B5_4A32_D192_ED03 + 64'h8CB9_2BA7_2F3D_8DD7;
+    pattern_state = pattern_seed(pattern);
+
+    sent_fd = 0;
+    if ($value$plusargs("sent=%s", path)) begin
+      sent_fd = $fopen(path, "w");
+      if (sent_fd == 0) $fatal(1, "rx_model: cannot write '%s'", path);
+      $fwrite(sent_fd, "# rx_model sent bits, corner %s, parameters %s\n", corner, parameter_path);
+      $fwrite(sent_fd, "sent %s %.6f %.9f %.6f\n", pattern_text, start_ps, ui_far_ps, ppm);
+    end
+    samples_fd = 0;
+    if ($value$plusargs("samples=%s", path)) begin
+      samples_fd = $fopen(path, "w");
+      if (samples_fd == 0) $fatal(1, "rx_model: cannot write '%s'", path);
+    end
+
+    if ($value$plusargs("eye=%s", path)) begin
+      if (!$value$plusargs("eye_boost=%d", code) || !$value$plusargs("eye_from_ns=%f", from_ns)
+          || !$value$plusargs("eye_to_ns=%f", to_ns) || code < 0 || code > 7 || to_ns <= from_ns)
+        $fatal(1, "rx_model: +eye needs +eye_boost=0..7, +eye_from_ns and a later +eye_to_ns");
+      dump_eye(path, code, 1000.0 * from_ns, 1000.0 * to_ns);
+      $finish;
+    end else begin
+      ready = 1;
+    end
+  end
+
+  initial run_sampler(DE);
+  initial run_sampler(DO);
+  initial run_sampler(EE);
+  initial run_sampler(EO);
+
+  final begin
+    if (sent_fd != 0) begin
+      for (int i = 0; i < sent_count % 64; i++) $fwrite(sent_fd, "%0d", sent_line[63 - i]);
+      if (sent_count % 64 != 0) $fwrite(sent_fd, "\n");
+      $fwrite(sent_fd, "end %0d\n", sent_count);
+      $fclose(sent_fd);
+    end
+    if (samples_fd != 0) $fclose(samples_fd);
+  end
+
+endmodule
