@@ -6,7 +6,7 @@ CONFIG := signoff/flex_reach.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane test pytest signoff channels clean
+.PHONY: setup lane test pytest signoff channels budget clean
 
 setup: $(VENV)/ready
 
@@ -29,6 +29,9 @@ signoff: setup
 	signoff run $(CONFIG)
 
 test: pytest signoff
+
+budget: setup
+	python3 model/budget.py
 
 channels: setup
 	python3 channels/generate.py
