@@ -6,7 +6,7 @@ CONFIG := signoff/flex_reach.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane test pytest signoff channels budget clean
+.PHONY: setup lane wake test pytest signoff channels budget model-params clean
 
 setup: $(VENV)/ready
 
@@ -21,6 +21,15 @@ lane: setup
 	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)-$(CHANNEL) \
 		| tee build/lane-$(CORNER)-$(CHANNEL).log
 	grep -q "^lane $(CORNER): .*errors=0, bits_compared=" build/lane-$(CORNER)-$(CHANNEL).log
+
+# reset to lock on the model at tt, over the trace that CHANNEL names
+wake: setup
+	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) wake --corner tt --out build/signoff/wake-$(CHANNEL)
+
+# tests/cases/model_tt.params, the logic bench's model: both traces at boosts 0 and 6, tt schematic
+model-params: setup
+	ALL_BOOSTS=1 signoff sim $(CONFIG) parameters --corner tt --out build/signoff/model-params
+	cp build/signoff/model-params/spec/parameters/tt/model.params tests/cases/model_tt.params
 
 pytest: setup
 	python3 -m pytest -q tests

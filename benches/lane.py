@@ -1,174 +1,128 @@
 #!/usr/bin/env python3
-# Transistor lane: characterise at the corner, choose the codes, carry PRBS7 over the trace
+# The lane and its model: characterise at the corner, train the logic on the model, carry PRBS7 on transistors
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import lane, measure, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
+import parameters  # noqa: E402
+from flexreach import characterise, front_end, lane, measure, model, pi_phase, prbs, rtl, spice, wake  # noqa: E402
 
 UI = lane.UI
-EDGE = 15e-12
-RAMP = 200e-12
-START = 1.5e-9
-# trapezoidal integration stalls on the bias node at clock edges
-OPTIONS = ".options method=gear"
-TRIM = 32
-BOOST = {"long": 6, "short": 0}
+STREAMS = lane.STREAMS
+START = front_end.START
 PATTERN = prbs.prbs7(127)
+BOOST = {"long": 6, "short": 0}
+STATE_TRACK = 3
 
 # run lengths in bits
-CHARACTERISE_BITS = 127 + 32
 SETTLE_BITS = 32
 COMPARE_WORDS = 32
 TAIL_BITS = 16
 
-STREAMS = lane.STREAMS
-CODE_STRIDE = 4
-STEP = 2e-12
+# model runs: the 20 us limit plus 100,000 bits, and a shorter run that only trains the lane
+LIMIT_NS = 20000.0
+RUN_NS = 28000.0
+TRAIN_NS = 8000.0
+REGISTER_NS = 50.0
+PPM = 300
 
 
-def bus(prefix, count):
-    return " ".join(f"{prefix}{index}" for index in range(count))
+def mode_writes(channel):
+    """The short trace is chosen by a register write while rst_n is still low."""
+    return [("mode", 0, REGISTER_NS)] if channel == "short" else []
 
 
-def levels(prefix, word, count):
-    """DC sources holding a control word on nets prefix0..prefix(count-1)."""
-    return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {{vdd*{(word >> bit) & 1}}}" for bit in range(count))
+# the model around the logic
+
+class Training:
+    """Characterisation at the run's corner and the Verilator build of the model around the logic."""
+
+    def __init__(self, pairs):
+        start = spice.cpu_seconds()
+        self.params = parameters.write_parameters(pairs)
+        self.folder = spice.run_folder("model")
+        self.command = model.build(self.folder / "build")
+        self.cpu_build = spice.cpu_seconds() - start
+
+    def run(self, name, channel, **settings):
+        settings.setdefault("writes", mode_writes(channel))
+        scenario = model.Scenario(params=str(self.params), trace=channel, **settings)
+        return model.run_scenario(self.command, self.folder / name, scenario)
+
+    def wake(self, channel, ppm):
+        result = self.run(f"wake_{channel}_{ppm:+d}", channel, ppm=ppm, run_ns=RUN_NS)
+        return wake.judge(result.record, result.sent)
+
+    def codes(self, channel):
+        """Boost, trims and codes that the logic holds after training on the model at 0 ppm."""
+        result = self.run(f"train_{channel}", channel, run_ns=TRAIN_NS)
+        last = result.record.words[-1]
+        if int(last["state"]) != STATE_TRACK or not int(last["checker_lock"]):
+            raise model.ModelError(f"the logic is not tracking with its checker locked after {TRAIN_NS:g} ns "
+                                   f"(state {int(last['state'])}, lock {int(last['checker_lock'])})")
+        return {"boost": int(last["boost"]), "code_d": int(last["code_d"]), "code_e": int(last["code_e"]),
+                "trims": {stream: int(last[f"trim_{stream}"]) for stream in STREAMS}}
 
 
-def far_end(channel, bits):
-    """PRBS far end, 50 ohm a side, the channel and the board's AC coupling to the pads."""
-    # start from the pattern's mean, so the coupling capacitors' operating point carries no offset
-    high = [(0.0, 0.0)] + prbs.pwl_points(bits, UI, EDGE, 0.3, -0.3, START)
-    low = [(time, -volts) for time, volts in high]
-    return "\n".join([
-        prbs.pwl_source("farp", "fp", "0", high),
-        prbs.pwl_source("farn", "fn", "0", low),
-        "Rfarp fp fp1 50",
-        "Rfarn fn fn1 50",
-        f"Xchannel fp1 fn1 chp chn channel_{channel}",
-        "Cacp chp pad_p 100n",
-        "Cacn chn pad_n 100n",
-    ])
+def model_bench():
+    training = Training(parameters.PAIRS)
+
+    # short trace at its own boost from reset, 0 ppm
+    short = training.wake("short", 0)
+    late = short.word_times_ps > short.release_ps + 1e3 * LIMIT_NS
+    print(f"# short trace, boost {BOOST['short']}, 0 ppm: {short.summary()}")
+    print(f"short_errors = {int(short.word_errors[late].sum())}")
+    print(f"short_bits = {short.stretch_bits if short.passed else 0}")
+
+    # reset to error-free data at +-300 ppm on both traces
+    locks = {}
+    for channel in ("short", "long"):
+        for ppm in (PPM, -PPM):
+            verdict = training.wake(channel, ppm)
+            print(f"# {channel} trace, {ppm:+d} ppm: {verdict.summary()}")
+            if verdict.passed:
+                locks[channel, ppm] = verdict.lock_time_ps / 1e6
+                print(f"lock_{channel}_{'plus' if ppm > 0 else 'minus'}{PPM}_us = {locks[channel, ppm]:.3f}")
+    if len(locks) == 4:
+        print(f"lock_us = {max(locks.values()):.3f}")
+    else:
+        print("# lock_us not printed: a run above has no error-free stretch of 100,000 bits")
+    assumed = dict(re.findall(r"^(noise_mv|jitter_ui) (\S+)$", training.params.read_text(), flags=re.MULTILINE))
+    print(f"# the model assumes {assumed['noise_mv']} mV rms of sampler noise and {assumed['jitter_ui']} UI rms of "
+          "random jitter; error counts are estimates at those figures")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 
-def buffer_clocks():
-    """Sines standing in for the interpolators' outputs: 0.45 V common mode, 0.2 Vpp a side, 200 ohm."""
-    lines = []
-    for name, phase in (("pid_p", 0), ("pid_n", 180), ("pie_p", -90), ("pie_n", 90)):
-        lines.append(f"V{name} {name}_src 0 SIN(0.45 0.1 6.4G 0 0 {phase})")
-        lines.append(f"R{name} {name}_src {name} 200")
-    return "\n".join(lines)
+def wake_bench():
+    channel = os.environ.get("CHANNEL", "long")
+    if channel not in BOOST:
+        raise SystemExit(f"CHANNEL must be one of {', '.join(BOOST)}")
+    training = Training([(channel, BOOST[channel])])
+    for ppm in (0, PPM, -PPM):
+        verdict = training.wake(channel, ppm)
+        print(f"# {channel} trace, {ppm:+d} ppm: {verdict.summary()}")
+        if verdict.passed:
+            print(f"wake_{channel}_{ppm:+d}ppm_us = {verdict.lock_time_ps / 1e6:.3f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 
-def supplies(vcm, vcm_node):
-    """Lane supply apart from the bench's, so that its energy is the lane's alone.
+# the transistor lane
 
-    The self-biased clock buffer inputs leave the operating point without a solution, so the run
-    starts powered down (uic) and the supplies ramp up. The pads and vcm start at vcm, as they would
-    after the board's coupling capacitors have charged.
-    """
-    ramp = f"PWL(0 0 {RAMP:g} {{vdd}})"
-    return "\n".join([
-        f"Vdd vdd 0 {ramp}",
-        f"Vbench vbench 0 {ramp}",
-        "Ibias vbench ibias 50u",
-        f".ic v(pad_p)={vcm:.4f} v(pad_n)={vcm:.4f} v({vcm_node})={vcm:.4f}",
-    ])
-
-
-def common_mode(folder):
-    """The termination's vcm at this corner, from an operating point of rx_term alone."""
-    deck = spice.preamble("* termination common mode") + "\n".join([
-        "Vdd vdd 0 {vdd}",
-        "Ibias vdd ibias 50u",
-        "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
-        ".control",
-        "op",
-        "let common = v(vcm)",
-        "print common",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    return spice.measures(spice.run(deck, folder, "common_mode"), ["common"])["common"]
-
-
-def statics(boost, cal):
-    lines = [levels("boost", boost, 3), f"Vcal cal 0 {{vdd*{cal}}}"]
-    for stream in STREAMS:
-        lines.append(levels(f"trim_{stream}", TRIM, 6))
-    return "\n".join(lines)
-
-
-def characterise_eye(channel, folder, vcm):
-    """Eye at the sampler input, the front end loaded by the samplers and their retiming flip-flops.
-
-    The clock buffers are driven at the interpolators' output level from 200 ohm. The interpolators
-    themselves would double the cost of this run and play no part in the eye.
-    """
-    bits = prbs.prbs7(CHARACTERISE_BITS)
-    stop = START + len(bits) * UI
-    # Each sampler output carries the deserialiser's retiming flip-flop, the only part of it that
-    # loads the sampler. The rest of the deserialiser and the divider add nothing to the eye.
-    back = []
-    for stream, clock, retime in (("de", "ckd", "ckdb"), ("do", "ckdb", "ckd"), ("ee", "cke", "ckd"), ("eo", "ckeb", "ckdb")):
-        back.append(f"Xs{stream} samp_p samp_n {clock} o{stream} ob{stream} x{stream}p x{stream}n vdd 0 sampler")
-        back.append(f"Xt{stream} {bus(f'trim_{stream}', 6)} {clock} x{stream}p x{stream}n ibias vdd 0 trim_dac")
-        back.append(f"Xr{stream} o{stream} {retime} r{stream} vdd 0 deser_rise")
-        back += [f"Cw{net} {net} 0 {{1f*cscale*wire_scale}}" for net in (f"o{stream}", f"ob{stream}", f"r{stream}")]
-    deck = spice.preamble("* lane characterisation: eye at the sampler input",
-                          ["circuits/ctle.sp", f"channels/{channel}.sp"])
-    deck += "\n".join([
-        supplies(vcm, "vcm"), buffer_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
-        "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
-        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd 0 ctle",
-        "Xckd pid_p pid_n ckd ckdb ckdx vdd 0 clkbuf",
-        "Xcke pie_p pie_n cke ckeb ckex vdd 0 clkbuf",
-        *back,
-        # the lane's estimated routes
-        *[f"Cw{net} {net} 0 {{2f*cscale*wire_scale}}" for net in ("samp_p", "samp_n", "ckd", "ckdb", "cke", "ckeb")],
-        *[f"Cw{net} {net} 0 {{1f*cscale*wire_scale}}" for net in ("vcm", "ckdx", "ckex")],
-        OPTIONS,
-        f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save v(samp_p) v(samp_n)",
-        "run",
-        "wrdata eye.txt v(samp_p) v(samp_n)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    spice.run(deck, folder, "characterise")
-    time, columns = spice.read_vectors(folder / "eye.txt", ["v(samp_p)", "v(samp_n)"])
-    skip = START + 30 * UI
-    return measure.eye(time, columns["v(samp_p)"] - columns["v(samp_n)"], UI, PATTERN, skip)
-
-
-def code_delays(table):
-    """Clock buffer delay after ck_i for every code, from a sweep of every fourth code.
-
-    The interpolator bench holds its INL to a few degrees, so a straight line between measured
-    codes four apart is within a fraction of a picosecond, at a quarter of the cost of a full sweep.
-    """
-    measured = list(range(0, 64, CODE_STRIDE))
-    preamble = spice.preamble("* decision instant against code")
-    delays = pi_phase.sweep(spice.run_folder("pi_phase"), preamble, table, measured=measured).delays
-    return lane.interpolate_delays(measured, delays)
-
-
-def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
+def lane_deck(channel, first, bits, setting, table, stop, vcm):
     outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
     saved = " ".join(f"v({name})" for name in outputs.split())
+    bus = front_end.bus
     return spice.preamble("* transistor lane: PRBS7 over the trace",
                           ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
-        supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), far_end(channel, bits), statics(BOOST[channel], 0),
-        levels("pi_d", table[code_d], 18),
-        levels("pi_e", table[code_e], 18),
+        front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), front_end.far_end(channel, first, bits),
+        front_end.statics(setting["boost"], 0, setting["trims"]),
+        front_end.levels("pi_d", table[setting["code_d"]], 18),
+        front_end.levels("pi_e", table[setting["code_e"]], 18),
         "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias",
         f"+ {bus('pi_d', 18)}",
         f"+ {bus('pi_e', 18)}",
@@ -177,8 +131,8 @@ def lane_deck(channel, bits, code_d, code_e, table, stop, vcm):
         f"+ {outputs} ck1g6 vdd 0 rx_lane",
         # the logic's inputs
         *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in outputs.split() + ["ck1g6"]],
-        OPTIONS,
-        f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic",
+        front_end.OPTIONS,
+        f".tran {front_end.STEP:g} {stop:.4e} 0 {front_end.STEP:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -201,37 +155,29 @@ def recover(time, columns, vdd, settle):
     return lane.unpack_words(words[:COMPARE_WORDS])
 
 
-def main():
+def lane_bench():
     channel = os.environ.get("CHANNEL", "long")
     if channel not in BOOST:
         raise SystemExit(f"CHANNEL must be one of {', '.join(BOOST)}")
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = rtl.pi_table()
 
-    # eye centre at the sampler input
-    vcm = common_mode(spice.run_folder("common_mode"))
-    front = characterise_eye(channel, spice.run_folder("characterise"), vcm)
-    centre = front["centre"]
-
-    # decision instant of each code: clock buffer crossing plus the sampler's own offset
-    crossing = code_delays(table)
-    aperture = sampler_timing.decision_offset(spice.run_folder("aperture"))
-    decision = crossing + aperture
-    code_d, code_e, miss_d, miss_e = lane.choose_codes(decision, centre)
-    print(f"# eye centre {centre * 1e12:.1f} ps modulo one UI, from a front-end run of {CHARACTERISE_BITS} bits")
-    print(f"# sampler decision {aperture * 1e12:.1f} ps after its clock; code {code_d} places data "
-          f"{miss_d * 1e12:.1f} ps from the centre, and code {code_e} places edge {miss_e * 1e12:+.1f} ps "
-          f"from half a UI after data")
-    print(f"code_d = {code_d}")
-    print(f"code_e = {code_e}")
-    print(f"eye_centre_ps = {centre * 1e12:.2f}")
-    print(f"decision_offset_ps = {aperture * 1e12:.2f}")
+    # boost, trims and codes from the logic trained on the model
+    training = Training([(channel, BOOST[channel])])
+    setting = training.codes(channel)
+    print(f"# the logic on the model holds boost {setting['boost']}, code_d {setting['code_d']}, "
+          f"code_e {setting['code_e']}, trims {setting['trims']}")
+    print(f"code_d = {setting['code_d']}")
+    print(f"code_e = {setting['code_e']}")
+    print(f"model_cpu_seconds = {spice.cpu_seconds():.1f}")
 
     # the lane
-    bits = prbs.prbs7(SETTLE_BITS + 8 * COMPARE_WORDS + TAIL_BITS)
-    stop = START + len(bits) * UI
+    count = SETTLE_BITS + 8 * COMPARE_WORDS + TAIL_BITS
+    first, bits = characterise.prbs_from_zero(count, START, UI)
+    stop = START + count * UI
+    vcm = front_end.common_mode(spice.run_folder("common_mode"))
     folder = spice.run_folder("lane")
-    spice.run(lane_deck(channel, bits, code_d, code_e, table, stop, vcm), folder, "lane")
+    spice.run(lane_deck(channel, first, bits, setting, table, stop, vcm), folder, "lane")
     names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
     names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
     time, columns = spice.read_vectors(folder / "lane.txt", names)
@@ -248,17 +194,50 @@ def main():
     outputs = np.column_stack([columns[f"v(q_{stream}{index})"] for stream in STREAMS for index in range(4)])
     delays = measure.launch_delays(time[window], columns["v(ck1g6)"][window], outputs[window], vdd / 2, "fall")
 
+    # the model's eye over the same bits and window
+    dump = model.eye(training.command, training.folder / "eye", training.params, channel, setting["boost"],
+                     settle * 1e9, stop * 1e9)
+    model_eye = measure.eye(dump.times, dump.volts, UI, PATTERN, settle)
+    height_error = abs(model_eye["height"] - eye["height"]) / eye["height"] * 100
+    width_error = abs(model_eye["width"] - eye["width"]) / eye["width"] * 100
+
+    # sampling margins of both at the data samplers' decision instants
+    text = training.params.read_text()
+    instants = [characterise.decision_table(text, stream)[setting["code_d"]] for stream in ("de", "do")]
+
     print(f"errors = {result['errors']}")
     print(f"bits_compared = {result['bits_compared']}")
     print(f"edge_errors = {checked['edge_errors']}")
     print(f"edges_checked = {checked['edges_checked']}")
     print(f"eye_height_mv = {eye['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {eye['width']:.4f}")
+    print(f"model_eye_height_mv = {model_eye['height'] * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model_eye['width']:.4f}")
+    print(f"eye_height_error_pct = {height_error:.2f}")
+    print(f"eye_width_error_pct = {width_error:.2f}")
+    print(f"sampling_margin_ui = {lane.sampling_margin(eye, instants):.4f}")
+    print(f"model_sampling_margin_ui = {lane.sampling_margin(model_eye, instants):.4f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"q_delay_min_ps = {delays['min'] * 1e12:.2f}")
     print(f"q_delay_max_ps = {delays['max'] * 1e12:.2f}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 
+def parameters_bench():
+    """The model's parameter file alone; ALL_BOOSTS=1 adds both traces at the other boost."""
+    pairs = parameters.PAIRS + (parameters.EXTRA_PAIRS if os.environ.get("ALL_BOOSTS") == "1" else ())
+    parameters.write_parameters(pairs)
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+BENCHES = {"lane": lane_bench, "model": model_bench, "wake": wake_bench, "parameters": parameters_bench}
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit(f"usage: lane.py {{{'|'.join(BENCHES)}}}")
+    try:
+        BENCHES[sys.argv[1]]()
+    except (spice.SpiceError, model.ModelError, model.RecordError, RuntimeError, ValueError) as error:
+        print(f"{sys.argv[1]}: {error}", file=sys.stderr)
+        sys.exit(1)

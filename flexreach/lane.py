@@ -1,4 +1,4 @@
-"""Lane bench arithmetic: the codes chosen from characterisation, and the bits read off the outputs."""
+"""Lane bench arithmetic: delays between measured codes, sampling margins, and the bits read off the outputs."""
 
 import numpy as np
 
@@ -32,22 +32,21 @@ def interpolate_delays(measured, delays):
     return np.interp(np.arange(64), codes, delays)
 
 
-def choose_codes(decision, centre):
-    """Data code whose decision instant sits nearest the eye centre, and the edge code paired with it.
+def sampling_margin(eye, instants):
+    """Smallest distance in UI from the sampling instants to the edges of an eye's open window.
 
-    decision[code] is the data-even sampler's decision instant after ck_i's rising crossing. The odd
-    samplers fire on the falling edge one UI later, so the data code is judged modulo one UI. The
-    logic runs the edge interpolator 16 codes (half a UI) after the data one, and so does the bench.
-    Returns the codes, the data miss (magnitude) and the edge miss (signed), in seconds.
+    eye is a result of flexreach.measure.eye (centre in seconds modulo one UI, width in UI), and the
+    instants are in seconds on the same time base. A closed eye gives -0.5 UI.
     """
-    decision = np.asarray(decision, dtype=float)
-    if decision.shape != (64,) or not np.all(np.isfinite(decision)) or not np.isfinite(centre):
-        raise ValueError("64 finite decision instants and a finite centre are needed")
-    data_miss = np.abs(wrap(decision - centre, UI))
-    code_d = int(np.argmin(data_miss))
-    code_e = (code_d + 16) % 64
-    edge_miss = float(wrap(decision[code_e] - decision[code_d] - UI / 2, PERIOD))
-    return code_d, code_e, float(data_miss[code_d]), edge_miss
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size == 0 or not np.all(np.isfinite(instants)):
+        raise ValueError("finite sampling instants are needed")
+    if not 0 <= eye["width"] <= 1:
+        raise ValueError(f"eye width {eye['width']} UI is not in 0..1")
+    if not np.isfinite(eye["centre"]):
+        return -0.5
+    miss = np.abs(wrap(instants - eye["centre"], UI)) / UI
+    return float(eye["width"] / 2 - miss.max())
 
 
 def unpack_words(words):

@@ -1,4 +1,4 @@
-# Lane bench arithmetic: code choice, delay interpolation, word unpacking
+# Lane bench arithmetic: sampling margin, delay interpolation, word unpacking
 
 import numpy as np
 import pytest
@@ -9,49 +9,35 @@ UI = lane.UI
 PERIOD = lane.PERIOD
 
 
-def linear_decisions(offset):
-    return offset + np.arange(64) * PERIOD / 64
+def test_margin_of_a_centred_sample_is_half_the_width():
+    eye = {"centre": 30e-12, "width": 0.6}
+    assert lane.sampling_margin(eye, [30e-12]) == pytest.approx(0.3)
+    # one UI later is the same place in the eye
+    assert lane.sampling_margin(eye, [30e-12 + UI]) == pytest.approx(0.3)
 
 
-def test_data_code_lands_on_the_centre():
-    decision = linear_decisions(10e-12)
-    centre = 10e-12 + 20 * PERIOD / 64
-    code_d, code_e, miss_d, miss_e = lane.choose_codes(decision, centre)
-    assert code_d in (20, 52)
-    assert miss_d < 1e-15
-    assert code_e == (code_d + 16) % 64
-    assert abs(miss_e) < 1e-15
+def test_margin_takes_the_worse_sampler_in_both_orders():
+    eye = {"centre": 30e-12, "width": 0.6}
+    early, late = 30e-12 - 0.1 * UI, 30e-12 + 0.25 * UI
+    assert lane.sampling_margin(eye, [early, late]) == pytest.approx(0.05)
+    assert lane.sampling_margin(eye, [late, early]) == pytest.approx(0.05)
 
 
-def test_centre_is_judged_modulo_one_ui():
-    decision = linear_decisions(0.0)
-    # a centre one UI later is the same place for the odd samplers
-    first = lane.choose_codes(decision, 5 * PERIOD / 64)
-    second = lane.choose_codes(decision, 5 * PERIOD / 64 + UI)
-    assert first[0] == second[0]
+def test_margin_goes_negative_outside_the_eye_and_wraps():
+    eye = {"centre": 5e-12, "width": 0.2}
+    assert lane.sampling_margin(eye, [5e-12 + 0.3 * UI]) == pytest.approx(-0.2)
+    # across the UI boundary
+    assert lane.sampling_margin(eye, [5e-12 - 0.05 * UI + UI]) == pytest.approx(0.05)
+    assert lane.sampling_margin({"centre": float("nan"), "width": 0.0}, [0.0]) == -0.5
 
 
-def test_nearest_code_wins_in_both_orders():
-    decision = linear_decisions(0.0)
-    step = PERIOD / 64
-    assert lane.choose_codes(decision, 7 * step + 0.3 * step)[0] % 32 == 7
-    assert lane.choose_codes(decision, 7 * step + 0.7 * step)[0] % 32 == 8
-
-
-def test_edge_miss_has_its_sign():
-    decision = linear_decisions(0.0)
-    # the edge interpolator one code slow: its decision half a code late against half a UI
-    decision[16:] += 0.5 * PERIOD / 64
-    _, code_e, _, miss_e = lane.choose_codes(decision, 0.0)
-    assert code_e == 16
-    assert miss_e == pytest.approx(0.5 * PERIOD / 64)
-
-
-def test_choose_codes_rejects_garbled_input():
+def test_margin_rejects_garbled_input():
     with pytest.raises(ValueError):
-        lane.choose_codes(np.arange(63) * 1e-12, 0.0)
+        lane.sampling_margin({"centre": 0.0, "width": 0.5}, [])
     with pytest.raises(ValueError):
-        lane.choose_codes(linear_decisions(0.0), float("nan"))
+        lane.sampling_margin({"centre": 0.0, "width": 0.5}, [float("nan")])
+    with pytest.raises(ValueError):
+        lane.sampling_margin({"centre": 0.0, "width": 2.0}, [0.0])
 
 
 def test_interpolation_between_measured_codes():

@@ -1,0 +1,333 @@
+"""Parameters of the real-number model at the corner of the run, from block simulations."""
+
+import os
+import sys
+from pathlib import Path
+
+# one thread for the fits, as for every ngspice run
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+import cal_feedthrough  # noqa: E402
+from flexreach import characterise, front_end, lane, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
+
+UI = lane.UI
+PERIOD = lane.PERIOD
+START = front_end.START
+TRIMS = {stream: 32 for stream in lane.STREAMS}
+STREAMS = lane.STREAMS
+
+# front ends the logic selects, and the other two for the logic bench's mode change
+PAIRS = (("long", 6), ("short", 0))
+EXTRA_PAIRS = (("long", 0), ("short", 6))
+
+# bits after START, which the far end follows from t = 0 with the bits before it
+BITS = {"long": 32, "short": 32}
+# the fit starts once the supplies and bias have settled from power-up
+SETTLE = 0.5e-9
+
+# pulse grid: 2 ps from 3 UI before the cursor to 9 UI after it, then a sparse tail to 40 UI
+GRID = 2e-12
+BEFORE_CURSOR = 3 * UI
+FINE = 12 * UI
+SPAN = 40 * UI
+LATEST_CURSOR = 3e-9
+# a few percent, of the pulse peak in height and of a UI in width
+EYE_TOLERANCE = 0.05
+
+CODE_STRIDE = 4
+# The chain settles within four periods of power-up: the delays moved by under 0.1 ps against a
+# settling time of 16 periods, at 60 % of the CPU.
+SWEEP_SETTLE = 4
+SWEEP_CYCLES = 2
+APERTURE_STEPS = 8
+
+NOMINAL_STEP = 1.5e-3
+# code 32 first with the wide search, then the two ends within +-16 mV of the nominal step
+TRIM_CODES = (32, 0, 63)
+TRIM_FIRST = (12e-3, 10)
+TRIM_LATER = (8e-3, 10)
+
+CAL_CHANNEL = "long"
+CAL_BITS = 32
+# the pads count as carrying data once their difference passes this
+PAD_SWING = 0.05
+
+NOISE = 1e-3
+JITTER_UI = 0.01
+
+
+# pulse response
+
+def front_end_deck(channel, boost, first, bits, vcm):
+    stop = START + (first + len(bits)) * UI
+    deck = spice.preamble(f"* model characterisation: {channel} trace at boost {boost}",
+                          ["circuits/ctle.sp", f"channels/{channel}.sp"])
+    return deck + "\n".join([
+        front_end.supplies(vcm, "vcm"), front_end.buffer_clocks(), front_end.far_end(channel, first, bits),
+        front_end.statics(boost, 0, TRIMS),
+        "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
+        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd 0 ctle",
+        "Xckd pid_p pid_n ckd ckdb ckdx vdd 0 clkbuf",
+        "Xcke pie_p pie_n cke ckeb ckex vdd 0 clkbuf",
+        *front_end.sampler_loads(),
+        front_end.OPTIONS,
+        f".tran {front_end.STEP:g} {stop:.4e} 0 {front_end.STEP:g} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(samp_p) v(samp_n)",
+        "run",
+        "wrdata front.txt v(samp_p) v(samp_n)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def fit_front_end(first, bits, time, volts):
+    """Pulse response and DC term of one front-end run, and the eyes that check them."""
+    grid = np.arange(SETTLE, time[-1], GRID)
+    wave = np.interp(grid, time, volts)
+    delay, sign = characterise.cursor(grid, wave, first, bits, START, UI, LATEST_CURSOR)
+    t0 = GRID * np.floor((delay - BEFORE_CURSOR) / GRID)
+    nodes = characterise.knots(t0, GRID, int(round(FINE / GRID)), SPAN)
+    fit = characterise.fit_pulse(grid, wave, first, bits, START, UI, nodes)
+
+    # eye over the slots from the first bit's arrival on, the right way up for an inverting front end
+    begin = max(grid[0], START + (first + 1) * UI + delay)
+    window = characterise.eye_slots(grid, wave, first, START, UI, delay, begin, grid[-1])
+    simulated = characterise.window_eye(grid, sign * wave, bits, UI, window)
+    fitted = characterise.window_eye(grid, sign * fit["fitted"], bits, UI, window)
+    t0, values = characterise.on_grid(nodes, fit["values"], GRID)
+    return {"t0": t0, "values": values, "dc": fit["dc"], "residual": fit["residual"], "delay": delay,
+            "sign": sign, "simulated": simulated, "fitted": fitted, "slots": window[2]}
+
+
+def pulse_response(channel, boost, vcm):
+    first, bits = characterise.prbs_from_zero(BITS[channel], START, UI)
+    stop = START + BITS[channel] * UI
+    folder = spice.run_folder(f"front_{channel}_{boost}")
+    spice.run(front_end_deck(channel, boost, first, bits, vcm), folder, "front")
+    time, columns = spice.read_vectors(folder / "front.txt", ["v(samp_p)", "v(samp_n)"])
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"{channel} {boost}: run stopped at {time[-1]:.3e} s")
+    return fit_front_end(first, np.array(bits), time, columns["v(samp_p)"] - columns["v(samp_n)"])
+
+
+# decision instants
+
+def decision_instants(table, vdd):
+    """Decision instant of every code for each stream, the aperture, the skew of ckb and the sweep CPU.
+
+    The edge interpolator takes the data interpolator's sweep: the lane drives both from the same
+    bench clocks. The edge clock buffer's lighter load (finding L-6) is not modelled, so the edge
+    samplers' instants here are the data samplers' ones.
+    """
+    measured = list(range(0, 64, CODE_STRIDE))
+    windows = characterise.sweep_windows(measured, SWEEP_CYCLES, SWEEP_SETTLE, pi_phase.PERIOD, pi_phase.CHANGE_PHASE)
+    # The odd samplers fire as ckb rises. The sweep writes ck alone, so ckb's first rising
+    # crossing in each code's window comes from measures added to the sweep's deck.
+    names = [f"ckb_rise_{code}" for code in measured]
+    measures = "".join(f".meas tran {name} when v(ckb)={0.5 * vdd:g} rise=1 td={begin:.6e}\n"
+                       for name, (begin, _) in zip(names, windows))
+    folder = spice.run_folder("pi_phase")
+    start = spice.cpu_seconds()
+    sweep = pi_phase.sweep(folder, spice.preamble("* decision instant against code") + measures, table,
+                           cycles=SWEEP_CYCLES, settle=SWEEP_SETTLE, measured=measured)
+    sweep_cpu = spice.cpu_seconds() - start
+
+    time, data = pi_phase.read_columns(folder / "pi_phase.txt", 3)
+    reference, clock = data[:, 0], data[:, 1]
+    rising_edges = characterise.last_crossings(time, clock, 0.5 * vdd, "rise", windows)
+    raw = characterise.after_reference(time, reference, rising_edges)
+    miss = np.abs(lane.wrap(raw - sweep.delays, PERIOD))
+    if miss.max() > 1e-14:
+        raise spice.SpiceError(f"ck delays read back {miss.max() * 1e12:.3f} ps off the sweep's: its windows have moved")
+    rises = spice.measures(sweep.log, names)
+    moments = np.array([rises[name] for name in names])
+    if any(not begin < moment <= end for moment, (begin, end) in zip(moments, windows)):
+        raise spice.SpiceError("a ckb rising edge falls outside its code's window")
+    complement = characterise.follow(sweep.delays, raw, characterise.after_reference(time, reference, moments), PERIOD)
+
+    aperture = sampler_timing.decision_offset(spice.run_folder("aperture"), steps=APERTURE_STEPS)
+    rising = lane.interpolate_delays(measured, sweep.delays) + aperture
+    odd = lane.interpolate_delays(measured, complement) + aperture
+    skew = float(np.mean(odd - rising)) - PERIOD / 2
+    return {"de": rising, "do": odd, "ee": rising, "eo": odd}, aperture, skew, sweep_cpu
+
+
+# sampler threshold
+
+def trim_line():
+    """Threshold at trim code 32 and the step a code, from codes 0, 32 and 63 in one run.
+
+    The lane has no mismatch, so its four samplers are identical instances and share these figures.
+    """
+    folder = spice.run_folder("trim")
+    preamble = spice.preamble("* sampler threshold at trim codes 32, 0 and 63")
+    drive = sampler_timing.default_drive()
+    phase = sampler_timing.clock_edges(folder, preamble, drive)
+    found = sampler_timing.threshold_sweep(folder, preamble, drive, phase, TRIM_CODES, NOMINAL_STEP,
+                                           first=TRIM_FIRST, later=TRIM_LATER)
+    thresholds = dict(zip(TRIM_CODES, found))
+    step = (thresholds[63] - thresholds[0]) / 63
+    bow = thresholds[32] - (thresholds[0] + 32 * step)
+    return thresholds[32], step, bow
+
+
+# calibration residual
+
+def cal_deck(bits, stop):
+    """CTLE with cal high and PRBS over the long trace, the samplers' clocks held low.
+
+    This is the cal_feedthrough bench's deck with fewer bits and a 2 ps step. It does not ride in
+    the clocked front-end run because the latches' kickback there reads as 0.57 mVpp at tt, against
+    well under 0.01 mVpp of feedthrough.
+    """
+    boost = cal_feedthrough.BOOST[CAL_CHANNEL]
+    deck = spice.preamble("* model characterisation: residue at the samplers while cal is high",
+                          ["circuits/ctle.sp", f"channels/{CAL_CHANNEL}.sp"])
+    return deck + "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Ibias vbench vbn 50u",
+        *cal_feedthrough.far_end(CAL_CHANNEL, bits),
+        "Xterm pad_p pad_n vcm vbn vdd 0 rx_term",
+        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vdd 0 ctle",
+        "Vcal cal 0 {vdd}",
+        front_end.levels("boost", boost, 3),
+        *cal_feedthrough.samplers(),
+        front_end.OPTIONS,
+        f".tran {front_end.STEP:g} {stop:.4e} 0 {front_end.STEP:g}",
+        ".control",
+        "run",
+        "wrdata residue.txt v(samp_p)-v(samp_n) v(pad_p)-v(pad_n)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def cal_residual():
+    """Peak-to-peak and mean differential at the sampler inputs from the first data at the pads on."""
+    bits = prbs.prbs7(CAL_BITS)
+    stop = cal_feedthrough.START + len(bits) * UI
+    folder = spice.run_folder("cal")
+    spice.run(cal_deck(bits, stop), folder, "cal")
+    time, columns = spice.read_wrdata(folder / "residue.txt", 2)
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"cal run stopped at {time[-1]:.3e} s")
+    residue, pads = columns[:, 0], columns[:, 1]
+    arrived = np.nonzero(np.abs(pads) > PAD_SWING)[0]
+    if arrived.size == 0:
+        raise spice.SpiceError("no data reached the pads in the cal run")
+    window = time >= time[arrived[0]]
+    if time[-1] - time[arrived[0]] < 16 * UI or np.ptp(pads[window]) < 0.1:
+        raise spice.SpiceError("the pads carry under 16 UI or under 100 mVpp of data in the cal run")
+    if not np.all(np.isfinite(residue[window])):
+        raise spice.SpiceError("non-finite residue in the cal run")
+    return float(np.ptp(residue[window])), float(np.mean(residue[window])), float(time[-1] - time[arrived[0]])
+
+
+# the run
+
+def title(corner, pairs):
+    if len(pairs) > len(PAIRS):
+        return (f"# generated by make model-params (benches/lane.py parameters, ALL_BOOSTS=1) from a {corner} "
+                "characterisation of the schematic; do not edit")
+    run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run").resolve()
+    if run.is_relative_to(ROOT):
+        run = run.relative_to(ROOT)
+    return f"# generated by benches/lane.py from a {corner} characterisation of the schematic, run {run}"
+
+
+def write_parameters(pairs):
+    """Characterise the blocks at the run's corner, write model.params in the run folder, return its path.
+
+    pairs lists the (trace, boost) front ends whose pulse responses the runs will select.
+    """
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise spice.SpiceError("SIGNOFF_CORNER is not set: run benches through signoff")
+    vdd = pi_phase.supply_voltage()
+    cpu = {}
+    first = mark = spice.cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        now = spice.cpu_seconds()
+        cpu[name] = now - mark
+        mark = now
+
+    table = rtl.pi_table()
+    vcm = front_end.common_mode(spice.run_folder("common_mode"))
+    lap("setup")
+
+    # front ends
+    pulses = {}
+    for channel, boost in pairs:
+        result = pulse_response(channel, boost, vcm)
+        pulses[(channel, boost)] = (result["t0"], GRID, result["values"], result["dc"])
+        name = f"{channel}_{boost}"
+        simulated, fitted = result["simulated"], result["fitted"]
+        peak = np.abs(result["values"]).max()
+        if result["sign"] < 0:
+            print(f"# {channel} trace, boost {boost}: the front end inverts the data")
+        print(f"# {channel} trace, boost {boost}: cursor {result['delay'] * 1e12:.1f} ps after the far-end bit, "
+              f"eye over {result['slots']} UI, simulated {simulated['height'] * 1e3:.2f} mV {simulated['width']:.4f} UI, "
+              f"fitted {fitted['height'] * 1e3:.2f} mV {fitted['width']:.4f} UI")
+        print(f"pulse_peak_{name}_mv = {peak * 1e3:.3f}")
+        print(f"dc_{name}_mv = {result['dc'] * 1e3:.3f}")
+        print(f"fit_residual_{name}_mv = {result['residual'] * 1e3:.3f}")
+        height, width = characterise.compare_eyes(simulated, fitted, peak, EYE_TOLERANCE)
+        print(f"fit_eye_height_error_{name}_pct = {height * 100:.2f}")
+        if width is None:
+            print(f"# {channel} trace, boost {boost}: eye open by under a quarter of the pulse peak, width not compared")
+        else:
+            print(f"fit_eye_width_error_{name}_ui = {width:.4f}")
+        lap(f"pulse_{name}")
+
+    # decision instants
+    decisions, aperture, skew, sweep_cpu = decision_instants(table, vdd)
+    lap("decision")
+    cpu["pi_sweep"], cpu["aperture"] = sweep_cpu, cpu.pop("decision") - sweep_cpu
+    print(f"# sampler decision {aperture * 1e12:.2f} ps after its clock; "
+          f"ckb rises {skew * 1e12:+.2f} ps from half a period after ck")
+    for code in (0, 16, 32, 48):
+        print(f"decision_de_{code}_ps = {decisions['de'][code] * 1e12:.2f}")
+        print(f"decision_do_{code}_ps = {decisions['do'][code] * 1e12:.2f}")
+
+    # threshold and trim step
+    offset, step, bow = trim_line()
+    lap("trim")
+    print(f"# code 32 lies {bow * 1e3:+.3f} mV off the line through codes 0 and 63")
+    print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"trim_step_mv = {step * 1e3:.4f}")
+
+    # calibration residue
+    residual, cal_dc, span = cal_residual()
+    lap("cal")
+    print(f"# cal residue over {span / UI:.0f} UI of data at the pads, {CAL_CHANNEL} trace")
+    print(f"cal_residual_mvpp = {residual * 1e3:.4g}")
+    print(f"cal_dc_mv = {cal_dc * 1e3:.4g}")
+
+    text = characterise.params_text(
+        title(corner, pairs), corner, pulses, decisions,
+        {stream: offset for stream in STREAMS}, {stream: step for stream in STREAMS}, residual, cal_dc,
+        NOISE, JITTER_UI,
+        notes=["pulse, dc: least-squares fit of a front-end PRBS7 run from t = 0, loaded by the four clocked samplers",
+               "decision: interpolator and clock buffer every fourth code (ck for de, ckb for do), straight "
+               "lines between, plus the sampler's own decision offset; ee and eo take de and do's instants",
+               "offset, trim_step: one sampler at codes 0, 32 and 63, the same for all four (no mismatch)",
+               "noise_mv, jitter_ui: the model's stated assumptions, not characterised"])
+    path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run") / "model.params"
+    path.write_text(text)
+    print(f"# wrote {path}")
+
+    for name, seconds in cpu.items():
+        print(f"cpu_{name} = {seconds:.1f}")
+    print(f"characterise_cpu_seconds = {spice.cpu_seconds() - first:.1f}")
+    return path

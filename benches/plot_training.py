@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Plots a training trace of the logic on the lane model: interpolator code and frequency register.
+
+Usage: python3 benches/plot_training.py PARAMS OUTPUT.png
+The run is the long trace at +300 ppm from reset, on the model parameters PARAMS.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from flexreach import model, wake  # noqa: E402
+
+PPM = 300
+RUN_NS = 12000.0
+# 2^-12 codes a word against 32 codes a UI and a word of 16 UI
+PPM_PER_STEP = 1e6 / (4096 * 32 * 16)
+STATES = {1: ("calibrate", "tab:orange"), 2: ("acquire", "tab:green"), 3: ("track", "tab:blue")}
+
+
+def main():
+    params, output = Path(sys.argv[1]), Path(sys.argv[2])
+    folder = ROOT / "build/plot_training"
+    command = model.build(folder / "build")
+    scenario = model.Scenario(params=str(params), trace="long", ppm=PPM, run_ns=RUN_NS)
+    result = model.run_scenario(command, folder / "run", scenario)
+    verdict = wake.judge(result.record, result.sent, min_stretch_bits=0)
+    words = result.record.words[result.record.words["time_ps"] > verdict.release_ps]
+    time = (words["time_ps"] - verdict.release_ps) / 1e6
+    code = np.unwrap(words["code_d"] * 2 * np.pi / 64) * 64 / (2 * np.pi)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    top.plot(time, code, color="black", linewidth=0.6)
+    top.set_ylabel("code_d (unwrapped)")
+    bottom.plot(time, words["freq"] * PPM_PER_STEP, color="black", linewidth=0.6)
+    bottom.axhline(-PPM, color="grey", linewidth=0.5, linestyle="--")
+    bottom.set_ylabel("frequency register (ppm)")
+    bottom.set_xlabel("time after rst_n release (us)")
+    for state, (name, colour) in STATES.items():
+        inside = words["state"] == state
+        if inside.any():
+            for axes in (top, bottom):
+                axes.axvspan(time[inside][0], time[inside][-1], color=colour, alpha=0.12, linewidth=0,
+                             label=name if axes is top else None)
+    top.legend(loc="lower left", fontsize=7, frameon=False)
+    lock = f"error-free from {verdict.stretch_start_ps / 1e6 - verdict.release_ps / 1e6:.2f} us" \
+        if verdict.stretch_start_ps is not None else "no error-free stretch"
+    top.set_title(f"long trace, {PPM:+d} ppm, model at tt ({lock})", fontsize=9)
+    figure.tight_layout()
+    figure.canvas.draw()
+    image = Image.fromarray(np.asarray(figure.canvas.buffer_rgba())).convert("RGB")
+    image.quantize(colors=32).save(output, optimize=True)
+
+
+if __name__ == "__main__":
+    main()
