@@ -15,12 +15,14 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The other rows of the lane bench (the model's eye) are not measured yet, so the target judges
-# the lane's own line: it fails unless the run printed errors=0 with the bits it compared.
+# Every row of the lane bench is judged: the target fails unless the run printed errors=0 and no
+# row was missed or left unmeasured.
 lane: setup
+	mkdir -p build
 	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)-$(CHANNEL) \
 		| tee build/lane-$(CORNER)-$(CHANNEL).log
 	grep -q "^lane $(CORNER): .*errors=0, bits_compared=" build/lane-$(CORNER)-$(CHANNEL).log
+	! grep -E "^row .*(missed|not measured)" build/lane-$(CORNER)-$(CHANNEL).log
 
 # reset to lock on the model at tt, over the trace that CHANNEL names
 wake: setup

@@ -13,8 +13,13 @@ UI = 78.125e-12
 EDGE = 15e-12
 START = 100e-12
 BOOST = {"short": 0, "long": 6}
-BITS = 127 + 48
-SETTLE = 3e-9
+BITS = 127 + 24
+# The residue reads the same from 0.5 ns on (tt, both traces), so 1.5 ns of settling leaves room.
+SETTLE = 1.5e-9
+# A 5 ps step reads the residue within 1e-5 mVpp of 2 ps at tt and ss, in under half the time
+# points. The PRBS edges are breakpoints of the far-end sources, so they are still taken in small
+# steps. At 10 ps the run stops at start-up with a time step too small on vbn.
+STEP = 5e-12
 TRIM = 32
 STREAMS = ("de", "do", "ee", "eo")
 
@@ -64,7 +69,7 @@ def deck(channel, stop):
         "Vcal cal 0 {vdd}",
         *[f"Vboost{bit} boost{bit} 0 {{vdd*{(boost >> bit) & 1}}}" for bit in range(3)],
         *samplers(),
-        f".tran 0.5p {stop:.4e} 0 1p",
+        f".tran 0.5p {stop:.4e} 0 {STEP:g}",
         ".control",
         "run",
         "wrdata residue.txt v(samp_p)-v(samp_n) v(pad_p)-v(pad_n) v(xctle.gatep) v(xctle.gaten)",

@@ -19,10 +19,12 @@ PATTERN = prbs.prbs7(127)
 BOOST = {"long": 6, "short": 0}
 STATE_TRACK = 3
 
-# run lengths in bits
-SETTLE_BITS = 32
+# Run lengths in bits. The tt lane read the same errors, edge errors and q delays, and an eye
+# 0.7 mV lower, with 8 bits of settling as with 32, and 4 gave one error. The tail only has to
+# hold a 33rd ck1g6 edge.
+SETTLE_BITS = 16
 COMPARE_WORDS = 32
-TAIL_BITS = 16
+TAIL_BITS = 10
 
 # model runs: the 20 us limit plus 100,000 bits, and a shorter run that only trains the lane
 LIMIT_NS = 20000.0

@@ -23,19 +23,22 @@ STREAMS = ("de", "do", "ee", "eo")
 CLOCKS = {"de": "ck", "do": "ckb", "ee": "ck", "eo": "ckb"}
 HALF = {"de": 0.0, "do": 0.5, "ee": 0.0, "eo": 0.5}
 
-START = 2
+# The first decision a cycle after power-up read the same offsets and codes as two cycles (seeds 1
+# to 3 at tt), so one cycle of start serves.
+START = 1
 BEFORE = (24e-3, 7)      # first step and decisions, window +-48 mV, code 32
 TRIM_STEPS = 6
-AFTER = (4e-3, 7)        # window +-8 mV at the trimmed code
+AFTER = (4e-3, 5)        # window +-8 mV at the trimmed code, resolved to 0.25 mV
 GAP = 0
 
-# A 2 ps step moves the residual by up to 0.6 mV against 1 ps and halves the run.
+# Against 1 ps, a 2 ps step moved the offset before trim by under 0.01 mV and the residual after
+# trim by up to 1 mV, except for one search in eight that ended a code lower and read 3.5 mV more
+# (seeds 6 and 9, tt). It halves the run. At 4 ps the run stops with a time step too small on vbn.
 STEP = 2e-12
 
 ACC_FARADS = 1e-12
 UPDATE_DELAY = 55e-12
 UPDATE_WIDTH = 20e-12
-UPDATE_RAMP = 2e-12
 
 INPUT_DEVICES = {"sampler": ("Ninp", "Ninn"), "ctle_stage": ("Nip", "Nin")}
 
@@ -88,14 +91,9 @@ def pwl(points):
     return sampler_timing.pwl(points)
 
 
-def pulse_points(edges, amplitudes):
-    """Current pulses into the accumulator, amps, one after each decision edge."""
-    points = [(0.0, 0.0)]
-    flat = UPDATE_WIDTH - UPDATE_RAMP
-    for edge, amps in zip(edges, amplitudes):
-        start = edge + UPDATE_DELAY
-        points += [(start, 0.0), (start + UPDATE_RAMP, amps), (start + flat, amps), (start + UPDATE_WIDTH, 0.0)]
-    return points
+def pulses(edges, charges):
+    """Update pulses into the accumulators, one after each decision edge."""
+    return sampler_timing.smooth_pulses(edges, charges, UPDATE_DELAY, UPDATE_WIDTH)
 
 
 def schedule(phase):
@@ -119,19 +117,18 @@ def stream_search(stream, plan):
     before_edges, trim_edges, after_edges = plan["before"], plan["trim"], plan["after"]
     voltage_edges = before_edges + after_edges
     voltage_steps = [BEFORE[0] / 2 ** k for k in range(BEFORE[1])] + [AFTER[0] / 2 ** k for k in range(AFTER[1])]
-    flat = UPDATE_WIDTH - UPDATE_RAMP
-    volt_amps = [ACC_FARADS * step / flat for step in voltage_steps]
-    code_amps = [ACC_FARADS * 2.0 ** (4 - k) / flat for k in range(TRIM_STEPS - 1)]
-    last_amps = [ACC_FARADS * 0.5 / flat]
+    volt_charges = [ACC_FARADS * step for step in voltage_steps]
+    code_charges = [ACC_FARADS * 2.0 ** (4 - k) for k in range(TRIM_STEPS - 1)]
+    last_charges = [ACC_FARADS * 0.5]
 
     # clear the voltage accumulator between the before and trim phases, hold it at zero during trim
     clear_start = before_edges[-1] + UPDATE_DELAY + UPDATE_WIDTH + 5e-12
     clear_stop = after_edges[0] - PERIOD / 2
     decision = f"sgn(v(outp_{s})-v(outn_{s}))"
     return "\n".join([
-        f"Vvmag_{s} vmag_{s} 0 {pwl(pulse_points(voltage_edges, volt_amps))}",
-        f"Vcmag_{s} cmag_{s} 0 {pwl(pulse_points(trim_edges[:-1], code_amps))}",
-        f"Vlast_{s} last_{s} 0 {pwl(pulse_points(trim_edges[-1:], last_amps))}",
+        f"Bvmag_{s} vmag_{s} 0 V={pulses(voltage_edges, volt_charges)}",
+        f"Bcmag_{s} cmag_{s} 0 V={pulses(trim_edges[:-1], code_charges)}",
+        f"Blast_{s} last_{s} 0 V={pulses(trim_edges[-1:], last_charges)}",
         f"Vclear_{s} clear_{s} 0 {pwl([(0, 0), (clear_start, 0), (clear_start + 2e-12, 1), (clear_stop, 1), (clear_stop + 2e-12, 0)])}",
         f"Cacc_{s} acc_{s} 0 {ACC_FARADS:g}",
         f"Bacc_{s} 0 acc_{s} I=-v(vmag_{s})*{decision} - v(clear_{s})*v(acc_{s})*0.1",
@@ -210,7 +207,8 @@ def clock_phase(folder, preamble):
             f"Xs_{stream} inp inn {CLOCKS[stream]} outp_{stream} outn_{stream} xp_{stream} xn_{stream} vdd 0 sampler",
             f"Xt_{stream} t0 t1 t2 t3 t4 t5 {CLOCKS[stream]} xp_{stream} xn_{stream} vbn vdd 0 trim_dac",
         ]
-    return sampler_timing.clock_edges(folder, preamble, "\n".join(lines), reference="ck")
+    # The phase only places the updates 55 ps after each edge, so a coarse run serves.
+    return sampler_timing.clock_edges(folder, preamble, "\n".join(lines), reference="ck", cycles=4, step=STEP)
 
 
 def run_seed(folder, header, cells, ctle, seed, phase, vcm):

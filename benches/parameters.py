@@ -132,12 +132,15 @@ def decision_instants(table, vdd):
     # The odd samplers fire as ckb rises. The sweep writes ck alone, so ckb's first rising
     # crossing in each code's window comes from measures added to the sweep's deck.
     names = [f"ckb_rise_{code}" for code in measured]
-    measures = "".join(f".meas tran {name} when v(ckb)={0.5 * vdd:g} rise=1 td={begin:.6e}\n"
+    # They go into the control block: with a dot .meas line, ngspice in batch mode runs the
+    # transient a second time.
+    measures = "".join(f"meas tran {name} when v(ckb)={0.5 * vdd:g} rise=1 td={begin:.6e}\n"
                        for name, (begin, _) in zip(names, windows))
     folder = spice.run_folder("pi_phase")
     start = spice.cpu_seconds()
-    sweep = pi_phase.sweep(folder, spice.preamble("* decision instant against code") + measures, table,
-                           cycles=SWEEP_CYCLES, settle=SWEEP_SETTLE, measured=measured)
+    sweep = pi_phase.sweep(folder, spice.preamble("* decision instant against code"), table,
+                           cycles=SWEEP_CYCLES, settle=SWEEP_SETTLE, measured=measured, measures=measures,
+                           smooth=True)
     sweep_cpu = spice.cpu_seconds() - start
 
     time, data = pi_phase.read_columns(folder / "pi_phase.txt", 3)

@@ -11,6 +11,13 @@ from flexreach import pi_phase, rtl, spice  # noqa: E402
 
 CODE_STEP_DEG = 360.0 / 64
 
+# The buffer carries the edge path's load from the lane. One cycle a code reads each code at the
+# crossing where the rank takes the next one, which moved no code by more than 0.14 ps (0.32 deg)
+# against two cycles at tt. After 8 cycles the first code's ck delay lies within 0.3 ps of its
+# value at the end of the sweep.
+CYCLES = 1
+SETTLE = 8
+
 
 def linearity(delays):
     """INL against 5.625 deg a code with the mean removed, and the steps with the wrap 63 to 0."""
@@ -31,7 +38,9 @@ def linearity(delays):
 def main():
     words = rtl.pi_table()
     folder = spice.run_folder("pi")
-    result = pi_phase.sweep(folder, spice.preamble("* pi phase sweep"), words)
+    chain, _ = pi_phase.edge_chain()
+    result = pi_phase.sweep(folder, spice.preamble("* pi phase sweep"), words, cycles=CYCLES, settle=SETTLE,
+                            chain=chain, smooth=True, measures="")
     figures = linearity(result.delays)
     figures["supply_ma"] = result.supply_ma
     for code, delay in enumerate(result.delays):

@@ -14,6 +14,8 @@ SKEW = 10e-12
 TRANSITIONS = [(63, 0), (7, 8), (15, 16), (31, 32)]
 PHASES = 16
 WALK_CODES = 4
+# After 8 cycles the ck delay lies within 0.3 ps of its settled value (pi bench, tt).
+SETTLE = 8
 
 
 def changed_lines(before, after):
@@ -52,7 +54,11 @@ def schedule(words, settle=16):
 
 
 def control_text(words, events):
-    """PWL sources for every line, each change carrying its own skew."""
+    """Behavioural sources for every line, each change carrying its own skew.
+
+    The edges are raised cosines of pi_phase.EDGE, which cross half the supply where the PWL ramps
+    did, and set no breakpoints (see pi_phase.smooth_levels).
+    """
     vdd = pi_phase.supply_voltage()
     points = {bit: [(0.0, (words[TRANSITIONS[0][0]] >> bit) & 1)] for bit in range(18)}
     for time, code, skew in events:
@@ -63,8 +69,7 @@ def control_text(words, events):
                 points[bit] += [(start, points[bit][-1][1]), (start + pi_phase.EDGE, value)]
     lines = ["* control lines, skewed"]
     for bit in range(18):
-        pwl = " ".join(f"{t:.5e} {v * vdd:g}" for t, v in points[bit])
-        lines.append(f"Vc{bit} c{bit} 0 pwl({pwl})")
+        lines.append(f"Bc{bit} c{bit} 0 V={pi_phase.smooth_levels([(t, v * vdd) for t, v in points[bit]])}")
     return "\n".join(lines) + "\n"
 
 
@@ -90,12 +95,12 @@ def slips(divided, clock, ratio):
 def main():
     words = rtl.pi_table()
     folder = spice.run_folder("pi_glitch")
-    events, stop = schedule(words)
-    chain, outputs = pi_phase.pi_chain()
+    events, stop = schedule(words, SETTLE)
+    chain, outputs = pi_phase.edge_chain(divider=True)
     divided = [name for name in outputs if name.endswith("ck1g6")]
     if not divided:
         raise RuntimeError("the divider has no ck1g6 output")
-    start = 16 * PERIOD - PERIOD / 2
+    start = SETTLE * PERIOD - PERIOD / 2
     deck = (spice.preamble("* pi glitch", ()) + pi_phase.supplies() + pi_phase.bench_clocks()
             + pi_phase.bias() + control_text(words, events) + chain
             + "* run\n" + pi_phase.OPTIONS

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Sampler and trim DAC: clock to output, input load, trim steps and decision instant
+# Sampler and trim DAC: clock to output, input load and trim steps
 
 import sys
 from pathlib import Path
@@ -37,16 +37,12 @@ def main():
     trim = sampler_timing.trim_figures(thresholds)
     print("# thresholds (mV) by code: " + " ".join(f"{value * 1e3:.2f}" for value in thresholds))
 
-    # decision instant
-    decision = sampler_timing.decision_offset(folder, preamble, drive)
-
     print(f"clk_to_q_ps = {max(delays.values()) * 1e12:.2f}")
     print(f"input_cap_ff = {max(side_p, side_n) * 1e15:.3f}")
     print(f"trim_step_min_mv = {trim['trim_step_min'] * 1e3:.3f}")
     print(f"trim_step_max_mv = {trim['trim_step_max'] * 1e3:.3f}")
     print(f"trim_range_mv = {trim['trim_range'] * 1e3:.2f}")
     print(f"offset_at_32_mv = {trim['offset_at_32'] * 1e3:.3f}")
-    print(f"decision_offset_ps = {decision * 1e12:.2f}")
     print(f"power_uw = {power_small * 1e6:.1f}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 

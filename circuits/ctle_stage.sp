@@ -36,9 +36,9 @@ Cw4 tailn vss {0.15f*cscale*wire_scale}
 
 * one boost step: a capacitor from each source to ground through an NMOS switch
 .subckt ctle_stage_cap srcp srcn on vss
-Cp srcp botp {35f*cscale}                          ; one code step, about 1 dB at 6.4 GHz a stage
-Cn srcn botn {35f*cscale}
-Nswp botp on vss vss nmos_lvt l=20n nfin=48        ; about 150 ohm at ss, well under the 700 ohm of 35 fF at 6.4 GHz
+Cp srcp botp {68f*cscale}                          ; one code step; 45 fF left code 6 at 8.7 dB and 52 fF at 9.4 dB with slow devices and fast passives
+Cn srcn botn {68f*cscale}
+Nswp botp on vss vss nmos_lvt l=20n nfin=48        ; about 150 ohm at ss, well under the 370 ohm of 68 fF at 6.4 GHz
 Nswn botn on vss vss nmos_lvt l=20n nfin=48
 Cw1 botp vss {0.15f*cscale*wire_scale}
 Cw2 botn vss {0.15f*cscale*wire_scale}

@@ -35,7 +35,7 @@ Nkn outn outp vss vss nmos_lvt l=20n nfin=1 $ matches Nkp
 Npkn outn outp vdd vdd pmos_slvt l=20n nfin=3 $ matches Npkp
 
 * wire loads
-Cw1 tail vss {0.15f*cscale*wire_scale}
+Cw1 tail vss {1f*cscale*wire_scale} $ wire and the diffusion of 32 fins, which the models leave out; ngspice stops at ff with less
 Cw2 xp vss {0.15f*cscale*wire_scale}
 Cw3 xn vss {0.15f*cscale*wire_scale}
 Cw4 ra vss {0.15f*cscale*wire_scale}

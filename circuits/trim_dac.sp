@@ -71,8 +71,10 @@ Rzn zn gn {1.28meg*rscale} $ as Rzp
 Rlp vdd gp {20k*rscale} $ equal to the units' 20 kohm, lifts the common mode to 3/4 vdd
 Rln vdd gn {20k*rscale} $ as Rlp
 Rs gp gn {3.65k*rscale} $ 1.65 mV of gp - gn a code, 1.5 mV at the sampler input at tt
-Cgp gp vss {2f*cscale} $ holds gp against the pair's kickback, 20 ps with the network
-Cgn gn vss {2f*cscale} $ as Cgp
+* gp and gn must hold against the kickback of the pair and its tail. At 2 fF they kept about
+* 0.5 mV of the previous decisions in the threshold at ff.
+Cgp gp vss {4f*cscale} $ 40 ps with the network
+Cgn gn vss {4f*cscale} $ as Cgp
 
 * auxiliary pair, a copy of the sampler's input pair and tail
 Nan xn gp atail vss nmos_lvt l=20n nfin=8 $ same as the input device, so the gain ratio is about 1
@@ -102,5 +104,5 @@ Cw19 un5 vss {0.15f*cscale*wire_scale}
 Cw20 zn vss {0.15f*cscale*wire_scale}
 Cw21 gp vss {0.15f*cscale*wire_scale}
 Cw22 gn vss {0.15f*cscale*wire_scale}
-Cw23 atail vss {0.15f*cscale*wire_scale}
+Cw23 atail vss {1f*cscale*wire_scale} $ as the sampler's tail
 .ends

@@ -54,15 +54,21 @@ First review of the plan
      - serious
      - Budget dither and slew, print the largest root, and use the linear model only against the
        published table.
-     - Not yet covered: ``make budget`` is not built.
+     - ``make budget`` prints the loop gain (3.74 and 0.468 an update) and the largest root (1.575
+       and 1.012) of both gain sets with four words of latency, then dither and slew. The logic
+       bench prints the code spread at each gain set (``dither_acquire_codes``,
+       ``dither_track_codes``).
    * - DR-6
      - At the eye floor (50 mVppd, 0.35 UI) residual offset, duty cycle, dither and the model's
        timing reference use up the margin before any jitter.
      - serious
      - Design inside the rows (duty 50 +-1 %, 3 mV after trim, 80 mVppd and 0.5 UI at ss). The
        lane's codes come from each sampler's measured decision instant.
-     - In part: the lane bench measures the decision instants and prints the eye; the budget and
-       the model's margins are not yet covered.
+     - In part: ``make budget`` prints the margin sum at ss (from the last sign-off run's values
+       when they exist, else from the design targets, and says which), and the lane bench prints
+       the transistors' and the model's sampling margins side by side
+       (``sampling_margin_ui``, ``model_sampling_margin_ui``). The duty cycle is taken at its
+       budget, because no row measures it.
    * - DR-7
      - A majority-vote offset search at 64 decisions a step costs about 68 CPU minutes a corner
        for 20 seeds.
@@ -74,27 +80,36 @@ First review of the plan
      - serious
      - Unwrap the sampling instant with a turn count and derive ``ck1g6`` from the model's own
        sampling events.
-     - Not yet covered: the model is not built.
+     - ``tests/test_model.py``: 64 falling codes give exactly one extra sample on every stream,
+       64 rising codes one fewer. Logic bench case ``wrap_63_to_0`` (-300 ppm, more than 20 wraps
+       inside a stretch of at least 100,000 bits) and the model bench's lock runs at +-300 ppm.
    * - DR-9
      - A self-synchronising checker reads all-zero data as error-free, so a dead lane locks.
      - serious
      - Runs longer than the pattern allows are errors, the checker never seeds from zeros, and the
        lane's comparison is aligned against the known sent sequence.
-     - In part: ``tests/test_measure.py`` holds that a constant input never compares error-free.
-       The logic-bench cases are not yet covered.
+     - Logic bench cases ``checker_zeros``, ``checker_ones`` and ``checker_prbs7_inverted``
+       (the checker never locks), ``tests/test_rtl_prbs_checker.py``, the judge's tests in
+       ``tests/test_wake.py`` (constant data never align), and ``tests/test_measure.py`` (a
+       constant input never compares error-free).
    * - DR-10
      - One reset clears ``mode`` to long, so the short trace is always measured at the long
        boost.
      - serious
      - Registers have their own reset, the sequencer reads ``mode`` at release, and a ``mode``
        write while tracking returns to acquisition.
-     - Not yet covered: the logic is not built.
+     - Logic bench cases ``registers_in_reset`` (short trace set up by register writes alone,
+       boost 0 from the first word) and ``mode_change_tracking`` (a ``mode`` write while
+       tracking returns to acquisition and relocks within 20 us); ``tests/test_rtl_registers.py``.
    * - DR-11
      - The published table repeats two peaking values of the 1/2 rows in the 1/4 rows at
        0.05 UI.
      - minor
      - ``make budget`` lists both as misses with their cause.
-     - Not yet covered: ``make budget`` is not built.
+     - ``make budget`` recomputes 24 points of the table. As printed (2 ns) all 24 miss, most
+       bandwidths by about 16 %. With an update period of 5/3 ns and the frug rows read as 1 to 4
+       times 2^-12, 22 agree within 0.6 % and 0.04 dB; the two left are the repeated peaking
+       values, which the script names.
 
 Second review of the plan
 -------------------------
@@ -118,7 +133,9 @@ Each was checked against the design as it now stands.
      - serious
      - The model bench must fail any run whose last error-free stretch is under 100,000 bits,
        and count ``model.short_bits`` only inside it.
-     - Not yet covered: the model bench is not built.
+     - Model bench: ``short_bits`` counts only the last error-free stretch, and every run fails
+       when that stretch is under 100,000 bits (``flexreach/wake.py``, tested with slips every
+       3,000 and 6,700 bits).
    * - R2-2
      - Nothing fixed the launch edge of ``q_*`` against ``ck1g6``, so a launch on the capture
        edge would violate hold in the logic while every row passed.
@@ -152,7 +169,8 @@ Each was checked against the design as it now stands.
      - The phase accumulator and the interpolator registers are reset by ``cfg_rst_n`` only and
        hold their code while ``rst_n`` is low, with a logic case that asserts ``rst_n`` at
        code 32.
-     - Not yet covered: the loop logic is not built.
+     - Logic bench case ``reset_at_code_32`` (the code holds at 32 while ``rst_n`` is low for
+       200 ns, then the lane relocks); ``tests/test_rtl_loop_filter.py``.
 
 Review of the first lane's additions
 ------------------------------------
@@ -190,10 +208,12 @@ part in them worked cases through them before the blocks were drawn.
      - Each sign flip falls on the same code step as a steering line, so a rank that catches
        them on either side of its edge holds a code two steps away for one cycle.
      - minor
-     - Not yet fixed in the decoder. The rank takes all 18 lines on one edge, away from the
-       output crossing.
-     - In part: bench ``pi_glitch`` shows no runt and no divider slip with 10 ps of skew; the
-       two-code excursion itself is not measured.
+     - The logic moves every steering line at the falling edge of the word clock and a sign
+       only at the rising edge while its pair is idle, so a step onto an idle code gets its sign
+       a word later and a step away from it gets the sign first (review R4-3).
+     - ``tests/test_rtl_pi_control.py`` decodes every word that a rank could catch, for every
+       step and reversal of both interpolators, and finds only the old or the new code. Bench
+       ``pi_glitch`` shows no runt and no divider slip with 10 ps of skew.
    * - L-4
      - The launch delay of ``q_*`` was printed but held to nothing, so a launch on the wrong edge
        would still pass.
@@ -211,12 +231,143 @@ part in them worked cases through them before the blocks were drawn.
      - The data clock buffer carries the deserialiser's retiming loads and the edge buffer does
        not, so the edge samplers fire about a code early at ss.
      - minor
-     - Not yet fixed (dummy loads on the edge clock buffer).
-     - The lane bench prints the edge interpolator's miss against half a UI at every corner.
+     - Not yet fixed (dummy loads on the edge clock buffer). The model gives the edge samplers the
+       data samplers' decision instants, so it does not carry the difference either.
+     - Not yet covered: listed in ``signoff/pending``. The lane bench checks the edge samples
+       where two equal bits leave no transition (row ``lane_edge_errors``).
    * - L-7
      - The lane bench picks its own codes, while the specification wants the codes that the
        real logic finds on the model.
      - serious
-     - The edge code is the data code plus 16, as the logic sets it. Codes from the logic on the
-       model wait for the model and the logic.
-     - Not yet covered.
+     - The lane bench trains the logic on the model at the same corner and runs the transistor
+       lane with the boost, trims and codes that the logic holds after 8 us.
+     - Bench ``lane`` at every corner.
+
+Review of the plan for clock recovery
+-------------------------------------
+
+Before the logic and the model were built, the plan for them was read by a reviewer who had no
+part in it, with the first transistor lane as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - At the acquisition gain and +300 ppm a word with an early vote adds 1.154 codes, so the
+       code moves two cells at once about 240 times in each acquisition.
+     - serious
+     - The code sent to the interpolators moves at most one code a word; the accumulator keeps
+       the rest.
+     - The model's fatal assertion on a step of more than one code, which every closed-loop run
+       carries; logic bench cases ``lock_*_+300ppm`` and ``lock_*_-300ppm`` under the
+       acquisition gain; ``tests/test_rtl_loop_filter.py``.
+   * - R3-2
+     - A lane that slips at every interpolator wrap never has a clean stretch of more than about
+       6,700 bits, yet a 15 us run would report lock at 14.6 us.
+     - serious
+     - Every lock run goes on until 100,000 bits after the 20 us limit and fails when its last
+       error-free stretch is shorter than 100,000 bits or missing.
+     - Model bench (runs of 28 us at +-300 ppm on both traces) and ``tests/test_wake.py``.
+   * - R3-3
+     - A trim DAC of the wrong polarity moves no model row, because the short-trace eye is about
+       +-90 mV at the sampler.
+     - serious
+     - The circuit fault that must move a model row is shown to move it before it is adopted.
+     - Fault ``ctle_crossed_outputs.patch``: at tt it moved ``short_trace_errors`` from 0 to
+       50,158 bits and left ``short_trace_bits`` at 0 (``signoff sim`` of the model bench on a
+       patched copy).
+   * - R3-4
+     - Characterisation as the block benches run it costs 745 to 825 CPU seconds a corner, and
+       the model, lane and fault benches repeat it, which breaks the CI time.
+     - serious
+     - Characterisation under 240 CPU seconds a corner (every fourth code, one short run for
+       offset and trim step, a 4-period settle of the interpolator sweep), the ff failure fixed at
+       its cause at the 2 ps step.
+     - Every bench prints ``cpu_seconds``, the lane and model benches also
+       ``characterise_cpu_seconds``. The ff lane runs at the 2 ps step since the sampler and
+       trim DAC tails carry their diffusion capacitance (lane bench at ff, 256 bits, no error).
+       The characterisation took 207 to 317 CPU seconds a corner in this tree's runs on a shared
+       machine, and the lane and model benches stay over budget: listed in ``signoff/pending``
+       (``lane-cpu``, ``bench-cpu``).
+   * - R3-5
+     - The board coupling capacitors charge through about 100 ohm, 10 us with 100 nF, which no
+       transistor run can cover.
+     - serious
+     - A deck of the termination, capacitors and far end alone, a stated minimum reset time, and
+       a clocked run from those pad voltages.
+     - Not yet covered: listed in ``signoff/pending`` with R2-3.
+
+Review of the clock-recovery changes
+------------------------------------
+
+The ordering of the interpolator lines, the model's pulse response and sampler parameters, and
+the interface between logic, model and characterisation were read by one more reviewer with no
+part in them, before the logic and model were written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - With a word register each for the vote, the accumulator and the lines, the loop latency
+       counted from the average sample is 4.1 to 4.6 words, over the four-word budget.
+     - serious
+     - The votes, loop filter, accumulator and code step share one word, then the line flops:
+       2.0 words from the mean capture of a word to the steering lines.
+     - ``tests/test_rtl_cdr_logic.py`` measures 2187.5 ps from the newer capture to the code
+       and 2812.5 ps from the older capture to the lines.
+   * - R4-2
+     - A combinational decoder between the code register and the pins can pulse up to 15
+       steering lines on a 15 to 16 step, which brings back DR-3.
+     - serious
+     - The 18 lines of each interpolator leave the logic straight from flops.
+     - ``rtl/pi_control.sv``; the flow must keep this (not yet covered: no flow run).
+   * - R4-3
+     - Moving the sign first on some steps and the line first on others moves the phase at two
+       different times, and leaves four words that are not in the decoder table.
+     - minor
+     - Every steering line moves half a word after the word edge; a sign moves at the word edge
+       only while its pair is idle. The model reads the idle pair's sign as don't-care.
+     - ``tests/test_rtl_pi_control.py``; ``tests/test_model.py`` (half-step words).
+   * - R4-4
+     - A far end that ramps from 0 V to its first bit leaves about 1.6 mV that the pulse fit
+       would take as CTLE offset, and comparing the model's eye with the fitted run could never
+       fail.
+     - minor
+     - The far end sends a continuous PRBS7 from t = 0, the fit includes those bits, and the
+       model's eye is compared with the transistor lane's eye over the same bits.
+     - Lane bench rows ``model_eye_height_error`` and ``model_eye_width_error``;
+       ``tests/test_characterise.py``.
+   * - R4-5
+     - Odd samplers fire as ckb rises, not as ck falls, so a table from ck's falling edges
+       carries up to 1.6 ps of duty error that the transistors do not have.
+     - minor
+     - The odd samplers take ckb's rising crossings. The edge chain's lighter load stays open
+       as L-6.
+     - Model and lane benches (the parameter file's ``decision`` lines).
+   * - R4-6
+     - A capture that includes the sample of the event that makes ck1g6 reaches the logic
+       0.21 ns sooner than on transistors.
+     - minor
+     - The model retimes each sampler on the ckd edge after it fires and shifts the words on
+       the ckd edge that makes ck1g6, so the newest sample of a capture is at least one ckd
+       period old at the launch, as on transistors.
+     - ``tests/test_model.py`` (capture order and latency).
+   * - R4-7
+     - The logic holds boost 6 during reset, so a short-trace run would select a front end with
+       no pulse response before its ``mode`` write lands.
+     - minor
+     - A missing pulse response is fatal only while the lane runs (``rst_n`` and ``cfg_rst_n``
+       high). The logic bench's committed file carries all four front ends.
+     - ``tests/test_model.py`` (missing pulse at selection and at use).

@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first lane was built, with its cause and the fix. Figures
-are from the schematic.
+Each entry is a failure met while the lane was built, with its cause and the fix. Figures are from
+the schematic unless an entry says otherwise.
 
 Channels
 --------
@@ -37,6 +37,19 @@ Weak calibration switches
 CTLE over its power budget
    44 tail stacks a side took 1.50 mW at tt. 41 stacks give 1.40 mW.
 
+Smallest eye at ff
+   The long-trace eye at the sampler input was smallest at ff (88.6 mVppd against 143 at tt, lane
+   bench with a 1 ps step). At ff the capacitors are 15 % smaller, so the boost zero sits higher,
+   and boost code 6 gave only 9.2 dB at 6.4 GHz, which left the long trace under-equalised. With
+   45 fF a boost step instead of 35 fF, the ff lane read 123.2 mVppd and 0.867 UI (lane bench at
+   ff with the 2 ps step). Boost 0 switches in no step.
+
+Too little boost at the crossed corners
+   Run once at the crossings of the specification's ranges, the CTLE with 45 fF steps gave 8.7 dB
+   of long-trace peaking with slow devices and passives 15 % low at 100 C, and 9.98 dB with fast
+   devices at 0.665 V and 100 C. The step is now 68 fF, which gives 10.4 and 12.1 dB there
+   (``ctle`` bench), and both cases are rows of their own.
+
 Sampler and trim DAC
 --------------------
 
@@ -57,6 +70,22 @@ Trim step following the sampler's gain
 Precharge drop
    DAC current that kept flowing while the comparator reset pulled the integrating nodes below
    vdd by a corner-dependent amount. The current is now steered to vdd while the clock is low.
+
+Threshold memory in the trim DAC
+   At ff the trim network's output nodes ``gp`` and ``gn`` carried about 0.5 mV of the previous
+   decisions into the threshold, because the auxiliary pair's kickback moved them within a cycle.
+   Their holding capacitors were doubled to 4 fF, which puts the network's time constant at about
+   40 ps.
+
+Trim steps at the crossed corners (open)
+   With fast devices at 0.665 V and 100 C the sampler bench read trim steps from 1.09 to 1.91 mV,
+   outside 1.3 to 1.8 mV, and with fast devices and passives 15 % high it stopped because the
+   threshold at code 60 lay outside its search window. Read from the saved waveforms, the steps
+   alternate and move with the order of the searches, and thresholds repeated at the same codes
+   drift by up to 0.53 mV, which points to about 0.2 mV of decision memory through the auxiliary
+   pair's kickback onto ``gp`` and ``gn``. 16 fF on those nodes cut the drift to 0.11 mV on a
+   copied netlist but still read 1.41 to 1.91 mV, so it was not adopted. The case is listed in
+   ``signoff/pending``.
 
 Code-dependent capacitance on the integrating nodes
    Switch capacitance that changed with the code gave about 6 mV of error at code 31 to 32.
@@ -117,10 +146,40 @@ Lane runs stopped by NaN on clock edges
    The model expression that produces the NaN is not found. At ff the lane still stopped. A charge
    tolerance of 1e-16 C carried the ff characterisation and the interpolator sweep through, but
    the lane run itself then took more than 25 CPU minutes without finishing, so it was not
-   adopted, and the lane at ff stays open.
+   adopted. A 1 ps step carried the whole lane at ff (256 bits, no error) in 1948 CPU seconds.
+
+Nodes without capacitance at ff
+   With a 2 ps step the ff characterisation still stopped, with ngspice naming ``ibias``. The
+   failing nets were the sampler's tail and the like tail of the trim DAC's auxiliary pair. The
+   clocked tail device pulls each of them to ground within a few picoseconds, and each carried
+   only the 0.15 fF of a local net, because the kit's models have no diffusion capacitance
+   without a layout. The diffusion of 32 fins and its wire come to about 1 fF, which both tails
+   now carry. The lane and its characterisation then ran at ff with the 2 ps step (lane bench,
+   256 bits, no error).
 
 Lane too slow to simulate
    The first full characterisation took 600 CPU seconds for 167 bits, because ngspice spends
    about 32 us of CPU per BSIM-CMG instance per time point. The deserialiser was redesigned with
    TSPC flip-flops (178 to 97 instances a stream), the divider likewise (50 to 28), the lane saves
    only the vectors it reads, and the decision-instant sweep measures every fourth code.
+
+Benches over their CPU budgets (open)
+   The lane bench needs about a CPU second a bit at tt and two periods of PRBS7, so it stays over
+   its 600 seconds. Three attempts were made on it: TSPC flip-flops in the deserialiser and
+   divider with only the read vectors saved, 16 settling bits and a 10-bit tail instead of 32 and
+   16 (the tt lane read the same errors, edge errors and q delays, and an eye 0.7 mV lower), and a
+   single transient for the characterisation's interpolator sweep (below). The block benches were
+   cut by one cycle of start in the offset search, one cycle a code in the interpolator sweep, and
+   behavioural sources without breakpoints for the control lines and update pulses. A coarser step
+   was tried on each: 5 ps serves the cal feedthrough bench (figures moved by under 1e-5 mVpp), but
+   2.5 ps stops the interpolator benches at ff, 3 ps moved 20 of the 80 offset searches to another
+   code, and 2 ps moved the sampler's thresholds by up to 1.3 mV. The remaining misses are listed
+   in ``signoff/pending``. CPU seconds on this shared machine vary by up to 1.7 times for one deck,
+   so each figure there is from one run.
+
+Transient run twice for one sweep
+   The characterisation's interpolator sweep took half of the characterisation's CPU time. Its
+   ``.meas`` lines sat in the deck beside a ``.control`` block with ``run``, and ngspice in batch
+   mode then runs the transient a second time for them. The measures now go into the control block
+   as ``meas`` commands. The ff log showed two transients in 168 CPU seconds; the sweep now runs one,
+   80 to 86 CPU seconds at tt.

@@ -72,8 +72,12 @@ def bias():
             "Nref2 vref vbn 0 0 nmos_lvt l=20n nfin=2 m=4\n")
 
 
-def control_sources(schedule, skew=None):
-    """PWL sources for c0..c17. schedule is a list of (time, word); skew maps a line to extra delay."""
+def control_sources(schedule, skew=None, smooth=False):
+    """PWL sources for c0..c17. schedule is a list of (time, word); skew maps a line to extra delay.
+
+    With smooth set, each line is a behavioural source whose edges are raised cosines of the same
+    length (see smooth_levels).
+    """
     skew = skew or {}
     vdd = supply_voltage()
     lines = ["* control lines, logic levels with real edges"]
@@ -85,9 +89,31 @@ def control_sources(schedule, skew=None):
             if value != points[-1][1]:
                 start = time + skew.get(bit, 0.0)
                 points += [(start, points[-1][1]), (start + EDGE, value)]
+        if smooth:
+            lines.append(f"Bc{bit} c{bit} 0 V={smooth_levels([(t, v * vdd) for t, v in points])}")
+            continue
         pwl = " ".join(f"{t:.5e} {v * vdd:g}" for t, v in points)
         lines.append(f"Vc{bit} c{bit} 0 pwl({pwl})")
     return "\n".join(lines) + "\n"
+
+
+def smooth_levels(points):
+    """Behavioural-source expression of a PWL of (time, volts), each sloped segment a raised cosine.
+
+    A PWL source puts a breakpoint at every corner, and after each one ngspice restarts with a
+    tenth of the step at first order. A behavioural source sets none, and the raised cosine keeps
+    the slope continuous, so the step control passes the edges without restarting.
+    """
+    times = [time for time, _ in points]
+    if not points or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("PWL times must rise")
+    terms = [f"{points[0][1]:g}"]
+    for (start, before), (end, after) in zip(points, points[1:]):
+        if after != before:
+            length = end - start
+            phase = f"{np.pi / length:.9e}*min(max(time-{start:.9e},0),{length:.9e})"
+            terms.append(f"{(after - before) / 2:g}*(1-cos({phase}))")
+    return " + ".join(terms)
 
 
 def pi_chain(prefix="pd"):
@@ -104,6 +130,28 @@ def pi_chain(prefix="pd"):
                      f"Cso{name}p so{name}p 0 {{1f*cscale}}\nCso{name}n so{name}n 0 {{1f*cscale}}\n")
     divider, outputs = divider_instance("ckx", prefix)
     return text + divider, outputs
+
+
+def edge_chain(divider=False):
+    """pi and clkbuf with the edge path's load from the lane: one sampler with its trim DAC at code
+    32 on each of ck and ckb, and the lane's wire loads. ckx drives the divider when divider is set,
+    as on the data path, and only its wire otherwise, as on the edge path."""
+    ctl = " ".join(f"c{bit}" for bit in range(18))
+    text = (f"Xpi ck_i ck_ib ck_q ck_qb {ctl} pi_p pi_n vbn vdd_pi 0 pi\n"
+            "Xbuf pi_p pi_n ck ckb ckx vdd_load 0 clkbuf\n")
+    for clock in ("ck", "ckb"):
+        text += (f"Xs{clock} data_p data_n {clock} so{clock}p so{clock}n sx{clock}p sx{clock}n vdd_load 0 sampler\n"
+                 f"Xt{clock} 0 0 0 0 0 vdd_load {clock} sx{clock}p sx{clock}n vbn vdd_load 0 trim_dac\n"
+                 f"Cso{clock}p so{clock}p 0 {{1f*cscale}}\nCso{clock}n so{clock}n 0 {{1f*cscale}}\n")
+
+    # wire loads as in rx_lane
+    for net, farads in (("pi_p", 1), ("pi_n", 1), ("ck", 2), ("ckb", 2), ("ckx", 1)):
+        text += f"Cw_{net} {net} 0 {{{farads}f*cscale*wire_scale}}\n"
+    outputs = []
+    if divider:
+        load, outputs = divider_instance("ckx", "pd")
+        text += load
+    return text, outputs
 
 
 def supply_voltage():
@@ -138,8 +186,18 @@ def unwrap(raw):
     return np.array(delays)
 
 
-def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measured=tuple(range(64))):
-    """Step through the measured codes and back to the first, each for a few cycles, and return their ck delays."""
+def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measured=tuple(range(64)), chain=None,
+          smooth=False, measures=None):
+    """Step through the measured codes and back to the first, each for a few cycles, and return their ck delays.
+
+    chain is the deck text from the interpolator on (pi_chain's by default). With one cycle a code,
+    each code is read at the crossing where the rank takes the next code, a cycle after its own.
+    smooth gives the control lines raised-cosine edges from behavioural sources.
+
+    In batch mode ngspice runs the transient a second time for a dot .meas line, so measures, when
+    given, holds `meas` lines for the control block, and the supply measure joins them there. None
+    keeps the supply as a dot .meas line.
+    """
     if len(words) != 64:
         raise ValueError("64 control words are needed")
     measured = list(measured)
@@ -152,31 +210,58 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measure
     codes = measured + measured[:1]
     changes = [settle * PERIOD + index * hold + CHANGE_PHASE for index in range(len(codes))]
     schedule = [(0.0, words[0])] + [(time, words[code]) for time, code in zip(changes[1:], codes[1:])]
-    stop = changes[-1] + hold
-    chain, _ = pi_chain()
-    deck = (preamble + supplies() + bench_clocks() + bias() + control_sources(schedule) + chain
+    windows = read_windows(changes, cycles, hold)
+    stop = windows[-1][1]
+    if chain is None:
+        chain, _ = pi_chain()
+    supply_measure = f"meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={stop:.4e}\n"
+    dot, after = ("." + supply_measure, "") if measures is None else ("", supply_measure + measures)
+    deck = (preamble + supplies() + bench_clocks() + bias() + control_sources(schedule, smooth=smooth) + chain
             + "* run\n" + OPTIONS
             + f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic\n"
-            f".meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={stop:.4e}\n"
-            ".control\nset wr_singlescale\nrun\n"
-            "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n)\n"
+            + dot + ".control\nset wr_singlescale\nrun\n" + after
+            + "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n)\n"
             ".endc\n.end\n")
     log = spice.run(deck, folder, name)
     supply = -spice.measures(log, ["ipi"])["ipi"] * 1e3
     time, data = read_columns(Path(folder) / "pi_phase.txt", 3)
     reference = measure.crossings(time, data[:, 0], 0.0, "rise")
     edges = measure.crossings(time, data[:, 1], 0.5 * supply_voltage(), "rise")
-    raw = {}
-    for index, code in enumerate(codes[1:], start=1):
-        window_end = changes[index + 1] if index + 1 < len(changes) else stop
-        inside = edges[(edges > changes[index] + PERIOD) & (edges <= window_end)]
+    raw = dict(zip(codes[1:], window_delays(reference, edges, windows, codes[1:])))
+    return Sweep(unwrap(np.array([raw[code] for code in measured])), supply, log)
+
+
+def read_windows(changes, cycles, hold):
+    """The (begin, end] window of each change after the first, in which its ck edge is read.
+
+    A window opens a period after its change. With two cycles or more it closes at the next change
+    (at the end, a hold later), and the last edge inside is read. With one cycle a code it closes
+    two periods after its change, so it holds the single edge a cycle after the rank took the code.
+    """
+    if cycles < 1 or len(changes) < 2:
+        raise ValueError("one cycle a code at least and two changes are needed")
+    windows = []
+    for index in range(1, len(changes)):
+        if cycles > 1:
+            end = changes[index + 1] if index + 1 < len(changes) else changes[-1] + hold
+        else:
+            end = changes[index] + 2 * PERIOD
+        windows.append((changes[index] + PERIOD, end))
+    return windows
+
+
+def window_delays(reference, edges, windows, codes):
+    """Delay of the last ck edge in each window after the bench clock edge before it."""
+    raw = []
+    for code, (begin, end) in zip(codes, windows):
+        inside = edges[(edges > begin) & (edges <= end)]
         if len(inside) == 0:
             raise spice.SpiceError(f"code {code}: no ck edge a cycle after its change")
         before = reference[reference <= inside[-1]]
         if len(before) == 0:
             raise spice.SpiceError(f"code {code}: no bench clock edge before ck")
-        raw[code] = inside[-1] - before[-1]
-    return Sweep(unwrap(np.array([raw[code] for code in measured])), supply, log)
+        raw.append(inside[-1] - before[-1])
+    return raw
 
 
 def read_columns(path, count):

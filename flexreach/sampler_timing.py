@@ -128,6 +128,30 @@ def update_pulses(edges, steps):
     return pwl(points)
 
 
+def smooth_pulses(edges, charges, delay=UPDATE_DELAY, width=UPDATE_WIDTH):
+    """Behavioural-source expression, in amps, of raised-cosine current pulses, pulse k carrying
+    charges[k] coulombs and starting delay after edges[k].
+
+    A PWL source puts four breakpoints on every pulse, and after each one ngspice restarts with a
+    tenth of the step at first order, which cost a quarter of the offset bench. A behavioural
+    source sets none, and the trapezoidal rule integrates a raised cosine closely on any grid.
+    Every term is evaluated at every iteration, so this suits a few tens of pulses. With the 264
+    of the trim sweep, an iteration of the sampler bench took a quarter longer and the run gained
+    nothing.
+    """
+    edges = list(edges)
+    if len(edges) != len(charges):
+        raise ValueError("one charge a pulse is needed")
+    if any(later - earlier < width for earlier, later in zip(edges, edges[1:])):
+        raise ValueError("pulses must follow each other without overlap")
+    terms = []
+    for edge, charge in zip(edges, charges):
+        start = edge + delay
+        phase = f"{2 * np.pi / width:.9e}*min(max(time-{start:.9e},0),{width:.9e})"
+        terms.append(f"{charge / width:.9e}*(1-cos({phase}))")
+    return " + ".join(terms) if terms else "0"
+
+
 def accumulator(sign):
     """Accumulator acc, moved by the pulses on net mag in the direction sign*(outp - outn), cleared by net clear."""
     return "\n".join([
@@ -137,9 +161,9 @@ def accumulator(sign):
     ])
 
 
-def transient(stop, vectors, name):
+def transient(stop, vectors, name, step=1e-12):
     return "\n".join([
-        f".tran 0.5p {stop:.6e} 0 1p uic",
+        f".tran 0.5p {stop:.6e} 0 {step * 1e12:g}p uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -152,14 +176,14 @@ def transient(stop, vectors, name):
 
 # waveform helpers
 
-def clock_edges(folder, preamble, drive, reference="clk", cycles=START + 4):
+def clock_edges(folder, preamble, drive, reference="clk", cycles=START + 4, step=1e-12):
     """Rising 50 % crossings of the reference clock with the inputs held at the common mode."""
     deck = preamble + "\n".join([
         drive,
         code_sources(32),
         f"Vinp inp 0 {COMMON}",
         f"Vinn inn 0 {COMMON}",
-        transient(cycles * PERIOD, [f"v({reference})", "v(vdd)"], "edges"),
+        transient(cycles * PERIOD, [f"v({reference})", "v(vdd)"], "edges", step),
     ])
     spice.run(deck, folder, "edges")
     time, columns = spice.read_vectors(folder / "edges.txt", [f"v({reference})", "v(vdd)"])
