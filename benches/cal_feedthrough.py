@@ -16,10 +16,9 @@ BOOST = {"short": 0, "long": 6}
 BITS = 127 + 24
 # The residue reads the same from 0.5 ns on (tt, both traces), so 1.5 ns of settling leaves room.
 SETTLE = 1.5e-9
-# A 5 ps step reads the residue within 1e-5 mVpp of 2 ps at tt and ss, in under half the time
-# points. The PRBS edges are breakpoints of the far-end sources, so they are still taken in small
-# steps. At 10 ps the run stops at start-up with a time step too small on vbn.
-STEP = 5e-12
+# A 2 ps step moves the residue by about 1e-6 mVpp against 1 ps. With 5 ps the ss run stopped at
+# start-up with a time step too small on vbn.
+STEP = 2e-12
 TRIM = 32
 STREAMS = ("de", "do", "ee", "eo")
 

@@ -171,9 +171,10 @@ Benches over their CPU budgets (open)
    single transient for the characterisation's interpolator sweep (below). The block benches were
    cut by one cycle of start in the offset search, one cycle a code in the interpolator sweep, and
    behavioural sources without breakpoints for the control lines and update pulses. A coarser step
-   was tried on each: 5 ps serves the cal feedthrough bench (figures moved by under 1e-5 mVpp), but
-   2.5 ps stops the interpolator benches at ff, 3 ps moved 20 of the 80 offset searches to another
-   code, and 2 ps moved the sampler's thresholds by up to 1.3 mV. The remaining misses are listed
+   was tried on each: 5 ps in the cal feedthrough bench moved its figures by under 1e-5 mVpp at tt
+   and ss in one run, but stopped the ss run of the next sign-off run at start-up, 2.5 ps stops the
+   interpolator benches at ff, 3 ps moved 20 of the 80 offset searches to another code, and 2 ps
+   moved the sampler's thresholds by up to 1.3 mV. The remaining misses are listed
    in ``signoff/pending``. CPU seconds on this shared machine vary by up to 1.7 times for one deck,
    so each figure there is from one run.
 

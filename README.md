@@ -1,15 +1,18 @@
 # flex-reach
 
-flex-reach is the host-side NRZ receiver of a retiming optical module. It takes 12.8 GBd from the
-pad, recovers the clock digitally and hands the module's logic 16 data and 16 edge bits at
-1.6 GHz, which the logic turns into 16-bit words at 800 MHz. It is designed on the predictive ASAP7
-kit at 0.7 V ±5 % and 0 to 100 °C, in hand-written ngspice subcircuits. One trimmed slice serves a
-short (4 dB) and a long (16 dB at 6.4 GHz) host trace; only the CTLE boost changes between them.
+flex-reach is the host-side NRZ receiver of a retiming optical module, with its own clock and data
+recovery. It takes 12.8 GBd from the pad and hands the module's logic a 16-bit word at 800 MHz.
+It is designed on the predictive ASAP7 kit at 0.7 V ±5 % and 0 to 100 °C, with the analog lane in
+hand-written ngspice subcircuits and the clock recovery in synthesisable SystemVerilog. One trimmed
+slice serves a short (4 dB) and a long (16 dB at 6.4 GHz) host trace, and only the CTLE boost
+changes between them.
 
 The analog front end is a plain half-rate receiver: termination, a two-stage CTLE, four StrongARM
-samplers and a 1:4 deserialiser on each of their streams. Clock recovery is digital. Two 6-bit
-current-mode interpolators rotate the bench's quadrature 6.4 GHz clocks, so the lane has no
-oscillator of its own.
+samplers and a 1:4 deserialiser on each of their streams. Clock recovery is digital. The logic
+votes the sixteen bang-bang phase detectors of each word, runs a second-order loop, and steers two
+6-bit current-mode interpolators that rotate the bench's quadrature 6.4 GHz clocks, so the lane
+has no oscillator of its own. After reset the logic sets the boost of the selected mode,
+calibrates the four samplers' offsets, acquires and then tracks.
 
 ```
  far end (PRBS, 600 mVppd, 50 ohm a side, 15 ps edges) -- channel (short / long) -- AC coupling
@@ -26,56 +29,124 @@ oscillator of its own.
          deser       deser        deser        deser       retime, then 1:4 (q launched on ck1g6 fall)
            |           |            |            |
         q_de[3:0]   q_do[3:0]    q_ee[3:0]    q_eo[3:0]   + ck1g6 from the divider (/2 /2 of ckd)
+           |           |            |            |
+           +-----------+-----+------+------------+
+                             |
+                     cdr_logic (rtl/)  word assembly 1:2 -> 16 data + 16 edge bits at 800 MHz,
+                                       phase detectors, vote, loop filter, pi_control + pi_decoder,
+                                       sequencer, calibration, PRBS checker, registers
+                             |
+        pi_d[17:0], pi_e[17:0], trim_*[5:0], boost[2:0], cal, data[15:0]
 
- ck_i ck_q ck_ib ck_qb (6.4 GHz, 50 ohm) --+-- pi (pi_d[17:0]) -- clkbuf -- ckd, ckdb, divider clock
-                                           +-- pi (pi_e[17:0]) -- clkbuf -- cke, ckeb
+ ck_i ck_q ck_ib ck_qb (6.4 GHz, 50 ohm) --+-- pi (pi_d) -- clkbuf -- ckd, ckdb, divider clock
+                                           +-- pi (pi_e) -- clkbuf -- cke, ckeb
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout exists), simulated in ngspice with
-BSIM-CMG by the sign-off run of `.ci/run` in a clean clone (`signoff run`, bench named in the
-last column, at the corner of its column). A transient run proves no low error rate: the lane
-figures are the bits of one run, not a rate.
+Every figure below is from the schematic (no layout exists), simulated in ngspice with BSIM-CMG,
+or from the RTL around the model, by the sign-off run of `.ci/run` in a clean clone (`signoff
+run`, bench named in the last column, at the corner of its column). A transient run proves no low
+error rate: the lane figures are the bits of one run, not a rate. Model figures are estimates at
+0.01 UI rms random jitter and 1 mV rms sampler noise.
 
-| figure | limit | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | not run, see below | `lane` |
-| edge samples in error where two equal bits leave no transition (checked) | 0 | 0 (126) | 0 (126) | not run | `lane` |
-| eye height at the sampler input, long trace | at least 50 mVppd at ss | 143 mVppd | 171 mVppd | not run | `lane` |
-| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.875 UI | 0.867 UI | not run | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.229 pJ/bit | 0.204 pJ/bit | not run | `lane` |
-| q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.7 to 40.9 ps | 47.2 to 58.0 ps | not run | `lane` |
-| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 13.0, 11.9 dB | | `ctle` |
-| CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss | | 0.58, 0.56 dB | | `ctle` |
-| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 0.00001 mVpp | 0.0014 mVpp | 0.000001 mVpp | `cal_feedthrough` |
-| interpolator INL over 64 codes | at most 18 deg | 1.27 deg | 3.41 deg | 0.90 deg | `pi` |
-| smallest interpolator step, wrap included | at least 0.1 deg | 4.92 deg | 4.49 deg | 4.94 deg | `pi` |
-| narrowest clock pulse through quadrant steps, 10 ps skew | at least 60 ps | 72.9 ps | 73.2 ps | 75.3 ps | `pi_glitch` |
-| sampler offset after trim, 20 seeds (before trim) | at most 12 mV | 2.44 (43.9) mV | 1.94 (43.1) mV | 3.06 (43.9) mV | `offset` |
-| sampler clock to output | at most 45 ps | 22.3 ps | 30.3 ps | 18.0 ps | `sampler` |
-| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 100.5 mV, 1.46 to 1.69 mV | 97.0 mV, 1.46 to 1.69 mV | 106.7 mV, 1.69 to 1.76 mV | `sampler` |
-| retiming setup, hold, sampler input 1 to 150 mV, worst of 0 and 100 C | at least 20 ps | | 48.0, 50.5 ps | 58.2, 46.7 ps | `retime` |
+| figure | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|
+| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
+| edge samples in error where two equal bits leave no transition | 0 | 0 | 0 | 0 | schematic | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | 187.9 mVppd | 203.5 mVppd | 156.5 mVppd | schematic | `lane` |
+| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.852 UI | 0.805 UI | 0.879 UI | schematic | `lane` |
+| model eye height and width against the transistors' | at most 20 % each | 0.3 %, 1.4 % | 5.3 %, 5.8 % | 0.9 %, 0.0 % | model and schematic | `lane` |
+| sampling margin, transistors (model) | | 0.411 UI | 0.384 UI (0.356) | 0.412 UI | schematic (model) | `lane` |
+| boost, data and edge codes, trims de do ee eo, found by the logic on the model | | 6, 50, 2, 32 32 31 31 | 6, 48, 0, 32 32 31 31 | 6, 52, 4, 32 32 32 31 | model | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.231 pJ/bit | 0.205 pJ/bit | 0.257 pJ/bit | schematic | `lane` |
+| q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.9 to 40.9 ps | 47.4 to 57.9 ps | 24.3 to 30.9 ps | schematic | `lane` |
+| short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (354,064) | 0 (354,064) | 0 (354,064) | model on that corner's characterisation | `model` |
+| reset to error-free data, worst of ±300 ppm on both traces | at most 20 us | 0.239 us | 0.239 us | 0.239 us | model | `model` |
+| logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) | | | RTL around the model, tt parameters | `logic` |
+| calibration flag raised for an offset beyond the trim range | at least 1 | 1 | | | RTL | `logic` |
+| unknown outputs after reset, Icarus | 0 | 0 | | | RTL | `logic` |
+| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 15.6, 13.9 dB | | schematic | `ctle` |
+| the same with passives 15 % low, at 0 and 100 C | at least 10 dB | | 11.6, 10.4 dB | | schematic | `ctle` |
+| the same at 0.665 V and 100 C | at least 10 dB | | | 12.1 dB | schematic | `ctle` |
+| CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss | | 0.58, 0.56 dB | | schematic | `ctle` |
+| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 0.000014 mVpp | 0.0014 mVpp | 0.000002 mVpp | schematic | `cal_feedthrough` |
+| interpolator INL over 64 codes | at most 18 deg | 1.29 deg | 3.68 deg | 1.06 deg | schematic | `pi` |
+| smallest interpolator step, wrap included | at least 0.1 deg | 4.93 deg | 4.43 deg | 4.81 deg | schematic | `pi` |
+| narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | 72.9 ps (0) | 73.0 ps (0) | 75.2 ps (0) | schematic | `pi_glitch` |
+| sampler offset after trim, 20 seeds (before trim) | at most 12 mV | 3.25 (43.9) mV | 1.75 (43.9) mV | 4.25 (43.9) mV | schematic | `offset` |
+| sampler clock to output | at most 45 ps | 22.6 ps | 30.5 ps | 18.2 ps | schematic | `sampler` |
+| sampler input load a side | at most 4 fF | 0.57 fF | 0.44 fF | 0.69 fF | schematic | `sampler` |
+| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 101.1 mV, 1.39 to 1.69 mV | 96.7 mV, 1.31 to 1.69 mV | 105.3 mV, 1.61 to 1.69 mV | schematic | `sampler` |
+| retiming setup, hold, sampler input 1 to 150 mV, worst of 0 and 100 C | at least 20 ps | | 47.5, 51.2 ps | 57.8, 46.9 ps | schematic | `retime` |
 
-The lane's codes come from characterisation in the same run: the eye centre from a front-end
-run of 159 bits, each code's clock-buffer delay from a sweep of every fourth code, and the
-sampler's decision instant from a data step swept across its clock. At tt the data interpolator
-landed on code 16 and the edge one on code 32; trims stay at code 32 and the boost at 6.
-`make lane CHANNEL=short` (tt, boost 0) also compared 256 bits with no error, with an eye of
-181 mVppd and 0.957 UI at the sampler input.
+The lane's boost, trims and codes are the logic's: each lane run characterises the blocks at its
+corner, trains the real logic on the model with those parameters, and drives the transistor lane
+with what the logic holds after tracking. The model's eye is taken for the same bits at the same
+sampler input. `make budget` gives a sampling margin of +0.110 UI at ss on the design targets
+(80 mVppd, 0.5 UI, 3 mV residual offset, 1 % duty error, 0.5 code of dither, 0.01 UI rms jitter
+at 1e-12), and the bang-bang gain 1/(σj√2π) of 39.9 a UI.
 
-The lane at ff does not run yet: ngspice returns NaN in its linear solve on a fast clock-buffer
-edge with the kit's 7nm_FF models, and no solver option helped (`doc/failures.rst`). The other
-benches run at ff. The lane bench took 720 to 960 CPU seconds a corner in the runs so far, against a budget of 600.
-Both are on the open list, with every row of the specification that waits for the model, the
-logic and the flow.
+Not yet built or not yet met, and printed by CI from `signoff/pending`: the OpenROAD flow of the
+logic and its timing rows, the jitter-tolerance estimate, `make wireload`, `make datasheet`, the
+start-up run from discharged coupling capacitors, the edge clock buffer's retiming loads (L-6),
+the sampler's trim steps at two crossed corners, and the CPU budgets. In the run above the lane
+bench took 1509 to 1578 CPU seconds a corner against 600, the model bench 369 to 399 against
+240, and the characterisation 239 to 322 against 240; the design failures behind these are in
+`doc/failures.rst`.
 
-The eye below is from a lane run at tt (`signoff sim`, the same figures as the table), plotted by
+The eye below is the ss lane of the sign-off run above (256 bits, schematic), plotted by
 `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
 plotted by `channels/plot_loss.py`.
 
-![eye at the sampler input, tt, long trace](doc/eye_tt_long.png)
+![eye at the sampler input, ss, long trace](doc/eye_ss_long.png)
 ![channel loss](doc/channel_loss.png)
+## Clock recovery and wake-up
+
+The logic (`rtl/cdr_logic.sv`) runs on an 800 MHz word clock divided from `ck1g6` once
+`cfg_rst_n` is released. It takes each of the four streams 1:2, so a word holds 16 data bits, each
+followed by its edge sample. Sixteen bang-bang phase detectors compare each data bit with its edge
+sample and the next data bit, the last one with the first bit of the next word, and a majority
+vote turns them into a signed 2-bit error once a word. Early means the clock must move later, so
+the code rises.
+
+The loop filter is second order. The phase path adds 2^k × 2^-6 codes a vote (k from 3 to 6), the
+frequency path adds 2^j × 2^-12 codes to a signed frequency register that saturates at ±500 ppm
+(j from 0 to 3), and an unsigned phase accumulator of 6 + 12 bits adds both every word and wraps.
+The code sent to the data interpolator, `code_d`, follows the accumulator's top six bits by at most
+one code a word, and `code_e = code_d + 16`. `rtl/pi_decoder.sv` turns each code into 16 steering
+lines and two signs, and a sign changes half a word after the steering line of its step, while its
+pair carries no current. From a sample to the code change it drives takes at most four words.
+
+After `rst_n` is released, the sequencer reads `mode`, sets that mode's boost and raises `cal`. It
+calibrates the four samplers together: the decisions at trim codes 0 and 63 tell whether the
+offset lies inside the trim range, and if it does not, the sampler's calibration flag is raised
+and the nearer end code is kept. Otherwise a six-step binary search, each step a majority of 64
+decisions, finds the code where the decision flips. The sequencer then drops `cal`, acquires at
+the acquisition gains for `acq_time` words and tracks at the tracking gains. Every state has its
+own time-out flag. A write to `mode` while tracking returns the loop to acquisition. The PRBS7 or
+PRBS31 checker never seeds from zeros and counts a run longer than the pattern allows as an error,
+so a dead lane never reads as locked.
+
+The real-number model (`model/rx_model.sv`) carries the lane from the pad to the samplers as its
+equations read. It convolves the bits with the pad-to-sampler pulse response at the chosen boost,
+adds each sampler's offset, trim step and noise, and samples at the decision instant that each
+interpolator code gives, unwrapped with a turn count so that a step from 63 to 0 moves one code.
+`ck1g6` comes from the model's own sampling events. The parameters are characterised from the
+transistors at the same corner in the same run (`benches/parameters.py`): the pulse response
+fitted to a front-end PRBS7 run, the decision instant of every fourth code from the interpolator,
+clock buffer and sampler, the sampler's offset and trim step, and the residue while `cal` is high.
+Unless a row says otherwise the model assumes 0.01 UI rms random jitter and 1 mV rms sampler
+noise, and every error count it prints is an estimate at those figures. Its assertions stop a run
+on an unknown input, a code step of more than one code a word, and a sampling instant that runs
+backwards.
+
+The training trace below is the long trace at +300 ppm at tt, from a model run on the committed tt
+parameters (`benches/plot_training.py tests/cases/model_tt.params`). The frequency register
+settles at 300 ppm during acquisition (negative, because a faster far end needs an earlier
+clock), and the code then walks down at a steady rate, wrapping from 0 to 63 along the way.
+
+![training trace, long trace, +300 ppm, model at tt](doc/training_tt_long.png)
 
 ## Getting started
 
@@ -84,23 +155,36 @@ packages of `requirements.txt` first.
 
 | command | what it does |
 |---|---|
-| `make lane` | the typical lane over the long trace: characterisation, then PRBS7 through the transistor lane, printing the bits compared and the errors (`CORNER=ss`, `CORNER=ff` and `CHANNEL=short` select other runs) |
+| `make lane` | the typical lane over the long trace: characterisation, the logic trained on the model, then PRBS7 through the transistor lane on the logic's boost, trims and codes, with every row of the lane bench judged (`CORNER=ss`, `CORNER=ff` and `CHANNEL=short` select other runs) |
 | `make test` | the pytest tests, then `signoff run signoff/flex_reach.toml`, whole |
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog and the
-sign-off command `signoff`. `signoff` is the project's sign-off: it runs the benches at the
-typical, slow and fast corners and holds every figure to its row. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of
-open items, `signoff/pending`, which CI prints. `.ci/run` calls `make test`.
+Other targets:
+
+| command | what it does |
+|---|---|
+| `make wake CHANNEL=short` | reset to lock on the model at tt, over the trace that `CHANNEL` names |
+| `make budget` | the loop budget: bang-bang gain, the linearised loop at both gain sets, dither and slew, the sampling margin at ss, and the check against the published table |
+| `make model-params` | regenerates `tests/cases/model_tt.params`, the logic bench's tt model parameters, from the schematic |
+
+The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus
+Verilog and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
+benches at the typical, slow and fast corners and holds every figure to its row. Its last line is
+the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
+the list of open items, `signoff/pending`, which CI prints. `.ci/run` calls `make test`.
+
+The plots are made outside CI with matplotlib and Pillow (`requirements-plot.txt`), by
+`channels/plot_loss.py`, `benches/plot_eye.py` and `benches/plot_training.py`.
 
 ## Interfaces
+
+### Analog lane (`circuits/rx_lane.sp`)
 
 | port | dir | width | meaning |
 |---|---|---|---|
 | `pad_p`, `pad_n` | in | 1 | receiver input, AC coupled on the board |
 | `ck_i`, `ck_q`, `ck_ib`, `ck_qb` | in | 1 | bench quadrature clocks, 6.4 GHz sine, 0.5 V common mode, 0.4 Vpp a side, 50 ohm source; `ck_q` lags `ck_i` by 90 degrees |
 | `ibias` | in | 1 | 50 uA reference current into the bias reference in `rx_term`; every tail mirrors its gate voltage |
-| `pi_d`, `pi_e` | in | 18 each | interpolator controls, bit table below |
+| `pi_d`, `pi_e` | in | 18 each | interpolator controls, from `rtl/pi_decoder.sv` |
 | `boost` | in | 3 | CTLE boost, 0 is minimum, 6 is the long-trace setting |
 | `cal` | in | 1 | opens the CTLE's series input switches and ties its gates to vcm |
 | `trim_de`, `trim_do`, `trim_ee`, `trim_eo` | in | 6 each | sampler offset trims, code 32 is zero |
@@ -110,32 +194,62 @@ open items, `signoff/pending`, which CI prints. `.ci/run` calls `make test`.
 The interpolator lines are `c[15:0]` steering lines (1 puts that unit cell on the Q pair),
 `c[16]` the I sign and `c[17]` the Q sign (1 inverts the pair). For code k = 16·quadrant + p,
 quadrants 0 and 2 set lines `c[p-1:0]`, quadrants 1 and 3 set lines `c[15-p:0]`, `c[16]` is set
-for codes 16 to 47 and `c[17]` for codes 32 to 63. Each code step moves one cell, a sign changes
-only where its pair carries no current, and a higher code samples later (5.625 degrees of the
-6.4 GHz clock a code). The logic's decoder is `rtl/pi_decoder.sv`, and every bench takes its
-control words from it by simulation.
-
-A trim code raises its sampler's threshold by (code − 32) × 1.5 mV, so a sampler that decides 1 at
-zero input needs a higher code.
+for codes 16 to 47 and `c[17]` for codes 32 to 63. Each code step moves one cell, and a higher
+code samples later (5.625 degrees of the 6.4 GHz clock a code). A trim code raises its sampler's
+threshold by about (code − 32) × 1.5 mV.
 
 Within one capture on the rising edge of `ck1g6`, the samples run in time order
 `q_ee0 q_do0 q_eo0 q_de0 q_ee1 … q_eo3 q_de3`, 39 ps apart. Data are the odd places
 (`do0 de0 do1 … de3`), each followed by its edge sample; the edge after `de3` is the next
 capture's `q_ee0`.
 
+### Logic (`rtl/cdr_logic.sv`)
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| `ck1g6` | in | 1 | the lane's 1.6 GHz clock |
+| `cfg_rst_n` | in | 1 | configuration reset, active low: registers, word clock, phase accumulator and interpolator codes |
+| `rst_n` | in | 1 | lane reset, active low: sequencer, loop and checker; the codes hold while it is low |
+| `q_de`, `q_do`, `q_ee`, `q_eo` | in | 4 each | the lane's streams |
+| `reg_addr`, `reg_wdata`, `reg_write` | in | 4, 16, 1 | register write port, on `word_clk` |
+| `word_clk` | out | 1 | 800 MHz word clock |
+| `reg_rdata` | out | 16 | read data of `reg_addr`, a word later |
+| `pi_d`, `pi_e` | out | 18 each | interpolator lines |
+| `trim_de`, `trim_do`, `trim_ee`, `trim_eo` | out | 6 each | sampler trims |
+| `boost`, `cal` | out | 3, 1 | CTLE boost and calibration switch |
+| `data` | out | 16 | received data word |
+| `code_d`, `code_e`, `freq`, `state` | out | 6, 6, 12, 3 | loop state, also in the registers |
+| `cal_flag`, `checker_lock`, `checker_errors` | out | 1, 1, 16 | status |
+
+### Registers
+
+| address | name | bits | reset | meaning |
+|---|---|---|---|---|
+| 0x0 | `mode` | [0] | 1 | 1 long trace, 0 short trace; read at the release of `rst_n`, and a write while tracking returns to acquisition |
+| 0x1 | `boost` | [2:0] short, [6:4] long | 0, 6 | CTLE boost of each mode |
+| 0x2 | `gain` | [2:0] k acquire, [6:4] k track, [9:8] j acquire, [13:12] j track | 6, 3, 3, 1 | phase gain 2^k × 2^-6 codes, frequency gain 2^j × 2^-12 codes; k is held to 3..6 |
+| 0x3 | `acq_time` | [15:0] | 3200 | acquisition time in words (4 us) |
+| 0x4 | `prbs` | [0] | 0 | checker pattern, 0 PRBS7, 1 PRBS31 |
+| 0x8 | `status` | [2:0] state, [4] to [7] calibration flags of de, do, ee, eo, [8] to [10] time-outs of calibrate, acquire, track, [12] checker lock | | read only; state 0 reset, 1 calibrate, 2 acquire, 3 track |
+| 0x9 | `trim_data` | [5:0] de, [13:8] do | | read only |
+| 0xA | `trim_edge` | [5:0] ee, [13:8] eo | | read only |
+| 0xB | `errors` | [15:0] | | read only, checker errors |
+| 0xC | `freq` | [15:0] | | read only, frequency register in 2^-12 codes a word, sign-extended; 1049 is 500 ppm |
+| 0xD | `code` | [5:0] `code_d`, [13:8] `code_e` | | read only |
+
+Every register is reset by `cfg_rst_n` only, so it can be written while `rst_n` holds the lane in
+reset.
+
 ## Repository
 
 | path | contents |
 |---|---|
 | `circuits/` | one subcircuit a file: `rx_term`, `ctle_stage`, `ctle` (a level above `ctle_stage`), `sampler`, `trim_dac`, `pi`, `clkbuf`, `divider`, `deser`, and `rx_lane`, which only wires them |
+| `rtl/` | the clock-recovery logic, one module a file, and its unit benches in `rtl/tb/` |
+| `model/` | the real-number lane model, its harness around the logic, and `budget.py` |
 | `channels/` | the channel generator and the short and long channels it writes |
-| `rtl/` | the interpolator decoder |
-| `benches/` | the sign-off benches, each a script that writes ngspice decks |
-| `flexreach/` | the benches' shared code: ngspice runs, PRBS, bit comparison, eye, energy, phase and sampler measurements |
-| `tests/` | pytest tests, the planted faults in `tests/faults/` |
+| `benches/` | the sign-off benches, each a script that writes ngspice decks or runs the logic |
+| `flexreach/` | the benches' shared code: ngspice and Verilator runs, PRBS, bit comparison, eye, energy, phase, sampler and characterisation measurements, and the lock judge |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `doc/` | the design review, the failures met, and the plots |
-
-`doc/channel_loss.png` is made by `channels/plot_loss.py`, and the eye plot by
-`benches/plot_eye.py` from a lane run. Both use matplotlib, which only those two scripts import.
-The specification's model budget names scipy; nothing built so far imports it.
