@@ -292,7 +292,7 @@ part in it, with the first transistor lane as it stood.
      - Every bench prints ``cpu_seconds``, the lane and model benches also
        ``characterise_cpu_seconds``. The ff lane runs at the 2 ps step since the sampler and
        trim DAC tails carry their diffusion capacitance (lane bench at ff, 256 bits, no error).
-       The characterisation took 207 to 317 CPU seconds a corner in this tree's runs on a shared
+       The characterisation took 190 to 248 CPU seconds a corner in the sign-off run on a shared
        machine, and the lane and model benches stay over budget: listed in ``signoff/pending``
        (``lane-cpu``, ``bench-cpu``).
    * - R3-5

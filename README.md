@@ -91,8 +91,9 @@ Not yet built or not yet met, and printed by CI from `signoff/pending`: the Open
 logic and its timing rows, the jitter-tolerance estimate, `make wireload`, `make datasheet`, the
 start-up run from discharged coupling capacitors, the edge clock buffer's retiming loads (L-6),
 the sampler's trim steps at two crossed corners, and the CPU budgets. In the run above the lane
-bench took 1509 to 1578 CPU seconds a corner against 600, the model bench 369 to 399 against
-240, and the characterisation 239 to 322 against 240; the design failures behind these are in
+bench took 1255 to 1319 CPU seconds a corner against 600 and the model bench 302 to 315 against
+240. The characterisation took 190 to 196 CPU seconds in the lane bench and 229 to 248 in the
+model bench, which characterises both traces, against 240. The attempts behind these are in
 `doc/failures.rst`.
 
 The eye below is the ss lane of the sign-off run above (256 bits, schematic), plotted by
