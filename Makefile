@@ -6,7 +6,7 @@ CONFIG := signoff/flex_reach.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane wake test pytest signoff channels budget model-params clean
+.PHONY: setup lane wake test pytest signoff channels budget model-params datasheet wireload clean
 
 setup: $(VENV)/ready
 
@@ -28,16 +28,61 @@ lane: setup
 wake: setup
 	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) wake --corner tt --out build/signoff/wake-$(CHANNEL)
 
+# Reset precharge of the coupling capacitors at ss, ff and ff with slow passives, and the front end
+# through calibration at ss and ff (about an hour each); figures and summary.txt in build/startup
+STARTUP_SETTLE := settle-ss settle-ff settle-ff-slowrc
+STARTUP_CLOCKED := clocked-ss clocked-ff
+.PHONY: startup $(addprefix startup-,$(STARTUP_SETTLE) $(STARTUP_CLOCKED))
+startup: setup
+	mkdir -p build/startup
+	$(MAKE) -j5 $(addprefix startup-,$(STARTUP_SETTLE) $(STARTUP_CLOCKED))
+	python3 benches/startup.py summary build/startup $(STARTUP_SETTLE) $(STARTUP_CLOCKED)
+
+startup-settle-ss startup-settle-ff: startup-settle-%:
+	STARTUP=settle signoff sim $(CONFIG) startup --corner $* --out build/startup/settle-$*
+
+startup-settle-ff-slowrc:
+	STARTUP=settle signoff sim $(CONFIG) startup --corner ff --at rscale=1.15 --at cscale=1.15 --out build/startup/settle-ff-slowrc
+
+$(addprefix startup-,$(STARTUP_CLOCKED)): startup-clocked-%:
+	STARTUP=clocked signoff sim $(CONFIG) startup --corner $* --out build/startup/clocked-$*
+
+# doc/bathtub_ss_long.png: bits in error against the data samplers' code offset at ss, from the
+# model and from five transistor lane runs at once (about 30 minutes on five cores)
+.PHONY: bathtub
+PLOT_VENV := build/plotvenv
+
+$(PLOT_VENV)/ready: requirements.txt requirements-plot.txt
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt -r requirements-plot.txt
+	touch $@
+
+bathtub: setup $(PLOT_VENV)/ready
+	python3 benches/bathtub.py --out build/bathtub
+	$(PLOT_VENV)/bin/python benches/plot_bathtub.py build/bathtub doc/bathtub_ss_long.png
+
 # tests/cases/model_tt.params, the logic bench's model: both traces at boosts 0 and 6, tt schematic
 model-params: setup
 	ALL_BOOSTS=1 signoff sim $(CONFIG) parameters --corner tt --out build/signoff/model-params
 	cp build/signoff/model-params/spec/parameters/tt/model.params tests/cases/model_tt.params
 
+# doc/wireload.rst: the benches again with every wire load doubled (ONLY=ctle,retime-ff-t0 for a subset)
+wireload: setup
+	python3 benches/wireload.py $(if $(ONLY),--only $(ONLY))
+
 pytest: setup
 	python3 -m pytest -q tests
 
+# The commit beside the run folder names the run in the datasheet.
 signoff: setup
+	mkdir -p build/signoff
+	git describe --always --dirty=+changes > build/signoff/flex_reach.commit
 	signoff run $(CONFIG)
+
+# doc/datasheet.md from the last sign-off run (RUN names another run folder)
+RUN ?= build/signoff/flex_reach
+datasheet: setup
+	python3 benches/datasheet.py $(RUN) doc/datasheet.md
 
 test: pytest signoff
 

@@ -63,7 +63,7 @@ def deck(channel, stop):
         "Vbench vbench 0 {vdd}",
         "Ibias vbench vbn 50u",
         *far_end(channel, prbs.prbs7(BITS)),
-        "Xterm pad_p pad_n vcm vbn vdd 0 rx_term",
+        "Xterm pad_p pad_n vcm vbn vdd vdd 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vdd 0 ctle",
         "Vcal cal 0 {vdd}",
         *[f"Vboost{bit} boost{bit} 0 {{vdd*{(boost >> bit) & 1}}}" for bit in range(3)],

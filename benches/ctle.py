@@ -44,7 +44,7 @@ def deck(boost):
         "Cacp srcp1 pad_p 100n",
         "Cacn srcn1 pad_n 100n",
 
-        "Xterm pad_p pad_n vcm vbn vfront 0 rx_term",
+        "Xterm pad_p pad_n vcm vbn vfront vfront 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vfront 0 ctle",
         "Vcal cal 0 0",
         *[f"Vboost{bit} boost{bit} 0 {{vdd*{(boost >> bit) & 1}}}" for bit in range(3)],

@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import parameters  # noqa: E402
 from flexreach import characterise, front_end, lane, measure, model, pi_phase, prbs, rtl, spice, wake  # noqa: E402
+from flexreach import jitter  # noqa: E402
 
 UI = lane.UI
 STREAMS = lane.STREAMS
@@ -32,6 +33,20 @@ RUN_NS = 28000.0
 TRAIN_NS = 8000.0
 REGISTER_NS = 50.0
 PPM = 300
+
+# Jitter tolerance: sinusoidal jitter at rb/1667 from SJ_FROM_NS, when the logic has tracked for
+# about 1.8 us, then 2 periods for the loop to settle and 30 periods of margins and counted bits.
+SJ_DIVIDER = 1667
+SJ_RANDOM_UI = 0.03
+SJ_FROM_NS = 6000.0
+SJ_SETTLE_PERIODS = 2
+SJ_PERIODS = 30
+SJ_TAIL_NS = 20.0
+SJ_FIRST_UIPP = 0.25
+SJ_RUNS = 4
+
+# sampler clocks in the lane, data and edge, even and odd
+CLOCKS = "v(xlane.ckd) v(xlane.cke) v(xlane.ckdb) v(xlane.ckeb)"
 
 
 def mode_writes(channel):
@@ -97,7 +112,59 @@ def model_bench():
     assumed = dict(re.findall(r"^(noise_mv|jitter_ui) (\S+)$", training.params.read_text(), flags=re.MULTILINE))
     print(f"# the model assumes {assumed['noise_mv']} mV rms of sampler noise and {assumed['jitter_ui']} UI rms of "
           "random jitter; error counts are estimates at those figures")
+
+    jitter_tolerance(training, float(assumed["noise_mv"]))
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+class NotTracking(Exception):
+    pass
+
+
+def jitter_tolerance(training, noise_mv):
+    """Largest sinusoidal jitter at rb/1667 whose error-rate estimate from the phase margins is at most 1e-12."""
+    start = spice.cpu_seconds()
+    ui_ps = float(re.search(r"^ui_ps (\S+)$", training.params.read_text(), flags=re.MULTILINE).group(1))
+    mhz = 1e6 / (ui_ps * SJ_DIVIDER)
+    period_ns = 1e3 / mhz
+    margins_from = SJ_FROM_NS + SJ_SETTLE_PERIODS * period_ns
+    stop = margins_from + SJ_PERIODS * period_ns
+    counted = {}
+
+    def estimate(amplitude):
+        result = training.run(f"jtol_{amplitude:.4f}", "long", run_ns=stop + SJ_TAIL_NS, jitter_ui=SJ_RANDOM_UI,
+                              sj_uipp=amplitude, sj_mhz=mhz, sj_from_ns=SJ_FROM_NS, margins_from_ns=margins_from)
+        if not jitter.tracking_at(result.record, SJ_FROM_NS * 1e3, STATE_TRACK):
+            raise NotTracking(f"the logic is not tracking with its checker locked at {SJ_FROM_NS / 1e3:g} us")
+        rate, samples = jitter.error_rate_estimate(result.margins, SJ_RANDOM_UI * ui_ps, noise_mv)
+        errors, bits = jitter.count_errors(result.record, result.sent, margins_from * 1e3)
+        counted[amplitude] = (rate, samples, errors, bits)
+        print(f"# sinusoidal jitter {amplitude:.4f} UIpp: estimate {rate:.2e} over {samples} data samples, "
+              f"{errors} bit errors counted in {bits} bits")
+        return rate
+
+    try:
+        points = jitter.search(estimate, SJ_FIRST_UIPP, SJ_RUNS)
+    except NotTracking as error:
+        print(f"# jtol_uipp not printed: {error}")
+        return
+    found = jitter.tolerance(points)
+    print(f"# jitter tolerance is an estimate from the model: long trace, 0 ppm, loop tracking, sinusoidal jitter "
+          f"at {mhz:.4f} MHz from {SJ_FROM_NS / 1e3:g} us, {SJ_PERIODS} periods after {SJ_SETTLE_PERIODS} to settle, "
+          f"{SJ_RANDOM_UI} UI rms random jitter and {noise_mv:g} mV rms sampler noise folded in at each crossing's "
+          f"slope; {len(points)} runs, {spice.cpu_seconds() - start:.1f} CPU seconds")
+    if found is None:
+        print(f"# jtol_uipp not printed: the smallest amplitude tried, {min(points):.4f} UIpp, gives "
+              f"{points[min(points)]:.2e}, above {jitter.TARGET_RATE:g}")
+        return
+    rate, samples, errors, bits = counted[found]
+    print(f"# at {found:.4f} UIpp: estimate {rate:.2e} over {samples} data samples; {errors} errors counted in "
+          f"{bits} bits of the same run")
+    print(f"jtol_uipp = {found:.4f}")
+    print(f"jtol_rate_estimate = {rate:.3g}")
+    print(f"jtol_samples = {samples}")
+    print(f"jtol_errors = {errors}")
+    print(f"jtol_bits = {bits}")
 
 
 def wake_bench():
@@ -125,7 +192,7 @@ def lane_deck(channel, first, bits, setting, table, stop, vcm):
         front_end.statics(setting["boost"], 0, setting["trims"]),
         front_end.levels("pi_d", table[setting["code_d"]], 18),
         front_end.levels("pi_e", table[setting["code_e"]], 18),
-        "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias",
+        "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias vdd",
         f"+ {bus('pi_d', 18)}",
         f"+ {bus('pi_e', 18)}",
         "+ boost0 boost1 boost2 cal",
@@ -138,9 +205,10 @@ def lane_deck(channel, first, bits, setting, table, stop, vcm):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
+        f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd) {CLOCKS}",
         "run",
         f"wrdata lane.txt v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
+        f"wrdata clocks.txt {CLOCKS}",
         ".endc",
         ".end",
     ]) + "\n"
@@ -167,6 +235,15 @@ def lane_bench():
     # boost, trims and codes from the logic trained on the model
     training = Training([(channel, BOOST[channel])])
     setting = training.codes(channel)
+    offset_text = os.environ.get("CODE_OFFSET", "0").strip()
+    if not re.fullmatch(r"[+-]?\d+", offset_text) or not -32 <= int(offset_text) <= 32:
+        raise ValueError(f"CODE_OFFSET={offset_text!r} is not a whole number of codes in -32..32")
+    offset = int(offset_text)
+    if offset:
+        print(f"# CODE_OFFSET moves the data samplers {offset:+d} codes from code_d {setting['code_d']}, "
+              "and code_e stays")
+        setting["code_d"] = (setting["code_d"] + offset) % 64
+    print(f"code_offset = {offset}")
     print(f"# the logic on the model holds boost {setting['boost']}, code_d {setting['code_d']}, "
           f"code_e {setting['code_e']}, trims {setting['trims']}")
     print(f"code_d = {setting['code_d']}")
@@ -222,6 +299,21 @@ def lane_bench():
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"q_delay_min_ps = {delays['min'] * 1e12:.2f}")
     print(f"q_delay_max_ps = {delays['max'] * 1e12:.2f}")
+
+    # edge samplers half a UI after the data samplers: the lane's clock crossings, and the model's tables
+    clock_time, clocks = spice.read_vectors(folder / "clocks.txt", CLOCKS.split())
+    keep = clock_time >= settle
+    places, model_places = [], []
+    for data_clock, edge_clock, data_stream, edge_stream in (("ckd", "cke", "de", "ee"), ("ckdb", "ckeb", "do", "eo")):
+        places.append(lane.edge_place(clock_time[keep], clocks[f"v(xlane.{data_clock})"][keep],
+                                      clocks[f"v(xlane.{edge_clock})"][keep], vdd / 2))
+        model_places.append(lane.decision_place(characterise.decision_table(text, data_stream),
+                                                characterise.decision_table(text, edge_stream),
+                                                setting["code_d"], setting["code_e"]))
+    print(f"# edge clock after data clock, even {places[0]:.4f} UI, odd {places[1]:.4f} UI (schematic); "
+          f"model tables even {model_places[0]:.4f} UI, odd {model_places[1]:.4f} UI")
+    print(f"edge_place_ui = {np.mean(places):.4f}")
+    print(f"model_edge_place_ui = {np.mean(model_places):.4f}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 

@@ -183,7 +183,7 @@ def front_end(vcm):
         "Vdd vdd 0 {vdd}",
         "Vbench vbench 0 {vdd}",
         "Ibias vbench vbn 50u",
-        "Xterm pad_p pad_n vcm vbn vdd 0 rx_term",
+        "Xterm pad_p pad_n vcm vbn vdd vdd 0 rx_term",
         "Rpad_p pad_p vcm_bench 50",
         "Rpad_n pad_n vcm_bench 50",
         f"Vpad vcm_bench 0 {vcm:.4f}",

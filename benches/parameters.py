@@ -70,7 +70,7 @@ def front_end_deck(channel, boost, first, bits, vcm):
     return deck + "\n".join([
         front_end.supplies(vcm, "vcm"), front_end.buffer_clocks(), front_end.far_end(channel, first, bits),
         front_end.statics(boost, 0, TRIMS),
-        "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
+        "Xterm pad_p pad_n vcm ibias vdd vdd 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd 0 ctle",
         "Xckd pid_p pid_n ckd ckdb ckdx vdd 0 clkbuf",
         "Xcke pie_p pie_n cke ckeb ckex vdd 0 clkbuf",
@@ -199,7 +199,7 @@ def cal_deck(bits, stop):
         "Vbench vbench 0 {vdd}",
         "Ibias vbench vbn 50u",
         *cal_feedthrough.far_end(CAL_CHANNEL, bits),
-        "Xterm pad_p pad_n vcm vbn vdd 0 rx_term",
+        "Xterm pad_p pad_n vcm vbn vdd vdd 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vdd 0 ctle",
         "Vcal cal 0 {vdd}",
         front_end.levels("boost", boost, 3),

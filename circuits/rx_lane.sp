@@ -1,5 +1,5 @@
 * Receiver lane: wiring only
-.subckt rx_lane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias
+.subckt rx_lane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias rst_n
 + pi_d0 pi_d1 pi_d2 pi_d3 pi_d4 pi_d5 pi_d6 pi_d7 pi_d8 pi_d9 pi_d10 pi_d11 pi_d12 pi_d13 pi_d14 pi_d15 pi_d16 pi_d17
 + pi_e0 pi_e1 pi_e2 pi_e3 pi_e4 pi_e5 pi_e6 pi_e7 pi_e8 pi_e9 pi_e10 pi_e11 pi_e12 pi_e13 pi_e14 pi_e15 pi_e16 pi_e17
 + boost0 boost1 boost2 cal
@@ -7,7 +7,7 @@
 + q_de0 q_de1 q_de2 q_de3 q_do0 q_do1 q_do2 q_do3 q_ee0 q_ee1 q_ee2 q_ee3 q_eo0 q_eo1 q_eo2 q_eo3 ck1g6 vdd vss
 
 * front end
-Xterm pad_p pad_n vcm ibias vdd vss rx_term
+Xterm pad_p pad_n vcm ibias rst_n vdd vss rx_term
 Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd vss ctle
 
 * interpolators and clock buffers

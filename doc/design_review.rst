@@ -371,3 +371,59 @@ part in them, before the logic and model were written.
      - A missing pulse response is fatal only while the lane runs (``rst_n`` and ``cfg_rst_n``
        high). The logic bench's committed file carries all four front ends.
      - ``tests/test_model.py`` (missing pulse at selection and at use).
+
+Review of the vcm precharge
+---------------------------
+
+The precharge of vcm during reset adds a pin (``rst_n``) to ``rx_term`` and ``rx_lane``. Its plan
+was read by one reviewer with no part in it, who recomputed the switch sizes and leakage with
+small ngspice runs and timed the passive network, before the circuit was changed. The precharge
+itself held up: legs of 29 and 64 ohm with their switches, 15.6 to 24.2 ohm Thevenin over the
+corners, the precharged vcm within 3.2 mV of the divider's, and 0.36 to 0.81 uA of net switch
+leakage at 100 C (4 to 7 mV on vcm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P-1
+     - A clocked front-end run over the whole calibration (about 235 ns from the release of
+       ``rst_n`` to the drop of ``cal``) costs about 3,000 CPU seconds a corner at the 2 ps step,
+       half of what the CI run may spend.
+     - serious
+     - The clocked start-up run is a make target outside CI (``make startup``), and its results
+       are recorded.
+     - ``make startup``, part (b), at ss and ff.
+   * - P-2
+     - A settling deck with the lane's PRBS far end needs the 2 ps step, about 21 CPU hours for
+       150 us.
+     - serious
+     - The settling deck drives the trace from a 0 V DC far end with no step limit. The common
+       mode of the balanced network does not depend on the data.
+     - ``make startup``, part (a).
+   * - P-3
+     - At ss with passives 15 % high the charging path is 77 to 79 ohm and the time constant 18 us,
+       so 65 us of reset leaves 12.7 mV on the coupling capacitors. The deck's capacitors did not
+       follow ``cscale``, and "pads within 5 mV of vcm" passes 1.2 time constants early.
+     - minor
+     - The coupling capacitors are ``{100n*cscale}``, settling is judged on the capacitor and pad
+       voltages against their final values, and the stated reset time is the worst case of the
+       deck, rounded up.
+     - ``make startup``, part (a), at ss, ff and ss with passives 15 % high.
+   * - P-4
+     - Each sampler decision kicks several mV onto the sampler inputs every 78 ps, so a 0.15 mV
+       window on the raw waveform fails on a settled lane.
+     - minor
+     - The sampler inputs are judged just before each data sampling edge.
+     - ``make startup``, part (b).
+   * - P-5
+     - ``front_end.common_mode`` instances ``rx_term`` for the vcm of every lane deck and was
+       missing from the list of decks to change.
+     - minor
+     - Every instance of ``rx_term`` takes ``rst_n``, tied high where the lane runs.
+     - Every bench of the sign-off run.

@@ -184,3 +184,44 @@ Transient run twice for one sweep
    mode then runs the transient a second time for them. The measures now go into the control block
    as ``meas`` commands. The ff log showed two transients in 168 CPU seconds; the sweep now runs one,
    80 to 86 CPU seconds at tt.
+
+Start-up
+--------
+
+Precharge switches too weak at ss
+   Switches of 2,130 PMOS and 645 NMOS fins, sized by hand for a fifth of each precharge leg at
+   ss and 100 C, read 6.0 and 14.1 ohm in an operating point there. They are now 2,200 and 715
+   fins (5.8 and 12.6 ohm).
+
+Release dip on vcm
+   The precharge's PMOS opens an inverter delay before its NMOS, so vcm dips by about 0.22 V for
+   0.4 ns at the release of ``rst_n``, and a 30 mV echo returns from the far end about 2 ns later.
+   A precharge inverter four times wider shortened the dip, but the start-up deck then stopped at
+   ff 0.71 ns into power-up with timestep too small. The minimum inverter stays, and the dip is
+   gone some 80 ns before the first search decision.
+
+Two corner parameters read as one sweep
+   ``signoff sim --at rscale=1.15,cscale=1.15`` is read as a sweep of ``rscale`` over two values,
+   the second of which wrote ``.param rscale=cscale=1.15`` into the header. That run exited 0 with
+   vcm at -138 mV. Two parameters need two ``--at`` options, as ``make startup`` now passes them.
+
+Model
+-----
+
+Slow phase-margin search
+   The first margin search stepped 1 ps out to one UI on each side of every data sample. A 10.5 us
+   model run at tt with 4.2 us of margins took 22.6 CPU seconds against 1.9 without them. The
+   search now steps as far as a bound on the input's slope allows (the largest sum of \|h'\| over
+   the bits, about 7 mV/ps at tt), never less than 0.5 ps, out to half a UI. The same run takes 3.6
+   CPU seconds and gives the same smallest margins to four digits.
+
+Margin search rejected by Icarus
+   The crossing search was a function with output arguments, which Icarus does not accept, so the
+   reset test of the model stopped at elaboration. It is now a task.
+
+Bathtub beyond 12 codes
+   With the data samplers 13 or more codes (0.41 UI) from the locked code, the model at ss counts
+   about 49 % of the bits in error, while the margin estimate reads about 3e-2. The phase detector
+   takes the data samples as its reference, so the loop slips there and the received bits no
+   longer line up with those sent. The estimate reads each sample against the bit nearest the
+   pulse peak and cannot see a slip, so the bathtub plots the count wherever an error is counted.

@@ -21,7 +21,7 @@ def levels(prefix, word, count):
     return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {{vdd*{(word >> bit) & 1}}}" for bit in range(count))
 
 
-def far_end(channel, first, bits):
+def far_end(channel, first, bits, coupling="100n"):
     """PRBS7 far end from t = 0, 600 mVppd from 50 ohm a side, the trace and the board's AC coupling.
 
     Bit `first` starts with an edge from 0 V, and the coupling capacitors start uncharged (uic). The
@@ -40,8 +40,8 @@ def far_end(channel, first, bits):
         "Rfarp fp fp1 50",
         "Rfarn fn fn1 50",
         f"Xchannel fp1 fn1 chp chn channel_{channel}",
-        "Cacp chp pad_p 100n",
-        "Cacn chn pad_n 100n",
+        f"Cacp chp pad_p {coupling}",
+        f"Cacn chn pad_n {coupling}",
     ])
 
 
@@ -75,7 +75,7 @@ def common_mode(folder):
     deck = spice.preamble("* termination common mode") + "\n".join([
         "Vdd vdd 0 {vdd}",
         "Ibias vdd ibias 50u",
-        "Xterm pad_p pad_n vcm ibias vdd 0 rx_term",
+        "Xterm pad_p pad_n vcm ibias vdd vdd 0 rx_term",
         ".control",
         "op",
         "let common = v(vcm)",

@@ -1,6 +1,8 @@
-"""Lane bench arithmetic: delays between measured codes, sampling margins, and the bits read off the outputs."""
+"""Lane bench arithmetic: code delays, sampling margins, edge placement, and the bits read off the outputs."""
 
 import numpy as np
+
+from flexreach import measure
 
 UI = 78.125e-12
 PERIOD = 2 * UI
@@ -67,3 +69,33 @@ def unpack_words(words):
         for index in range(4):
             samples += [int(stream[name][index]) for name in WORD_ORDER]
     return samples[1::2], samples[2::2]
+
+
+def edge_place(times, data_clock, edge_clock, level):
+    """Mean delay of the edge clock's rising crossings after the data clock's, in UI.
+
+    Each edge crossing is timed from the last data crossing at or before it. Edge crossings ahead of
+    the first data crossing are left out, and a delay of a period or more (a data edge missing) fails.
+    """
+    data = measure.crossings(times, data_clock, level, "rise")
+    edge = measure.crossings(times, edge_clock, level, "rise")
+    if data.size:
+        edge = edge[edge >= data[0]]
+    if data.size < 2 or edge.size < 2:
+        raise ValueError("each clock needs two rising crossings, the edge clock's after the data clock's first")
+    delays = edge - data[np.searchsorted(data, edge, side="right") - 1]
+    if delays.max() >= PERIOD:
+        raise ValueError(f"an edge crossing comes {delays.max() * 1e12:.1f} ps after the last data crossing")
+    return float(delays.mean() / UI)
+
+
+def decision_place(data, edge, code_d, code_e):
+    """Delay of the edge sampler's decision at code_e after the data sampler's at code_d, in UI, from
+    their decision tables (seconds for each code), folded into one period."""
+    data, edge = (np.asarray(table, dtype=float) for table in (data, edge))
+    if data.shape != (64,) or edge.shape != (64,) or not np.all(np.isfinite(data)) or not np.all(np.isfinite(edge)):
+        raise ValueError("two tables of 64 finite instants are needed")
+    if any(isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 64
+           for code in (code_d, code_e)):
+        raise ValueError("codes must be integers 0..63")
+    return float((edge[code_e] - data[code_d]) % PERIOD / UI)

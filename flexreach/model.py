@@ -135,6 +135,12 @@ class Scenario:
     rst_pulses: list = field(default_factory=list)
     noise_mv: float = None
     jitter_ui: float = None
+    sj_uipp: float = 0.0
+    sj_mhz: float = 0.0
+    sj_from_ns: float = 0.0
+    code_offset_d: int = 0
+    code_offset_from_ns: float = 0.0
+    margins_from_ns: float = None  # phase margins of the data samples from this time on, if given
 
     def plusargs(self, record, sent):
         if self.trace not in ("long", "short"):
@@ -151,6 +157,14 @@ class Scenario:
             arguments["noise_mv"] = f"{self.noise_mv:g}"
         if self.jitter_ui is not None:
             arguments["jitter_ui"] = f"{self.jitter_ui:g}"
+        if self.sj_uipp:
+            if self.sj_uipp < 0 or self.sj_mhz <= 0:
+                raise ValueError("sinusoidal jitter needs sj_uipp >= 0 and sj_mhz > 0")
+            arguments.update(sj_uipp=f"{self.sj_uipp:g}", sj_mhz=f"{self.sj_mhz:g}", sj_from_ns=f"{self.sj_from_ns:g}")
+        if self.code_offset_d:
+            if not -32 <= int(self.code_offset_d) <= 32:
+                raise ValueError(f"code_offset_d {self.code_offset_d} is not -32..32")
+            arguments.update(code_offset_d=int(self.code_offset_d), code_offset_from_ns=f"{self.code_offset_from_ns:g}")
         addresses = None
         for index, (register, value, at_ns) in enumerate(self.writes):
             if isinstance(register, str):
@@ -170,17 +184,22 @@ class Result:
     sent: "Sent"
     cpu_seconds: float
     folder: Path
+    margins: "Margins" = None
 
 
 def run_scenario(command, folder, scenario):
-    """Run lane_top for one scenario in `folder` and read back its record and sent bits."""
+    """Run lane_top for one scenario in `folder` and read back its record, sent bits and any margins."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    record_path, sent_path = folder / "record.txt", folder / "sent.txt"
-    for path in (record_path, sent_path):
+    record_path, sent_path, margins_path = folder / "record.txt", folder / "sent.txt", folder / "margins.txt"
+    for path in (record_path, sent_path, margins_path):
         path.unlink(missing_ok=True)
-    outcome = run(command, folder, scenario.plusargs(record_path, sent_path))
-    return Result(read_record(record_path), read_sent(sent_path), outcome.cpu_seconds, folder)
+    plusargs = scenario.plusargs(record_path, sent_path)
+    if scenario.margins_from_ns is not None:
+        plusargs.update(margins=margins_path, margins_from_ns=f"{scenario.margins_from_ns:g}")
+    outcome = run(command, folder, plusargs)
+    margins = read_margins(margins_path) if scenario.margins_from_ns is not None else None
+    return Result(read_record(record_path), read_sent(sent_path), outcome.cpu_seconds, folder, margins)
 
 
 # records
@@ -410,6 +429,58 @@ def read_samples(path):
     if not rows:
         raise RecordError(f"{path}: no sample")
     return np.array(rows, dtype=SAMPLE_DTYPE)
+
+
+MARGIN_DTYPE = np.dtype([("stream", "U2"), ("cycle", np.int64), ("nominal_ps", float), ("bit", np.int64),
+                         ("sent", np.int64), ("decision", np.int64), ("left_ps", float), ("right_ps", float),
+                         ("left_slope", float), ("right_slope", float)])
+
+
+@dataclass
+class Margins:
+    trace: str
+    ui_ps: float
+    ui_far_ps: float
+    window_ps: float    # search window each way, and the distance given where no crossing lies within it
+    code_offset_d: int
+    sj_uipp: float
+    sj_mhz: float
+    sj_from_ps: float
+    samples: np.ndarray  # MARGIN_DTYPE, slopes in mV/ps
+
+
+def read_margins(path):
+    """Phase margins of the noiseless input at each data sample (+margins=FILE)."""
+    path, lines = _lines(path, "margin")
+    header = lines[1].split() if len(lines) > 1 else []
+    if len(header) != 9 or header[0] != "margins" or header[1] not in ("long", "short"):
+        raise RecordError(f"{path} line 2: expected 'margins TRACE UI_PS UI_FAR_PS WINDOW_PS CODE_OFFSET_D SJ_UIPP "
+                          "SJ_MHZ SJ_FROM_PS'")
+    ui, ui_far, window = (_float(value, path, 2) for value in header[2:5])
+    if ui <= 0 or ui_far <= 0 or window <= 0:
+        raise RecordError(f"{path} line 2: UI and window must be positive")
+    tail = lines[-1].split()
+    if len(tail) != 2 or tail[0] != "end":
+        raise RecordError(f"{path}: no end line, so the run did not finish")
+    count = _int(tail[1], path, len(lines))
+    rows = []
+    for number, line in enumerate(lines[2:-1], start=3):
+        fields = line.split()
+        if len(fields) != 10 or fields[0] not in ("de", "do"):
+            raise RecordError(f"{path} line {number}: unexpected line {line[:60]!r}")
+        values = (fields[0], _int(fields[1], path, number), _float(fields[2], path, number),
+                  *(_int(value, path, number) for value in fields[3:6]),
+                  *(_float(value, path, number) for value in fields[6:10]))
+        if values[4] not in (0, 1) or values[5] not in (0, 1):
+            raise RecordError(f"{path} line {number}: sent bit and decision must be 0 or 1")
+        if min(values[6:10]) < 0 or max(values[6:8]) > window:
+            raise RecordError(f"{path} line {number}: a distance lies outside the window or a slope is negative")
+        rows.append(values)
+    if len(rows) != count:
+        raise RecordError(f"{path}: {len(rows)} samples where the end line says {count}")
+    samples = np.array(rows, dtype=MARGIN_DTYPE)
+    return Margins(header[1], ui, ui_far, window, _int(header[5], path, 2), _float(header[6], path, 2),
+                   _float(header[7], path, 2), _float(header[8], path, 2), samples)
 
 
 def read_captures(path):

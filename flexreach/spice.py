@@ -22,6 +22,7 @@ STEPPING = re.compile(r"warning: (singular matrix|dynamic gmin stepping failed|t
 STEPPING_DONE = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 BENIGN = re.compile(r"warning: model issue|^\s*$", re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)")
+WIRE_SCALE = re.compile(r"^\s*\.param\s+wire_scale\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(RuntimeError):
@@ -46,13 +47,22 @@ def preamble(title, includes=()):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise SpiceError(f"missing {path}")
-    lines = [title, f".include {header}", f".param wire_scale={wire_scale()}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".param wire_scale={wire_scale(header)}", f".include {netlist}"]
     lines += [f".include {ROOT / item}" for item in includes]
     return "\n".join(lines) + "\n"
 
 
-def wire_scale():
-    return float(os.environ.get("SIGNOFF_WIRE_SCALE", "1"))
+def wire_scale(header=None):
+    """The corner header's wire_scale when `--at wire_scale=` wrote one, else SIGNOFF_WIRE_SCALE, else 1.
+
+    The deck's own .param follows the header and ngspice keeps the last definition, so a value
+    that disagrees with the header's would undo the override without a word. That raises instead.
+    """
+    value = os.environ.get("SIGNOFF_WIRE_SCALE")
+    written = WIRE_SCALE.findall(Path(header).read_text()) if header else []
+    if written and value is not None and float(written[-1]) != float(value):
+        raise SpiceError(f"{header} sets wire_scale={written[-1]} but SIGNOFF_WIRE_SCALE is {value}")
+    return float(written[-1] if written else value or 1)
 
 
 def run(deck, folder, name):

@@ -27,7 +27,8 @@ module lane_top
   int    record_fd = 0;
   real   run_ns, cfg_release_ns, rst_release_ns;
   string record_path;
-  string scenario_keys [7] = '{"params", "trace", "ppm", "pattern", "seed", "noise_mv", "jitter_ui"};
+  string scenario_keys [12] = '{"params", "trace", "ppm", "pattern", "seed", "noise_mv", "jitter_ui", "sj_uipp",
+                                "sj_mhz", "sj_from_ns", "code_offset_d", "code_offset_from_ns"};
 
   rx_model model (
     .pi_d(pi_d), .pi_e(pi_e),

@@ -36,6 +36,12 @@ module rx_model
   localparam int NOISE = 0;
   localparam int JITTER = 1;
 
+  // Phase margin search, half a UI each way in steps of at least 0.5 ps, then bisection. Beyond
+  // half a UI the jitter that we assume (0.03 UI rms at most) adds nothing to an error rate.
+  localparam real MARGIN_WINDOW_UI = 0.5;
+  localparam real MARGIN_STEP_PS = 0.5;
+  localparam int  MARGIN_BISECTIONS = 3;
+
   // characterisation
   string corner;
   real ui_ps, ck_period_ps, start_ps;
@@ -61,6 +67,17 @@ module rx_model
   string    pattern_text;
   int       divider_phase;
   bit       ready = 1'b0;
+
+  // sinusoidal jitter on every sampler, an offset of the data samplers' code, phase margins
+  real sj_uipp, sj_mhz, sj_from_ps;
+  int  code_offset_d;
+  real code_offset_from_ps;
+  int  margins_fd = 0;
+  int  margins_count = 0;
+  real margins_from_ps;
+  bit  have_bound [2][8];
+  real slope_bound [2][8];
+  real jump_bound [2][8];
 
   // far end
   logic [31:0] pattern_state;
@@ -452,6 +469,134 @@ module rx_model
     return last_v_mv > last_threshold_mv + last_noise_mv;
   endfunction
 
+  // sinusoidal jitter
+
+  function automatic real sinusoidal_jitter_ps(real t);
+    if (sj_uipp == 0.0 || t < sj_from_ps) return 0.0;
+    return 0.5 * sj_uipp * ui_ps * $sin(2.0 * PI * sj_mhz * 1e-6 * (t - sj_from_ps));
+  endfunction
+
+  // phase margin of the noiseless input
+
+  function automatic real level_mv(int stream, real t);
+    return v_in_mv(t, 1'b0, int'(boost))
+           - (offset_mv[stream] + (real'(trim(stream)) - 32.0) * trim_step_mv[stream]);
+  endfunction
+
+  // The bit that a sample at t reads is the one whose own pulse term is largest there.
+  function automatic int cursor_bit(real t);
+    int code, k_first, k_last, best;
+    real span, size, largest;
+    code = int'(boost);
+    span = (pulse_count[trace][code] - 1) * pulse_dt_ps[trace][code];
+    k_first = int'($ceil((t - pulse_t0_ps[trace][code] - span - start_ps) / ui_far_ps));
+    k_last = int'($floor((t - pulse_t0_ps[trace][code] - start_ps) / ui_far_ps));
+    if (k_first < 0) k_first = 0;
+    best = -1;
+    largest = 0.0;
+    for (int k = k_first; k <= k_last; k++) begin
+      size = pulse_response_mv(trace, code, t - bit_start_ps(k));
+      if (size < 0) size = -size;
+      if (size > largest) begin
+        largest = size;
+        best = k;
+      end
+    end
+    return best;
+  endfunction
+
+  function automatic real magnitude(real value);
+    return (value < 0) ? -value : value;
+  endfunction
+
+  // Largest slope of the noiseless input over every bit pattern (mV/ps), and the largest step
+  // that the ends of the pulse table can add. The sum of |h'| over the bits is constant between
+  // the phases where some bit meets a table point, so it is read just after each of them.
+  function automatic void find_bounds(int channel, int code);
+    int first, points, index;
+    real dt, phase, sum;
+
+    first = pulse_first[channel][code];
+    points = pulse_count[channel][code];
+    dt = pulse_dt_ps[channel][code];
+    slope_bound[channel][code] = 0.0;
+    for (int i = 0; i < points; i++) begin
+      phase = i * dt + 1e-6;
+      phase -= ui_far_ps * $floor(phase / ui_far_ps);
+      sum = 0.0;
+      for (int m = 0; phase + m * ui_far_ps < (points - 1) * dt; m++) begin
+        index = int'($floor((phase + m * ui_far_ps) / dt));
+        if (index < points - 1) sum += magnitude(pulse_mv[first + index + 1] - pulse_mv[first + index]);
+      end
+      sum /= dt;
+      if (sum > slope_bound[channel][code]) slope_bound[channel][code] = sum;
+    end
+    jump_bound[channel][code] = 2.0 * (magnitude(pulse_mv[first]) + magnitude(pulse_mv[first + points - 1]));
+    have_bound[channel][code] = 1;
+  endfunction
+
+  // Distance from t0 to the first change of decision in the given direction (+1 later, -1
+  // earlier), and the slope there in mV/ps, from the level at t0. Without a change inside the
+  // window the distance is the window and the slope 0. Each step is as long as the slope bound
+  // allows the level to reach the threshold, so no crossing is stepped over, and never shorter
+  // than MARGIN_STEP_PS.
+  task automatic crossing(int stream, real t0, real level, real direction, output real distance,
+                          output real slope);
+    real near, far, level_near, level_far, middle, level_middle, step, bound, jump, window;
+    bit  above;
+    int  code;
+
+    code = int'(boost);
+    if (!have_bound[trace][code]) find_bounds(trace, code);
+    bound = slope_bound[trace][code];
+    jump = jump_bound[trace][code];
+    window = MARGIN_WINDOW_UI * ui_ps;
+    distance = window;
+    slope = 0.0;
+    near = 0.0;
+    level_near = level;
+    above = level_near > 0;
+    while (near < window) begin
+      if (magnitude(level_near) <= jump) step = MARGIN_STEP_PS;
+      else if (bound <= 0) step = window;
+      else step = (magnitude(level_near) - jump) / bound;
+      if (step < MARGIN_STEP_PS) step = MARGIN_STEP_PS;
+      far = (near + step < window) ? near + step : window;
+      level_far = level_mv(stream, t0 + direction * far);
+      if ((level_far > 0) != above) begin
+        for (int i = 0; i < MARGIN_BISECTIONS; i++) begin
+          middle = (near + far) / 2.0;
+          level_middle = level_mv(stream, t0 + direction * middle);
+          if ((level_middle > 0) == above) begin
+            near = middle;
+            level_near = level_middle;
+          end else begin
+            far = middle;
+            level_far = level_middle;
+          end
+        end
+        distance = near + (far - near) * level_near / (level_near - level_far);
+        slope = magnitude(level_far - level_near) / (far - near);
+        return;
+      end
+      near = far;
+      level_near = level_far;
+    end
+  endtask
+
+  task automatic write_margin(int stream, int cycle, real nominal);
+    real level, left, right, left_slope, right_slope;
+    int  k;
+    k = cursor_bit(nominal);
+    if (k < 0) return;
+    level = level_mv(stream, nominal);
+    crossing(stream, nominal, level, -1.0, left, left_slope);
+    crossing(stream, nominal, level, 1.0, right, right_slope);
+    $fwrite(margins_fd, "%s %0d %.4f %0d %0d %0d %.4f %.4f %.6f %.6f\n", stream_name(stream), cycle, nominal, k,
+            sent_bit(k), level > 0, left, right, left_slope, right_slope);
+    margins_count++;
+  endtask
+
   // clocks of the retiming, the deserialiser and ck1g6
 
   // ckd rising (data even). The shift registers move first, so the streams retimed on this
@@ -489,9 +634,11 @@ module rx_model
   end
 
   // One sampler: it fires at n * T_ck + decision[code] + turns * T_ck + jitter. The turn count
-  // follows the code across the 63 to 0 wrap, so that a step moves the sample by one code.
+  // follows the code across the 63 to 0 wrap, so that a step moves the sample by one code. A data
+  // sampler's code offset that passes the wrap adds its own turn, so that the offset moves the
+  // sample by whole codes and never by a whole clock cycle.
   task automatic run_sampler(int stream);
-    int cycle, turns, code, next_code, step;
+    int cycle, turns, code, next_code, step, offset, shifted, wraps;
     real nominal, instant, previous;
     logic value;
 
@@ -503,7 +650,11 @@ module rx_model
     turns = 0;
     previous = -1.0e30;
     forever begin
-      nominal = (cycle + turns) * ck_period_ps + decision_ps[stream][code];
+      offset = ((stream == DE || stream == DO) && $realtime >= code_offset_from_ps) ? code_offset_d : 0;
+      shifted = code + offset;
+      wraps = (shifted >= 0) ? shifted / 64 : -((63 - shifted) / 64);
+      nominal = (cycle + turns + wraps) * ck_period_ps + decision_ps[stream][shifted - 64 * wraps];
+      nominal += sinusoidal_jitter_ps(nominal);
       instant = nominal + jitter_ui * ui_ps * gaussian(JITTER);
       if (instant <= previous || instant < $realtime)
         $fatal(1, "rx_model: sampling instant of %s runs backwards: %.4f ps, now %.4f ps, previous %.4f ps",
@@ -511,6 +662,8 @@ module rx_model
       #(instant - $realtime);
 
       value = decide(stream, instant);
+      if (margins_fd != 0 && (stream == DE || stream == DO) && nominal >= margins_from_ps && !cal && lane_running)
+        write_margin(stream, cycle, nominal);
       if (samples_fd != 0)
         $fwrite(samples_fd, "%s %0d %.4f %.4f %0d %0d %.6f %.6f %.6f %0d\n", stream_name(stream), cycle,
                 nominal, instant, code, turns, last_v_mv, last_threshold_mv, last_noise_mv, value);
@@ -592,6 +745,20 @@ module rx_model
     if (divider_phase < 0 || divider_phase > 3) $fatal(1, "rx_model: +divider_phase=%0d is not 0..3", divider_phase);
     seed = 1;
     void'($value$plusargs("seed=%d", seed));
+    sj_uipp = 0.0;
+    void'($value$plusargs("sj_uipp=%f", sj_uipp));
+    sj_mhz = 0.0;
+    void'($value$plusargs("sj_mhz=%f", sj_mhz));
+    sj_from_ps = 0.0;
+    if ($value$plusargs("sj_from_ns=%f", from_ns)) sj_from_ps = 1000.0 * from_ns;
+    if (sj_uipp < 0 || (sj_uipp > 0 && sj_mhz <= 0))
+      $fatal(1, "rx_model: +sj_uipp=%g needs a positive +sj_mhz and may not be negative", sj_uipp);
+    code_offset_d = 0;
+    void'($value$plusargs("code_offset_d=%d", code_offset_d));
+    code_offset_from_ps = 0.0;
+    if ($value$plusargs("code_offset_from_ns=%f", from_ns)) code_offset_from_ps = 1000.0 * from_ns;
+    if (code_offset_d < -32 || code_offset_d > 32)
+      $fatal(1, "rx_model: +code_offset_d=%0d is not -32..32", code_offset_d);
     random_state[NOISE] = 64'(seed) * 64'hD1B5_4A32_D192_ED03;
     random_state[JITTER] = 64'(seed) * 64'hD1B5_4A32_D192_ED03 + 64'h8CB9_2BA7_2F3D_8DD7;
     pattern_state = pattern_seed(pattern);
@@ -607,6 +774,19 @@ module rx_model
     if ($value$plusargs("samples=%s", path)) begin
       samples_fd = $fopen(path, "w");
       if (samples_fd == 0) $fatal(1, "rx_model: cannot write '%s'", path);
+    end
+    margins_fd = 0;
+    margins_from_ps = 0.0;
+    for (int c = 0; c < 2; c++)
+      for (int b = 0; b < 8; b++) have_bound[c][b] = 0;
+    if ($value$plusargs("margins=%s", path)) begin
+      if ($value$plusargs("margins_from_ns=%f", from_ns)) margins_from_ps = 1000.0 * from_ns;
+      margins_fd = $fopen(path, "w");
+      if (margins_fd == 0) $fatal(1, "rx_model: cannot write '%s'", path);
+      $fwrite(margins_fd, "# rx_model phase margins of the noiseless input, corner %s, parameters %s\n",
+              corner, parameter_path);
+      $fwrite(margins_fd, "margins %s %.6f %.6f %.6f %0d %.6f %.6f %.6f\n", channel_name(trace), ui_ps, ui_far_ps,
+              MARGIN_WINDOW_UI * ui_ps, code_offset_d, sj_uipp, sj_mhz, sj_from_ps);
     end
 
     if ($value$plusargs("eye=%s", path)) begin
@@ -633,6 +813,10 @@ module rx_model
       $fclose(sent_fd);
     end
     if (samples_fd != 0) $fclose(samples_fd);
+    if (margins_fd != 0) begin
+      $fwrite(margins_fd, "end %0d\n", margins_count);
+      $fclose(margins_fd);
+    end
   end
 
 endmodule
