@@ -58,7 +58,7 @@ $(PLOT_VENV)/ready: requirements.txt requirements-plot.txt
 	touch $@
 
 bathtub: setup $(PLOT_VENV)/ready
-	python3 benches/bathtub.py --out build/bathtub
+	python3 benches/bathtub.py --out build/bathtub $(BATHTUB_FLAGS)
 	$(PLOT_VENV)/bin/python benches/plot_bathtub.py build/bathtub doc/bathtub_ss_long.png
 
 # tests/cases/model_tt.params, the logic bench's model: both traces at boosts 0 and 6, tt schematic

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from flexreach import jitter, model  # noqa: E402
 
 CONFIG = "signoff/flex_reach.toml"
+FALLBACK_STEP_PS = 1
 CORNER = "ss"
 TRACE = "long"
 LANE_OFFSETS = (-4, -2, 0, 2, 4)
@@ -39,27 +40,49 @@ def shown(path):
 
 # transistor lane
 
-def lane_folder(out, offset):
-    return Path(out) / f"lane-{CORNER}-{offset}"
+def lane_folder(out, offset, step=None):
+    return Path(out) / (f"lane-{CORNER}-{offset}" + (f"-{step}ps" if step else ""))
 
 
-def run_lanes(out, offsets):
-    """The lane runs through the sign-off tool, all at once, each with its output in OUT/lane-ss-K.log."""
-    runs = {}
-    for offset in offsets:
-        command = ["signoff", "sim", CONFIG, "lane", "--corner", CORNER, "--out", str(lane_folder(out, offset))]
-        environment = dict(os.environ, CODE_OFFSET=str(offset), CHANNEL=TRACE)
-        with open(Path(out) / f"lane-{CORNER}-{offset}.log", "w") as log:
-            runs[offset] = subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    failed = [offset for offset, run in runs.items() if run.wait() != 0]
+def start_lane(out, offset, step=None):
+    folder = lane_folder(out, offset, step)
+    command = ["signoff", "sim", CONFIG, "lane", "--corner", CORNER, "--out", str(folder)]
+    environment = dict(os.environ, CODE_OFFSET=str(offset), CHANNEL=TRACE)
+    if step:
+        environment["LANE_STEP_PS"] = str(step)
+    with open(folder.parent / f"{folder.name}.log", "w") as log:
+        return subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+
+
+def run_lanes(out, offsets, reuse=False):
+    """The lane runs through the sign-off tool, all at once, each with its output in OUT/lane-ss-K.log.
+
+    A run that stops at the 2 ps step (the NaN on a clock edge in doc/failures.rst) is run again at
+    1 ps in OUT/lane-ss-K-1ps, and the plot names that run. With reuse, a run of an earlier call
+    that printed its figures is read instead of run again.
+    """
+    done = set()
+    if reuse:
+        for offset in offsets:
+            try:
+                read_lane(out, offset)
+                done.add(offset)
+            except RuntimeError:
+                pass
+    runs = {offset: start_lane(out, offset) for offset in offsets if offset not in done}
+    stopped = [offset for offset, run in runs.items() if run.wait() != 0]
+    steps = {offset: (FALLBACK_STEP_PS if offset in stopped else None) for offset in offsets}
+    retries = {offset: start_lane(out, offset, FALLBACK_STEP_PS) for offset in stopped}
+    failed = [offset for offset, run in retries.items() if run.wait() != 0]
     if failed:
-        raise RuntimeError(f"lane runs failed at code offsets {failed}: see {out}/lane-{CORNER}-K.log")
-    return [read_lane(out, offset) for offset in offsets]
+        raise RuntimeError(f"lane runs failed at code offsets {failed} at 2 and {FALLBACK_STEP_PS} ps: "
+                           f"see {out}/lane-{CORNER}-K-{FALLBACK_STEP_PS}ps.log")
+    return [read_lane(out, offset, steps[offset]) for offset in offsets]
 
 
-def read_lane(out, offset):
+def read_lane(out, offset, step=None):
     """Errors and bits compared of one lane run, from the bench's own output."""
-    path = lane_folder(out, offset) / "spec" / "lane" / CORNER / "command.log"
+    path = lane_folder(out, offset, step) / "spec" / "lane" / CORNER / "command.log"
     if not path.is_file():
         raise RuntimeError(f"the lane run at code offset {offset:+d} left no {path}")
     values = {}
@@ -75,7 +98,7 @@ def read_lane(out, offset):
     if values["bits_compared"] <= 0 or not 0 <= values["errors"] <= values["bits_compared"]:
         raise RuntimeError(f"{path}: {values['errors']} errors in {values['bits_compared']} bits")
     return {"offset": offset, "code_d": values["code_d"], "errors": values["errors"],
-            "bits": values["bits_compared"], "run": shown(lane_folder(out, offset))}
+            "bits": values["bits_compared"], "run": shown(lane_folder(out, offset, step))}
 
 
 # model
@@ -123,13 +146,14 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "build/bathtub"), help="run folder")
     parser.add_argument("--params", help="model parameters at ss, instead of the lane run's at the locked code")
     parser.add_argument("--no-lane", action="store_true", help="leave the transistor lane out")
+    parser.add_argument("--reuse", action="store_true", help="read lane runs of an earlier call that finished")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
 
     lane = []
     if not arguments.no_lane:
-        lane = run_lanes(out, LANE_OFFSETS)
+        lane = run_lanes(out, LANE_OFFSETS, arguments.reuse)
         for point in lane:
             print(f"# transistor lane, offset {point['offset']:+d} (code_d {point['code_d']}): "
                   f"{point['errors']} errors in {point['bits']} bits")

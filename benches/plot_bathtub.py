@@ -85,6 +85,9 @@ def main():
             runs = f"{stem}K for K = {', '.join(str(point['offset']) for point in lane)}"
         lane_text = (f"Transistor lane (schematic, {corner}) at the same offsets: "
                      f"{bits_text(point['bits'] for point in lane)} a code, runs {runs}.")
+        if any(point["run"].endswith("ps") for point in lane):
+            lane_text += (" A run named -1ps stopped with timestep too small at the 2 ps step and was carried "
+                          "at 1 ps.")
     footer = (f"Model at {corner} with the logic tracking at 0 ppm, parameters {run['params']}, runs in {run['run']}. "
               f"The offset steps in at {run['offset_from_ns'] / 1e3:g} us and each point counts "
               f"{bits_text(point['bits'] for point in points)} against the bits sent. The estimate is the mean of "

@@ -43,7 +43,8 @@ RUNS = (
 NO_PERCENT = {"errors", "bits_compared", "edge_errors", "peak_long_db", "peak_short_db"}
 
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$", re.MULTILINE)
-FIGURES = re.compile(r"^\w+=\S+(, \w+=\S+)*$")
+# signoff sim shortens a long list of figures with "and N more"
+FIGURES = re.compile(r"^\w+=\S+(, \w+=\S+)*( and \d+ more)?$")
 
 
 def run_name(bench, corner, temp):
@@ -197,15 +198,18 @@ def commit():
     return head + ("+changes" if dirty else "")
 
 
-def simulate(bench, corner, temp, scale):
+def simulate(bench, corner, temp, scale, read_only=False):
     folder = OUT / f"{run_name(bench, corner, temp)}-w{scale}"
+    settings = {"wire_scale": scale} if temp is None else {"temp": temp, "wire_scale": scale}
+    if read_only:
+        output = (ROOT / folder / "signoff.log").read_text()
+        return read_run(ROOT / folder, bench, corner, settings, output)
     command = ["signoff", "sim", CONFIG, *arguments(bench, corner, temp), "--at", f"wire_scale={scale}",
                "-j", "1", "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (ROOT / folder).mkdir(parents=True, exist_ok=True)
     (ROOT / folder / "signoff.log").write_text(output)
-    settings = {"wire_scale": scale} if temp is None else {"temp": temp, "wire_scale": scale}
     return read_run(ROOT / folder, bench, corner, settings, output)
 
 
@@ -217,18 +221,25 @@ def workers():
 def main():
     parser = argparse.ArgumentParser(description="bench figures at wire_scale 1 and 2 into doc/wireload.rst")
     parser.add_argument("--only", help="benches or runs, with commas (ctle,retime-ff-t0)")
+    parser.add_argument("--read", action="store_true",
+                        help="write the table from the run folders of the last run instead of simulating")
     options = parser.parse_args()
     only = set(options.only.split(",")) if options.only else None
     chosen = [run for run in RUNS if only is None or {run[0], run_name(*run[:3])} & only]
     if not chosen:
         parser.error(f"--only {options.only} names no run")
     left_out = [run_name(*run[:3]) for run in RUNS if run not in chosen]
-    revision = commit()
-    date = datetime.date.today().isoformat()
+    stamp = ROOT / OUT / "run.txt"
+    if options.read:
+        revision, date = stamp.read_text().split()
+    else:
+        revision, date = commit(), datetime.date.today().isoformat()
+        stamp.parent.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(f"{revision} {date}\n")
 
     results = {}
     with ThreadPoolExecutor(workers()) as pool:
-        futures = {pool.submit(simulate, bench, corner, temp, scale): (bench, corner, temp, scale)
+        futures = {pool.submit(simulate, bench, corner, temp, scale, options.read): (bench, corner, temp, scale)
                    for bench, corner, temp, _ in chosen for scale in SCALES}
         for future in as_completed(futures):
             bench, corner, temp, scale = futures[future]

@@ -151,8 +151,12 @@ Each was checked against the design as it now stands.
      - serious
      - A low-impedance precharge of vcm while ``rst_n`` is low, a stated largest coupling
        capacitor and minimum reset time, and a start-up run from discharged capacitors.
-     - Not yet covered. The lane benches start with the coupling capacitors charged, so they
-       cannot show it.
+     - ``make startup``: the settling deck of far end, trace, coupling capacitors and
+       ``rx_term`` settles within 5 mV in 80.4 us at ss, 49.4 us at ff and 79.8 us at ff with
+       passives 15 % high, so the shortest reset is 100 us with 100 nF capacitors. The clocked
+       front end from those pad voltages through calibration (236 ns) moves the sampler inputs'
+       differential by 0.0094 mV at ss and 0.0009 mV at ff from the first search decision to the
+       drop of ``cal`` (schematic, ``make startup`` on commit 4b68d0c).
    * - R2-4
      - The coding of the 18 interpolator lines, their polarity and the trim sign were not
        written down, so an RTL decoder and a circuit that disagree could both pass their own
@@ -301,7 +305,7 @@ part in it, with the first transistor lane as it stood.
      - serious
      - A deck of the termination, capacitors and far end alone, a stated minimum reset time, and
        a clocked run from those pad voltages.
-     - Not yet covered: listed in ``signoff/pending`` with R2-3.
+     - ``make startup``, parts (a) and (b), with the figures given under R2-3.
 
 Review of the clock-recovery changes
 ------------------------------------

@@ -185,6 +185,26 @@ Transient run twice for one sweep
    as ``meas`` commands. The ff log showed two transients in 168 CPU seconds; the sweep now runs one,
    80 to 86 CPU seconds at tt.
 
+Edge clock loads stop the ss lane (L-6)
+   The data clock buffer also clocks the four deserialisers and the divider, so the edge clocks
+   rise 0.478 to 0.484 UI after the data clocks at ss instead of 0.5. Three attempts gave the edge
+   buffer the same loads: twenty dummy deserialiser flip-flops and a dummy divider, the same with
+   1 and 2 fF on the dummy divider's outputs, and the flip-flops' clock gates summed into eleven
+   devices. Each placed the edge clocks 0.500 to 0.503 UI after the data clocks in the ss
+   transient, and each stopped the ss lane with timestep too small 5.1 to 5.8 ns in, on a data
+   clock edge while the data interpolator's rank switched (codes 14 and 30). A charge tolerance of
+   1e-16 C carried the flip-flop version to 6.2 ns at 26 % more CPU time and was not run to the
+   end. The loads were taken out again. The lane bench prints ``edge_place_ui`` at every corner,
+   and the finding stays in ``signoff/pending``.
+
+Lane stops at some codes at ss
+   The bathtub's lane runs at ss stopped with timestep too small at the 2 ps step at code_d 46
+   (0.71 ns in) and 52 (6.2 ns in), with the edge interpolator at codes 62 and 4, and without the
+   edge clock loads above. Feeding the interpolator's control lines through 1 kohm moved the stop
+   to 0.95 ns and to a trim line's source, so the control sources are not the cause. This is the
+   NaN on a clock edge described above. ``make bathtub`` runs such a point again at 1 ps, and the
+   plot names it. The lane bench at the codes that the logic finds ran at every corner.
+
 Start-up
 --------
 

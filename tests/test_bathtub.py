@@ -98,3 +98,14 @@ def test_a_failed_lane_run_fails(stand_in, monkeypatch):
     monkeypatch.setenv("FAIL_AT", "-2")
     with pytest.raises(RuntimeError, match=r"\[-2\]"):
         bathtub.run_lanes(stand_in, (-2, 2))
+
+
+def test_a_run_at_the_fallback_step_is_read_from_its_own_folder(tmp_path):
+    folder = bathtub.lane_folder(tmp_path, 4, 1) / "spec" / "lane" / "ss"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(OUTPUT.format(offset=4, code=52, errors=0))
+    assert bathtub.lane_folder(tmp_path, 4, 1).name == "lane-ss-4-1ps"
+    point = bathtub.read_lane(tmp_path, 4, 1)
+    assert point["run"].endswith("lane-ss-4-1ps") and point["errors"] == 0
+    with pytest.raises(RuntimeError):
+        bathtub.read_lane(tmp_path, 4)

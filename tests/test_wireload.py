@@ -77,6 +77,13 @@ def test_status_of_a_run():
     assert "printed no line" in wireload.status(output, "retime", "ss temp=100.0 wire_scale=2.0")
 
 
+def test_status_of_a_shortened_list():
+    output = "lane ss wire_scale=1.0: code_d=48, errors=0, bits_compared=256 and 16 more\n"
+    assert wireload.status(output, "lane", "ss wire_scale=1.0") is None
+    output = "lane ss wire_scale=1.0: code_d=48, errors=0 and more\n"
+    assert wireload.status(output, "lane", "ss wire_scale=1.0") == "code_d=48, errors=0 and more"
+
+
 def make_run(tmp_path, deck_scale):
     folder = tmp_path / "spec/retime/ff_temp_0.0_wire_scale_2.0"
     (folder / "retime").mkdir(parents=True)

@@ -149,6 +149,37 @@ clock), and the code then walks down at a steady rate, wrapping from 0 to 63 alo
 
 ![training trace, long trace, +300 ppm, model at tt](doc/training_tt_long.png)
 
+## Start-up
+
+The board couples the host's data through capacitors, which are discharged at power-up. While
+`rst_n` is low, `rx_term` switches a second divider of the vcm divider's ratio onto vcm (legs of
+29 and 64 ohm with their switches, about 20 ohm, 6 to 10 mA during reset only). The capacitors
+then charge through the far end, the termination and the precharge, about 70 to 80 ohm in common
+mode, instead of through the 10 kohm divider. The largest coupling capacitor is 100 nF, and
+`rst_n` must be held low for at least 100 us once the supply and the far end are up. After the
+release a residual error decays through the 10 kohm divider over milliseconds, so it stays still
+through the 236 ns of calibration.
+
+`make startup` shows this on the schematic (run on commit 4b68d0c). The settling deck holds the
+far end at 0 V, the trace, the two capacitors and `rx_term` alone, and starts from discharged
+capacitors. The clocked run starts at the release of `rst_n` from that deck's voltages at 100 us
+and runs the front end (termination, CTLE, the four samplers with their trims held at code 32,
+clock buffers) through calibration while the far end sends PRBS7. It reads the sampler inputs just
+before each data sampling edge, because each decision kicks a few mV onto them.
+
+| figure | ss | ff | ff, passives 15 % high |
+|---|---|---|---|
+| pads and capacitors within 5 mV, long trace (short trace) | 80.4 us (79.6) | 49.4 us (48.8) | 79.8 us (79.0) |
+| error left at 100 us, long trace | 1.66 mV | 0.04 mV | 1.55 mV |
+| precharge resistance, current | 22.6 ohm, 6.4 mA | 15.6 ohm, 10.1 mA | 20.3 ohm, 7.7 mA |
+| precharged vcm less the divider's | -0.51 mV | +2.13 mV | +1.40 mV |
+| sampler input differential, largest move from the first search decision (82.5 ns) to the drop of `cal` (236 ns) | 0.0094 mV | 0.0009 mV | |
+| vcm at the release less its settled value | -8.8 mV | +2.2 mV | |
+
+The vcm error at ss is mostly the precharge switches' off current at 100 C (6.5 mV), which stays
+while the lane runs and is common mode. The clocked runs took about 2,600 CPU seconds each, which
+is why they are not part of the sign-off run.
+
 ## Getting started
 
 Two commands do all the set-up on a fresh machine. Each creates `build/venv` with the Python
@@ -166,6 +197,10 @@ Other targets:
 | `make wake CHANNEL=short` | reset to lock on the model at tt, over the trace that `CHANNEL` names |
 | `make budget` | the loop budget: bang-bang gain, the linearised loop at both gain sets, dither and slew, the sampling margin at ss, and the check against the published table |
 | `make model-params` | regenerates `tests/cases/model_tt.params`, the logic bench's tt model parameters, from the schematic |
+| `make wireload` | reruns the lane at ss and ff, retiming, interpolator, sampler and CTLE with every wire load doubled and writes `doc/wireload.rst` |
+| `make bathtub` | `doc/bathtub_ss_long.png`: model errors and estimated rate against the data code offset at ss, beside five transistor lane runs |
+| `make startup` | the settling deck from discharged coupling capacitors at three corners and the clocked front end through calibration at ss and ff |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off run (`RUN=` names another run folder) and `doc/wireload.rst` |
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus
 Verilog and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
@@ -185,6 +220,7 @@ The plots are made outside CI with matplotlib and Pillow (`requirements-plot.txt
 | `pad_p`, `pad_n` | in | 1 | receiver input, AC coupled on the board |
 | `ck_i`, `ck_q`, `ck_ib`, `ck_qb` | in | 1 | bench quadrature clocks, 6.4 GHz sine, 0.5 V common mode, 0.4 Vpp a side, 50 ohm source; `ck_q` lags `ck_i` by 90 degrees |
 | `ibias` | in | 1 | 50 uA reference current into the bias reference in `rx_term`; every tail mirrors its gate voltage |
+| `rst_n` | in | 1 | lane reset, active low; while it is low a 20 ohm divider precharges vcm, so the board's coupling capacitors charge within the reset time |
 | `pi_d`, `pi_e` | in | 18 each | interpolator controls, from `rtl/pi_decoder.sv` |
 | `boost` | in | 3 | CTLE boost, 0 is minimum, 6 is the long-trace setting |
 | `cal` | in | 1 | opens the CTLE's series input switches and ties its gates to vcm |
