@@ -18,7 +18,6 @@ sys.path.insert(0, str(ROOT))
 from flexreach import jitter, model  # noqa: E402
 
 CONFIG = "signoff/flex_reach.toml"
-FALLBACK_STEP_PS = 1
 CORNER = "ss"
 TRACE = "long"
 LANE_OFFSETS = (-4, -2, 0, 2, 4)
@@ -40,26 +39,36 @@ def shown(path):
 
 # transistor lane
 
-def lane_folder(out, offset, step=None):
-    return Path(out) / (f"lane-{CORNER}-{offset}" + (f"-{step}ps" if step else ""))
+def lane_folder(out, offset):
+    return Path(out) / f"lane-{CORNER}-{offset}"
 
 
-def start_lane(out, offset, step=None):
-    folder = lane_folder(out, offset, step)
+def start_lane(out, offset):
+    folder = lane_folder(out, offset)
     command = ["signoff", "sim", CONFIG, "lane", "--corner", CORNER, "--out", str(folder)]
     environment = dict(os.environ, CODE_OFFSET=str(offset), CHANNEL=TRACE)
-    if step:
-        environment["LANE_STEP_PS"] = str(step)
     with open(folder.parent / f"{folder.name}.log", "w") as log:
         return subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+
+
+STOPPED = re.compile(r"Timestep too small; time = ([-+.0-9eE]+)")
+
+
+def stopped_run(out, offset):
+    """A lane run that ngspice stopped with timestep too small, kept as a point that carries no count."""
+    log = Path(out) / f"lane-{CORNER}-{offset}.log"
+    found = STOPPED.search(log.read_text()) if log.is_file() else None
+    if found is None:
+        return None
+    return {"offset": offset, "stopped_ns": float(found[1]) * 1e9, "run": shown(lane_folder(out, offset))}
 
 
 def run_lanes(out, offsets, reuse=False):
     """The lane runs through the sign-off tool, all at once, each with its output in OUT/lane-ss-K.log.
 
-    A run that stops at the 2 ps step (the NaN on a clock edge in doc/failures.rst) is run again at
-    1 ps in OUT/lane-ss-K-1ps, and the plot names that run. With reuse, a run of an earlier call
-    that printed its figures is read instead of run again.
+    A run that ngspice stops with timestep too small (the NaN on a clock edge in doc/failures.rst)
+    is kept as a stopped point, and any other failure ends the bathtub. With reuse, a run of an
+    earlier call that printed its figures or stopped is read instead of run again.
     """
     done = set()
     if reuse:
@@ -68,21 +77,26 @@ def run_lanes(out, offsets, reuse=False):
                 read_lane(out, offset)
                 done.add(offset)
             except RuntimeError:
-                pass
+                if stopped_run(out, offset):
+                    done.add(offset)
     runs = {offset: start_lane(out, offset) for offset in offsets if offset not in done}
-    stopped = [offset for offset, run in runs.items() if run.wait() != 0]
-    steps = {offset: (FALLBACK_STEP_PS if offset in stopped else None) for offset in offsets}
-    retries = {offset: start_lane(out, offset, FALLBACK_STEP_PS) for offset in stopped}
-    failed = [offset for offset, run in retries.items() if run.wait() != 0]
-    if failed:
-        raise RuntimeError(f"lane runs failed at code offsets {failed} at 2 and {FALLBACK_STEP_PS} ps: "
-                           f"see {out}/lane-{CORNER}-K-{FALLBACK_STEP_PS}ps.log")
-    return [read_lane(out, offset, steps[offset]) for offset in offsets]
+    for run in runs.values():
+        run.wait()
+    points = []
+    for offset in offsets:
+        try:
+            points.append(read_lane(out, offset))
+        except RuntimeError:
+            point = stopped_run(out, offset)
+            if point is None:
+                raise
+            points.append(point)
+    return points
 
 
-def read_lane(out, offset, step=None):
+def read_lane(out, offset):
     """Errors and bits compared of one lane run, from the bench's own output."""
-    path = lane_folder(out, offset, step) / "spec" / "lane" / CORNER / "command.log"
+    path = lane_folder(out, offset) / "spec" / "lane" / CORNER / "command.log"
     if not path.is_file():
         raise RuntimeError(f"the lane run at code offset {offset:+d} left no {path}")
     values = {}
@@ -98,7 +112,7 @@ def read_lane(out, offset, step=None):
     if values["bits_compared"] <= 0 or not 0 <= values["errors"] <= values["bits_compared"]:
         raise RuntimeError(f"{path}: {values['errors']} errors in {values['bits_compared']} bits")
     return {"offset": offset, "code_d": values["code_d"], "errors": values["errors"],
-            "bits": values["bits_compared"], "run": shown(lane_folder(out, offset, step))}
+            "bits": values["bits_compared"], "run": shown(lane_folder(out, offset))}
 
 
 # model
@@ -155,8 +169,12 @@ def main(argv=None):
     if not arguments.no_lane:
         lane = run_lanes(out, LANE_OFFSETS, arguments.reuse)
         for point in lane:
-            print(f"# transistor lane, offset {point['offset']:+d} (code_d {point['code_d']}): "
-                  f"{point['errors']} errors in {point['bits']} bits")
+            if "stopped_ns" in point:
+                print(f"# transistor lane, offset {point['offset']:+d}: stopped with timestep too small at "
+                      f"{point['stopped_ns']:.2f} ns, no bits compared")
+            else:
+                print(f"# transistor lane, offset {point['offset']:+d} (code_d {point['code_d']}): "
+                      f"{point['errors']} errors in {point['bits']} bits")
 
     params = arguments.params or lane_folder(out, 0) / "spec" / "lane" / CORNER / "model.params"
     if not Path(params).is_file():

@@ -182,7 +182,7 @@ def wake_bench():
 
 # the transistor lane
 
-def lane_deck(channel, first, bits, setting, table, stop, vcm, step=front_end.STEP):
+def lane_deck(channel, first, bits, setting, table, stop, vcm):
     outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
     saved = " ".join(f"v({name})" for name in outputs.split())
     bus = front_end.bus
@@ -201,7 +201,7 @@ def lane_deck(channel, first, bits, setting, table, stop, vcm, step=front_end.ST
         # the logic's inputs
         *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in outputs.split() + ["ck1g6"]],
         front_end.OPTIONS,
-        f".tran {step:g} {stop:.4e} 0 {step:g} uic",
+        f".tran {front_end.STEP:g} {stop:.4e} 0 {front_end.STEP:g} uic",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -256,12 +256,7 @@ def lane_bench():
     stop = START + count * UI
     vcm = front_end.common_mode(spice.run_folder("common_mode"))
     folder = spice.run_folder("lane")
-    # LANE_STEP_PS=1 carries a run that stops on the NaN of a clock edge at the 2 ps step (make bathtub)
-    step = float(os.environ.get("LANE_STEP_PS", front_end.STEP * 1e12)) * 1e-12
-    if not 0.5e-12 <= step <= front_end.STEP:
-        raise ValueError(f"LANE_STEP_PS must lie between 0.5 and {front_end.STEP * 1e12:g}")
-    print(f"lane_step_ps = {step * 1e12:g}")
-    spice.run(lane_deck(channel, first, bits, setting, table, stop, vcm, step), folder, "lane")
+    spice.run(lane_deck(channel, first, bits, setting, table, stop, vcm), folder, "lane")
     names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
     names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
     time, columns = spice.read_vectors(folder / "lane.txt", names)

@@ -57,6 +57,14 @@ def main():
         factors += list(np.abs(np.log(estimate[both] / (errors[both] / bits[both]))))
 
     # transistor points without an error are drawn at one error in their bits, pointing down
+    stopped = [point for point in lane if "stopped_ns" in point]
+    lane = [point for point in lane if "stopped_ns" not in point]
+    for point in stopped:
+        axes.plot(point["offset"], 0.3, "x", color="red", markersize=7)
+        axes.annotate("stopped", (point["offset"], 0.3), textcoords="offset points", xytext=(0, 7), ha="center",
+                      fontsize=7, color="red")
+    if stopped:
+        axes.plot([], [], "x", color="red", label="transistor lane: run stopped, no bits compared")
     for point in lane:
         level = max(point["errors"], 1) / point["bits"]
         axes.plot(point["offset"], level, "D" if point["errors"] else "v", color="black", markersize=6)
@@ -83,11 +91,14 @@ def main():
         runs = ", ".join(point["run"] for point in lane)
         if all(point["run"] == f"{stem}{point['offset']}" for point in lane):
             runs = f"{stem}K for K = {', '.join(str(point['offset']) for point in lane)}"
-        lane_text = (f"Transistor lane (schematic, {corner}) at the same offsets: "
+        offsets = ", ".join(f"{point['offset']:+d}" for point in lane)
+        lane_text = (f"Transistor lane (schematic, {corner}) at offsets {offsets}: "
                      f"{bits_text(point['bits'] for point in lane)} a code, runs {runs}.")
-        if any(point["run"].endswith("ps") for point in lane):
-            lane_text += (" A run named -1ps stopped with timestep too small at the 2 ps step and was carried "
-                          "at 1 ps.")
+    if stopped:
+        lane_text += (" The lane runs at offsets " + ", ".join(f"{point['offset']:+d}" for point in stopped)
+                      + " stopped with timestep too small (" + ", ".join(f"{point['stopped_ns']:.2f} ns"
+                                                                        for point in stopped)
+                      + " in, " + ", ".join(point["run"] for point in stopped) + ") and compared no bits.")
     footer = (f"Model at {corner} with the logic tracking at 0 ppm, parameters {run['params']}, runs in {run['run']}. "
               f"The offset steps in at {run['offset_from_ns'] / 1e3:g} us and each point counts "
               f"{bits_text(point['bits'] for point in points)} against the bits sent. The estimate is the mean of "

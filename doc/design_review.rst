@@ -235,10 +235,14 @@ part in them worked cases through them before the blocks were drawn.
      - The data clock buffer carries the deserialiser's retiming loads and the edge buffer does
        not, so the edge samplers fire about a code early at ss.
      - minor
-     - Not yet fixed (dummy loads on the edge clock buffer). The model gives the edge samplers the
-       data samplers' decision instants, so it does not carry the difference either.
-     - Not yet covered: listed in ``signoff/pending``. The lane bench checks the edge samples
-       where two equal bits leave no transition (row ``lane_edge_errors``).
+     - Not yet fixed. Dummy loads on the edge clock buffer placed the edge clocks 0.500 to
+       0.503 UI after the data clocks at ss, but stopped the ss lane with timestep too small in
+       three attempts (``doc/failures.rst``), so they were taken out. The model gives the edge
+       samplers the data samplers' decision instants, so it does not carry the difference either.
+     - Listed in ``signoff/pending`` with its figure: the lane bench prints ``edge_place_ui``, the
+       edge clocks' rise after the data clocks (0.480 UI at ss in ``make wireload`` on commit
+       4b68d0c). The lane bench checks the edge samples where two equal bits leave no transition
+       (row ``lane_edge_errors``).
    * - L-7
      - The lane bench picks its own codes, while the specification wants the codes that the
        real logic finds on the model.

@@ -187,7 +187,7 @@ Transient run twice for one sweep
 
 Edge clock loads stop the ss lane (L-6)
    The data clock buffer also clocks the four deserialisers and the divider, so the edge clocks
-   rise 0.478 to 0.484 UI after the data clocks at ss instead of 0.5. Three attempts gave the edge
+   rise 0.478 to 0.480 UI after the data clocks at ss instead of 0.5. Three attempts gave the edge
    buffer the same loads: twenty dummy deserialiser flip-flops and a dummy divider, the same with
    1 and 2 fF on the dummy divider's outputs, and the flip-flops' clock gates summed into eleven
    devices. Each placed the edge clocks 0.500 to 0.503 UI after the data clocks in the ss
@@ -201,9 +201,10 @@ Lane stops at some codes at ss
    The bathtub's lane runs at ss stopped with timestep too small at the 2 ps step at code_d 46
    (0.71 ns in) and 52 (6.2 ns in), with the edge interpolator at codes 62 and 4, and without the
    edge clock loads above. Feeding the interpolator's control lines through 1 kohm moved the stop
-   to 0.95 ns and to a trim line's source, so the control sources are not the cause. This is the
-   NaN on a clock edge described above. ``make bathtub`` runs such a point again at 1 ps, and the
-   plot names it. The lane bench at the codes that the logic finds ran at every corner.
+   to 0.95 ns and to a trim line's source, so the control sources are not the cause. A 1 ps step
+   stopped both runs too, at 1.96 and 2.45 ns. This is the NaN on a clock edge described above.
+   The bathtub plots those two offsets as stopped runs. The lane bench at the codes that the logic
+   finds ran at every corner.
 
 Start-up
 --------

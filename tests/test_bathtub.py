@@ -96,16 +96,15 @@ def test_lane_runs_take_their_offsets(stand_in):
 def test_a_failed_lane_run_fails(stand_in, monkeypatch):
     stand_in.mkdir()
     monkeypatch.setenv("FAIL_AT", "-2")
-    with pytest.raises(RuntimeError, match=r"\[-2\]"):
+    with pytest.raises(RuntimeError, match=r"offset -2"):
         bathtub.run_lanes(stand_in, (-2, 2))
 
 
-def test_a_run_at_the_fallback_step_is_read_from_its_own_folder(tmp_path):
-    folder = bathtub.lane_folder(tmp_path, 4, 1) / "spec" / "lane" / "ss"
-    folder.mkdir(parents=True)
-    (folder / "command.log").write_text(OUTPUT.format(offset=4, code=52, errors=0))
-    assert bathtub.lane_folder(tmp_path, 4, 1).name == "lane-ss-4-1ps"
-    point = bathtub.read_lane(tmp_path, 4, 1)
-    assert point["run"].endswith("lane-ss-4-1ps") and point["errors"] == 0
-    with pytest.raises(RuntimeError):
-        bathtub.read_lane(tmp_path, 4)
+def test_a_stopped_run_is_kept_without_a_count(tmp_path):
+    (tmp_path / "lane-ss-4.log").write_text("row lane_errors, not measured: ... doAnalyses: TRAN:  Timestep too "
+                                            "small; time = 6.19505e-09, timestep = 2.5e-24: trouble\n")
+    point = bathtub.stopped_run(tmp_path, 4)
+    assert point["offset"] == 4 and abs(point["stopped_ns"] - 6.195) < 1e-3 and "errors" not in point
+    (tmp_path / "lane-ss-2.log").write_text("lane: exit 1; Error: unknown subckt\n")
+    assert bathtub.stopped_run(tmp_path, 2) is None
+    assert bathtub.stopped_run(tmp_path, -2) is None

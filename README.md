@@ -45,32 +45,35 @@ calibrates the four samplers' offsets, acquires and then tracks.
 ## Results
 
 Every figure below is from the schematic (no layout exists), simulated in ngspice with BSIM-CMG,
-or from the RTL around the model, by the sign-off run of `.ci/run` in a clean clone (`signoff
-run`, bench named in the last column, at the corner of its column). A transient run proves no low
-error rate: the lane figures are the bits of one run, not a rate. Model figures are estimates at
-0.01 UI rms random jitter and 1 mV rms sampler noise.
+or from the RTL around the model, by the sign-off run of `.ci/run` in a clean clone of commit
+8043e0b (`signoff run`, bench named in the last column, at the corner of its column). A transient
+run proves no low error rate: the lane figures are the bits of one run, not a rate. Model figures
+are estimates at 0.01 UI rms random jitter and 1 mV rms sampler noise, except the jitter
+tolerance, which assumes 0.03 UI rms. `doc/datasheet.md` lists every row of that run.
 
 | figure | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
 | PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
 | edge samples in error where two equal bits leave no transition | 0 | 0 | 0 | 0 | schematic | `lane` |
-| eye height at the sampler input, long trace | at least 50 mVppd at ss | 187.9 mVppd | 203.5 mVppd | 156.5 mVppd | schematic | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | 187.9 mVppd | 202.6 mVppd | 156.5 mVppd | schematic | `lane` |
 | eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.852 UI | 0.805 UI | 0.879 UI | schematic | `lane` |
-| model eye height and width against the transistors' | at most 20 % each | 0.3 %, 1.4 % | 5.3 %, 5.8 % | 0.9 %, 0.0 % | model and schematic | `lane` |
-| sampling margin, transistors (model) | | 0.411 UI | 0.384 UI (0.356) | 0.412 UI | schematic (model) | `lane` |
+| model eye height and width against the transistors' | at most 20 % each | 1.0 %, 1.8 % | 5.5 %, 7.3 % | 1.4 %, 0.4 % | model and schematic | `lane` |
+| sampling margin, transistors (model) | | 0.411 UI (0.399) | 0.384 UI (0.352) | 0.412 UI (0.408) | schematic (model) | `lane` |
+| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | 0.483 UI | 0.480 UI | 0.484 UI | schematic | `lane` |
 | boost, data and edge codes, trims de do ee eo, found by the logic on the model | | 6, 50, 2, 32 32 31 31 | 6, 48, 0, 32 32 31 31 | 6, 52, 4, 32 32 32 31 | model | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.231 pJ/bit | 0.205 pJ/bit | 0.257 pJ/bit | schematic | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.231 pJ/bit | 0.206 pJ/bit | 0.257 pJ/bit | schematic | `lane` |
 | q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.9 to 40.9 ps | 47.4 to 57.9 ps | 24.3 to 30.9 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (354,064) | 0 (354,064) | 0 (354,064) | model on that corner's characterisation | `model` |
 | reset to error-free data, worst of ±300 ppm on both traces | at most 20 us | 0.239 us | 0.239 us | 0.239 us | model | `model` |
+| sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12 (stretch) | at least 0.05 UIpp | 0.427 UIpp | 0.250 UIpp | 0.444 UIpp | model (estimate) | `model` |
 | logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) | | | RTL around the model, tt parameters | `logic` |
 | calibration flag raised for an offset beyond the trim range | at least 1 | 1 | | | RTL | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 | | | RTL | `logic` |
-| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 15.6, 13.9 dB | | schematic | `ctle` |
+| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 15.6, 14.0 dB | | schematic | `ctle` |
 | the same with passives 15 % low, at 0 and 100 C | at least 10 dB | | 11.6, 10.4 dB | | schematic | `ctle` |
 | the same at 0.665 V and 100 C | at least 10 dB | | | 12.1 dB | schematic | `ctle` |
 | CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss | | 0.58, 0.56 dB | | schematic | `ctle` |
-| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 0.000014 mVpp | 0.0014 mVpp | 0.000002 mVpp | schematic | `cal_feedthrough` |
+| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 0.000015 mVpp | 0.0017 mVpp | 0.000002 mVpp | schematic | `cal_feedthrough` |
 | interpolator INL over 64 codes | at most 18 deg | 1.29 deg | 3.68 deg | 1.06 deg | schematic | `pi` |
 | smallest interpolator step, wrap included | at least 0.1 deg | 4.93 deg | 4.43 deg | 4.81 deg | schematic | `pi` |
 | narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | 72.9 ps (0) | 73.0 ps (0) | 75.2 ps (0) | schematic | `pi_glitch` |
@@ -87,14 +90,17 @@ sampler input. `make budget` gives a sampling margin of +0.110 UI at ss on the d
 (80 mVppd, 0.5 UI, 3 mV residual offset, 1 % duty error, 0.5 code of dither, 0.01 UI rms jitter
 at 1e-12), and the bang-bang gain 1/(σj√2π) of 39.9 a UI.
 
+The jitter tolerance is the largest amplitude of four model runs whose estimate stays at or
+below 1e-12. At ss the runs at 0.341 and 0.359 UIpp gave 1.25e-12 and 9.15e-12, so its figure is
+the 0.25 UIpp of the first run, a lower bound.
+
 Not yet built or not yet met, and printed by CI from `signoff/pending`: the OpenROAD flow of the
-logic and its timing rows, the jitter-tolerance estimate, `make wireload`, `make datasheet`, the
-start-up run from discharged coupling capacitors, the edge clock buffer's retiming loads (L-6),
-the sampler's trim steps at two crossed corners, and the CPU budgets. In the run above the lane
-bench took 1255 to 1319 CPU seconds a corner against 600 and the model bench 302 to 315 against
-240. The characterisation took 190 to 196 CPU seconds in the lane bench and 229 to 248 in the
-model bench, which characterises both traces, against 240. The attempts behind these are in
-`doc/failures.rst`.
+logic and its timing rows, the layout fault, the edge clock buffer's retiming loads (L-6), two
+codes at which the ss lane does not simulate, the sampler's trim steps at two crossed corners, and
+the CPU budgets. In the run above the lane bench took 939 to 975 CPU seconds a corner against 600,
+the model bench 235 to 245 against 240, the offset bench 299 to 316 against 180 and the sampler
+bench 136 to 140 against 120. The characterisation took 136 to 170 CPU seconds a corner. The
+attempts behind these are in `doc/failures.rst`.
 
 The eye below is the ss lane of the sign-off run above (256 bits, schematic), plotted by
 `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
@@ -102,6 +108,28 @@ plotted by `channels/plot_loss.py`.
 
 ![eye at the sampler input, ss, long trace](doc/eye_ss_long.png)
 ![channel loss](doc/channel_loss.png)
+
+## Margins
+
+`make wireload` reran the margins with every estimated wire load doubled (schematic, commit
+4b68d0c, `doc/wireload.rst`). No run made an error, and no figure came near its limit. The q_*
+launch delays moved most (+13.5 and +10.9 ps at ss, still inside 10 to 200 ps), then the sampler's
+clock to output (+5.9 ps at ss, 36.5 ps against 45) and the retiming setup (-4.9 ps at ss and
+100 C, 42.6 ps against 20). The transistors' sampling margin at ss fell from 0.384 to 0.356 UI and
+the model's from 0.352 to 0.336 UI, the interpolator's INL at ss rose from 3.7 to 4.3 degrees, and
+the CTLE's peaking and the eye hardly moved.
+
+The bathtub below is `make bathtub` (commit 4b68d0c): the model at ss on the long trace with the
+logic tracking, the data samplers moved from the locked code while the edge samplers stay, 51,168
+to 51,248 bits a point counted against the bits sent, and the rate estimated from each data
+sample's phase margin where none is counted. At 0.01 UI rms of random jitter the estimate stays
+at or below 1e-12 from -10 to +8 codes, and at 0.03 UI rms from -5 to +4 codes (a code is 1/32 UI).
+The transistor lane at ss made no error in 256 bits at the locked code and at -4 and +2 codes.
+At -2 and +4 codes it stopped with timestep too small (at the 2 ps step and at 1 ps), so those
+two points have no transistor count.
+
+![bathtub at ss, long trace](doc/bathtub_ss_long.png)
+
 ## Clock recovery and wake-up
 
 The logic (`rtl/cdr_logic.sv`) runs on an 800 MHz word clock divided from `ck1g6` once
