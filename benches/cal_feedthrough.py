@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import prbs, spice  # noqa: E402
+from flexreach import front_end, prbs, spice  # noqa: E402
 
 UI = 78.125e-12
 EDGE = 15e-12
@@ -34,11 +34,7 @@ def far_end(channel, bits):
     return [
         prbs.pwl_source("farp", "farp", "0", high).rstrip(),
         prbs.pwl_source("farn", "farn", "0", low).rstrip(),
-        "Rfarp farp farp1 50",
-        "Rfarn farn farn1 50",
-        f"Xchannel farp1 farn1 chp chn channel_{channel}",
-        "Cacp chp pad_p 100n",
-        "Cacn chn pad_n 100n",
+        *front_end.board("farp", "farn", channel),
     ]
 
 

@@ -37,12 +37,19 @@ def far_end(channel, first, bits, coupling="100n"):
     return "\n".join([
         prbs.pwl_source("farp", "fp", "0", high).rstrip(),
         prbs.pwl_source("farn", "fn", "0", low).rstrip(),
-        "Rfarp fp fp1 50",
-        "Rfarn fn fn1 50",
-        f"Xchannel fp1 fn1 chp chn channel_{channel}",
+        *board("fp", "fn", channel, coupling),
+    ])
+
+
+def board(source_p, source_n, channel, coupling="100n"):
+    """50 ohm a side behind the far end's two sources, the trace, and the coupling capacitors to the pads."""
+    return [
+        f"Rfarp {source_p} {source_p}1 50",
+        f"Rfarn {source_n} {source_n}1 50",
+        f"Xchannel {source_p}1 {source_n}1 chp chn channel_{channel}",
         f"Cacp chp pad_p {coupling}",
         f"Cacn chn pad_n {coupling}",
-    ])
+    ]
 
 
 def buffer_clocks():

@@ -20,10 +20,9 @@ SOURCES = [model.ROOT / path for path in model.MODEL_SOURCES]
 
 
 @pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def bench(tmp_path_factory, open_loop_command):
     folder = tmp_path_factory.mktemp("open_loop")
-    command = model.build(folder, top="open_loop_tb",
-                          sources=SOURCES + [model.ROOT / "rtl/pi_decoder.sv", model.ROOT / "model/tb/open_loop_tb.sv"])
+    command = open_loop_command
 
     def run(name, check=True, **plusargs):
         where = folder / name
