@@ -6,7 +6,7 @@ CONFIG := signoff/flex_reach.toml
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane wake test pytest signoff channels budget model-params datasheet wireload clean
+.PHONY: setup lane wake test pytest signoff channels budget model-params datasheet wireload flow layout clean
 
 setup: $(VENV)/ready
 
@@ -70,6 +70,15 @@ model-params: setup
 wireload: setup
 	python3 benches/wireload.py $(if $(ONLY),--only $(ONLY))
 
+# The logic through the stock ASAP7 flow alone (flow/flow.sh)
+flow: setup
+	signoff sim $(CONFIG) flow --corner tt --out build/signoff/flow
+
+# doc/layout_logic.png from the routed logic of the last sign-off run (RUN names another run folder),
+# drawn by KLayout's own Python
+layout:
+	$(PYTHON_EXE) flow/plot_layout.py $(RUN)/spec/flow/tt/flow/results/asap7/flex_reach/base/6_final.gds doc/layout_logic.png
+
 pytest: setup
 	python3 -m pytest -q tests
 
@@ -84,7 +93,9 @@ RUN ?= build/signoff/flex_reach
 datasheet: setup
 	python3 benches/datasheet.py $(RUN) doc/datasheet.md
 
-test: pytest signoff
+# the tests beside the sign-off run, each printed whole when it ends
+test: setup
+	$(MAKE) -j2 --output-sync=target pytest signoff
 
 budget: setup
 	python3 model/budget.py

@@ -21,6 +21,8 @@ PLOTS = [
     ("doc/bathtub_ss_long.png", "Bathtub at ss on the long trace, model and transistor lane"),
     ("doc/training_tt_long.png", "Training trace, long trace at +300 ppm, model at tt"),
 ]
+LAYOUT_PLOT = "doc/layout_logic.png"
+FLOW_FIGURE = re.compile(r"^(cells|area_um2) = (\d+(?:\.\d+)?)$")
 README_SECTIONS = ["### Analog lane (`circuits/rx_lane.sp`)", "### Logic (`rtl/cdr_logic.sv`)", "### Registers"]
 
 
@@ -59,6 +61,18 @@ def values_of(run):
                 raise DatasheetError(f"values.csv: unreadable value {line['value']!r} of {line['row']}") from None
             values.setdefault(line["row"], []).append((line["where"], value, line["unit"]))
     return values
+
+
+def flow_figures(run):
+    """Cell count and area that the flow bench printed in the run."""
+    figures = {}
+    for line in read_text(run / "spec" / "flow" / "tt" / "command.log").splitlines():
+        match = FLOW_FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    if set(figures) != {"cells", "area_um2"}:
+        raise DatasheetError("the flow bench's log gives no cell count or area")
+    return int(figures["cells"]), figures["area_um2"]
 
 
 def statuses_of(run):
@@ -215,6 +229,9 @@ def build(root, run):
     verdict, items, faults = statuses_of(run)
     wireload = wireload_of(root)
     readme = readme_parts(root)
+    cells, area = flow_figures(run)
+    if not (root / LAYOUT_PLOT).is_file():
+        raise DatasheetError(f"missing plot {LAYOUT_PLOT}")
     corners = tomllib.loads(read_text(root / "signoff/flex_reach.limits.toml"))["corner"]
 
     conditions = ["| corner | process | supply | temperature | R and C |", "|---|---|---|---|---|"]
@@ -253,6 +270,13 @@ def build(root, run):
         "estimated wire loads (no analog block is drawn). Model figures are estimates at the noise and jitter "
         "the model states, and the transistor lane's bit counts are those of one short run, not an error rate.",
         performance_table(rows, values, items),
+        "## Logic layout",
+        f"The logic (`rtl/`) is the only drawn part. The flow bench of the same run took it through the kit's stock "
+        f"OpenROAD flow (`flow/flow.sh`): {cells:,} standard cells in {area:.1f} um², routed, and timed by OpenSTA "
+        f"at the slow and the fast corner, one corner loaded at a time, with a 5 % derate. Its slack and route "
+        f"rows are in the table above.",
+        f"![Routed logic, drawn by KLayout from the flow's GDS of this run]({Path(LAYOUT_PLOT).name})\n\n"
+        f"Routed logic, drawn by KLayout from the flow's GDS of this run (`make layout`).",
         "## Energy per bit",
         energy_line(values),
         "## Doubled wire loads",

@@ -143,7 +143,9 @@ Each was checked against the design as it now stands.
      - ``q_*`` are launched on the falling edge of ``ck1g6`` and captured on the rising edge.
        The lane bench measures the earliest and latest launch delay at every corner.
      - Lane rows ``lane_q_delay_min`` (at least 10 ps) and ``lane_q_delay_max`` (at most
-       200 ps). The flow's input delays are not yet covered: the flow is not built.
+       200 ps). The flow's SDC (``flow/constraint.sdc``) gives ``q_*`` the earliest and latest
+       of those delays after the falling edge of ``ck1g6``, and the flow rows time them at the
+       slow and fast corners (``flow`` bench).
    * - R2-3
      - The vcm divider charges the board's coupling capacitors through about 7.5 kohm, a 1.5 ms
        time constant with 100 nF, so calibration right after power-up runs with the CTLE pair
@@ -340,7 +342,9 @@ part in them, before the logic and model were written.
        steering lines on a 15 to 16 step, which brings back DR-3.
      - serious
      - The 18 lines of each interpolator leave the logic straight from flops.
-     - ``rtl/pi_control.sv``; the flow must keep this (not yet covered: no flow run).
+     - ``rtl/pi_control.sv``. The ``flow`` bench traces each of the 36 lines back from its
+       port in the routed logic and fails unless it reaches a flop through buffers and
+       inverters only.
    * - R4-3
      - Moving the sign first on some steps and the line first on others moves the phase at two
        different times, and leaves four words that are not in the decoder table.

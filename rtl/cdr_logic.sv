@@ -33,7 +33,7 @@ module cdr_logic
   output logic [15:0] checker_errors
 );
 
-  logic                        ck_reset_n, cfg_reset_n, lane_reset_n;
+  logic                        word_clock, ck_reset_n, cfg_reset_n, lane_reset_n;
   logic [7:0]                  data_even, data_odd, edge_even, edge_odd;
   logic signed [1:0]           error;
   logic [5:0]                  code_d_next, code_e_next;
@@ -52,22 +52,22 @@ module cdr_logic
   // Clocks and resets. The word clock starts when the configuration reset is released, and the
   // word-clock logic leaves reset two words later, so every flop there sees a clock edge while
   // its reset is still asserted.
-  word_clock divider (.ck1g6, .cfg_rst_n, .word_clk, .ck_reset_n);
+  word_clock divider (.ck1g6, .cfg_rst_n, .word_clk(word_clock), .word_clk_port(word_clk), .ck_reset_n);
 
-  reset_sync config_reset (.clk(word_clk), .async_rst_n(ck_reset_n), .sync_rst_n(cfg_reset_n));
+  reset_sync config_reset (.clk(word_clock), .async_rst_n(ck_reset_n), .sync_rst_n(cfg_reset_n));
 
   reset_sync lane_reset (
-    .clk(word_clk), .async_rst_n(rst_n && cfg_reset_n), .sync_rst_n(lane_reset_n)
+    .clk(word_clock), .async_rst_n(rst_n && cfg_reset_n), .sync_rst_n(lane_reset_n)
   );
 
   // recovered words and phase error
   word_assembly words (
-    .ck1g6, .word_clk, .ck_reset_n, .cfg_reset_n, .q_de, .q_do, .q_ee, .q_eo,
+    .ck1g6, .word_clk(word_clock), .ck_reset_n, .cfg_reset_n, .q_de, .q_do, .q_ee, .q_eo,
     .data_even, .data_odd, .edge_even, .edge_odd
   );
 
   phase_detector detector (
-    .clk(word_clk), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
+    .clk(word_clock), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
     .data, .error
   );
 
@@ -76,7 +76,7 @@ module cdr_logic
   // half a word later. That is 2.19 ns from the newer capture and 2.81 ns (2.25 words) from the
   // older one. The detector after d[15] votes a word later.
   loop_filter filter (
-    .clk(word_clk), .cfg_reset_n, .rst_n(lane_reset_n), .enable(loop_enable), .error,
+    .clk(word_clock), .cfg_reset_n, .rst_n(lane_reset_n), .enable(loop_enable), .error,
     .phase_gain, .freq_gain, .freq(freq_register), .code(code_d), .code_next(code_d_next)
   );
 
@@ -85,12 +85,12 @@ module cdr_logic
   assign freq = freq_register;
 
   pi_control interpolators (
-    .clk(word_clk), .cfg_reset_n, .code_d, .code_d_next, .code_e, .code_e_next, .pi_d, .pi_e
+    .clk(word_clock), .cfg_reset_n, .code_d, .code_d_next, .code_e, .code_e_next, .pi_d, .pi_e
   );
 
   // wake-up
   sequencer wake (
-    .clk(word_clk), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
+    .clk(word_clock), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
     .mode_write, .acq_time, .phase_gain_acq, .phase_gain_trk, .freq_gain_acq, .freq_gain_trk,
     .freq(freq_register), .checker_lock, .state(lane_state), .cal, .loop_enable,
     .checker_enable, .phase_gain, .freq_gain, .trim_de, .trim_do, .trim_ee, .trim_eo,
@@ -101,13 +101,13 @@ module cdr_logic
   assign cal_flag = |cal_flags;
 
   prbs_checker pattern_checker (
-    .clk(word_clk), .rst_n(lane_reset_n), .enable(checker_enable), .prbs_sel, .data,
+    .clk(word_clock), .rst_n(lane_reset_n), .enable(checker_enable), .prbs_sel, .data,
     .lock(checker_lock), .errors(checker_errors)
   );
 
   // registers
   registers control (
-    .clk(word_clk), .cfg_reset_n, .addr(reg_addr), .wdata(reg_wdata), .write(reg_write),
+    .clk(word_clock), .cfg_reset_n, .addr(reg_addr), .wdata(reg_wdata), .write(reg_write),
     .state(lane_state), .cal_flags, .timeouts, .checker_lock, .checker_errors,
     .trim_de, .trim_do, .trim_ee, .trim_eo, .freq(freq_register), .code_d, .code_e,
     .rdata(reg_rdata), .mode_write, .boost, .phase_gain_acq, .phase_gain_trk,

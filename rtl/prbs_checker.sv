@@ -31,10 +31,11 @@ module prbs_checker
   logic        can_seed;
   logic [4:0]  clean_words;
   logic [2:0]  bad_words;
-  logic [4:0]  mismatch_count, run_count;
   logic [5:0]  word_errors;
   logic        word_clean;
-  logic [16:0] errors_sum;
+  logic [6:0]  low_sum;
+  logic [9:0]  high_next;
+  logic        errors_full;
 
   assign recent = {data, history};
   assign recent_valid = {16'hFFFF, history_valid};
@@ -73,17 +74,14 @@ module prbs_checker
     long_run = all_zero | all_one;
   end
 
-  always_comb begin
-    mismatch_count = '0;
-    run_count = '0;
-    for (int i = 0; i < 16; i++) begin
-      mismatch_count += 5'(mismatch[i]);
-      run_count += 5'(long_run[i]);
-    end
-    word_errors = (lock ? 6'(mismatch_count) : 6'd0) + 6'(run_count);
-    word_clean = (mismatch == '0) && (long_run == '0);
-    errors_sum = 17'(errors) + 17'(word_errors);
-  end
+  // Errors of this word. The count is a balanced tree, and the sum adds it to the low six bits
+  // only and then selects the upper ten bits, stepped or not, because a word adds at most 32
+  // and a plain 16-bit sum did not fit a word at the slow corner.
+  assign word_errors = ones({long_run, mismatch & {16{lock}}});
+  assign word_clean = (mismatch == '0) && (long_run == '0);
+  assign low_sum = 7'(errors[5:0]) + 7'(word_errors);
+  assign high_next = errors[15:6] + 1'b1;
+  assign errors_full = &errors[15:6];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -107,7 +105,8 @@ module prbs_checker
     end else begin
       history <= recent[63:16];
       history_valid <= recent_valid[63:16];
-      errors <= errors_sum[16] ? '1 : errors_sum[15:0];
+      if (low_sum[6] && errors_full) errors <= '1;
+      else errors <= {low_sum[6] ? high_next : errors[15:6], low_sum[5:0]};
 
       if (!seeded || (!lock && !word_clean)) begin
         // (re)seed from this word when it can, otherwise wait
@@ -134,6 +133,18 @@ module prbs_checker
       end
     end
   end
+
+  function automatic logic [5:0] ones(logic [31:0] bits);
+    logic [7:0][2:0] quads;
+    logic [3:0][3:0] octets;
+    logic [1:0][4:0] halves;
+    for (int q = 0; q < 8; q++) begin
+      quads[q] = 3'(bits[4*q]) + 3'(bits[4*q+1]) + 3'(bits[4*q+2]) + 3'(bits[4*q+3]);
+    end
+    for (int o = 0; o < 4; o++) octets[o] = 4'(quads[2*o]) + 4'(quads[2*o+1]);
+    for (int h = 0; h < 2; h++) halves[h] = 5'(octets[2*h]) + 5'(octets[2*h+1]);
+    return 6'(halves[0]) + 6'(halves[1]);
+  endfunction
 
   // The last 31 bits of the pattern after 16 more bits, the newest at the top.
   function automatic logic [30:0] advance(logic [30:0] last_bits, logic long_pattern);

@@ -79,3 +79,20 @@ def test_wireload_table_without_its_origin_fails(tmp_path):
     (tmp_path / "doc" / "wireload.rst").write_text(".. list-table::\n\n   * - Figure\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.wireload_of(tmp_path)
+
+
+def write_flow_log(folder, text):
+    (folder / "spec" / "flow" / "tt").mkdir(parents=True)
+    (folder / "spec" / "flow" / "tt" / "command.log").write_text(text)
+
+
+def test_flow_figures(tmp_path):
+    write_flow_log(tmp_path, "setup_slow_ns = 0.0121\ncells = 4012\narea_um2 = 512.34\n")
+    assert datasheet.flow_figures(tmp_path) == (4012, 512.34)
+
+
+@pytest.mark.parametrize("text", ["cells = 4012\n", "cells = many\narea_um2 = 512.34\n", ""])
+def test_flow_figures_missing_fail(tmp_path, text):
+    write_flow_log(tmp_path, text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.flow_figures(tmp_path)

@@ -23,7 +23,7 @@ module tb_sequencer;
   logic [3:0]  cal_flags;
   logic [2:0]  timeouts;
 
-  word_clock divider (.ck1g6, .cfg_rst_n, .word_clk, .ck_reset_n);
+  word_clock divider (.ck1g6, .cfg_rst_n, .word_clk, .word_clk_port(), .ck_reset_n);
   reset_sync config_reset (.clk(word_clk), .async_rst_n(ck_reset_n), .sync_rst_n(cfg_reset_n));
   reset_sync lane_reset (.clk(word_clk), .async_rst_n(rst_n && cfg_reset_n),
                          .sync_rst_n(lane_reset_n));

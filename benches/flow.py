@@ -1,0 +1,39 @@
+"""Logic through the stock ASAP7 flow: worst slack at each corner and route violations."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from flexreach import flow, spice  # noqa: E402
+
+SCRIPT = spice.ROOT / "flow" / "flow.sh"
+
+
+def main():
+    work = spice.run_folder("flow")
+    result = subprocess.run([str(SCRIPT), str(work)], capture_output=True, text=True)
+    if result.returncode:
+        raise RuntimeError(f"flow script failed: {result.stderr.strip()[-2000:]}")
+    figures = flow.read_run(work)
+
+    print(f"# routed logic: {figures['cells']} cells, {figures['area_um2']:.1f} um2")
+    for corner in flow.CORNERS:
+        print(f"setup_{corner}_ns = {figures[f'setup_{corner}_ns']:.4f}")
+        print(f"hold_{corner}_ns = {figures[f'hold_{corner}_ns']:.4f}")
+    print(f"route_violations = {figures['route_violations']}")
+    print(f"pi_lines_gated = {figures['pi_lines_gated']}")
+    print(f"cells = {figures['cells']}")
+    print(f"area_um2 = {figures['area_um2']:.2f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    if figures["pi_lines_gated"]:
+        raise RuntimeError(f"{figures['pi_lines_gated']} interpolator lines pass a gate after their flop")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (flow.FlowReportError, RuntimeError) as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)

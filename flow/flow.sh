@@ -1,0 +1,22 @@
+#!/bin/sh
+# flex-reach logic through the stock ORFS flow, then worst slack one corner at a time
+set -eu
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(mkdir -p "${1:?run folder}" && cd "$1" && pwd)
+
+NUM_CORES="${FLOW_CORES:-4}" make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" \
+  WORK_HOME="$work" finish > "$work/flow.log" 2>&1 || {
+  tail -n 30 "$work/flow.log" >&2
+  exit 1
+}
+
+flow() {
+  make -s -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$@"
+}
+
+results=$(flow print-RESULTS_DIR | sed -n "s/^RESULTS_DIR: //p")
+for corner in slow fast; do
+  libs=$(flow print-$(echo $corner | tr a-z A-Z)_LIB_FILES | sed -n "s/^[A-Z_]*: //p")
+  CORNER_NAME=$corner CORNER_LIBS="$libs" RESULTS_DIR="$results" LOGIC_SDC="$here/constraint.sdc" \
+    openroad -no_init -no_splash -exit "$here/timing.tcl" > "$work/timing_$corner.log" 2>&1
+done
