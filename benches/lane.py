@@ -182,6 +182,18 @@ def wake_bench():
 
 # the transistor lane
 
+# Each control line is held through the output resistance of a logic driver. A DC source straight
+# on a net of gates fails ngspice's test on its own branch current once a clock edge cuts the step
+# to femtoseconds, and the ss lane then stopped with timestep too small at some interpolator codes.
+DRIVER_OHMS = 1000
+
+
+def driven(sources):
+    """DC control sources moved behind a logic driver's output resistance."""
+    return re.sub(r"^V(\S+) (\S+) 0 (.+)$", rf"V\1 \2_drive 0 \3\nR\1 \2_drive \2 {DRIVER_OHMS}", sources,
+                  flags=re.MULTILINE)
+
+
 def lane_deck(channel, first, bits, setting, table, stop, vcm):
     outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
     saved = " ".join(f"v({name})" for name in outputs.split())
@@ -189,9 +201,9 @@ def lane_deck(channel, first, bits, setting, table, stop, vcm):
     return spice.preamble("* transistor lane: PRBS7 over the trace",
                           ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
         front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), front_end.far_end(channel, first, bits),
-        front_end.statics(setting["boost"], 0, setting["trims"]),
-        front_end.levels("pi_d", table[setting["code_d"]], 18),
-        front_end.levels("pi_e", table[setting["code_e"]], 18),
+        driven(front_end.statics(setting["boost"], 0, setting["trims"])),
+        driven(front_end.levels("pi_d", table[setting["code_d"]], 18)),
+        driven(front_end.levels("pi_e", table[setting["code_e"]], 18)),
         "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias vdd",
         f"+ {bus('pi_d', 18)}",
         f"+ {bus('pi_e', 18)}",

@@ -87,6 +87,29 @@ Trim steps at the crossed corners (open)
    copied netlist but still read 1.41 to 1.91 mV, so it was not adopted. The case is listed in
    ``signoff/pending``.
 
+   The memory is not held on ``gp`` and ``gn``. In a scratch deck at code 60 with fast devices at
+   0.665 V and 100 C, the threshold after a decision one way sat 0.15 mV from the threshold after
+   one the other way, none at code 32, and 0.2 mV with ``gp`` and ``gn`` driven by ideal sources.
+   It is carried through reset instead, where ``xp`` and ``xn`` rise at a rate set by the previous
+   decision while both pairs still charge their tails, and the unbalanced auxiliary pair turns
+   that into a threshold shift. A second attempt tied ``xp`` to ``xn`` during reset with a
+   one-fin PMOS on the clock. ``signoff sim signoff/flex_reach.toml sampler --corner ff --at
+   vdd=0.665 --at temp=100 --out build/trim/a2-lowhot`` read steps of 1.312 to 1.913 mV and a
+   range of 96.11 mV, and with ``--corner ff --at rscale=1.15 --at cscale=1.15 --out
+   build/trim/a2-slowpass`` the bench stopped at code 59 (window 45.23 +- 0.60 mV). The device was
+   taken out again.
+
+   A third attempt made the tie eight fins, which cut that memory at code 60 from 0.15 to
+   0.025 mV in the scratch deck, and took ``Rs`` down to 3.55 kohm because the tie raises the gain
+   by about 3 %. The same two commands (``--out build/trim/a3-lowhot`` and ``build/trim/a3-slowpass``)
+   read 1.387 to 1.688 mV over 94.54 mV at 0.665 V and 100 C, but 1.462 to 1.913 mV over 105.49 mV
+   with the passives 15 % high, where the steps from code 0 to 7 still alternate between 1.46 and
+   1.91 mV. This change was taken out as well. Two scratch runs on copied netlists show that part of
+   the spread is not the circuit's. With an ideal 6 ps clock in place of the clock buffer, the
+   committed circuit read 1.312 to 1.688 mV at 0.665 V and 100 C (build/trim/wi/base-ideal-lowhot),
+   and with a 0.25 ps largest time step instead of 1 ps the threshold at code 60 moved by 0.25 mV
+   (build/trim/wi/base-rep60-ms025).
+
 Code-dependent capacitance on the integrating nodes
    Switch capacitance that changed with the code gave about 6 mV of error at code 31 to 32.
    Shared cascodes keep it off those nodes.
@@ -201,10 +224,36 @@ Lane stops at some codes at ss
    The bathtub's lane runs at ss stopped with timestep too small at the 2 ps step at code_d 46
    (0.71 ns in) and 52 (6.2 ns in), with the edge interpolator at codes 62 and 4, and without the
    edge clock loads above. Feeding the interpolator's control lines through 1 kohm moved the stop
-   to 0.95 ns and to a trim line's source, so the control sources are not the cause. A 1 ps step
-   stopped both runs too, at 1.96 and 2.45 ns. This is the NaN on a clock edge described above.
-   The bathtub plots those two offsets as stopped runs. The lane bench at the codes that the logic
-   finds ran at every corner.
+   to 0.95 ns and to a trim line's source. A 1 ps step stopped both runs too, at 1.96 and 2.45 ns.
+   The lane bench at the codes that the logic finds ran at every corner.
+
+   Run alone, the lane deck of the stopped run at code_d 46 stops at 0.711 ns in 74 CPU seconds.
+   Its last accepted points show the data clock buffer's last stages (``dp``, ``dn``, ``ckd`` and
+   ``ckdb``) and the data interpolator's rank clock switching, with no lane node more than 45 mV
+   beyond a rail. The ten nets inside the clock buffer carried 0.15 fF, well under the diffusion of
+   their 3 to 17 fin drivers (or the coupling capacitor's bottom plate) and their wire, so each was
+   given 1 fF. That deck then ran to the end (958 CPU seconds, build/nan/repro/Afull), but so did
+   the same deck with 1 fF on the 58 nets of the interpolator's rank flops and rank clock instead
+   (1008 CPU seconds, build/nan/repro/Bfull), so a load may only move the time points past the
+   failing one. In ``CODE_OFFSET=-2 signoff sim signoff/flex_reach.toml lane --corner ss``
+   (build/nan/lane-ss-m2-clkbuf1f) the clock buffer loads moved every decision instant 27 ps later
+   (55.28 to 82.23 ps at code 0), the logic on the model held code_d 4 and code_e 20 instead of 48
+   and 0, and the run at code_d 2 stopped at 4.31 ns with ngspice naming ``vpi_e16#branch``. The
+   loads were taken out again.
+
+   The node that ngspice names at each stop is the branch of a DC source that holds a control line
+   on a net of gates, and the 1 kohm attempt above moved it to the next such source. We think these
+   branches drive the step to zero. Once a clock edge cuts the step to femtoseconds (0.2 to 30 fs
+   in the last accepted steps at code_d 46), a microvolt of Newton noise on a flop's internal node
+   couples through a gate into the branch as tens of picoamperes, above the 1 pA current tolerance,
+   so the branch never passes the convergence test. The lane bench now holds all 64 control lines
+   (interpolator codes, trims, boost and cal) through 1 kohm, about the output resistance of a logic
+   driver, so no DC source sits straight on a gate net. With ``signoff sim signoff/flex_reach.toml
+   lane --corner ss`` the schematic lane then ran to the end at ``CODE_OFFSET=-2`` (code_d 46, 0
+   errors in 256 bits, 0 edge errors in 126, build/nan/lane-ss-m2-driven) and at ``CODE_OFFSET=4``
+   (code_d 52, 0 errors in 256 bits, 0 edge errors in 126, build/nan/lane-ss-p4-driven). At offset 0
+   (code_d 48, build/nan/lane-ss-0-driven) it read 0 errors in 256 bits, with every printed figure
+   as before, and at ff (code_d 52, build/nan/lane-ff-0-driven) 0 errors in 256 bits.
 
 Start-up
 --------
@@ -246,3 +295,26 @@ Bathtub beyond 12 codes
    takes the data samples as its reference, so the loop slips there and the received bits no
    longer line up with those sent. The estimate reads each sample against the bit nearest the
    pulse peak and cannot see a slip, so the bathtub plots the count wherever an error is counted.
+
+Logic layout
+------------
+
+Word-clock paths too long at the slow corner
+   Synthesised with the kit's regular-threshold cells, the logic missed setup by up to 965 ps at
+   the slow corner (0.63 V, 100 C) before placement, on the PRBS checker's error count, the loop
+   filter's next code into the interpolator signs and the calibration counters, and the
+   floorplan's repair left -806 ps. The flow now uses the super-low-threshold cells, which left
+   a worst path of -245 ps before placement and +13 ps after the floorplan's repair.
+
+Word-clock tree skipped
+   The clock tree builder found the word clock's net but skipped it, because the port buffer that
+   the flow adds on the ``word_clk`` output hung on the same net and was taken for a tree already
+   built. The 393 registers then ran off one buffer. The port now has a buffer of its own on the
+   divider's register, and the tree is built from the buffer that carries the generated clock.
+
+Error count over a word
+   After global routing the PRBS checker's error count missed setup by 42 ps at the slow corner:
+   a 16-bit saturating sum behind two chained 16-input counts. The count is now a balanced tree
+   over the 32 error flags and the sum adds only the low six bits, selecting the upper ten bits
+   stepped or not (the same count at every word, checked against the old sum for every count and
+   word up to 32 errors).

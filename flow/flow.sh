@@ -4,6 +4,10 @@ set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mkdir -p "${1:?run folder}" && cd "$1" && pwd)
 
+# The flow's Makefile runs its steps in order only, so no parallel make above may pass it a
+# jobserver.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 NUM_CORES="${FLOW_CORES:-4}" make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" \
   WORK_HOME="$work" finish > "$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log" >&2
