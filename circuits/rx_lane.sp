@@ -34,6 +34,32 @@ Xdeser_do out_do ckd ckd ckdb ck1g6 q_do0 q_do1 q_do2 q_do3 vdd vss deser
 Xdeser_ee out_ee ckd ckd ckdb ck1g6 q_ee0 q_ee1 q_ee2 q_ee3 vdd vss deser
 Xdeser_eo out_eo ckdb ckd ckdb ck1g6 q_eo0 q_eo1 q_eo2 q_eo3 vdd vss deser
 
+* edge clock loads
+* The data buffer also clocks the four deserialisers and the divider, so the edge buffer carries
+* the same flops and a divider as dummies. Without them the edge clocks rise about a code early at
+* ss. Half the dummy flops of each kind hold d low and half high, as random data would on average.
+Xdummy_r0 vss cke dummy_r0 vdd vss deser_rise $ ten rising flops on ckd: retiming of do and ee, align and shift2 of each deserialiser
+Xdummy_r1 vss cke dummy_r1 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r2 vss cke dummy_r2 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r3 vss cke dummy_r3 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r4 vss cke dummy_r4 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r5 vdd cke dummy_r5 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r6 vdd cke dummy_r6 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r7 vdd cke dummy_r7 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r8 vdd cke dummy_r8 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_r9 vdd cke dummy_r9 vdd vss deser_rise $ as Xdummy_r0
+Xdummy_rb0 vss ckeb dummy_rb0 vdd vss deser_rise $ two rising flops on ckdb: retiming of de and eo
+Xdummy_rb1 vdd ckeb dummy_rb1 vdd vss deser_rise $ as Xdummy_rb0
+Xdummy_f0 vss ckeb dummy_f0 vdd vss deser_fall $ eight falling flops on ckdb: shift1 and shift3 of each deserialiser
+Xdummy_f1 vss ckeb dummy_f1 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_f2 vss ckeb dummy_f2 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_f3 vss ckeb dummy_f3 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_f4 vdd ckeb dummy_f4 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_f5 vdd ckeb dummy_f5 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_f6 vdd ckeb dummy_f6 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_f7 vdd ckeb dummy_f7 vdd vss deser_fall $ as Xdummy_f0
+Xdummy_div ckex dummy_ck3g2 dummy_ck1g6 vdd vss divider $ the divider on ckdx, its outputs left unrouted
+
 * wire loads
 * Routes between blocks, estimated at about 0.13 fF a micron: the sampler input and clock buses
 * cross four samplers and four deserialisers (about 15 um), the other nets join neighbours (about
@@ -68,4 +94,27 @@ Cw_xee_p xee_p vss {0.15f*cscale*wire_scale}
 Cw_xee_n xee_n vss {0.15f*cscale*wire_scale}
 Cw_xeo_p xeo_p vss {0.15f*cscale*wire_scale}
 Cw_xeo_n xeo_n vss {0.15f*cscale*wire_scale}
+* dummy outputs, local nets only
+Cw_dummy_r0 dummy_r0 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r1 dummy_r1 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r2 dummy_r2 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r3 dummy_r3 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r4 dummy_r4 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r5 dummy_r5 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r6 dummy_r6 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r7 dummy_r7 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r8 dummy_r8 vss {0.15f*cscale*wire_scale}
+Cw_dummy_r9 dummy_r9 vss {0.15f*cscale*wire_scale}
+Cw_dummy_rb0 dummy_rb0 vss {0.15f*cscale*wire_scale}
+Cw_dummy_rb1 dummy_rb1 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f0 dummy_f0 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f1 dummy_f1 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f2 dummy_f2 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f3 dummy_f3 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f4 dummy_f4 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f5 dummy_f5 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f6 dummy_f6 vss {0.15f*cscale*wire_scale}
+Cw_dummy_f7 dummy_f7 vss {0.15f*cscale*wire_scale}
+Cw_dummy_ck3g2 dummy_ck3g2 vss {0.15f*cscale*wire_scale}
+Cw_dummy_ck1g6 dummy_ck1g6 vss {0.15f*cscale*wire_scale}
 .ends rx_lane

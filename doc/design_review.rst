@@ -237,14 +237,14 @@ part in them worked cases through them before the blocks were drawn.
      - The data clock buffer carries the deserialiser's retiming loads and the edge buffer does
        not, so the edge samplers fire about a code early at ss.
      - minor
-     - Not yet fixed. Dummy loads on the edge clock buffer placed the edge clocks 0.500 to
-       0.503 UI after the data clocks at ss, but stopped the ss lane with timestep too small in
-       three attempts (``doc/failures.rst``), so they were taken out. The model gives the edge
-       samplers the data samplers' decision instants, so it does not carry the difference either.
-     - Listed in ``signoff/pending`` with its figure: the lane bench prints ``edge_place_ui``, the
-       edge clocks' rise after the data clocks (0.480 UI at ss in ``make wireload`` on commit
-       4b68d0c). The lane bench checks the edge samples where two equal bits leave no transition
-       (row ``lane_edge_errors``).
+     - Dummy loads on the edge clock buffer: twenty deserialiser flip-flops and a divider, as the
+       data buffer drives them (``circuits/rx_lane.sp``). Three earlier attempts with such loads
+       stopped the ss lane with timestep too small. Once the lane bench held its control lines
+       through 1 kohm the same loads ran at every corner (``doc/failures.rst``).
+     - Lane bench figure ``edge_place_ui``, the edge clocks' rise after the data clocks: 0.5022,
+       0.5001 and 0.5000 UI at ss, tt and ff in the runs of that attempt (schematic), against
+       0.480 UI at ss without the loads. The lane bench checks the edge samples where two equal
+       bits leave no transition (row ``lane_edge_errors``).
    * - L-7
      - The lane bench picks its own codes, while the specification wants the codes that the
        real logic finds on the model.

@@ -217,8 +217,23 @@ Edge clock loads stop the ss lane (L-6)
    transient, and each stopped the ss lane with timestep too small 5.1 to 5.8 ns in, on a data
    clock edge while the data interpolator's rank switched (codes 14 and 30). A charge tolerance of
    1e-16 C carried the flip-flop version to 6.2 ns at 26 % more CPU time and was not run to the
-   end. The loads were taken out again. The lane bench prints ``edge_place_ui`` at every corner,
-   and the finding stays in ``signoff/pending``.
+   end. The loads were taken out again, and the lane bench prints ``edge_place_ui`` at every
+   corner.
+
+   A fourth attempt put the first attempt's loads back once the lane bench held every control line
+   through 1 kohm (next section). Twenty dummy deserialiser flip-flops (ten rising ones on ``cke``,
+   two rising and eight falling ones on ``ckeb``, half with d low and half high) and a dummy divider
+   on ``ckex`` with unrouted outputs of 0.15 fF now sit on the edge buffer in
+   ``circuits/rx_lane.sp``. ``signoff sim signoff/flex_reach.toml lane --corner ss --out
+   build/l6b/lane-ss`` ran to the end and placed the schematic lane's edge clocks 0.5022 UI after
+   the data clocks, against 0.4804 UI without the loads (build/nan/lane-ss-0-driven). The same
+   command with ``--corner tt --out build/l6b/lane-tt`` and ``--corner ff --out build/l6b/lane-ff``
+   read 0.5001 and 0.5000 UI (0.4842 UI at ff without the loads, build/nan/lane-ff-0-driven). Every
+   corner counted 0 errors in 256 bits and 0 edge errors in 126 (ss) or 127 edges, and met every
+   row of the lane bench. Eye height, eye width and q delays stayed within 0.4 mV, 0.004 UI and
+   0.11 ps of the runs without the loads (at tt the sign-off run in build/ds), and the energy per
+   bit rose by about 1.5 % (0.2085 against 0.2056 pJ/bit at ss). The runs took 1094, 1381 and
+   1503 CPU seconds at ss, tt and ff. The loads stay.
 
 Lane stops at some codes at ss
    The bathtub's lane runs at ss stopped with timestep too small at the 2 ps step at code_d 46
