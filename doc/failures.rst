@@ -333,3 +333,26 @@ Error count over a word
    over the 32 error flags and the sum adds only the low six bits, selecting the upper ten bits
    stepped or not (the same count at every word, checked against the old sum for every count and
    word up to 32 errors).
+
+Layout fault that gave no figure
+   The first planted slip wrote the period of ``ck1g6`` in ns (0.625 ps) in the ps SDC. The flow
+   then stopped in timing-driven global placement on an OpenSTA assertion, about 3 minutes in
+   (twice when run by hand on a patched copy), so the flow bench exited with an error and printed
+   no slack. The sign-off run counted the fault as not caught, because its row gave no value
+   instead of going from met to missed. The planted slip is now the interpolator lines' bound
+   written in ns, which the flow carries through routing to a negative setup slack.
+
+CI run over its time with the flow (open)
+   ``.ci/run`` on a clean clone of commit cf31fd2 took 48.9 minutes and 295 CPU minutes on the
+   8 cores, against 30 minutes and 200 CPU minutes. The run before the flow (8043e0b) took 29.4
+   minutes and about 121 CPU minutes. The flow runs twice, once as its bench and once under the
+   layout fault (2,313 and 2,277 CPU seconds, mostly detailed routing), and with it beside the
+   lanes every bench's CPU seconds rose by up to 1.9 times (offset 589 against 307 at tt).
+   Three attempts were made. The tests now run beside the sign-off run (``make -j2``), which
+   hides their 6 to 8 minutes. The flow uses 4 threads instead of 2, which brought a whole flow run from
+   about 20 to about 17 minutes of wall time on a loaded machine. Cell padding (2 sites in global
+   placement, 1 in detailed placement), and in another run 35 % utilisation at a density of 0.45,
+   were tried to shorten detailed routing, but the router still met 705 to 757 violations after
+   its first pass and spent 18 to 20 CPU minutes, so neither was kept. A period written in ns
+   made a cheaper fault (the flow stopped after 3 minutes), but it gave the row no value (above).
+   The case stays in ``signoff/pending``.

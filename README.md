@@ -44,9 +44,10 @@ calibrates the four samplers' offsets, acquires and then tracks.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists), simulated in ngspice with BSIM-CMG,
-or from the RTL around the model, by the sign-off run of `.ci/run` in a clean clone of commit
-8043e0b (`signoff run`, bench named in the last column, at the corner of its column). A transient
+Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
+BSIM-CMG, from the RTL around the model, or from the routed logic, by the sign-off run of `.ci/run`
+in a clean clone of commit cf31fd2 (`signoff run`, bench named in the last column, at the corner of
+its column). A transient
 run proves no low error rate: the lane figures are the bits of one run, not a rate. Model figures
 are estimates at 0.01 UI rms random jitter and 1 mV rms sampler noise, except the jitter
 tolerance, which assumes 0.03 UI rms. `doc/datasheet.md` lists every row of that run.
@@ -55,20 +56,23 @@ tolerance, which assumes 0.03 UI rms. `doc/datasheet.md` lists every row of that
 |---|---|---|---|---|---|---|
 | PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
 | edge samples in error where two equal bits leave no transition | 0 | 0 | 0 | 0 | schematic | `lane` |
-| eye height at the sampler input, long trace | at least 50 mVppd at ss | 187.9 mVppd | 202.6 mVppd | 156.5 mVppd | schematic | `lane` |
-| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.852 UI | 0.805 UI | 0.879 UI | schematic | `lane` |
-| model eye height and width against the transistors' | at most 20 % each | 1.0 %, 1.8 % | 5.5 %, 7.3 % | 1.4 %, 0.4 % | model and schematic | `lane` |
-| sampling margin, transistors (model) | | 0.411 UI (0.399) | 0.384 UI (0.352) | 0.412 UI (0.408) | schematic (model) | `lane` |
-| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | 0.483 UI | 0.480 UI | 0.484 UI | schematic | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | 188.2 mVppd | 202.8 mVppd | 156.5 mVppd | schematic | `lane` |
+| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.856 UI | 0.805 UI | 0.879 UI | schematic | `lane` |
+| model eye height and width against the transistors' | at most 20 % each | 1.2 %, 2.3 % | 5.6 %, 7.3 % | 1.4 %, 0.4 % | model and schematic | `lane` |
+| sampling margin, transistors (model) | | 0.4115 UI (0.399) | 0.384 UI (0.352) | 0.4115 UI (0.408) | schematic (model) | `lane` |
+| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | 0.500 UI | 0.502 UI | 0.500 UI | schematic | `lane` |
 | boost, data and edge codes, trims de do ee eo, found by the logic on the model | | 6, 50, 2, 32 32 31 31 | 6, 48, 0, 32 32 31 31 | 6, 52, 4, 32 32 32 31 | model | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.231 pJ/bit | 0.206 pJ/bit | 0.257 pJ/bit | schematic | `lane` |
-| q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.9 to 40.9 ps | 47.4 to 57.9 ps | 24.3 to 30.9 ps | schematic | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.235 pJ/bit | 0.209 pJ/bit | 0.261 pJ/bit | schematic | `lane` |
+| q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.9 to 40.9 ps | 47.4 to 57.9 ps | 24.4 to 30.9 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (354,064) | 0 (354,064) | 0 (354,064) | model on that corner's characterisation | `model` |
 | reset to error-free data, worst of ±300 ppm on both traces | at most 20 us | 0.239 us | 0.239 us | 0.239 us | model | `model` |
 | sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12 (stretch) | at least 0.05 UIpp | 0.427 UIpp | 0.250 UIpp | 0.444 UIpp | model (estimate) | `model` |
 | logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) | | | RTL around the model, tt parameters | `logic` |
 | calibration flag raised for an offset beyond the trim range | at least 1 | 1 | | | RTL | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 | | | RTL | `logic` |
+| worst setup slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | 0.0675, 0.175 ns | | | routed logic | `flow` |
+| worst hold slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | 0.0291, 0.0152 ns | | | routed logic | `flow` |
+| detailed-route violations of the routed logic | 0 | 0 | | | routed logic | `flow` |
 | CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 15.6, 14.0 dB | | schematic | `ctle` |
 | the same with passives 15 % low, at 0 and 100 C | at least 10 dB | | 11.6, 10.4 dB | | schematic | `ctle` |
 | the same at 0.665 V and 100 C | at least 10 dB | | | 12.1 dB | schematic | `ctle` |
@@ -94,13 +98,13 @@ The jitter tolerance is the largest amplitude of four model runs whose estimate 
 below 1e-12. At ss the runs at 0.341 and 0.359 UIpp gave 1.25e-12 and 9.15e-12, so its figure is
 the 0.25 UIpp of the first run, a lower bound.
 
-Not yet built or not yet met, and printed by CI from `signoff/pending`: the OpenROAD flow of the
-logic and its timing rows, the layout fault, the edge clock buffer's retiming loads (L-6), two
-codes at which the ss lane does not simulate, the sampler's trim steps at two crossed corners, and
-the CPU budgets. In the run above the lane bench took 939 to 975 CPU seconds a corner against 600,
-the model bench 235 to 245 against 240, the offset bench 299 to 316 against 180 and the sampler
-bench 136 to 140 against 120. The characterisation took 136 to 170 CPU seconds a corner. The
-attempts behind these are in `doc/failures.rst`.
+Not met, and printed by CI from `signoff/pending`: the sampler's trim steps at two crossed
+corners, the CPU budgets and the time of the whole CI run. In the run above the lane bench took
+1,609 to 1,765 CPU seconds a corner against 600, the model bench 429 to 445 against 240, the offset
+bench 576 to 597 against 180 and the sampler bench 246 to 270 against 120, and `.ci/run` took 48.9
+minutes and 295 CPU minutes on 8 cores against 30 and 200. The flow runs twice in it (its bench and
+the layout fault, about 2,300 CPU seconds each), and CPU seconds on this machine rise by up to 1.9
+times when every core is busy. The attempts behind these are in `doc/failures.rst`.
 
 The eye below is the ss lane of the sign-off run above (256 bits, schematic), plotted by
 `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
@@ -126,7 +130,10 @@ sample's phase margin where none is counted. At 0.01 UI rms of random jitter the
 at or below 1e-12 from -10 to +8 codes, and at 0.03 UI rms from -5 to +4 codes (a code is 1/32 UI).
 The transistor lane at ss made no error in 256 bits at the locked code and at -4 and +2 codes.
 At -2 and +4 codes it stopped with timestep too small (at the 2 ps step and at 1 ps), so those
-two points have no transistor count.
+two points have no transistor count in the plot. Once the lane bench held its control lines through
+1 kohm (commit d132c3a, before the edge clock loads of L-6), the ss lane ran at both offsets with
+no error in 256 bits (`CODE_OFFSET=-2` and `4` on the lane bench, schematic, `doc/failures.rst`),
+with sampling margins of 0.336 and 0.239 UI. The bathtub was not run again.
 
 ![bathtub at ss, long trace](doc/bathtub_ss_long.png)
 
@@ -177,6 +184,39 @@ clock), and the code then walks down at a steady rate, wrapping from 0 to 63 alo
 
 ![training trace, long trace, +300 ppm, model at tt](doc/training_tt_long.png)
 
+## Logic layout
+
+The logic is the only drawn part of flex-reach. `flow/flow.sh` takes `rtl/` through the stock
+ASAP7 flow of OpenROAD in `$FLOW_HOME` (`flow/config.mk`), synthesised at the slow corner and
+repaired at the slow (0.63 V, 100 °C) and fast (0.77 V, 0 °C) Liberty corners, then times the
+routed block with OpenSTA one corner at a time, with parasitics from the flow's extraction and a
+5 % derate early and late (`flow/timing.tcl`). The constraints are `flow/constraint.sdc`, in ps:
+
+| clock or port | constraint |
+|---|---|
+| `ck1g6` | 625 ps |
+| word clock | generated on the divider's clock buffer, `ck1g6` divided by 2 from its falling edge |
+| `q_*` | launched after the falling edge of `ck1g6`, 24.3 ps earliest (ff) and 57.9 ps latest (ss), the lane bench's launch delays |
+| `reg_*` | 250 ps after the word clock |
+| `pi_d`, `pi_e` | settled within 449 ps of the launching word-clock edge: three cycles of the interpolator's 6.4 GHz rank clock, less 20 ps for its setup, so the rank holds the steering lines before the signs move half a word later |
+| `trim_*`, `boost`, `cal` | settled within half a word |
+| status and read data | 250 ps before the next word-clock edge |
+| `cfg_rst_n`, `rst_n` | false paths, released through synchronisers |
+
+At regular threshold the error count, the loop filter's next code and the calibration counters
+missed the word at the slow corner by up to 965 ps, so the block uses the kit's super-low-threshold
+cells. The flow bench also traces each of the 36 interpolator lines back from its port and fails
+unless it reaches a flop through buffers and inverters only (finding R4-2).
+
+In the sign-off run of commit cf31fd2 the routed logic has 4,534 standard cells with 507 µm² of
+cell area on a 35.5 µm square, no detailed-route violation and no gated interpolator line. Its
+worst setup slack is +67.5 ps at the slow corner and +175 ps at the fast corner, and its worst hold
+slack +29.1 ps and +15.2 ps. The flow bench took 2,313 CPU seconds in that run, most of it in
+detailed routing, and the plot below is its layout (`make layout`).
+
+
+![routed logic, metal layers](doc/layout_logic.png)
+
 ## Start-up
 
 The board couples the host's data through capacitors, which are discharged at power-up. While
@@ -216,7 +256,7 @@ packages of `requirements.txt` first.
 | command | what it does |
 |---|---|
 | `make lane` | the typical lane over the long trace: characterisation, the logic trained on the model, then PRBS7 through the transistor lane on the logic's boost, trims and codes, with every row of the lane bench judged (`CORNER=ss`, `CORNER=ff` and `CHANNEL=short` select other runs) |
-| `make test` | the pytest tests, then `signoff run signoff/flex_reach.toml`, whole |
+| `make test` | the pytest tests beside `signoff run signoff/flex_reach.toml`, whole (each printed when it ends) |
 
 Other targets:
 
@@ -229,9 +269,12 @@ Other targets:
 | `make bathtub` | `doc/bathtub_ss_long.png`: model errors and estimated rate against the data code offset at ss, beside five transistor lane runs |
 | `make startup` | the settling deck from discharged coupling capacitors at three corners and the clocked front end through calibration at ss and ff |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run (`RUN=` names another run folder) and `doc/wireload.rst` |
+| `make flow` | the logic through the stock ASAP7 flow alone (`flow/flow.sh`), with its slack and route figures |
+| `make layout` | `doc/layout_logic.png` from the routed logic of the last sign-off run (`RUN=` names another), drawn by KLayout from `$PYTHON_EXE` |
 
 The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus
-Verilog and the sign-off command `signoff`. `signoff` is the project's sign-off: it runs the
+Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, KLayout and the sign-off command
+`signoff`. `signoff` is the project's sign-off: it runs the
 benches at the typical, slow and fast corners and holds every figure to its row. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the list of open items, `signoff/pending`, which CI prints. `.ci/run` calls `make test`.
@@ -316,5 +359,6 @@ reset.
 | `benches/` | the sign-off benches, each a script that writes ngspice decks or runs the logic |
 | `flexreach/` | the benches' shared code: ngspice and Verilator runs, PRBS, bit comparison, eye, energy, phase, sampler and characterisation measurements, and the lock judge |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
+| `flow/` | the flow script of the logic, its ORFS `config.mk`, the SDC, the timing script and the layout plot |
 | `signoff/` | the configuration, the locked limits and the list of open items |
 | `doc/` | the design review, the failures met, and the plots |
