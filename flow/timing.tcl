@@ -6,8 +6,8 @@ foreach lib $::env(CORNER_LIBS) {
 }
 read_db $results/6_final.odb
 read_spef $results/6_final.spef
+set ::clock_tree_built 1
 read_sdc $::env(LOGIC_SDC)
-set_propagated_clock [get_clocks {ck1g6 word_clk}]
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 2
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 2
