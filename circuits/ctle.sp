@@ -59,50 +59,50 @@ Cw20 t7 vss {0.15f*cscale*wire_scale}
 
 * transmission gate, closed when en is high
 .subckt ctle_tgate a b en enb vdd vss
-Nn a en b vss nmos_lvt l=20n nfin=48    ; with the PMOS about 300 ohm at vcm at ss, a pole far above 6.4 GHz
-Np a enb b vdd pmos_lvt l=20n nfin=48   ; the NMOS alone is weak at 0.46 V
+Nn a en b vss nmos_lvt l=20n nfin=48 asej={48*fin_area} psej={48*fin_perimeter} adej={48*fin_area} pdej={48*fin_perimeter}    ; with the PMOS about 300 ohm at vcm at ss, a pole far above 6.4 GHz
+Np a enb b vdd pmos_lvt l=20n nfin=48 asej={48*fin_area} psej={48*fin_perimeter} adej={48*fin_area} pdej={48*fin_perimeter}   ; the NMOS alone is weak at 0.46 V
 .ends
 
 * static gates for the decoder and the cal inverter
 .subckt ctle_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Np y a vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
 .ends
 
 .subckt ctle_nand2 a b y vdd vss
-Nna y a mid vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Nnb mid b vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npa y a vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npb y b vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
+Nna y a mid vss nmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Nnb mid b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
 Cw1 mid vss {0.15f*cscale*wire_scale}
 .ends
 
 .subckt ctle_nand3 a b c y vdd vss
-Nna y a mid1 vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Nnb mid1 b mid2 vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Nnc mid2 c vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npa y a vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npb y b vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npc y c vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
+Nna y a mid1 vss nmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Nnb mid1 b mid2 vss nmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Nnc mid2 c vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npc y c vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
 Cw1 mid1 vss {0.15f*cscale*wire_scale}
 Cw2 mid2 vss {0.15f*cscale*wire_scale}
 .ends
 
 .subckt ctle_nor2 a b y vdd vss
-Nna y a vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Nnb y b vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npa mid a vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npb y b mid vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
+Nna y a vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Nnb y b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npa mid a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npb y b mid vdd pmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
 Cw1 mid vss {0.15f*cscale*wire_scale}
 .ends
 
 .subckt ctle_nor3 a b c y vdd vss
-Nna y a vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Nnb y b vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Nnc y c vss vss nmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npa mid1 a vdd vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npb mid2 b mid1 vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
-Npc y c mid2 vdd pmos_lvt l=20n nfin=2   ; minimum, the lines are static
+Nna y a vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Nnb y b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Nnc y c vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npa mid1 a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npb mid2 b mid1 vdd pmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
+Npc y c mid2 vdd pmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, the lines are static
 Cw1 mid1 vss {0.15f*cscale*wire_scale}
 Cw2 mid2 vss {0.15f*cscale*wire_scale}
 .ends

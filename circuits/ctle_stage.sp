@@ -6,8 +6,8 @@ Rlp vdd outp {250*rscale}   ; 0.48 mA x 288 ohm at ss leaves an output common mo
 Rln vdd outn {250*rscale}
 
 * input pair
-Nip outn inp srcp vss nmos_slvt l=20n nfin=160   ; slvt and wide so the sources sit near 0.2 V at ss with vcm 0.46 V
-Nin outp inn srcn vss nmos_slvt l=20n nfin=160
+Nip outn inp srcp vss nmos_slvt l=20n nfin=160 asej={160*fin_area} psej={160*fin_perimeter} adej={160*fin_area} pdej={160*fin_perimeter}   ; slvt and wide so the sources sit near 0.2 V at ss with vcm 0.46 V
+Nin outp inn srcn vss nmos_slvt l=20n nfin=160 asej={160*fin_area} psej={160*fin_perimeter} adej={160*fin_area} pdej={160*fin_perimeter}
 
 * degeneration
 Rdeg srcp srcn {500*rscale}        ; sets DC gain and the largest boost, 1 + gm*Rdeg/2
@@ -22,10 +22,10 @@ Xcap6 srcp srcn t6 vss ctle_stage_cap
 Xcap7 srcp srcn t7 vss ctle_stage_cap
 
 * tails, 0.5 mA a side
-Ntp1 srcp vbn tailp vss nmos_lvt l=20n nfin=2 m=41   ; 41 unit stacks, 0.5 mA at tt and about 11.6 uA each at the 0.19 V left at ss
-Ntp2 tailp vbn vss vss nmos_lvt l=20n nfin=2 m=41
-Ntn1 srcn vbn tailn vss nmos_lvt l=20n nfin=2 m=41
-Ntn2 tailn vbn vss vss nmos_lvt l=20n nfin=2 m=41
+Ntp1 srcp vbn tailp vss nmos_lvt l=20n nfin=2 m=41 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; 41 unit stacks, 0.5 mA at tt and about 11.6 uA each at the 0.19 V left at ss
+Ntp2 tailp vbn vss vss nmos_lvt l=20n nfin=2 m=41 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Ntn1 srcn vbn tailn vss nmos_lvt l=20n nfin=2 m=41 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}
+Ntn2 tailn vbn vss vss nmos_lvt l=20n nfin=2 m=41 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
 
 * wire load
 Cw1 srcp vss {0.15f*cscale*wire_scale}
@@ -38,8 +38,8 @@ Cw4 tailn vss {0.15f*cscale*wire_scale}
 .subckt ctle_stage_cap srcp srcn on vss
 Cp srcp botp {68f*cscale}                          ; one code step; 45 fF left code 6 at 8.7 dB and 52 fF at 9.4 dB with slow devices and fast passives
 Cn srcn botn {68f*cscale}
-Nswp botp on vss vss nmos_lvt l=20n nfin=48        ; about 150 ohm at ss, well under the 370 ohm of 68 fF at 6.4 GHz
-Nswn botn on vss vss nmos_lvt l=20n nfin=48
+Nswp botp on vss vss nmos_lvt l=20n nfin=48 asej={48*fin_area} psej={48*fin_perimeter} adej={48*fin_area} pdej={48*fin_perimeter}        ; about 150 ohm at ss, well under the 370 ohm of 68 fF at 6.4 GHz
+Nswn botn on vss vss nmos_lvt l=20n nfin=48 asej={48*fin_area} psej={48*fin_perimeter} adej={48*fin_area} pdej={48*fin_perimeter}
 Cw1 botp vss {0.15f*cscale*wire_scale}
 Cw2 botn vss {0.15f*cscale*wire_scale}
 .ends

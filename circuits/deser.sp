@@ -10,35 +10,35 @@ Xretime d ckr dr vdd vss deser_rise
 * carry an output inverter, so every bit reaches the word flops in the polarity of d.
 Xalign dr ck bit3 vdd vss deser_rise
 Xshift1 bit3 ckb s1b vdd vss deser_fall
-Nshift1_n bit2 s1b vss vss nmos_lvt l=20n nfin=1 $ drives two flop inputs
-Nshift1_p bit2 s1b vdd vdd pmos_lvt l=20n nfin=1 $ as Nshift1_n
+Nshift1_n bit2 s1b vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ drives two flop inputs
+Nshift1_p bit2 s1b vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nshift1_n
 Xshift2 bit2 ck s2b vdd vss deser_rise
-Nshift2_n bit1 s2b vss vss nmos_lvt l=20n nfin=1 $ as Nshift1_n
-Nshift2_p bit1 s2b vdd vdd pmos_lvt l=20n nfin=1 $ as Nshift1_n
+Nshift2_n bit1 s2b vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nshift1_n
+Nshift2_p bit1 s2b vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nshift1_n
 Xshift3 bit1 ckb s3b vdd vss deser_fall
-Nshift3_n bit0 s3b vss vss nmos_lvt l=20n nfin=1 $ drives one flop input
-Nshift3_p bit0 s3b vdd vdd pmos_lvt l=20n nfin=1 $ as Nshift3_n
+Nshift3_n bit0 s3b vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ drives one flop input
+Nshift3_p bit0 s3b vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nshift3_n
 
 * word clock
 * One slow inverter turns the falling edge of ck1g6 into the rising edge of wck about 15 ps
 * later (tt). With the divider's own delay this places the capture about 70 ps after the edge
 * of ck that moved the shift register (tt), past the settling of its bits at 10 to 25 ps.
-Nword_n wck ck1g6 vss vss nmos_lvt l=20n nfin=1 $ smallest, the delay is wanted
-Nword_p wck ck1g6 vdd vdd pmos_lvt l=20n nfin=1 $ as Nword_n
+Nword_n wck ck1g6 vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ smallest, the delay is wanted
+Nword_p wck ck1g6 vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nword_n
 
 * word flops, q0 oldest
 Xword0 bit0 wck w0b vdd vss deser_rise
-Nword0_n q0 w0b vss vss nmos_lvt l=20n nfin=2 $ static output into the logic's wiring
-Nword0_p q0 w0b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword0_n q0 w0b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ static output into the logic's wiring
+Nword0_p q0 w0b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
 Xword1 bit1 wck w1b vdd vss deser_rise
-Nword1_n q1 w1b vss vss nmos_lvt l=20n nfin=2 $ as Nword0_n
-Nword1_p q1 w1b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword1_n q1 w1b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
+Nword1_p q1 w1b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
 Xword2 bit2 wck w2b vdd vss deser_rise
-Nword2_n q2 w2b vss vss nmos_lvt l=20n nfin=2 $ as Nword0_n
-Nword2_p q2 w2b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword2_n q2 w2b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
+Nword2_p q2 w2b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
 Xword3 bit3 wck w3b vdd vss deser_rise
-Nword3_n q3 w3b vss vss nmos_lvt l=20n nfin=2 $ as Nword0_n
-Nword3_p q3 w3b vdd vdd pmos_lvt l=20n nfin=2 $ as Nword0_n
+Nword3_n q3 w3b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
+Nword3_p q3 w3b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nword0_n
 
 * wire loads
 Cwdr dr vss {0.15f*cscale*wire_scale}
@@ -62,19 +62,19 @@ Cww3b w3b vss {0.15f*cscale*wire_scale}
 .subckt deser_rise d ck qb vdd vss
 
 * input stage, follows d while ck is low
-Nin_p1 in1 d vdd vdd pmos_lvt l=20n nfin=1 $ smallest: light load on d and on the clock
-Nin_p2 a ck in1 vdd pmos_lvt l=20n nfin=1 $ as Nin_p1
-Nin_n a d vss vss nmos_lvt l=20n nfin=1 $ as Nin_p1
+Nin_p1 in1 d vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ smallest: light load on d and on the clock
+Nin_p2 a ck in1 vdd pmos_lvt l=20n nfin=1 asej=0 psej=0 adej={fin_area} pdej={fin_perimeter} $ as Nin_p1
+Nin_n a d vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nin_p1
 
 * precharged stage, evaluates while ck is high
-Nev_p b ck vdd vdd pmos_lvt l=20n nfin=1 $ precharge has half a cycle
-Nev_n1 b a ev1 vss nmos_slvt l=20n nfin=2 $ discharges b before the output stage can follow it
-Nev_n2 ev1 ck vss vss nmos_slvt l=20n nfin=2 $ as Nev_n1
+Nev_p b ck vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ precharge has half a cycle
+Nev_n1 b a ev1 vss nmos_slvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter} $ discharges b before the output stage can follow it
+Nev_n2 ev1 ck vss vss nmos_slvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as Nev_n1
 
 * output stage, drives while ck is high
-Nout_p qb b vdd vdd pmos_lvt l=20n nfin=1 $ as Nin_p1
-Nout_n1 qb ck out1 vss nmos_rvt l=20n nfin=1 $ rvt: turns on after Nev_n2, keeps the precharge glitch shallow
-Nout_n2 out1 b vss vss nmos_rvt l=20n nfin=1 $ as Nout_n1
+Nout_p qb b vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nin_p1
+Nout_n1 qb ck out1 vss nmos_rvt l=20n nfin=1 asej=0 psej=0 adej={fin_area} pdej={fin_perimeter} $ rvt: turns on after Nev_n2, keeps the precharge glitch shallow
+Nout_n2 out1 b vss vss nmos_rvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nout_n1
 
 * wire loads
 Cwin1 in1 vss {0.15f*cscale*wire_scale}
@@ -88,19 +88,19 @@ Cwout1 out1 vss {0.15f*cscale*wire_scale}
 .subckt deser_fall d ckb qb vdd vss
 
 * input stage, follows d while ckb is high
-Nin_n1 in1 d vss vss nmos_lvt l=20n nfin=1 $ as in deser_rise
-Nin_n2 a ckb in1 vss nmos_lvt l=20n nfin=1 $ as Nin_n1
-Nin_p a d vdd vdd pmos_lvt l=20n nfin=1 $ as Nin_n1
+Nin_n1 in1 d vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as in deser_rise
+Nin_n2 a ckb in1 vss nmos_lvt l=20n nfin=1 asej=0 psej=0 adej={fin_area} pdej={fin_perimeter} $ as Nin_n1
+Nin_p a d vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nin_n1
 
 * discharged stage, evaluates while ckb is low
-Nev_n b ckb vss vss nmos_lvt l=20n nfin=1 $ as Nin_n1
-Nev_p1 b a ev1 vdd pmos_slvt l=20n nfin=2 $ as in deser_rise
-Nev_p2 ev1 ckb vdd vdd pmos_slvt l=20n nfin=2 $ as in deser_rise
+Nev_n b ckb vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nin_n1
+Nev_p1 b a ev1 vdd pmos_slvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter} $ as in deser_rise
+Nev_p2 ev1 ckb vdd vdd pmos_slvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ as in deser_rise
 
 * output stage, drives while ckb is low
-Nout_n qb b vss vss nmos_lvt l=20n nfin=1 $ as Nin_n1
-Nout_p1 qb ckb out1 vdd pmos_rvt l=20n nfin=1 $ as in deser_rise
-Nout_p2 out1 b vdd vdd pmos_rvt l=20n nfin=1 $ as in deser_rise
+Nout_n qb b vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as Nin_n1
+Nout_p1 qb ckb out1 vdd pmos_rvt l=20n nfin=1 asej=0 psej=0 adej={fin_area} pdej={fin_perimeter} $ as in deser_rise
+Nout_p2 out1 b vdd vdd pmos_rvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ as in deser_rise
 
 * wire loads
 Cwin1 in1 vss {0.15f*cscale*wire_scale}

@@ -2,14 +2,14 @@
 
 * steering cell of N unit stacks, current to the Q pair when sel is high
 .subckt pi_cell gi_p gi_n gq_p gq_n sel selb outp outn vbn vss units=4
-Nip outn gi_p si vss nmos_slvt l=20n nfin={units}  $ one fin a unit stack keeps every cell at the same current density
-Nin outp gi_n si vss nmos_slvt l=20n nfin={units}
-Nqp outn gq_p sq vss nmos_slvt l=20n nfin={units}
-Nqn outp gq_n sq vss nmos_slvt l=20n nfin={units}
-Nsi si selb tail vss nmos_lvt l=20n nfin={2*units}  $ wide so the steering drop stays under 20 mV
-Nsq sq sel tail vss nmos_lvt l=20n nfin={2*units}
-Nt1 tail vbn mid vss nmos_lvt l=20n nfin=2 m={units}  $ unit stack mirror, 12.5 uA each
-Nt2 mid vbn vss vss nmos_lvt l=20n nfin=2 m={units}
+Nip outn gi_p si vss nmos_slvt l=20n nfin={units} asej={units*fin_area} psej={units*fin_perimeter} adej={units*fin_area} pdej={units*fin_perimeter}  $ one fin a unit stack keeps every cell at the same current density
+Nin outp gi_n si vss nmos_slvt l=20n nfin={units} asej={units*fin_area} psej={units*fin_perimeter} adej={units*fin_area} pdej={units*fin_perimeter}
+Nqp outn gq_p sq vss nmos_slvt l=20n nfin={units} asej={units*fin_area} psej={units*fin_perimeter} adej={units*fin_area} pdej={units*fin_perimeter}
+Nqn outp gq_n sq vss nmos_slvt l=20n nfin={units} asej={units*fin_area} psej={units*fin_perimeter} adej={units*fin_area} pdej={units*fin_perimeter}
+Nsi si selb tail vss nmos_lvt l=20n nfin={2*units} asej={2*units*fin_area} psej={2*units*fin_perimeter} adej={2*units*fin_area} pdej={2*units*fin_perimeter}  $ wide so the steering drop stays under 20 mV
+Nsq sq sel tail vss nmos_lvt l=20n nfin={2*units} asej={2*units*fin_area} psej={2*units*fin_perimeter} adej={2*units*fin_area} pdej={2*units*fin_perimeter}
+Nt1 tail vbn mid vss nmos_lvt l=20n nfin=2 m={units} asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}  $ unit stack mirror, 12.5 uA each
+Nt2 mid vbn vss vss nmos_lvt l=20n nfin=2 m={units} asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
 Cw_si si vss {0.15f*cscale*wire_scale}
 Cw_sq sq vss {0.15f*cscale*wire_scale}
 Cw_tail tail vss {0.15f*cscale*wire_scale}
@@ -18,19 +18,19 @@ Cw_mid mid vss {0.15f*cscale*wire_scale}
 
 * positive-edge TSPC flop with buffered true and complement outputs
 .subckt pi_dff d ck q qb vdd vss
-Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2  $ minimum flop, 18 of them load the rank clock
-Np2 x ck n1 vdd pmos_lvt l=20n nfin=2
-Nn1 x d vss vss nmos_lvt l=20n nfin=2
-Np3 y ck vdd vdd pmos_lvt l=20n nfin=2
-Nn2 y x n2 vss nmos_lvt l=20n nfin=2
-Nn3 n2 ck vss vss nmos_lvt l=20n nfin=2
-Np4 z y vdd vdd pmos_lvt l=20n nfin=2
-Nn4 z ck n3 vss nmos_lvt l=20n nfin=2
-Nn5 n3 y vss vss nmos_lvt l=20n nfin=2
-Np6 q z vdd vdd pmos_lvt l=20n nfin=2
-Nn6 q z vss vss nmos_lvt l=20n nfin=2
-Np7 qb q vdd vdd pmos_lvt l=20n nfin=2
-Nn7 qb q vss vss nmos_lvt l=20n nfin=2
+Np1 n1 d vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}  $ minimum flop, 18 of them load the rank clock
+Np2 x ck n1 vdd pmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}
+Nn1 x d vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Np3 y ck vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nn2 y x n2 vss nmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}
+Nn3 n2 ck vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Np4 z y vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nn4 z ck n3 vss nmos_lvt l=20n nfin=2 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}
+Nn5 n3 y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Np6 q z vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nn6 q z vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Np7 qb q vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nn7 qb q vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
 Cw_n1 n1 vss {0.15f*cscale*wire_scale}
 Cw_x x vss {0.15f*cscale*wire_scale}
 Cw_y y vss {0.15f*cscale*wire_scale}
@@ -52,22 +52,22 @@ Raqn ck_qb aqn {1200*rscale}
 Raqd aqp aqn {1100*rscale}
 
 * sign selection, switched only while its pair is idle
-Nsnipp aip qb16 gip vss nmos_lvt l=20n nfin=4  $ the pmos half carries the 0.5 V common mode
-Nspipp aip q16 gip vdd pmos_lvt l=20n nfin=4
-Nsninn ain qb16 gin vss nmos_lvt l=20n nfin=4
-Nspinn ain q16 gin vdd pmos_lvt l=20n nfin=4
-Nsninp ain q16 gip vss nmos_lvt l=20n nfin=4
-Nspinp ain qb16 gip vdd pmos_lvt l=20n nfin=4
-Nsnipn aip q16 gin vss nmos_lvt l=20n nfin=4
-Nspipn aip qb16 gin vdd pmos_lvt l=20n nfin=4
-Nsnqpp aqp qb17 gqp vss nmos_lvt l=20n nfin=4
-Nspqpp aqp q17 gqp vdd pmos_lvt l=20n nfin=4
-Nsnqnn aqn qb17 gqn vss nmos_lvt l=20n nfin=4
-Nspqnn aqn q17 gqn vdd pmos_lvt l=20n nfin=4
-Nsnqnp aqn q17 gqp vss nmos_lvt l=20n nfin=4
-Nspqnp aqn qb17 gqp vdd pmos_lvt l=20n nfin=4
-Nsnqpn aqp q17 gqn vss nmos_lvt l=20n nfin=4
-Nspqpn aqp qb17 gqn vdd pmos_lvt l=20n nfin=4
+Nsnipp aip qb16 gip vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}  $ the pmos half carries the 0.5 V common mode
+Nspipp aip q16 gip vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsninn ain qb16 gin vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspinn ain q16 gin vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsninp ain q16 gip vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspinp ain qb16 gip vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsnipn aip q16 gin vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspipn aip qb16 gin vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsnqpp aqp qb17 gqp vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspqpp aqp q17 gqp vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsnqnn aqn qb17 gqn vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspqnn aqn q17 gqn vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsnqnp aqn q17 gqp vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspqnp aqn qb17 gqp vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nsnqpn aqp q17 gqn vss nmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
+Nspqpn aqp qb17 gqn vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter}
 
 * steering cells, current weighted along a sine so that the phase, not the amplitude, steps evenly
 Xcell0 gip gin gqp gqn q0 qb0 outp outn vbn vss pi_cell units=6
@@ -94,21 +94,21 @@ Rln vdd outn {620*rscale}
 * rank clock from the interpolator output
 Ccp outp cka {8f*cscale}  $ large against the inverter gate, so little swing is lost
 Rfbp ckb cka {40k*rscale}  $ holds the input at the trip point
-Npa ckb cka vdd vdd pmos_lvt l=20n nfin=2  $ minimum load on the interpolator output
-Nna ckb cka vss vss nmos_lvt l=20n nfin=2
-Npb ckc ckb vdd vdd pmos_lvt l=20n nfin=2
-Nnb ckc ckb vss vss nmos_lvt l=20n nfin=2
-Npc ckd ckc vdd vdd pmos_lvt l=20n nfin=3
-Nnc ckd ckc vss vss nmos_lvt l=20n nfin=3
-Npd ckr ckd vdd vdd pmos_lvt l=20n nfin=8  $ drives 72 clock gates of the rank
-Nnd ckr ckd vss vss nmos_lvt l=20n nfin=8
+Npa ckb cka vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}  $ minimum load on the interpolator output
+Nna ckb cka vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Npb ckc ckb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nnb ckc ckb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Npc ckd ckc vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} psej={3*fin_perimeter} adej={3*fin_area} pdej={3*fin_perimeter}
+Nnc ckd ckc vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} psej={3*fin_perimeter} adej={3*fin_area} pdej={3*fin_perimeter}
+Npd ckr ckd vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter}  $ drives 72 clock gates of the rank
+Nnd ckr ckd vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter}
 * dummy on outn to keep the two output loads equal
 Ccn outn dka {8f*cscale}
 Rfbn dkb dka {40k*rscale}
-Npe dkb dka vdd vdd pmos_lvt l=20n nfin=2
-Nne dkb dka vss vss nmos_lvt l=20n nfin=2
-Npf dkc dkb vdd vdd pmos_lvt l=20n nfin=2
-Nnf dkc dkb vss vss nmos_lvt l=20n nfin=2
+Npe dkb dka vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nne dkb dka vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Npf dkc dkb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
+Nnf dkc dkb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}
 
 * control rank
 * The rank clock follows the rising output crossing, so a new word reaches the cells between

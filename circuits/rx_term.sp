@@ -17,14 +17,14 @@ Cvcm vcm vss {2p*cscale}       ; keeps vcm still under the pads' common-mode cur
 * in tens of us instead of ms. Each switch is about a fifth of its leg at ss 100 C, and the switches
 * are regular Vt because their off current flows into vcm once reset is released.
 Xrstinv rst_n rst vdd vss rx_term_inv
-Npre_p pre_top rst_n vdd vdd pmos_rvt l=20n nfin=10 m=220   ; 5.8 ohm at ss 100 C, a fifth of the 29.1 ohm leg
+Npre_p pre_top rst_n vdd vdd pmos_rvt l=20n nfin=10 m=220 asej={10*fin_area} psej={10*fin_perimeter} adej={10*fin_area} pdej={10*fin_perimeter}   ; 5.8 ohm at ss 100 C, a fifth of the 29.1 ohm leg
 Rpre_top pre_top vcm {23.3*rscale}                           ; rest of the upper leg
 Rpre_bot vcm pre_bot {51.2*rscale}                           ; rest of the lower leg
-Npre_n pre_bot rst vss vss nmos_rvt l=20n nfin=5 m=143      ; 12.6 ohm at ss 100 C, a fifth of the 64 ohm leg
+Npre_n pre_bot rst vss vss nmos_rvt l=20n nfin=5 m=143 asej={5*fin_area} psej={5*fin_perimeter} adej={5*fin_area} pdej={5*fin_perimeter}      ; 12.6 ohm at ss 100 C, a fifth of the 64 ohm leg
 
 * bias reference, four unit stacks diode-connected on vbn
-Nref1 vbn vbn ref_mid vss nmos_lvt l=20n nfin=2 m=4   ; upper device of the unit stack
-Nref2 ref_mid vbn vss vss nmos_lvt l=20n nfin=2 m=4   ; lower device, 12.5 uA a stack from 50 uA
+Nref1 vbn vbn ref_mid vss nmos_lvt l=20n nfin=2 m=4 asej=0 psej=0 adej={2*fin_area} pdej={2*fin_perimeter}   ; upper device of the unit stack
+Nref2 ref_mid vbn vss vss nmos_lvt l=20n nfin=2 m=4 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; lower device, 12.5 uA a stack from 50 uA
 Cw1 ref_mid vss {0.15f*cscale*wire_scale}
 Cw2 rst vss {0.15f*cscale*wire_scale}
 Cw3 pre_top vss {0.15f*cscale*wire_scale}
@@ -37,6 +37,6 @@ Cw4 pre_bot vss {0.15f*cscale*wire_scale}
 * echo from the far end are gone long before the first search decision. Four times the width
 * shortens the dip, but the start-up deck then stopped at power-up with a time step too small (ff).
 .subckt rx_term_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2   ; minimum, rst_n is static
-Np y a vdd vdd pmos_lvt l=20n nfin=2   ; minimum, rst_n is static
+Nn y a vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, rst_n is static
+Np y a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter}   ; minimum, rst_n is static
 .ends

@@ -39,7 +39,7 @@ def run_folder(name):
 
 
 def preamble(title, includes=()):
-    """Title line, corner header, wire scale and cells, then the levels above the cells."""
+    """Title line, corner header, wire scale, junction sizes and cells, then the levels above the cells."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -47,7 +47,8 @@ def preamble(title, includes=()):
     for path in (header, netlist):
         if not Path(path).is_file():
             raise SpiceError(f"missing {path}")
-    lines = [title, f".include {header}", f".param wire_scale={wire_scale(header)}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".param wire_scale={wire_scale(header)}",
+             f".include {ROOT / 'circuits/junction.inc'}", f".include {netlist}"]
     lines += [f".include {ROOT / item}" for item in includes]
     return "\n".join(lines) + "\n"
 
