@@ -26,9 +26,12 @@ HALF = {"de": 0.0, "do": 0.5, "ee": 0.0, "eo": 0.5}
 # The first decision a cycle after power-up read the same offsets and codes as two cycles (seeds 1
 # to 3 at tt), so one cycle of start serves.
 START = 1
-BEFORE = (24e-3, 7)      # first step and decisions, window +-48 mV, code 32
+# The window before trim reaches twice the trim range, so that an offset beyond the trim is
+# measured and printed rather than lost at the window's edge.
+BEFORE = (48e-3, 8)      # first step and decisions, window +-96 mV, code 32
 TRIM_STEPS = 6
 AFTER = (4e-3, 5)        # window +-8 mV at the trimmed code, resolved to 0.25 mV
+TRIM_RANGE = 48e-3
 GAP = 0
 
 # Against 1 ps, a 2 ps step moved the offset before trim by under 0.01 mV and the residual after
@@ -40,10 +43,12 @@ ACC_FARADS = 1e-12
 UPDATE_DELAY = 55e-12
 UPDATE_WIDTH = 20e-12
 
-INPUT_DEVICES = {"sampler": ("Ninp", "Ninn"), "ctle_stage": ("Nip", "Nin")}
+# The trim DAC's auxiliary pair and the sampler's latch add to the offset that the trim must cover.
+INPUT_DEVICES = {"sampler": ("Ninp", "Ninn", "Nra", "Nrb", "Npra", "Nprb"), "ctle_stage": ("Nip", "Nin"),
+                 "trim_dac": ("Nan", "Nap")}
 
 
-# deck-level copies of the cells, one for each instance, with delvtrand on the input pair
+# deck-level copies of the cells, one for each instance, with delvtrand on the drawn devices
 
 def subckt_text(text, name):
     match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -54,6 +59,8 @@ def subckt_text(text, name):
 
 def with_mismatch(text, cell, copy, shifts):
     """The cell renamed to copy, each input device given its delvtrand (volts)."""
+    if len(shifts) != len(INPUT_DEVICES[cell]):
+        raise spice.SpiceError(f"{len(shifts)} shifts for the {len(INPUT_DEVICES[cell])} devices of {cell}")
     text = re.sub(rf"^\.subckt\s+{cell}\b", f".subckt {copy}", text, count=1, flags=re.IGNORECASE | re.MULTILINE)
     for device, shift in zip(INPUT_DEVICES[cell], shifts):
         pattern = rf"^({device}\s[^\n$;]*?)(\s*[$;].*)?$"
@@ -65,16 +72,30 @@ def with_mismatch(text, cell, copy, shifts):
 
 
 def mismatch(seed):
-    """Threshold shifts in volts: two for each CTLE stage and two for each sampler."""
-    draw = np.random.default_rng(seed).normal(0.0, SIGMA, size=(2 + len(STREAMS), 2))
-    return {"stage1": draw[0], "stage2": draw[1], **{stream: draw[2 + k] for k, stream in enumerate(STREAMS)}}
+    """Threshold shifts in volts: two for each CTLE stage, six for each sampler (input pair, then
+    latch) and two for each trim DAC.
+
+    The input pairs take the first draws of the seed, so they keep the values that they had before
+    the latch and the auxiliary pair were drawn.
+    """
+    rng = np.random.default_rng(seed)
+    pairs = rng.normal(0.0, SIGMA, size=(2 + len(STREAMS), 2))
+    latches = rng.normal(0.0, SIGMA, size=(len(STREAMS), 4))
+    auxiliary = rng.normal(0.0, SIGMA, size=(len(STREAMS), 2))
+    shifts = {"stage1": pairs[0], "stage2": pairs[1]}
+    for k, stream in enumerate(STREAMS):
+        shifts[stream] = np.concatenate([pairs[2 + k], latches[k]])
+        shifts[f"trim_{stream}"] = auxiliary[k]
+    return shifts
 
 
 def cells_for_seed(netlist, ctle, shifts):
     stage = subckt_text(netlist, "ctle_stage")
     sampler = subckt_text(netlist, "sampler")
     lines = [with_mismatch(stage, "ctle_stage", f"ctle_stage_{name}", shifts[name]) for name in ("stage1", "stage2")]
+    trim = subckt_text(netlist, "trim_dac")
     lines += [with_mismatch(sampler, "sampler", f"sampler_{stream}", shifts[stream]) for stream in STREAMS]
+    lines += [with_mismatch(trim, "trim_dac", f"trim_dac_{stream}", shifts[f"trim_{stream}"]) for stream in STREAMS]
     ctle_copy = re.sub(r"^\.subckt\s+ctle\s", ".subckt ctle_seed ", ctle, count=1, flags=re.MULTILINE)
     for name in ("stage1", "stage2"):
         ctle_copy, count = re.subn(rf"^(Xstage{name[-1]}\s.*\s)ctle_stage\s*$", rf"\1ctle_stage_{name}",
@@ -144,7 +165,7 @@ def stream_search(stream, plan):
         f"Binp_{s} inp_{s} samp_p V=v(acc_{s})/2",
         f"Binn_{s} inn_{s} samp_n V=-v(acc_{s})/2",
         f"Xs_{s} inp_{s} inn_{s} {CLOCKS[s]} outp_{s} outn_{s} xp_{s} xn_{s} vdd 0 sampler_{s}",
-        f"Xt_{s} t0_{s} t1_{s} t2_{s} t3_{s} t4_{s} t5_{s} {CLOCKS[s]} xp_{s} xn_{s} vbn vdd 0 trim_dac",
+        f"Xt_{s} t0_{s} t1_{s} t2_{s} t3_{s} t4_{s} t5_{s} {CLOCKS[s]} xp_{s} xn_{s} vbn vdd 0 trim_dac_{s}",
         f"Cwp_{s} outp_{s} 0 {{0.15f*cscale*wire_scale}}",
         f"Cwn_{s} outn_{s} 0 {{0.15f*cscale*wire_scale}}",
     ])
@@ -234,7 +255,9 @@ def run_seed(folder, header, cells, ctle, seed, phase, vcm):
         after = float(np.interp(plan["after"][-1] + settle, time, columns[f"v(acc_{s})"]))
         code = float(np.interp(plan["trim"][-1] + settle, time, columns[f"v(code_{s})"]))
         check_window(before, BEFORE, f"seed {seed} {s}: offset before trim")
-        check_window(after, AFTER, f"seed {seed} {s}: offset after trim")
+        beyond = " beyond the trim range" if abs(before) > TRIM_RANGE else ""
+        check_window(after, AFTER, f"seed {seed} {s}: offset after trim (code {code:.0f}, offset before trim "
+                                   f"{before * 1e3:.2f} mV{beyond})")
         if abs(code - round(code)) > 0.1 or not 0 <= round(code) <= 63:
             raise spice.SpiceError(f"seed {seed} {s}: trim search ended at code {code:.3f}")
         results[s] = (before, int(round(code)), after)
@@ -281,6 +304,9 @@ def main():
         results = run_seed(folder, header, cells, ctle, seed, phase, vcm)
         for stream, (before, code, after) in results.items():
             print(f"# seed {seed} {stream}: before {before * 1e3:7.2f} mV, code {code:2d}, after {after * 1e3:6.2f} mV")
+            if abs(before) > TRIM_RANGE:
+                print(f"# seed {seed} {stream}: offset before trim lies beyond the +-{TRIM_RANGE * 1e3:.0f} mV "
+                      f"trim range, so calibration would raise its flag")
             befores.append(before)
             afters.append(after)
             codes.append(code)
@@ -296,6 +322,7 @@ def main():
     print(f"before_trim_mv = {max(abs(value) for value in befores) * 1e3:.2f}")
     print(f"after_trim_mv = {max(abs(value) for value in afters) * 1e3:.2f}")
     print(f"trim_direction_errors = {wrong}")
+    print(f"beyond_trim_range = {sum(1 for value in befores if abs(value) > TRIM_RANGE)}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 
