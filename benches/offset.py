@@ -30,7 +30,9 @@ START = 1
 # measured and printed rather than lost at the window's edge.
 BEFORE = (48e-3, 8)      # first step and decisions, window +-96 mV, code 32
 TRIM_STEPS = 6
-AFTER = (4e-3, 5)        # window +-8 mV at the trimmed code, resolved to 0.25 mV
+# A sampler beyond the trim range keeps up to the trim range's shortfall after trim (about 8 mV
+# at ss for the worst seed), so the window after trim reaches the 12 mV row and past it.
+AFTER = (8e-3, 6)        # window +-16 mV at the trimmed code, resolved to 0.25 mV
 TRIM_RANGE = 48e-3
 GAP = 0
 

@@ -15,8 +15,11 @@ Nprb rb ra vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} psej={3*fin_perimete
 * precharge
 Npqa ra clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ restores ra in under 20 ps at ss
 Npqb rb clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ matches Npqa
-Npxp xp clk vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ smallest: its drain adds to the integrating cap
-Npxn xn clk vdd vdd pmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter} adej={fin_area} pdej={fin_perimeter} $ matches Npxp
+* xp and xn must reach vdd within the half cycle at ss. With one fin they ended about 40 mV low
+* and 9 mV apart by the previous decision, which read as 2.8 mV of decision memory. Three fins
+* left none but pushed one trim step at ff to 1.84 mV, so two it is.
+Npxp xp clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ 0.016 mV of memory at code 32, 0.16 mV at code 60 (ss)
+Npxn xn clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ matches Npxp
 
 * buffers
 * ra and rb drive only these inverters. A latch gate on ra loads it differently in each latch
@@ -35,7 +38,10 @@ Nkn outn outp vss vss nmos_lvt l=20n nfin=1 asej={fin_area} psej={fin_perimeter}
 Npkn outn outp vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} psej={3*fin_perimeter} adej={3*fin_area} pdej={3*fin_perimeter} $ matches Npkp
 
 * wire loads
-Cw1 tail vss {1f*cscale*wire_scale} $ wire and the diffusion of 32 fins, which the models leave out; ngspice stops at ff with less
+* The tail's diffusion comes from the junctions now. The 1 fF stays because the trim DAC's
+* auxiliary tail carries the same, and the trim gain rests on the two tails matching: 0.15 fF
+* here alone moved the threshold at code 60 from 42.9 to 37.6 mV at ss.
+Cw1 tail vss {1f*cscale*wire_scale}
 Cw2 xp vss {0.15f*cscale*wire_scale}
 Cw3 xn vss {0.15f*cscale*wire_scale}
 Cw4 ra vss {0.15f*cscale*wire_scale}
