@@ -11,12 +11,29 @@ from flexreach import flow, spice  # noqa: E402
 SCRIPT = spice.ROOT / "flow" / "flow.sh"
 
 
-def main():
-    work = spice.run_folder("flow")
-    result = subprocess.run([str(SCRIPT), str(work)], capture_output=True, text=True)
+def run_script(folder, *stage):
+    work = spice.run_folder(folder)
+    result = subprocess.run([str(SCRIPT), str(work), *stage], capture_output=True, text=True)
     if result.returncode:
         raise RuntimeError(f"flow script failed: {result.stderr.strip()[-2000:]}")
-    figures = flow.read_run(work)
+    return work
+
+
+def synth():
+    """The interpolator lines against their bound in the synthesised logic, slow corner."""
+    slack = flow.read_synth_run(run_script("flow_synth", "synth"))
+    print("# synthesised logic at the slow corner, ideal clocks and no wires, 5 % derate")
+    print(f"pi_setup_synth_ns = {slack:.4f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+def main():
+    if sys.argv[1:] == ["synth"]:
+        synth()
+        return
+    if sys.argv[1:]:
+        raise RuntimeError(f"usage: flow.py [synth], not {' '.join(sys.argv[1:])}")
+    figures = flow.read_run(run_script("flow"))
 
     print(f"# routed logic: {figures['cells']} cells, {figures['area_um2']:.1f} um2")
     for corner in flow.CORNERS:

@@ -32,6 +32,30 @@ def corner_slack(text, corner):
     return found
 
 
+def synth_line_slack(text, lines=36):
+    """Worst setup slack in ns of the interpolator lines in the synthesised logic's timing log."""
+    if "corner slow" not in text.splitlines():
+        raise FlowReportError("synthesis timing log names no corner slow")
+    paths = re.findall(r"^pi_paths (\d+)$", text, re.MULTILINE)
+    if paths != [str(lines)]:
+        raise FlowReportError(f"synthesis timing log times {paths or 'no'} paths to the {lines} interpolator lines")
+    found = [line for line in text.splitlines() if line.startswith("pi_setup_ps")]
+    if len(found) != 1:
+        raise FlowReportError(f"synthesis timing log prints {len(found)} slack lines for the interpolator lines")
+    match = re.fullmatch(r"pi_setup_ps (-?\d+(?:\.\d+)?)", found[0].strip())
+    if not match:
+        raise FlowReportError(f"unread slack line: {found[0]!r}")
+    return float(match[1]) / 1000
+
+
+def read_synth_run(work):
+    """Slack of the interpolator lines from one run of flow.sh that stopped after synthesis."""
+    try:
+        return synth_line_slack((Path(work) / "timing_synth.log").read_text())
+    except OSError as error:
+        raise FlowReportError(f"missing synthesis timing log: {error}") from error
+
+
 def gated_lines(text, lines=36):
     """Interpolator lines whose path from their flop passes a gate of more than one input."""
     found = dict(re.findall(r"^(pi_lines|pi_lines_gated) (\d+)$", text, re.MULTILINE))

@@ -98,3 +98,32 @@ def test_gated_lines_counted():
 def test_lines_not_counted_fail(text):
     with pytest.raises(flow.FlowReportError):
         flow.gated_lines(text)
+
+
+# interpolator lines after synthesis
+
+SYNTH = "corner slow\npi_paths 36\npi_setup_ps 372.19\n"
+
+
+def test_synth_line_slack_in_ns():
+    assert flow.synth_line_slack(SYNTH) == pytest.approx(0.37219, abs=1e-9)
+    assert flow.synth_line_slack(SYNTH.replace("372.19", "-76.36")) == pytest.approx(-0.07636, abs=1e-9)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SYNTH.replace("corner slow\n", ""),
+    SYNTH.replace("pi_paths 36", "pi_paths 35"),
+    SYNTH.replace("pi_paths 36\n", ""),
+    SYNTH.replace("pi_setup_ps 372.19\n", ""),
+    SYNTH.replace("372.19", "n/a"),
+    SYNTH + "pi_setup_ps 12.00\n",
+])
+def test_synth_log_garbled_or_missing_fails(text):
+    with pytest.raises(flow.FlowReportError):
+        flow.synth_line_slack(text)
+
+
+def test_synth_run_without_log_fails(tmp_path):
+    with pytest.raises(flow.FlowReportError):
+        flow.read_synth_run(tmp_path)
