@@ -110,8 +110,8 @@ def model_bench():
     else:
         print("# lock_us not printed: a run above has no error-free stretch of 100,000 bits")
     assumed = dict(re.findall(r"^(noise_mv|jitter_ui) (\S+)$", training.params.read_text(), flags=re.MULTILINE))
-    print(f"# the model assumes {assumed['noise_mv']} mV rms of sampler noise and {assumed['jitter_ui']} UI rms of "
-          "random jitter; error counts are estimates at those figures")
+    print(f"# the model takes the characterised {assumed['noise_mv']} mV rms of sampler noise and assumes "
+          f"{assumed['jitter_ui']} UI rms of random jitter; error counts are estimates at those figures")
 
     jitter_tolerance(training, float(assumed["noise_mv"]))
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
@@ -262,6 +262,17 @@ def lane_bench():
     print(f"code_e = {setting['code_e']}")
     print(f"model_cpu_seconds = {spice.cpu_seconds():.1f}")
 
+    # worst-case eye of the fitted pulse
+    text = training.params.read_text()
+    worst = measure.worst_eye(*characterise.pulse_table(text, channel, setting["boost"]), UI,
+                              parameters.TAIL_FLOOR, parameters.QUIET)
+    print(f"# model pulse fitted on {parameters.fit_source(channel)}; the model and schematic eyes below are "
+          f"taken on the lane's PRBS7 from t = 0 after {SETTLE_BITS} bits of settling, bits the fit never saw")
+    print(f"# worst-case eye of the schematic's fitted pulse, {channel} trace at boost {setting['boost']}: cursor "
+          f"{worst['cursor'] * 1e3:.2f} mV at {worst['phase'] * 1e12:.1f} ps after the far-end bit "
+          f"({(worst['phase'] - worst['peak']) * 1e12:+.1f} ps from the peak), ISI {worst['isi'] * 1e3:.2f} mV "
+          f"over the precursors and {worst['reach_ui']} UI of tail")
+
     # the lane
     count = SETTLE_BITS + 8 * COMPARE_WORDS + TAIL_BITS
     first, bits = characterise.prbs_from_zero(count, START, UI)
@@ -293,7 +304,6 @@ def lane_bench():
     width_error = abs(model_eye["width"] - eye["width"]) / eye["width"] * 100
 
     # sampling margins of both at the data samplers' decision instants
-    text = training.params.read_text()
     instants = [characterise.decision_table(text, stream)[setting["code_d"]] for stream in ("de", "do")]
 
     print(f"errors = {result['errors']}")
@@ -302,6 +312,8 @@ def lane_bench():
     print(f"edges_checked = {checked['edges_checked']}")
     print(f"eye_height_mv = {eye['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {eye['width']:.4f}")
+    print(f"eye_height_worst_mv = {worst['height'] * 1e3:.2f}")
+    print(f"eye_worst_phase_ps = {worst['phase'] * 1e12:.1f}")
     print(f"model_eye_height_mv = {model_eye['height'] * 1e3:.2f}")
     print(f"model_eye_width_ui = {model_eye['width']:.4f}")
     print(f"eye_height_error_pct = {height_error:.2f}")

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import cal_feedthrough  # noqa: E402
 from flexreach import characterise, front_end, lane, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
+from flexreach import sampler_noise  # noqa: E402
 
 UI = lane.UI
 PERIOD = lane.PERIOD
@@ -25,16 +26,24 @@ STREAMS = lane.STREAMS
 PAIRS = (("long", 6), ("short", 0))
 EXTRA_PAIRS = (("long", 0), ("short", 6))
 
-# bits after START, which the far end follows from t = 0 with the bits before it
-BITS = {"long": 32, "short": 32}
+# The far end sends a PRBS9 stretch from t = 0 rather than the lane's PRBS7, so that the lane's
+# eye is compared on bits the fit never saw. The seed puts the 9-bit run of ones 89 UI after START.
+# BITS after START give each trace FIT_BITS cursors in the fitted record with two to spare, and
+# the record then spans over twice SPAN.
+FIT_SEED = 0x52
+BITS = {"long": 125, "short": 119}
+FIT_BITS = 128
 # the fit starts once the supplies and bias have settled from power-up
 SETTLE = 0.5e-9
 
-# pulse grid: 2 ps from 3 UI before the cursor to 9 UI after it, then a sparse tail to 40 UI
+# pulse grid: 2 ps from 3 UI before the cursor to 9 UI after it, then a knot every UI to 40 UI
 GRID = 2e-12
 BEFORE_CURSOR = 3 * UI
 FINE = 12 * UI
 SPAN = 40 * UI
+# the tail counts as pinned once it stays under this over the last QUIET UI before SPAN
+TAIL_FLOOR = 0.5e-3
+QUIET = 2
 LATEST_CURSOR = 3e-9
 # a few percent, of the pulse peak in height and of a UI in width
 EYE_TOLERANCE = 0.05
@@ -57,7 +66,6 @@ CAL_BITS = 32
 # the pads count as carrying data once their difference passes this
 PAD_SWING = 0.05
 
-NOISE = 1e-3
 JITTER_UI = 0.01
 
 
@@ -93,9 +101,15 @@ def fit_front_end(first, bits, time, volts):
     grid = np.arange(SETTLE, time[-1], GRID)
     wave = np.interp(grid, time, volts)
     delay, sign = characterise.cursor(grid, wave, first, bits, START, UI, LATEST_CURSOR)
+    cursors = START + UI * (first + np.arange(len(bits))) + delay
+    fitted_bits = int(np.count_nonzero((cursors >= grid[0]) & (cursors <= grid[-1])))
+    if fitted_bits < FIT_BITS or grid[-1] - grid[0] < 2 * SPAN:
+        raise ValueError(f"{fitted_bits} bit cursors in {(grid[-1] - grid[0]) / UI:.1f} UI of record, "
+                         f"{FIT_BITS} and twice the {SPAN / UI:.0f} UI span needed")
     t0 = GRID * np.floor((delay - BEFORE_CURSOR) / GRID)
-    nodes = characterise.knots(t0, GRID, int(round(FINE / GRID)), SPAN)
+    nodes = characterise.knots(t0, GRID, int(round(FINE / GRID)), SPAN, widest=int(UI // GRID))
     fit = characterise.fit_pulse(grid, wave, first, bits, START, UI, nodes)
+    tail = float(np.abs(fit["values"][nodes >= nodes[-1] - QUIET * UI]).max())
 
     # eye over the slots from the first bit's arrival on, the right way up for an inverting front end
     begin = max(grid[0], START + (first + 1) * UI + delay)
@@ -104,11 +118,24 @@ def fit_front_end(first, bits, time, volts):
     fitted = characterise.window_eye(grid, sign * fit["fitted"], bits, UI, window)
     t0, values = characterise.on_grid(nodes, fit["values"], GRID)
     return {"t0": t0, "values": values, "dc": fit["dc"], "residual": fit["residual"], "delay": delay,
-            "sign": sign, "simulated": simulated, "fitted": fitted, "slots": window[2]}
+            "sign": sign, "simulated": simulated, "fitted": fitted, "slots": window[2], "tail": tail,
+            "bits": fitted_bits, "record": grid[-1] - grid[0]}
+
+
+def fit_bits(channel):
+    """First bit index and the PRBS9 bits that the far end sends from t = 0 in the front-end run."""
+    first = -int(np.floor(START / UI))
+    return first, prbs.prbs9(BITS[channel] - first, FIT_SEED)
+
+
+def fit_source(channel):
+    first, bits = fit_bits(channel)
+    return (f"PRBS9 from state 0x{FIT_SEED:03x}, {len(bits)} bits from t = 0, at least {FIT_BITS} of them "
+            f"with their cursor in the record fitted from {SETTLE * 1e9:g} ns on")
 
 
 def pulse_response(channel, boost, vcm):
-    first, bits = characterise.prbs_from_zero(BITS[channel], START, UI)
+    first, bits = fit_bits(channel)
     stop = START + BITS[channel] * UI
     folder = spice.run_folder(f"front_{channel}_{boost}")
     spice.run(front_end_deck(channel, boost, first, bits, vcm), folder, "front")
@@ -285,6 +312,11 @@ def write_parameters(pairs):
         print(f"pulse_peak_{name}_mv = {peak * 1e3:.3f}")
         print(f"dc_{name}_mv = {result['dc'] * 1e3:.3f}")
         print(f"fit_residual_{name}_mv = {result['residual'] * 1e3:.3f}")
+        print(f"# {channel} trace, boost {boost}: fitted on {result['bits']} bits of {fit_source(channel)}, "
+              f"{result['record'] / UI:.1f} UI of record")
+        print(f"pulse_tail_{name}_mv = {result['tail'] * 1e3:.3f}")
+        if result["tail"] >= TAIL_FLOOR:
+            print(f"# {channel} trace, boost {boost}: the tail is not pinned within {SPAN / UI:.0f} UI")
         height, width = characterise.compare_eyes(simulated, fitted, peak, EYE_TOLERANCE)
         print(f"fit_eye_height_error_{name}_pct = {height * 100:.2f}")
         if width is None:
@@ -310,6 +342,14 @@ def write_parameters(pairs):
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
 
+    # sampler noise, around the threshold just found
+    noise = sampler_noise.characterise(spice.run_folder("noise"), threshold=offset)
+    lap("noise")
+    print(f"# sampler noise (schematic, input-referred): {noise['decisions']} decisions at each of "
+          f"{sampler_noise.LEVELS} levels {noise['spacing'] * 1e3:g} mV apart, fitted threshold "
+          f"{noise['threshold'] * 1e3:+.2f} mV, standard error of sigma {noise['error'] * 1e3:.2f} mV")
+    print(f"sampler_noise_mv = {noise['sigma'] * 1e3:.3f}")
+
     # calibration residue
     residual, cal_dc, span = cal_residual()
     lap("cal")
@@ -320,12 +360,15 @@ def write_parameters(pairs):
     text = characterise.params_text(
         title(corner, pairs), corner, pulses, decisions,
         {stream: offset for stream in STREAMS}, {stream: step for stream in STREAMS}, residual, cal_dc,
-        NOISE, JITTER_UI,
-        notes=["pulse, dc: least-squares fit of a front-end PRBS7 run from t = 0, loaded by the four clocked samplers",
+        noise["sigma"], JITTER_UI,
+        notes=[f"pulse, dc: least-squares fit of a front-end run of {fit_source(pairs[0][0])}, "
+               "loaded by the four clocked samplers",
                "decision: interpolator and clock buffer every fourth code (ck for de, ckb for do), straight "
                "lines between, plus the sampler's own decision offset; ee and eo take de and do's instants",
                "offset, trim_step: one sampler at codes 0, 32 and 63, the same for all four (no mismatch)",
-               "noise_mv, jitter_ui: the model's stated assumptions, not characterised"])
+               "noise_mv: one sampler at code 32 with seeded thermal-noise currents on its integrating "
+               "devices, a Gaussian cumulative fitted to its decisions at five levels; jitter_ui: the model's "
+               "stated assumption, not characterised"])
     path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run") / "model.params"
     path.write_text(text)
     print(f"# wrote {path}")

@@ -40,21 +40,25 @@ def slots(first, bits, start, ui):
 
 # pulse response
 
-def knots(t0, dt, fine, span, growth=1.15):
+def knots(t0, dt, fine, span, growth=1.15, widest=None):
     """Knot times of the pulse: `fine` points dt apart from t0, then a tail whose spacing grows.
 
     Each tail knot lies `growth` times as far from t0 as the one before, rounded to the dt grid,
-    up to t0 + span. The response is fitted as a straight line between knots, pinned to 0 at the
-    first and last, so it reads exactly on the dt grid of the parameter file and is 0 outside.
-    A few tail knots, rather than one every UI, keep the slow tail apart from the DC term in a
-    short run.
+    and at most `widest` steps of dt after it, up to t0 + span. The response is fitted as a
+    straight line between knots, pinned to 0 at the first and last, so it reads exactly on the dt
+    grid of the parameter file and is 0 outside. A short run needs the few growing tail knots to
+    keep the slow tail apart from the DC term, and a record over twice the span can take one
+    every UI.
     """
-    if dt <= 0 or fine < 2 or growth <= 1 or span <= (fine - 1) * dt:
+    if dt <= 0 or fine < 2 or growth <= 1 or span <= (fine - 1) * dt or (widest is not None and widest < 1):
         raise ValueError("bad knot layout")
     steps = list(range(fine))
     last = round(span / dt)
     while steps[-1] < last:
-        steps.append(min(max(round(steps[-1] * growth), steps[-1] + 1), last))
+        spread = max(round(steps[-1] * growth), steps[-1] + 1)
+        if widest is not None:
+            spread = min(spread, steps[-1] + widest)
+        steps.append(min(spread, last))
     return t0 + dt * np.array(steps, float)
 
 
@@ -78,8 +82,9 @@ def design(times, slot_times, signs, nodes):
 def fit_pulse(times, volts, first, bits, start, ui, nodes):
     """Pulse response at the knots and DC term that best explain the waveform, by least squares.
 
-    Returns the knot values (the first and last are 0), the DC term, the fitted waveform and the
-    rms residual, all in volts.
+    Each bit enters as a symbol of +1 or -1, so the pulse is the response to one symbol, half the
+    difference that one bit's 1 and 0 make. Returns the knot values (the first and last are 0),
+    the DC term, the fitted waveform and the rms residual, all in volts.
     """
     times = np.asarray(times, float)
     volts = np.asarray(volts, float)
@@ -327,3 +332,18 @@ def decision_table(text, stream):
     if values.shape != (CODES,) or not np.all(np.isfinite(values)):
         raise ValueError(f"decision {stream} needs 64 finite instants")
     return values
+
+
+def pulse_table(text, channel, boost):
+    """Times (s, from the far-end bit's start) and values (V) of one pulse line of a parameter file."""
+    lines = [line.split() for line in text.splitlines() if line.startswith(f"pulse {channel} {boost} ")]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} pulse lines for the {channel} trace at boost {boost}, one expected")
+    words = lines[0]
+    if len(words) < 6 or int(words[5]) != len(words) - 6:
+        raise ValueError(f"the pulse line for the {channel} trace at boost {boost} does not hold its count of points")
+    t0, dt = float(words[3]) * 1e-12, float(words[4]) * 1e-12
+    values = np.array([float(value) for value in words[6:]])
+    if not (math.isfinite(t0) and math.isfinite(dt) and dt > 0 and values.size >= 2 and np.all(np.isfinite(values))):
+        raise ValueError(f"the pulse line for the {channel} trace at boost {boost} is not a finite pulse")
+    return t0 + dt * np.arange(values.size), values

@@ -185,6 +185,59 @@ def eye(times, volts, ui, pattern, start):
             "latency": float(latency)}
 
 
+def worst_eye(times, pulse, ui, floor=0.5e-3, quiet=2):
+    """Peak-distortion eye of a pulse response: height in volts ppd at the best phase.
+
+    The pulse is the response to one symbol of +-1, as the model's fit carries it, so a 1 after
+    its worst history sits at h0 - sum|hk| and the eye is twice that. A front end that inverts is
+    turned the right way up first. At every grid point taken as the cursor the UI-spaced samples
+    before it all count, and those after it count up to the last whose magnitude reaches `floor`.
+    The pulse must stay under `floor` over its last `quiet` UI, so that a tail which the record
+    does not pin fails rather than being cut short.
+    """
+    times, pulse = _waveform(times, pulse, "pulse")
+    if pulse.ndim != 1:
+        raise ValueError("pulse must be one waveform")
+    ui = _scalar(ui, "ui", positive=True)
+    floor = _scalar(floor, "floor", positive=True)
+    quiet = _scalar(quiet, "quiet", positive=True)
+    if np.diff(times).max() > ui / 8:
+        raise ValueError("the pulse grid is coarser than an eighth of a UI")
+    if times[-1] - times[0] < (quiet + 2) * ui:
+        raise ValueError(f"the pulse spans {(times[-1] - times[0]) / ui:.2f} UI, too short to judge")
+
+    # upright, and pinned at the end
+    upright = pulse * math.copysign(1.0, pulse[np.argmax(np.abs(pulse))])
+    late = np.abs(upright[times >= times[-1] - quiet * ui])
+    if late.max() >= floor:
+        raise ValueError(f"the pulse still reaches {late.max() * 1e3:.3f} mV in its last {quiet:g} UI: "
+                         "its tail is not pinned")
+
+    # UI-spaced samples of every candidate cursor
+    candidates = np.nonzero(upright > 0)[0]
+    if candidates.size == 0:
+        raise ValueError("the pulse has no positive cursor")
+    before = int(math.ceil((times[-1] - times[0]) / ui)) + 1
+    lags = np.arange(-before, before + 1)
+    moments = times[candidates][:, None] + lags[None, :] * ui
+    inside = (moments >= times[0]) & (moments <= times[-1])
+    samples = np.where(inside, np.interp(moments, times, upright), 0.0)
+
+    # tail up to its last sample at or above the floor
+    after = lags[None, :] > 0
+    loud = after & (np.abs(samples) >= floor)
+    reach = np.where(loud.any(axis=1), np.max(np.where(loud, lags[None, :], 0), axis=1), 0)
+    counted = (lags[None, :] < 0) | (after & (lags[None, :] <= reach[:, None]))
+    cursor = samples[:, before]
+    isi = np.sum(np.abs(samples) * counted, axis=1)
+    heights = 2 * (cursor - isi)
+
+    best = int(np.argmax(heights))
+    return {"height": float(heights[best]), "phase": float(times[candidates[best]]),
+            "cursor": float(cursor[best]), "isi": float(isi[best]), "reach_ui": int(reach[best]),
+            "peak": float(times[np.argmax(upright)])}
+
+
 # energy
 
 def energy_per_bit(times, supply_current, vdd, bits):

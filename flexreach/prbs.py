@@ -23,6 +23,22 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def prbs9(count, seed=0x1FF):
+    """Bits of x^9 + x^5 + 1, so that r[n] = r[n-5] ^ r[n-9], the seed held as in prbs7."""
+    if isinstance(count, bool) or not isinstance(count, numbers.Integral) or count < 0:
+        raise ValueError(f"count must be a non-negative integer, not {count!r}")
+    if isinstance(seed, bool) or not isinstance(seed, numbers.Integral) or not 0 < seed < 512:
+        raise ValueError(f"seed must be in 1..511, not {seed!r}")
+
+    state = seed
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | bit) & 0x1FF
+        bits.append(bit)
+    return bits
+
+
 def pwl_points(bits, ui, edge, high, low, start):
     """Corner points (seconds, volts) of an NRZ waveform whose edges are centred on the bit boundaries.
 

@@ -37,6 +37,11 @@ TARGETS = {"eye_height": 80.0, "eye_width": 0.5, "offset_after_trim": 3.0}
 UNITS = {"eye_height": "mVppd", "eye_width": "UI", "offset_after_trim": "mV"}
 WORST = {"eye_height": min, "eye_width": min, "offset_after_trim": max}
 DUTY_ERROR = 0.01
+# sampler_noise_mv and the standard error of its fit, from the ss run of the parameters bench
+# (signoff sim signoff/flex_reach.toml parameters --corner ss: one sampler at code 32, 90
+# decisions, schematic)
+SAMPLER_NOISE_MV = 3.08
+SAMPLER_NOISE_ERROR_MV = 0.56
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Published points of the table on the slide "CDR Frequency Response (cont'd)" of "Digital Clock
@@ -172,18 +177,23 @@ def ppm_to_codes(ppm):
 
 # sampling margin
 
-def sampling_margin(eye_width, eye_height, offset, duty_error, dither, jitter_rms, jitter_multiple):
+def sampling_margin(eye_width, eye_height, offset, duty_error, dither, jitter_rms, jitter_multiple,
+                    noise_rms=0.0, noise_multiple=None):
     """Terms of the half-eye timing sum in UI, signed, and their total.
 
-    The eye is taken as a diamond, so an offset narrows each side by offset * width / height. The
+    The eye is taken as a diamond, so an offset narrows each side by offset * width / height, and
+    sampler noise (mV rms) by noise_multiple times that much, at jitter_multiple unless given. The
     duty error is a fraction of the half-rate clock period (2 UI), and moves the falling-edge
     samplers by that much.
     """
+    if noise_multiple is None:
+        noise_multiple = jitter_multiple
     if eye_height <= 0 or eye_width <= 0:
         raise ValueError(f"the eye is closed ({eye_height:g} mVppd, {eye_width:g} UI), so it has no slope to budget")
     terms = [
         ("half the eye width", eye_width / 2),
         ("residual offset through the eye's slope", -abs(offset) * eye_width / eye_height),
+        ("sampler noise through the eye's slope", -noise_multiple * abs(noise_rms) * eye_width / eye_height),
         ("duty-cycle error", -abs(duty_error) * 2),
         ("dither", -abs(dither)),
         ("random jitter", -jitter_multiple * jitter_rms),
@@ -379,16 +389,19 @@ def print_margin(path, named):
     # accumulator's phase as well
     dither = (dither_codes(tracking_step) + 0.5) / CODES_PER_UI
     multiple = stats.norm.isf(BER)
-    terms, total = sampling_margin(width, height, offset, DUTY_ERROR, dither, SIGMA_J, multiple)
+    terms, total = sampling_margin(width, height, offset, DUTY_ERROR, dither, SIGMA_J, multiple, SAMPLER_NOISE_MV)
 
     print("Sampling margin at ss, one side of the eye (model arithmetic)")
     print(f"  eye height {height:g} mVppd: {height_source}")
     print(f"  eye width {width:g} UI: {width_source}")
     print(f"  residual offset {offset:g} mV: {offset_source}")
+    print(f"  sampler noise {SAMPLER_NOISE_MV:g} mV rms (standard error {SAMPLER_NOISE_ERROR_MV:g} mV): parameters "
+          "bench at ss, schematic, input-referred")
     print(f"  duty 50 +-{DUTY_ERROR * 100:g} %: design target (no sign-off row measures the clock duty cycle)")
     notes = [
         f"{width:g} UI / 2",
         f"{offset:g} mV x {width:g} UI / {height:g} mV",
+        f"{multiple:.2f} x {SAMPLER_NOISE_MV:g} mV x {width:g} UI / {height:g} mV (BER {BER:g})",
         f"{DUTY_ERROR * 100:g} % of 2 UI",
         f"tracking, {dither_codes(tracking_step):g} code + 0.5 code of rounding",
         f"{multiple:.2f} x {SIGMA_J} UI rms (BER {BER:g})",

@@ -92,8 +92,28 @@ def test_gain_sets_are_unstable_as_linear_loops():
 
 def test_margin_sum():
     terms, total = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7)
-    assert [value for _, value in terms] == pytest.approx([0.25, -0.05, -0.02, -0.03125, -0.07])
+    assert [value for _, value in terms] == pytest.approx([0.25, -0.05, 0, -0.02, -0.03125, -0.07])
     assert total == pytest.approx(0.07875)
+
+
+def test_noise_term():
+    # 7 x 2 mV rms through a slope of 80 mV over 0.5 UI
+    terms, total = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, 2)
+    assert dict(terms)["sampler noise through the eye's slope"] == pytest.approx(-0.0875)
+    assert total == pytest.approx(0.07875 - 0.0875)
+    doubled, _ = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, 4)
+    assert dict(doubled)["sampler noise through the eye's slope"] == pytest.approx(-0.175)
+    own, _ = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, 2, noise_multiple=3.5)
+    assert dict(own)["sampler noise through the eye's slope"] == pytest.approx(-0.04375)
+
+
+def test_noise_at_ber_takes_as_much_as_that_offset():
+    multiple = budget.stats.norm.isf(budget.BER)
+    assert multiple == pytest.approx(7.034, abs=1e-3)
+    noisy, _ = budget.sampling_margin(0.5, 80, 0, 0, 0, 0, multiple, 4)
+    offset, _ = budget.sampling_margin(0.5, 80, 4 * multiple, 0, 0, 0, multiple)
+    assert dict(noisy)["sampler noise through the eye's slope"] == pytest.approx(
+        dict(offset)["residual offset through the eye's slope"])
 
 
 def test_margin_sign_of_inputs_does_not_matter():

@@ -98,6 +98,17 @@ def test_knots_sit_on_the_grid_and_end_at_the_span():
     assert nodes[-1] - nodes[0] == pytest.approx(round(20 * UI / DT) * DT)
 
 
+def test_tail_knots_no_wider_than_asked():
+    nodes = characterise.knots(0.0, DT, 100, 40 * UI, widest=39)
+    steps = np.round(np.diff(nodes) / DT)
+    assert steps.max() == 39 and steps[:99].max() == 1
+    assert nodes[-1] == pytest.approx(round(40 * UI / DT) * DT)
+    sparse = characterise.knots(0.0, DT, 100, 40 * UI)
+    assert np.round(np.diff(sparse) / DT).max() > 100
+    with pytest.raises(ValueError):
+        characterise.knots(0.0, DT, 100, 40 * UI, widest=0)
+
+
 # fit check
 
 def test_eye_of_a_clean_pulse_train_is_open():
@@ -245,6 +256,19 @@ def test_decision_table_reads_back_each_stream():
     text = params()
     assert characterise.decision_table(text, "de")[1] == pytest.approx(40e-12 + PERIOD / 64, abs=1e-16)
     assert characterise.decision_table(text, "do")[0] == pytest.approx(40e-12 + UI, abs=1e-16)
+
+
+def test_pulse_table_reads_back_and_fails_on_a_bad_line():
+    text = params()
+    times, values = characterise.pulse_table(text, "long", 6)
+    assert times == pytest.approx(840e-12 + DT * np.arange(5), abs=1e-18)
+    assert values == pytest.approx([0.0, 0.05, 0.09, 0.01, 0.0])
+    with pytest.raises(ValueError):
+        characterise.pulse_table(text, "long", 0)
+    with pytest.raises(ValueError):
+        characterise.pulse_table(text.replace(" 5 0.000000e+00", " 6 0.000000e+00"), "long", 6)
+    with pytest.raises(ValueError):
+        characterise.pulse_table(text.replace("9.000000e-02", "nan"), "long", 6)
 
 
 def test_decision_table_fails_on_a_missing_or_short_line():

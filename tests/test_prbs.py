@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from flexreach import measure
-from flexreach.prbs import prbs7, pwl_points, pwl_source
+from flexreach.prbs import prbs7, prbs9, pwl_points, pwl_source
 
 UI = 78.125e-12
 
@@ -69,6 +69,25 @@ def test_bad_arguments(count, seed):
 
 def test_zero_count():
     assert prbs7(0) == []
+
+
+def test_prbs9_recurrence_period_and_runs():
+    # five zeros from all ones, since r[n-5] and r[n-9] are both one
+    assert prbs9(8) == [0, 0, 0, 0, 0, 1, 1, 1]
+    bits = prbs9(2 * 511)
+    assert all(bits[n] == bits[n - 5] ^ bits[n - 9] for n in range(9, len(bits)))
+    period = bits[:511]
+    assert bits[511:] == period and sum(period) == 256
+    runs = run_lengths(period)
+    assert max(runs[1]) == 9 and max(runs[0]) == 8
+    # a prbs7 stretch is no part of it
+    assert measure.compare_bits(bits[:127], prbs7(127))["errors"] > 30
+
+
+@pytest.mark.parametrize("count, seed", [(-1, 0x1FF), (10, 0), (10, 512), (10, True)])
+def test_prbs9_bad_arguments(count, seed):
+    with pytest.raises(ValueError):
+        prbs9(count, seed)
 
 
 # waveform points
