@@ -35,22 +35,12 @@ INSTANCES = {"Xpi_d": ("pi", "d"), "Xpi_e": ("pi", "e"), "Xclkbuf_d": ("clkbuf",
 FRONT_END = ("Xterm", "Xctle", "Cw_vcm")
 
 
-# control lines behind the output resistance of a logic driver, as in the lane bench
-DRIVER_OHMS = 1000
-
-
-def driven(sources):
-    return re.sub(r"^V(\S+) (\S+) 0 (.+)$", rf"V\1 \2_drive 0 \3\nR\1 \2_drive \2 {DRIVER_OHMS}", sources,
-                  flags=re.MULTILINE)
+driven = front_end.driven
 
 
 # deck-level copies of the cells, one for each instance, every transistor with its own draw
 
-def subckt_text(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise spice.SpiceError(f"no subcircuit {name}")
-    return match.group(0)
+subckt_text = spice.subckt_text
 
 
 def instance_cell(text, instance, cell, copy):

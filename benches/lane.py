@@ -182,16 +182,7 @@ def wake_bench():
 
 # the transistor lane
 
-# Each control line is held through the output resistance of a logic driver. A DC source straight
-# on a net of gates fails ngspice's test on its own branch current once a clock edge cuts the step
-# to femtoseconds, and the ss lane then stopped with timestep too small at some interpolator codes.
-DRIVER_OHMS = 1000
-
-
-def driven(sources):
-    """DC control sources moved behind a logic driver's output resistance."""
-    return re.sub(r"^V(\S+) (\S+) 0 (.+)$", rf"V\1 \2_drive 0 \3\nR\1 \2_drive \2 {DRIVER_OHMS}", sources,
-                  flags=re.MULTILINE)
+driven = front_end.driven
 
 
 def lane_deck(channel, first, bits, setting, table, stop, vcm):

@@ -52,11 +52,7 @@ INPUT_DEVICES = {"sampler": ("Ninp", "Ninn", "Nra", "Nrb", "Npra", "Nprb"), "ctl
 
 # deck-level copies of the cells, one for each instance, with delvtrand on the drawn devices
 
-def subckt_text(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise spice.SpiceError(f"no subcircuit {name}")
-    return match.group(0)
+subckt_text = spice.subckt_text
 
 
 def with_mismatch(text, cell, copy, shifts):

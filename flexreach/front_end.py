@@ -1,5 +1,7 @@
 """Deck pieces of the lane and its characterisation: far end, supplies, clocks, static controls, loads."""
 
+import re
+
 from flexreach import lane, prbs, spice
 
 UI = lane.UI
@@ -116,3 +118,15 @@ def sampler_loads():
     lines += [f"Cw{net} {net} 0 {{2f*cscale*wire_scale}}" for net in ("samp_p", "samp_n", "ckd", "ckdb", "cke", "ckeb")]
     lines += [f"Cw{net} {net} 0 {{1f*cscale*wire_scale}}" for net in ("vcm", "ckdx", "ckex")]
     return lines
+
+
+# Each control line is held through the output resistance of a logic driver. A DC source straight
+# on a net of gates fails ngspice's test on its own branch current once a clock edge cuts the step
+# to femtoseconds, and the ss lane then stopped with timestep too small at some interpolator codes.
+DRIVER_OHMS = 1000
+
+
+def driven(sources):
+    """DC control sources moved behind a logic driver's output resistance."""
+    return re.sub(r"^V(\S+) (\S+) 0 (.+)$", rf"V\1 \2_drive 0 \3\nR\1 \2_drive \2 {DRIVER_OHMS}", sources,
+                  flags=re.MULTILINE)

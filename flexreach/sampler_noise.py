@@ -62,11 +62,7 @@ def check_seed(header):
         raise spice.SpiceError(f"{header} sets no .option seed, so the noise would not repeat")
 
 
-def subckt_text(text, name):
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not match:
-        raise spice.SpiceError(f"no subcircuit {name}")
-    return match.group(0)
+subckt_text = spice.subckt_text
 
 
 def terminals(text, device):

@@ -53,6 +53,14 @@ def preamble(title, includes=()):
     return "\n".join(lines) + "\n"
 
 
+def subckt_text(text, name):
+    """One subcircuit's text, .subckt to .ends, from a netlist."""
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise SpiceError(f"no subcircuit {name}")
+    return match.group(0)
+
+
 def wire_scale(header=None):
     """The corner header's wire_scale when `--at wire_scale=` wrote one, else SIGNOFF_WIRE_SCALE, else 1.
 
