@@ -132,7 +132,8 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if row["name"].startswith("model_eye"):
         return "model against schematic"
-    return {"model": "model (estimate)", "logic": "RTL", "flow": "routed logic"}.get(bench, "schematic")
+    return {"model": "model (estimate)", "logic": "RTL", "flow": "routed logic",
+            "flow_synth": "synthesised logic"}.get(bench, "schematic")
 
 
 def limit(row):

@@ -439,3 +439,150 @@ leakage at 100 C (4 to 7 mV on vcm).
      - minor
      - Every instance of ``rx_term`` takes ``rst_n``, tied high where the lane runs.
      - Every bench of the sign-off run.
+
+Review of the built lane
+------------------------
+
+With every row met, the circuits, benches, logic and model were read again by two reviewers with no
+part in them, one for the analog lane and one for the clock recovery and its model. They worked by
+reading, hand calculation and small model runs. R5-6, R5-8, R5-10, R5-11 and R5-12 are mended with
+the spread-spectrum mode and the closed-loop lane, so they are not yet covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - No device had junction capacitance, because the kit's cards leave ``asej``, ``adej``,
+       ``psej`` and ``pdej`` at zero. A 100-fin device read 1.13 fF of drain capacitance, and the
+       sampler's integrating node lacked about 0.7 fF.
+     - serious
+     - Every device writes its junctions from its own ``nfin`` and the per-fin area and perimeter
+       of ``circuits/junction.inc`` (27 nm by 34 nm of active, 54 nm of edge along the gates). A
+       node shared by two stacked devices is counted once.
+     - ``tests/test_junctions.py`` (a 8 and a 100-fin device at tt gain the per-fin figure times
+       ``nfin`` within 10 %, and every device in ``circuits/`` carries junctions that match its
+       fins), and every bench of the sign-off run.
+   * - R5-2
+     - The model assumed 1 mV rms of sampler noise, while kT/C alone on the integrating nodes is
+       about 2.9 mV rms at 100 C. At 3.8 mV the budget's margin sum on the design targets is zero.
+     - serious
+     - Every characterisation measures the input-referred noise with seeded noise currents on
+       the integrating stage and a fitted Gaussian cumulative, and the model and ``make budget``
+       use it.
+     - ``sampler_noise_mv`` of the ``lane`` and ``model`` benches at every corner,
+       ``tests/test_sampler_noise.py``, ``make budget``.
+   * - R5-3
+     - The lane's PRBS7 reaches seven bits into a 40 UI pulse, and the pulse was fitted from 32
+       bits, so the reported eye missed about 38 mV of intersymbol interference at tt.
+     - serious
+     - The pulse is fitted from a record of more than twice its span, and the lane prints the
+       peak-distortion eye of the transistors' pulse.
+     - Row ``eye_height_worst`` (at least 50 mVppd at ss, ``lane`` bench),
+       ``tests/test_worst_eye.py``.
+   * - R5-4
+     - Nothing drew mismatch in the clock path, which the loop cannot trim. About 1 ps sigma a chain
+       gives 0.04 to 0.055 UI at 3 sigma against 0.02 UI in the budget.
+     - serious
+     - A bench draws 8 mV sigma on every transistor of both interpolators and both clock buffers.
+     - Rows ``clock_even_odd_error`` and ``clock_data_edge_error`` (``clock_mismatch`` bench, 10
+       seeds at tt), ``tests/test_clock_mismatch.py``.
+   * - R5-5
+     - The offset bench drew mismatch only on the CTLE and sampler input pairs, leaving out the trim
+       DAC's auxiliary pair and the latch (about 14 against 18 mV sigma at the sampler).
+     - minor
+     - The offset bench draws on the auxiliary pair and the latch as well.
+     - Rows ``offset_after_trim`` and ``offset_before_trim`` (``offset`` bench),
+       ``tests/test_offset_bench.py``.
+   * - R5-6
+     - The interpolator meets only an ideal quadrature clock at 0.5 V common mode from 50 ohm.
+     - minor
+     - A ``pi`` case with 0.42 V common mode, 0.32 Vpp, ±3° of quadrature error and 200 ohm.
+     - Not yet covered (``R5-6`` in ``signoff/pending``).
+   * - R5-7
+     - The short trace at boost 0, the largest swing into the CTLE, never ran on transistors.
+     - minor
+     - A recorded transistor run of the short trace at ss, with the model's eye on the same bits.
+     - ``make lane CORNER=ss CHANNEL=short``, recorded in the README.
+   * - R5-8
+     - The lock time mostly measures calibration: 0.239 to 0.258 us over 16 far-end phases, and a
+       frequency register far from its final value still reads as locked.
+     - minor
+     - The worst of eight far-end phases, with the frequency register's settling printed beside it.
+     - Not yet covered (``R5-8`` in ``signoff/pending``).
+   * - R5-9
+     - The model was compared with the transistors on the bits its pulse was fitted to.
+     - minor
+     - The pulse is fitted to a pattern that the lane does not send, and the model's eye is
+       compared on the lane's PRBS7, on both traces.
+     - Rows ``model_eye_height_error`` and ``model_eye_width_error`` (``lane`` bench), and the
+       short-trace run of R5-7.
+   * - R5-10
+     - Calibration ends below the flip, so two samplers of four sat a whole step off, the same way.
+     - minor
+     - The search keeps the code nearer the threshold, judged against the nearest code.
+     - Not yet covered (``R5-10`` in ``signoff/pending``).
+   * - R5-11
+     - The time-outs never fire and do not end their states, and nothing reacts to a loss of lock.
+     - minor
+     - Each time-out ends its state, and a loss of lock while tracking returns to acquisition.
+     - Not yet covered (``R5-11`` in ``signoff/pending``).
+   * - R5-12
+     - The jitter tolerance is one seed at 0 ppm.
+     - minor
+     - The worst of three seeds and of ±300 ppm, at the characterised sampler noise.
+     - Not yet covered (``R5-12`` in ``signoff/pending``); the model bench already runs it at the
+       characterised noise.
+
+Review of the plan for the spread-spectrum mode
+-----------------------------------------------
+
+The plan for the spread-spectrum mode, the warm start and the closed-loop lane was read by one
+reviewer with no part in it, working cases by hand and with a word-level model of the loop. Those
+parts are not built yet, so only the budget items of R6-5 that bear on the lane as it stands are
+covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - A bang-bang loop from an empty frequency register pulls in only to about 8/L codes a word,
+       short of the 2.71 codes a word at -5,300 ppm.
+     - serious
+     - Spread-spectrum acquisition starts from -2,500 ppm (+5,243 steps).
+     - Not yet covered (``flex_reach:spec:ssc_lock_time`` in ``signoff/pending``).
+   * - R6-2
+     - A warm load of the code leaves a sign wrong, so the loop runs backwards for up to 91 words.
+     - serious
+     - A warm start loads the accumulator, never the code, and holds the loop while the code walks.
+     - Not yet covered (``R6-2`` in ``signoff/pending``).
+   * - R6-3
+     - A warm state read at an arbitrary time is up to 16 codes off the lane's far-end phase.
+     - serious
+     - The model runs with the lane's far end, read at whole drift periods of one UI.
+     - Not yet covered (``flex_reach:spec:lane_ssc_errors`` in ``signoff/pending``).
+   * - R6-4
+     - A loss of lock read from the error count would restart acquisition on every PRBS31 window.
+     - minor
+     - Recovery is enabled by ``relock`` and triggered by the checker dropping its lock.
+     - Not yet covered (``R6-4`` in ``signoff/pending``).
+   * - R6-5
+     - A 1,500-decision noise deck, 20 mismatch seeds at three corners and a 282-bit spread-spectrum
+       lane would add 125 to 165 CPU minutes, and the margin sum on the design targets goes
+       negative with the noise.
+     - serious
+     - The noise deck stays under 120 CPU seconds, ``clock_mismatch`` runs 10 seeds at tt under 5
+       CPU minutes, and the margin sum is taken on the measured ss eye.
+     - Each bench's printed CPU seconds, CI's printed total, ``make budget``; ``lane_ssc`` is not
+       built yet.

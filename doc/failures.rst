@@ -356,3 +356,94 @@ CI run over its time with the flow (open)
    its first pass and spent 18 to 20 CPU minutes, so neither was kept. A period written in ns
    made a cheaper fault (the flow stopped after 3 minutes), but it gave the row no value (above).
    The case stays in ``signoff/pending``.
+
+Junction areas, noise and mismatch
+----------------------------------
+
+Once every device carried its source and drain junctions (``circuits/junction.inc``), every block
+bench still met its rows at ss and ff on the first run. The entries below are what the honest lane
+then showed.
+
+Decision memory through an incomplete precharge
+   The offset bench at ss stopped on its trim-direction check (seed 19 ee read -4.12 mV before
+   trim and ended on code 31), and many residuals after trim sat at exactly +-2.75 mV, where a
+   search lands when its decisions alternate. Two interleaved threshold searches, one probed
+   always after a 1 and the other after a 0, read thresholds 2.78 mV apart at ss (code 32) and
+   4.57 mV at code 60. The one-fin precharge devices left ``xp`` and ``xn`` about 40 mV below vdd
+   and 9 mV apart at the end of reset, because the integrating nodes now carry 21 fins of
+   diffusion. Three fins removed the memory but moved one trim step at ff to 1.838 mV (codes 1
+   to 4, against 1.8). Two fins leave 0.016 mV at code 32 and 0.16 mV at code 60 (ss), and the
+   sampler bench then read 1.312 to 1.688 mV at ss, 1.462 to 1.688 at tt and 1.462 to 1.763 at
+   ff, in runs made before the clock buffer change below. An equalising device between ``xp`` and ``xn`` alone left 0.61 mV. The memory had
+   inflated the trim range: at ss it fell from 101.5 to 96.6 mV once it was gone.
+
+Tail load that the trim gain depends on
+   The 1 fF on the sampler's tail stood for diffusion that the junctions now model. With 0.15 fF
+   there the threshold at code 60 fell from 42.9 to 37.6 mV at ss, because the trim DAC's
+   auxiliary tail keeps its own 1 fF and the trim gain rests on the two tails matching. The
+   capacitor stays, with its reason corrected.
+
+Offsets beyond the trim range
+   With mismatch on the trim DAC's auxiliary pair and the latch as well as the input pairs, the
+   sigma before trim rose to 24.8 mV at tt and three samplers of 80 lie beyond +-48 mV (worst
+   57.4 mV at tt, 55.9 mV at ss). The offset bench's window before trim now reaches +-96 mV, and
+   the window after trim +-16 mV, because a sampler beyond the trim keeps the shortfall after
+   trim (7.75 mV at ss, against the 12 mV row). The stretch row for the offset before trim
+   (48 mV) is missed, and the logic raises its calibration flag for such a sampler.
+
+Clock spacing over its budget with mismatch
+   With 8 mV sigma on all 832 transistors of both interpolators and both clock buffers (10 seeds,
+   tt) the three-sigma bounds read 0.0437 UI even-to-odd and 0.0484 UI data-to-edge, against 0.02
+   and 0.04. The buffer's first stage holds its output mean at its own trip point, so the next
+   stage's trip point sets the duty cycle. Attempts on a one-buffer deck: the first stage as four
+   unit devices (bound 0.029 UI); the bias taken from the third stage (sigma 0.0117 UI); every
+   later stage as unit devices without AC coupling (bound 0.017 UI on the deck, but the
+   interpolator's 0.16 Vpp a side gave more in the lane); an AC-coupled second stage biased from
+   its own output with unit devices behind it (lane: 0.0186 even-to-odd, 0.0239 data-to-edge); a
+   cross-coupled pair twice as strong (0.0353 UI data-to-edge) or removed (0.0239 even-to-odd).
+   Kept: the second stage AC-coupled (10 fF, 40 kohm) and biased from its own side's clock
+   output, so the third stage and driver sit inside the bias loop, with every stage after the
+   first as unit devices on lines of their own. The bench reads 0.0158 UI even-to-odd and
+   0.0218 UI data-to-edge (tt, schematic). One buffer draws 0.124 mW against 0.113 mW before.
+
+Clock-path bench over its CPU budget (open)
+   The ``clock_mismatch`` bench took 713 to 870 CPU seconds beside other work against 300. A 4 ps
+   step stopped with a time step too small on ``ibias``, and with 20 fF there it ran but moved the
+   figures by up to 0.0012 UI. A restart from a settled state with ``.ic`` and ``uic`` opened with
+   a -0.043 UI start-up error, and without ``uic`` a seed still needed seven cycles to settle.
+   Six settling cycles instead of eight left the spacings up to 0.003 UI off.
+
+Pulse tail made up by the fit
+   The pulse was fitted from 32 bits of PRBS7, 45 UI of record for a 40 UI span. At tt the long
+   trace carried a -2.5 mV lobe near 30 UI that a trace of 2 ohm DC resistance cannot make, and
+   the pulse's area fell by 17 % from 20 to 35 UI, so its peak-distortion eye read 147.7 mVppd
+   against the lane's 188. The front end now sends a PRBS9 stretch that the lane never sends,
+   with at least 128 bit cursors in the fitted record (137.8 UI on the long trace), and the tail
+   has a knot every UI. The area now moves by under 3 % from 20 to 40 UI and the tail reads
+   under 0.25 mV over its last 2 UI.
+
+Characterisation over its CPU budget (open)
+   The longer record tripled each pulse lap (40 to about 130 CPU seconds at tt), and the noise lap
+   adds about 75 to 150. A 4 ps step in the front-end run saved 15 % but moved the waveform by
+   2.3 mV rms and the pulse by up to 3.9 mV. At 8 ps the run stopped with a time step too small.
+   KLU saved 5 %.
+
+Sampler noise several times the model's assumption
+   Seeded thermal-noise currents on the integrating devices (input pair, tail, precharge devices,
+   and the trim DAC's auxiliary pair and tail) read 3.1 to 4.0 mV rms over 90 decisions at the
+   three corners (standard error 0.6 to 0.7 mV), and 4.1 mV (tt) and 4.8 mV (ss) over 400
+   decisions. The auxiliary pair integrates onto the same nodes at the same current density, so
+   it doubles the noise power. The characterisation now takes 200 decisions, and the model and
+   ``make budget`` carry the measured figure. The sampler is not redesigned against it here.
+
+Noise sources that stopped drawing
+   With a 5 ps hold under a 2 ps maximum step every ``trrandom`` current source held its first
+   draw, and at ss the run then stopped with a time step too small. A current source also froze
+   when a voltage source with ``trrandom`` stood in the same deck. The hold is now 6 ps, the
+   input levels come from a behavioural source, and every run checks that each source draws
+   afresh with its stated sigma.
+
+Clock not settled for the noise lap
+   The noise lap read the reference clock over START + 2 cycles, and with the revised clock
+   buffer its period read 163 ps against 156.25 ps at ss, which stopped the short-trace lane. It
+   now takes START + 4 cycles, as the other sampler benches do.
