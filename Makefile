@@ -15,13 +15,15 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Every row of the lane bench is judged: the target fails unless the run printed errors=0 and no
-# row was missed or left unmeasured.
+# Every row of the lane bench is judged: the target fails unless the bench's own log reads no
+# error over the bits it compared and no row was missed or left unmeasured.
+LANE_LOG = build/signoff/lane-$(CORNER)-$(CHANNEL)/spec/lane/$(CORNER)/command.log
 lane: setup
 	mkdir -p build
 	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)-$(CHANNEL) \
 		| tee build/lane-$(CORNER)-$(CHANNEL).log
-	grep -q "^lane $(CORNER): .*errors=0, bits_compared=" build/lane-$(CORNER)-$(CHANNEL).log
+	grep -qx "errors = 0" $(LANE_LOG)
+	grep -q "^bits_compared = [1-9]" $(LANE_LOG)
 	! grep -E "^row .*(missed|not measured)" build/lane-$(CORNER)-$(CHANNEL).log
 
 # reset to lock on the model at tt, over the trace that CHANNEL names
