@@ -115,25 +115,76 @@ plotted by `channels/plot_loss.py`.
 
 ## Margins
 
-`make wireload` reran the margins with every estimated wire load doubled (schematic, commit
-4b68d0c, `doc/wireload.rst`). No run made an error, and no figure came near its limit. The q_*
-launch delays moved most (+13.5 and +10.9 ps at ss, still inside 10 to 200 ps), then the sampler's
-clock to output (+5.9 ps at ss, 36.5 ps against 45) and the retiming setup (-4.9 ps at ss and
-100 C, 42.6 ps against 20). The transistors' sampling margin at ss fell from 0.384 to 0.356 UI and
-the model's from 0.352 to 0.336 UI, the interpolator's INL at ss rose from 3.7 to 4.3 degrees, and
-the CTLE's peaking and the eye hardly moved.
+The margins below rest on a lane that carries what a design review asks of it: junctions on every
+device, the sampler's own noise, the worst pattern of the pulse, and mismatch in the clock path.
 
-The bathtub below is `make bathtub` (commit 4b68d0c): the model at ss on the long trace with the
-logic tracking, the data samplers moved from the locked code while the edge samplers stay, 51,168
-to 51,248 bits a point counted against the bits sent, and the rate estimated from each data
-sample's phase margin where none is counted. At 0.01 UI rms of random jitter the estimate stays
-at or below 1e-12 from -10 to +8 codes, and at 0.03 UI rms from -5 to +4 codes (a code is 1/32 UI).
-The transistor lane at ss made no error in 256 bits at the locked code and at -4 and +2 codes.
-At -2 and +4 codes it stopped with timestep too small (at the 2 ps step and at 1 ps), so those
-two points have no transistor count in the plot. Once the lane bench held its control lines through
-1 kohm (commit d132c3a, before the edge clock loads of L-6), the ss lane ran at both offsets with
-no error in 256 bits (`CODE_OFFSET=-2` and `4` on the lane bench, schematic, `doc/failures.rst`),
-with sampling margins of 0.336 and 0.239 UI. The bathtub was not run again.
+**Junction areas.** The kit's BSIM-CMG cards give a device no source or drain junction unless the
+instance names its areas and perimeters, so every device in `circuits/` writes them from its own
+fin count. `circuits/junction.inc` holds the figures of one fin, from the ASAP7 design rule manual
+(sections 3.3 FIN, 3.4 GATE and 3.5 Active design rules): one fin pitch of active (27 nm) by the
+34 nm between two gates (54 nm pitch less the 20 nm gate), and the 27 nm edge along each of the two
+gates as perimeter, because the cards carry no gate-edge junction of their own. A node shared by
+two stacked devices is counted once, on the lower device's drain. At zero bias that is 0.0275 fF a
+fin, so a 100-fin device at tt reads 3.87 fF of drain capacitance against 1.13 fF without
+(`tests/test_junctions.py`, which also checks that every device's junctions match its fins).
+
+**Sampler noise.** Transient simulation carries no device noise, so every characterisation
+measures the sampler's input-referred noise (`flexreach/sampler_noise.py`). A deck of one sampler
+with its trim DAC at code 32 and its clock buffer gives each device of the integrating stage (input
+pair, tail, the precharge devices on the integrating nodes, and the trim DAC's auxiliary pair and
+tail) a seeded Gaussian current from drain to source (`trrandom`, held for 6 ps). Each is sized to
+the thermal noise 4kT·γ·(gm + gds) with γ = 1, averaged over the 10 ps around the clock edge in
+which the sampler answers to charge on its integrating nodes, and to the 83 GHz noise bandwidth of
+the hold. The sampler then takes 40 decisions at each of five input levels 4 mV apart around its
+threshold, and a Gaussian cumulative fitted to the counts gives the sigma. The method leaves out
+flicker noise, the noise of the latch and of the clock buffer, and about 6 % of sigma above the
+hold's bandwidth. With the sources off the same deck flips within 0.1 mV, under a fortieth of the
+figure. The model takes the figure of its own corner in place of an assumed 1 mV, and so do its
+error counts, the jitter tolerance and the bathtub.
+
+**Worst-case eye.** The model's pulse response is fitted from a front-end run of 128 bits of a
+PRBS9 stretch, more than twice the 40 UI span of the pulse, so its tail is pinned (under 0.25 mV
+over its last 2 UI at every corner). The lane bench prints the peak-distortion eye of that pulse,
+twice the cursor less the magnitudes of every other UI-spaced sample at the best phase
+(`eye_height_worst_mv`), which no pattern can undercut. The lane sends PRBS7, which the fit never
+saw, so the model's eye is compared with the transistors' on bits of its own.
+
+**Clock-path mismatch.** The loop cannot trim the spacing between the clocks, so the
+`clock_mismatch` bench draws 8 mV sigma of threshold on every transistor of both interpolators and
+both clock buffers (936 devices, 10 fixed seeds, tt, code 8 and 24, the lane's loads). It prints
+the bound |mean| + 3 sigma over the seeds of the odd clocks against half a cycle after the even
+ones, and of the edge clocks against half a UI after the data clocks. The first buffer read
+0.044 and 0.048 UI. Its second stage is now AC-coupled and biased from its own side's clock
+output, so the later stages sit inside that bias loop, and each later stage is made of unit
+devices, each with its own threshold. The offset bench draws mismatch on the trim DAC's auxiliary
+pair and on the latch as well as on the input pairs, which raises the sigma before trim to about
+25 mV at tt. Three samplers of the 80 then lie beyond the ±48 mV of trim. Calibration raises its
+flag for them and they keep up to 7.75 mV after trim (ss), inside the 12 mV row.
+
+**Short trace on transistors.** The short trace at boost 0 puts the largest swing into the CTLE.
+`make lane CORNER=ss CHANNEL=short` ran on commit 1f01599 (schematic, 256 bits, 1,956 CPU seconds)
+and made no error, with no edge error either. Its eye at the sampler input is 190.5 mVppd and
+0.961 UI, and the peak-distortion eye of its pulse 188.4 mVppd. The model over the same bits
+reads 190.8 mVppd and 0.969 UI, 0.16 % and 0.81 % off, at the 4.60 mV rms of sampler noise that
+run characterised at ss.
+
+**Doubled wire loads.** `make wireload` reran the margins with every estimated wire load doubled
+(schematic, on commit 7d0a9d3 with the pulse fit of 526d6f3 and a 90-decision noise fit in the
+work tree, `doc/wireload.rst`). No run made an error. The q_* launch delays moved most (+13.4 and +10.9 ps at
+ss, still inside 10 to 200 ps) and the retiming setup lost 5.6 ps at ss and 100 C (33.0 ps against
+20). The sampler's clock to output at ss rose from 39.0 to 46.3 ps, past the 45 ps that its row
+holds at the estimated loads, so that row is the first to go if the layout's wires come out twice
+the estimate. The transistors' sampling margin at ss fell from 0.347 to 0.330 UI and the model's
+from 0.358 to 0.342 UI, while the eye, the CTLE's peaking and the interpolator hardly moved.
+
+**Bathtub.** `make bathtub` (the same work tree as the wire loads) moves the data
+samplers from the locked code at ss on the long trace while the edge samplers stay: the model with
+the logic tracking, 51,168 to 51,248 bits a point counted against the bits sent, the rate
+estimated from each data sample's phase margin where none is counted, at the characterised
+3.31 mV rms of sampler noise. At 0.01 UI rms of random jitter the estimate stays at or below 1e-12
+from -8 to +9 codes, and at 0.03 UI rms from -4 to +5 codes (a code is 1/32 UI). The transistor
+lane at ss made no error in 256 bits at the locked code and at -4, -2, +2 and +4 codes, including
+the two offsets where it once stopped.
 
 ![bathtub at ss, long trace](doc/bathtub_ss_long.png)
 
@@ -170,10 +221,11 @@ adds each sampler's offset, trim step and noise, and samples at the decision ins
 interpolator code gives, unwrapped with a turn count so that a step from 63 to 0 moves one code.
 `ck1g6` comes from the model's own sampling events. The parameters are characterised from the
 transistors at the same corner in the same run (`benches/parameters.py`): the pulse response
-fitted to a front-end PRBS7 run, the decision instant of every fourth code from the interpolator,
-clock buffer and sampler, the sampler's offset and trim step, and the residue while `cal` is high.
-Unless a row says otherwise the model assumes 0.01 UI rms random jitter and 1 mV rms sampler
-noise, and every error count it prints is an estimate at those figures. Its assertions stop a run
+fitted to 128 bits of a front-end PRBS9 run, the decision instant of every fourth code from the
+interpolator, clock buffer and sampler, the sampler's offset, trim step and input-referred noise,
+and the residue while `cal` is high. Unless a row says otherwise the model assumes 0.01 UI rms
+random jitter and takes the sampler noise characterised at its corner, and every error count it
+prints is an estimate at those figures. Its assertions stop a run
 on an unknown input, a code step of more than one code a word, and a sampling instant that runs
 backwards.
 
@@ -207,6 +259,12 @@ At regular threshold the error count, the loop filter's next code and the calibr
 missed the word at the slow corner by up to 965 ps, so the block uses the kit's super-low-threshold
 cells. The flow bench also traces each of the 36 interpolator lines back from its port and fails
 unless it reaches a flop through buffers and inverters only (finding R4-2).
+
+A second, short bench (`flow_synth`, `flow/flow.sh RUN synth`) stops the same flow after synthesis
+and times the 36 interpolator lines against their bound at the slow corner with ideal clocks and
+the 5 % derate (`flow/synth_timing.tcl`). It takes about a minute where the whole flow takes about
+forty CPU minutes, so the layout fault (the lines' bound written in ns in the ps SDC) is aimed at
+its row and the flow no longer runs twice in CI.
 
 In the sign-off run of commit cf31fd2 the routed logic has 4,534 standard cells with 507 µm² of
 cell area on a 35.5 µm square, no detailed-route violation and no gated interpolator line. Its
