@@ -37,11 +37,10 @@ TARGETS = {"eye_height": 80.0, "eye_width": 0.5, "offset_after_trim": 3.0}
 UNITS = {"eye_height": "mVppd", "eye_width": "UI", "offset_after_trim": "mV"}
 WORST = {"eye_height": min, "eye_width": min, "offset_after_trim": max}
 DUTY_ERROR = 0.01
-# sampler_noise_mv and the standard error of its fit, from the ss run of the parameters bench
-# (signoff sim signoff/flex_reach.toml parameters --corner ss: one sampler at code 32, 90
-# decisions, schematic)
-SAMPLER_NOISE_MV = 3.08
-SAMPLER_NOISE_ERROR_MV = 0.56
+# sampler_noise_mv and the standard error of its fit at ss, from the lane bench of the sign-off
+# run of .ci/run on commit 785c42c (one sampler at code 32, 200 decisions, schematic)
+SAMPLER_NOISE_MV = 4.595
+SAMPLER_NOISE_ERROR_MV = 0.53
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Published points of the table on the slide "CDR Frequency Response (cont'd)" of "Digital Clock
@@ -395,7 +394,7 @@ def print_margin(path, named):
     print(f"  eye height {height:g} mVppd: {height_source}")
     print(f"  eye width {width:g} UI: {width_source}")
     print(f"  residual offset {offset:g} mV: {offset_source}")
-    print(f"  sampler noise {SAMPLER_NOISE_MV:g} mV rms (standard error {SAMPLER_NOISE_ERROR_MV:g} mV): parameters "
+    print(f"  sampler noise {SAMPLER_NOISE_MV:g} mV rms (standard error {SAMPLER_NOISE_ERROR_MV:g} mV): lane "
           "bench at ss, schematic, input-referred")
     print(f"  duty 50 +-{DUTY_ERROR * 100:g} %: design target (no sign-off row measures the clock duty cycle)")
     notes = [
