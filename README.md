@@ -98,16 +98,17 @@ The jitter tolerance is the largest amplitude of four model runs whose estimate 
 below 1e-12. At ss the runs at 0.341 and 0.359 UIpp gave 1.25e-12 and 9.15e-12, so its figure is
 the 0.25 UIpp of the first run, a lower bound.
 
-Not met, and printed by CI from `signoff/pending`: the sampler's trim steps at two crossed
-corners, the CPU budgets and the time of the whole CI run. In the run above the lane bench took
-1,609 to 1,765 CPU seconds a corner against 600, the model bench 429 to 445 against 240, the offset
-bench 576 to 597 against 180 and the sampler bench 246 to 270 against 120, and `.ci/run` took 48.9
-minutes and 295 CPU minutes on 8 cores against 30 and 200. The flow runs twice in it (its bench and
-the layout fault, about 2,300 CPU seconds each), and CPU seconds on this machine rise by up to 1.9
-times when every core is busy. The attempts behind these are in `doc/failures.rst`.
+Not met, and printed by CI from `signoff/pending`: the rows of the spread-spectrum mode and the
+closed-loop transistor lane, which are not built yet, with the review findings that they mend; the
+sampler's trim range at one crossed corner; the CPU budgets and the time of the whole CI run. In
+the run above the offset bench took 639 to 653 CPU seconds a corner against 180, the model bench
+823 to 864 against 360, of which the characterisation took 579 to 738 against 240, and the noise
+lap 158 to 174 against 120. CPU seconds on this machine rise by up to 1.9 times when every core
+is busy, and that run shared the machine with up to 11 jobs. The attempts behind these are in
+`doc/failures.rst`.
 
-The eye below is the ss lane of the sign-off run above (256 bits, schematic), plotted by
-`benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
+The eye below is the ss lane at the locked code from `make bathtub` (256 bits, schematic, the work
+tree of the wire-load runs below), plotted by `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
 plotted by `channels/plot_loss.py`.
 
 ![eye at the sampler input, ss, long trace](doc/eye_ss_long.png)
