@@ -45,54 +45,64 @@ calibrates the four samplers' offsets, acquires and then tracks.
 ## Results
 
 Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
-BSIM-CMG, from the RTL around the model, or from the routed logic, by the sign-off run of `.ci/run`
-in a clean clone of commit cf31fd2 (`signoff run`, bench named in the last column, at the corner of
-its column). A transient
-run proves no low error rate: the lane figures are the bits of one run, not a rate. Model figures
-are estimates at 0.01 UI rms random jitter and 1 mV rms sampler noise, except the jitter
-tolerance, which assumes 0.03 UI rms. `doc/datasheet.md` lists every row of that run.
+BSIM-CMG and junction areas on every device, from the RTL around the model, or from the logic
+through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 785c42c (`signoff
+run`, bench named in the last column, at the corner of its column). A cell that reads "not ended"
+is a bench that run had not finished when this table was written, and the figures of this change's
+single runs of those benches are in `doc/failures.rst` and the margins below. A transient run
+proves no low error rate: the lane figures are the bits of one run, not a rate. Model figures are
+estimates at 0.01 UI rms random jitter and the sampler noise characterised at the same corner (its
+row below), except the jitter tolerance, which assumes 0.03 UI rms.
 
 | figure | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
-| edge samples in error where two equal bits leave no transition | 0 | 0 | 0 | 0 | schematic | `lane` |
-| eye height at the sampler input, long trace | at least 50 mVppd at ss | 188.2 mVppd | 202.8 mVppd | 156.5 mVppd | schematic | `lane` |
-| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.856 UI | 0.805 UI | 0.879 UI | schematic | `lane` |
-| model eye height and width against the transistors' | at most 20 % each | 1.2 %, 2.3 % | 5.6 %, 7.3 % | 1.4 %, 0.4 % | model and schematic | `lane` |
-| sampling margin, transistors (model) | | 0.4115 UI (0.399) | 0.384 UI (0.352) | 0.4115 UI (0.408) | schematic (model) | `lane` |
-| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | 0.500 UI | 0.502 UI | 0.500 UI | schematic | `lane` |
-| boost, data and edge codes, trims de do ee eo, found by the logic on the model | | 6, 50, 2, 32 32 31 31 | 6, 48, 0, 32 32 31 31 | 6, 52, 4, 32 32 32 31 | model | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.235 pJ/bit | 0.209 pJ/bit | 0.261 pJ/bit | schematic | `lane` |
-| q_* launch delay after ck1g6 falls | 10 to 200 ps | 32.9 to 40.9 ps | 47.4 to 57.9 ps | 24.4 to 30.9 ps | schematic | `lane` |
-| short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (354,064) | 0 (354,064) | 0 (354,064) | model on that corner's characterisation | `model` |
+| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | not ended | not ended | not ended | schematic | `lane` |
+| edge samples in error where two equal bits leave no transition | 0 | not ended | not ended | not ended | schematic | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | not ended | not ended | not ended | schematic | `lane` |
+| peak-distortion eye of the transistors' pulse, long trace | at least 50 mVppd at ss | not ended | not ended | not ended | schematic | `lane` |
+| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | not ended | not ended | not ended | schematic | `lane` |
+| model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | not ended | not ended | not ended | model and schematic | `lane` |
+| sampling margin, transistors (model) |  | not ended | not ended | not ended | schematic (model) | `lane` |
+| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | not ended | not ended | not ended | schematic | `lane` |
+| sampler input-referred noise, 200 decisions (lane bench's characterisation) |  | 4.26 mV rms | 4.59 mV rms | 3.72 mV rms | schematic | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | not ended | not ended | not ended | schematic | `lane` |
+| q_* launch delay after ck1g6 falls | 10 to 200 ps | not ended | not ended | not ended | schematic | `lane` |
+| short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (353,920) | 0 (353,904) | 0 (354,064) | model on that corner's characterisation | `model` |
 | reset to error-free data, worst of ±300 ppm on both traces | at most 20 us | 0.239 us | 0.239 us | 0.239 us | model | `model` |
-| sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12 (stretch) | at least 0.05 UIpp | 0.427 UIpp | 0.250 UIpp | 0.444 UIpp | model (estimate) | `model` |
-| logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) | | | RTL around the model, tt parameters | `logic` |
-| calibration flag raised for an offset beyond the trim range | at least 1 | 1 | | | RTL | `logic` |
-| unknown outputs after reset, Icarus | 0 | 0 | | | RTL | `logic` |
-| worst setup slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | 0.0675, 0.175 ns | | | routed logic | `flow` |
-| worst hold slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | 0.0291, 0.0152 ns | | | routed logic | `flow` |
-| detailed-route violations of the routed logic | 0 | 0 | | | routed logic | `flow` |
-| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss | | 15.6, 14.0 dB | | schematic | `ctle` |
-| the same with passives 15 % low, at 0 and 100 C | at least 10 dB | | 11.6, 10.4 dB | | schematic | `ctle` |
-| the same at 0.665 V and 100 C | at least 10 dB | | | 12.1 dB | schematic | `ctle` |
-| CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss | | 0.58, 0.56 dB | | schematic | `ctle` |
-| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 0.000015 mVpp | 0.0017 mVpp | 0.000002 mVpp | schematic | `cal_feedthrough` |
-| interpolator INL over 64 codes | at most 18 deg | 1.29 deg | 3.68 deg | 1.06 deg | schematic | `pi` |
-| smallest interpolator step, wrap included | at least 0.1 deg | 4.93 deg | 4.43 deg | 4.81 deg | schematic | `pi` |
-| narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | 72.9 ps (0) | 73.0 ps (0) | 75.2 ps (0) | schematic | `pi_glitch` |
-| sampler offset after trim, 20 seeds (before trim) | at most 12 mV | 3.25 (43.9) mV | 1.75 (43.9) mV | 4.25 (43.9) mV | schematic | `offset` |
-| sampler clock to output | at most 45 ps | 22.6 ps | 30.5 ps | 18.2 ps | schematic | `sampler` |
-| sampler input load a side | at most 4 fF | 0.57 fF | 0.44 fF | 0.69 fF | schematic | `sampler` |
-| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 101.1 mV, 1.39 to 1.69 mV | 96.7 mV, 1.31 to 1.69 mV | 105.3 mV, 1.61 to 1.69 mV | schematic | `sampler` |
-| retiming setup, hold, sampler input 1 to 150 mV, worst of 0 and 100 C | at least 20 ps | | 47.5, 51.2 ps | 57.8, 46.9 ps | schematic | `retime` |
+| sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12 (stretch) | at least 0.05 UIpp | 0.418 UIpp | 0.250 UIpp | 0.435 UIpp | model (estimate) | `model` |
+| logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) |  |  | RTL around the model, tt parameters | `logic` |
+| calibration flag raised for an offset beyond the trim range | at least 1 | 1 |  |  | RTL | `logic` |
+| unknown outputs after reset, Icarus | 0 | 0 |  |  | RTL | `logic` |
+| worst setup slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | not ended |  |  | routed logic | `flow` |
+| worst hold slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | not ended |  |  | routed logic | `flow` |
+| detailed-route violations of the routed logic | 0 | not ended |  |  | routed logic | `flow` |
+| setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | not ended |  |  | synthesised logic | `flow_synth` |
+| PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 1.4e-05 mVpp | 0.0017 mVpp | 2e-06 mVpp | schematic | `cal_feedthrough` |
+| interpolator INL over 64 codes | at most 18 deg | 2.51 deg | 4.59 deg | 2.62 deg | schematic | `pi` |
+| smallest interpolator step, wrap included | at least 0.1 deg | 4.56 deg | 4.38 deg | 4.39 deg | schematic | `pi` |
+| narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | not ended | not ended | not ended | schematic | `pi_glitch` |
+| clock spacing with 8 mV on every interpolator and buffer transistor, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI | 0.0158, 0.0219 UI |  |  | schematic | `clock_mismatch` |
+| sampler offset after trim, 20 seeds (before trim, stretch at most 48 mV) | at most 12 mV | 5.25 (56.6) mV | 7.25 (55.9) mV | 8.25 (60.4) mV | schematic | `offset` |
+| sampler clock to output | at most 45 ps | not ended | not ended | not ended | schematic | `sampler` |
+| sampler input load a side | at most 4 fF | not ended | not ended | not ended | schematic | `sampler` |
+| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | not ended | not ended | not ended | schematic | `sampler` |
+| CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss |  | 15.4, 13.8 dB |  | schematic | `ctle` |
+| the same with passives 15 % low, at 0 and 100 C | at least 10 dB |  | 11.5, 10.3 dB |  | schematic | `ctle` |
+| the same at 0.665 V and 100 C | at least 10 dB |  |  | 12.1 dB | schematic | `ctle` |
+| CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss |  | 1.21, 1.15 dB |  | schematic | `ctle` |
+| retiming setup, hold, sampler input 1 to 150 mV, worst of 0 and 100 C | at least 20 ps |  | 38.6, 56.0 ps | 52.7, 49.5 ps | schematic | `retime` |
 
 The lane's boost, trims and codes are the logic's: each lane run characterises the blocks at its
 corner, trains the real logic on the model with those parameters, and drives the transistor lane
 with what the logic holds after tracking. The model's eye is taken for the same bits at the same
-sampler input. `make budget` gives a sampling margin of +0.110 UI at ss on the design targets
-(80 mVppd, 0.5 UI, 3 mV residual offset, 1 % duty error, 0.5 code of dither, 0.01 UI rms jitter
-at 1e-12), and the bang-bang gain 1/(σj√2π) of 39.9 a UI.
+sampler input. `make budget` gives the bang-bang gain 1/(σj√2π) of 39.9 a UI and the sampling
+margin at ss, now with the characterised sampler noise (4.60 mV rms at ss, 7.03 sigma at 1e-12
+through the eye's slope). On the design targets (80 mVppd, 0.5 UI, 3 mV residual offset, 1 % duty
+error, 0.5 code of dither, 0.01 UI rms jitter at 1e-12) the sum is -0.092 UI, of which the noise
+takes 0.202 UI, so the design targets no longer close. On the measured ss eye (202.5 mVppd and
+0.793 UI from the wire-load run at its estimated loads, 7.25 mV after trim from the offset bench)
+it is +0.120 UI. `make budget` takes the measured figures from a sign-off run's `values.csv` when
+one is given.
 
 The jitter tolerance is the largest amplitude of four model runs whose estimate stays at or
 below 1e-12. At ss the runs at 0.341 and 0.359 UIpp gave 1.25e-12 and 9.15e-12, so its figure is
