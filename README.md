@@ -56,36 +56,36 @@ row below), except the jitter tolerance, which assumes 0.03 UI rms.
 
 | figure | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | not ended | not ended | not ended | schematic | `lane` |
-| edge samples in error where two equal bits leave no transition | 0 | not ended | not ended | not ended | schematic | `lane` |
-| eye height at the sampler input, long trace | at least 50 mVppd at ss | not ended | not ended | not ended | schematic | `lane` |
-| peak-distortion eye of the transistors' pulse, long trace | at least 50 mVppd at ss | not ended | not ended | not ended | schematic | `lane` |
-| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | not ended | not ended | not ended | schematic | `lane` |
-| model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | not ended | not ended | not ended | model and schematic | `lane` |
-| sampling margin, transistors (model) |  | not ended | not ended | not ended | schematic (model) | `lane` |
-| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | not ended | not ended | not ended | schematic | `lane` |
+| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
+| edge samples in error where two equal bits leave no transition | 0 | 0 | 0 | 0 | schematic | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | 188.5 mVppd | 202.4 mVppd | 157.3 mVppd | schematic | `lane` |
+| peak-distortion eye of the transistors' pulse, long trace | at least 50 mVppd at ss | 176.4 mVppd | 185.5 mVppd | 139.6 mVppd | schematic | `lane` |
+| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.844 UI | 0.793 UI | 0.879 UI | schematic | `lane` |
+| model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | 0.7 %, 2.3 % | 0.3 %, 2.5 % | 0.3 %, 0.9 % | model and schematic | `lane` |
+| sampling margin, transistors (model) |  | 0.397 UI (0.405) | 0.346 UI (0.358) | 0.419 UI (0.421) | schematic (model) | `lane` |
+| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | 0.501 UI | 0.503 UI | 0.500 UI | schematic | `lane` |
 | sampler input-referred noise, 200 decisions (lane bench's characterisation) |  | 4.26 mV rms | 4.59 mV rms | 3.72 mV rms | schematic | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | not ended | not ended | not ended | schematic | `lane` |
-| q_* launch delay after ck1g6 falls | 10 to 200 ps | not ended | not ended | not ended | schematic | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.243 pJ/bit | 0.216 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
+| q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.5 to 43.9 ps | 52.7 to 62.3 ps | 27.0 to 33.0 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (353,920) | 0 (353,904) | 0 (354,064) | model on that corner's characterisation | `model` |
 | reset to error-free data, worst of ±300 ppm on both traces | at most 20 us | 0.239 us | 0.239 us | 0.239 us | model | `model` |
 | sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12 (stretch) | at least 0.05 UIpp | 0.418 UIpp | 0.250 UIpp | 0.435 UIpp | model (estimate) | `model` |
 | logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) |  |  | RTL around the model, tt parameters | `logic` |
 | calibration flag raised for an offset beyond the trim range | at least 1 | 1 |  |  | RTL | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | RTL | `logic` |
-| worst setup slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | not ended |  |  | routed logic | `flow` |
-| worst hold slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | not ended |  |  | routed logic | `flow` |
-| detailed-route violations of the routed logic | 0 | not ended |  |  | routed logic | `flow` |
-| setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | not ended |  |  | synthesised logic | `flow_synth` |
+| worst setup slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | not ended (cf31fd2, same RTL: 0.0675, 0.175 ns) |  |  | routed logic | `flow` |
+| worst hold slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | not ended (cf31fd2, same RTL: 0.0291, 0.0152 ns) |  |  | routed logic | `flow` |
+| detailed-route violations of the routed logic | 0 | not ended (cf31fd2, same RTL: 0) |  |  | routed logic | `flow` |
+| setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | 0.3722 ns |  |  | synthesised logic | `flow_synth` |
 | PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 1.4e-05 mVpp | 0.0017 mVpp | 2e-06 mVpp | schematic | `cal_feedthrough` |
 | interpolator INL over 64 codes | at most 18 deg | 2.51 deg | 4.59 deg | 2.62 deg | schematic | `pi` |
 | smallest interpolator step, wrap included | at least 0.1 deg | 4.56 deg | 4.38 deg | 4.39 deg | schematic | `pi` |
-| narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | not ended | not ended | not ended | schematic | `pi_glitch` |
+| narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | 74.0 ps (0) | 71.6 ps (0) | 74.5 ps (0) | schematic | `pi_glitch` |
 | clock spacing with 8 mV on every interpolator and buffer transistor, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI | 0.0158, 0.0219 UI |  |  | schematic | `clock_mismatch` |
 | sampler offset after trim, 20 seeds (before trim, stretch at most 48 mV) | at most 12 mV | 5.25 (56.6) mV | 7.25 (55.9) mV | 8.25 (60.4) mV | schematic | `offset` |
-| sampler clock to output | at most 45 ps | not ended | not ended | not ended | schematic | `sampler` |
-| sampler input load a side | at most 4 fF | not ended | not ended | not ended | schematic | `sampler` |
-| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | not ended | not ended | not ended | schematic | `sampler` |
+| sampler clock to output | at most 45 ps | 28.5 ps | 39.0 ps | 22.3 ps | schematic | `sampler` |
+| sampler input load a side | at most 4 fF | 0.57 fF | 0.44 fF | 0.63 fF | schematic | `sampler` |
+| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 100.9 mV, 1.46 to 1.69 mV | 96.6 mV, 1.31 to 1.69 mV | 104.4 mV, 1.61 to 1.69 mV | schematic | `sampler` |
 | CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss |  | 15.4, 13.8 dB |  | schematic | `ctle` |
 | the same with passives 15 % low, at 0 and 100 C | at least 10 dB |  | 11.5, 10.3 dB |  | schematic | `ctle` |
 | the same at 0.665 V and 100 C | at least 10 dB |  |  | 12.1 dB | schematic | `ctle` |
