@@ -33,6 +33,6 @@ if [ "$stage" = synth ]; then
 fi
 for corner in slow fast; do
   libs=$(flow print-$(echo $corner | tr a-z A-Z)_LIB_FILES | sed -n "s/^[A-Z_]*: //p")
-  CORNER_LIBS="$libs" RESULTS_DIR="$results" LOGIC_SDC="$here/constraint.sdc" \
+  CORNER_NAME=$corner CORNER_LIBS="$libs" RESULTS_DIR="$results" LOGIC_SDC="$here/constraint.sdc" \
     openroad -no_init -no_splash -exit "$here/timing.tcl" > "$work/timing_$corner.log" 2>&1
 done
