@@ -47,8 +47,7 @@ calibrates the four samplers' offsets, acquires and then tracks.
 Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
 BSIM-CMG and junction areas on every device, from the RTL around the model, or from the logic
 through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 785c42c (`signoff
-run`, bench named in the last column, at the corner of its column). A cell that reads "not ended"
-is a bench that run had not finished when this table was written. In that run the flow routed the
+run`, bench named in the last column, at the corner of its column). In that run the flow routed the
 logic, but its script then stopped before timing, because a rewrite for the synthesis stage had
 dropped the corner name it passes to `flow/timing.tcl` (mended in b205800). The three routed-logic
 rows are that run's routed block timed by hand with the mended commands and read with the flow
