@@ -447,3 +447,11 @@ Clock not settled for the noise lap
    The noise lap read the reference clock over START + 2 cycles, and with the revised clock
    buffer its period read 163 ps against 156.25 ps at ss, which stopped the short-trace lane. It
    now takes START + 4 cycles, as the other sampler benches do.
+
+Flow script that lost its corner name
+   The synthesis stage added to ``flow/flow.sh`` rewrote the timing loop and dropped the corner
+   name that ``flow/timing.tcl`` reads, so in the sign-off run of 785c42c the flow routed the
+   logic and then stopped on the first timing run ("can't read ::env(CORNER_NAME)"), leaving the
+   flow rows without a value. The loop names the corner again (b205800). The routed block of that
+   run, timed by hand with the mended commands, reads the same slack as in cf31fd2 (setup 67.5 and
+   175 ps, hold 29.1 and 15.2 ps, no route violation).
