@@ -117,7 +117,7 @@ sampler's trim range at one crossed corner; the CPU budgets and the time of the 
 the run above the offset bench took 639 to 653 CPU seconds a corner against 180, the model bench
 823 to 864 against 360, of which the characterisation took 579 to 738 against 240, and the noise
 lap 158 to 174 against 120. CPU seconds on this machine rise by up to 1.9 times when every core
-is busy, and that run shared the machine with up to 11 jobs. The attempts behind these are in
+is busy, and that run held the load at 8 to 11 on the 8 cores. The attempts behind these are in
 `doc/failures.rst`.
 
 The eye below is the ss lane at the locked code from `make bathtub` (256 bits, schematic, the work
