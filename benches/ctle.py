@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # CTLE small-signal response, pads to sampler inputs, at the short and long boost
 
+import math
 import sys
 from pathlib import Path
 
@@ -55,8 +56,11 @@ def deck(boost):
         "let supply = -i(vfront)",
         "print supply",
         "ac dec 40 100k 40g",
-        "let gain = db((v(samp_p) - v(samp_n)) / (v(pad_p) - v(pad_n)))",
+        "let ratio = (v(samp_p) - v(samp_n)) / (v(pad_p) - v(pad_n))",
+        "let gain = db(ratio)",
+        "let in_phase = real(ratio)",
         f"meas ac gain_low find gain at={LOW:g}",
+        f"meas ac in_phase_low find in_phase at={LOW:g}",
         f"meas ac gain_nyquist find gain at={NYQUIST:g}",
         ".endc",
         ".end",
@@ -64,19 +68,30 @@ def deck(boost):
     return text
 
 
+def polarity(in_phase):
+    """+1 when the sampler inputs follow the pads at low frequency, -1 when they are inverted."""
+    if not math.isfinite(in_phase) or in_phase == 0:
+        raise spice.SpiceError(f"the in-phase gain at {LOW:g} Hz reads {in_phase!r}, so it has no sign")
+    return 1 if in_phase > 0 else -1
+
+
 def main():
     figures = {}
     for name, boost in BOOST.items():
         folder = spice.run_folder(f"boost{boost}")
         log = spice.run(deck(boost), folder, "ac")
-        found = spice.measures(log, ["gain_low", "gain_nyquist", "supply"])
+        found = spice.measures(log, ["gain_low", "gain_nyquist", "supply", "in_phase_low"])
+        figures[f"polarity_{name}"] = polarity(found["in_phase_low"])
         figures[f"peak_{name}_db"] = found["gain_nyquist"] - found["gain_low"]
         figures[f"dc_gain_{name}_db"] = found["gain_low"]
         # the supply only changes with boost through leakage, so the long setting's is kept
         figures["supply_ma"] = found["supply"] * 1e3
+    figures["polarity"] = min(figures["polarity_short"], figures["polarity_long"])
 
     for name in ("peak_long_db", "peak_short_db", "dc_gain_long_db", "dc_gain_short_db", "supply_ma"):
         print(f"{name} = {figures[name]:.3f}")
+    for name in ("polarity_short", "polarity_long", "polarity"):
+        print(f"{name} = {figures[name]}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 

@@ -41,6 +41,28 @@ DUTY_ERROR = 0.01
 # run of .ci/run on commit 785c42c (one sampler at code 32, 200 decisions, schematic)
 SAMPLER_NOISE_MV = 4.595
 SAMPLER_NOISE_ERROR_MV = 0.53
+
+# The measured ss eye and clock path when no values file is at hand: the sign-off run of .ci/run on
+# commit 785c42c (lane bench at ss, clock_mismatch bench at tt over 10 seeds, schematic)
+MEASURED_SOURCE = "sign-off run of .ci/run on commit 785c42c at ss, transistors (schematic)"
+MEASURED_SS = {"eye_height": 202.45, "eye_width": 0.793, "offset_after_trim": 7.25}
+CLOCK_PATH_SOURCE = "clock_mismatch bench of the sign-off run of .ci/run on commit 785c42c at tt"
+CLOCK_PATH = {"clock_even_odd_error": 0.0158, "clock_data_edge_error": 0.0219}
+CLOCK_ROWS = tuple(CLOCK_PATH)
+EVEN_ODD_ALLOWANCE = 0.02
+DATA_EDGE_ALLOWANCE = 0.04
+
+# spread-spectrum mode
+SSC_SLEW_CODES = 4
+SSC_FREQUENCY_LIMIT = 12288
+SSC_PRESET_PPM = -2500
+SSC_HIGHEST_PPM = 300
+SSC_LOWEST_PPM = -5300
+SSC_SLOPE_PPM_PER_US = 330
+SSC_TRACK_K, SSC_TRACK_J = 3, 2
+# half-beats in which the votes help and hurt become equal at about 8/L codes a word
+PULL_IN_CODES = 8
+PS_PER_CODE = 1e12 / BAUD / CODES_PER_UI
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Published points of the table on the slide "CDR Frequency Response (cont'd)" of "Digital Clock
@@ -177,13 +199,15 @@ def ppm_to_codes(ppm):
 # sampling margin
 
 def sampling_margin(eye_width, eye_height, offset, duty_error, dither, jitter_rms, jitter_multiple,
-                    noise_rms=0.0, noise_multiple=None):
+                    noise_rms=0.0, noise_multiple=None, edge_error=None, sawtooth=None):
     """Terms of the half-eye timing sum in UI, signed, and their total.
 
     The eye is taken as a diamond, so an offset narrows each side by offset * width / height, and
     sampler noise (mV rms) by noise_multiple times that much, at jitter_multiple unless given. The
     duty error is a fraction of the half-rate clock period (2 UI), and moves the falling-edge
-    samplers by that much.
+    samplers by that much. The data-to-edge spacing error (UI) moves the data samples off the
+    point that the edge samples centre, and the sawtooth (UI) is the phase that the data gains
+    between two code steps in the spread-spectrum mode; each is a term only when given.
     """
     if noise_multiple is None:
         noise_multiple = jitter_multiple
@@ -197,6 +221,10 @@ def sampling_margin(eye_width, eye_height, offset, duty_error, dither, jitter_rm
         ("dither", -abs(dither)),
         ("random jitter", -jitter_multiple * jitter_rms),
     ]
+    if edge_error is not None:
+        terms.append(("data-to-edge spacing error", -abs(edge_error)))
+    if sawtooth is not None:
+        terms.append(("spread-spectrum sawtooth", -abs(sawtooth)))
     return terms, sum(value for _, value in terms)
 
 
@@ -378,37 +406,93 @@ def print_loop():
     print()
 
 
-def print_margin(path, named):
-    inputs = margin_inputs(path, named)
-    height, height_source = inputs["eye_height"]
-    width, width_source = inputs["eye_width"]
-    offset, offset_source = inputs["offset_after_trim"]
+def clock_path_inputs(path):
+    """Clock-path spacing errors (UI) with their source: the values file's tt rows, else the run typed in above."""
+    found = {}
+    if path.exists():
+        with open(path, newline="") as stream:
+            for fields in list(csv.reader(stream))[1:]:
+                if len(fields) == len(VALUES_HEADER) and fields[0] in CLOCK_ROWS and re.match(r"tt\b", fields[1]):
+                    found[fields[0]] = (float(fields[2]), f"sign-off row {fields[0]} at tt ({fields[4]})")
+    for row, value in CLOCK_PATH.items():
+        found.setdefault(row, (value, f"{CLOCK_PATH_SOURCE} (schematic)"))
+    return found
+
+
+def margin_column(width, height, offset, even_odd, edge_error, sawtooth=None):
     tracking_step = GAIN_SETS["tracking"][0]
     # the code is the accumulator's top bits, so the sample sits up to half a code off the
     # accumulator's phase as well
     dither = (dither_codes(tracking_step) + 0.5) / CODES_PER_UI
     multiple = stats.norm.isf(BER)
-    terms, total = sampling_margin(width, height, offset, DUTY_ERROR, dither, SIGMA_J, multiple, SAMPLER_NOISE_MV)
+    return sampling_margin(width, height, offset, even_odd / 2, dither, SIGMA_J, multiple, SAMPLER_NOISE_MV,
+                           edge_error=edge_error, sawtooth=sawtooth)
 
-    print("Sampling margin at ss, one side of the eye (model arithmetic)")
-    print(f"  eye height {height:g} mVppd: {height_source}")
-    print(f"  eye width {width:g} UI: {width_source}")
-    print(f"  residual offset {offset:g} mV: {offset_source}")
+
+def print_margin(path, named):
+    inputs = margin_inputs(path, named)
+    measured = {row: inputs[row] if not inputs[row][1].startswith("design target") else (value, MEASURED_SOURCE)
+                for row, value in MEASURED_SS.items()}
+    clock = clock_path_inputs(path)
+    columns = {
+        "design targets": margin_column(TARGETS["eye_width"], TARGETS["eye_height"], TARGETS["offset_after_trim"],
+                                        EVEN_ODD_ALLOWANCE, DATA_EDGE_ALLOWANCE),
+        "measured ss eye": margin_column(measured["eye_width"][0], measured["eye_height"][0],
+                                         measured["offset_after_trim"][0], clock["clock_even_odd_error"][0],
+                                         clock["clock_data_edge_error"][0]),
+        "spread-spectrum": margin_column(measured["eye_width"][0], measured["eye_height"][0],
+                                         measured["offset_after_trim"][0], clock["clock_even_odd_error"][0],
+                                         clock["clock_data_edge_error"][0], ssc_sawtooth_ui()),
+    }
+
+    print("Sampling margin at ss, one side of the eye (model arithmetic), at BER 1e-12")
+    print(f"  design targets: {TARGETS['eye_height']:g} mVppd, {TARGETS['eye_width']:g} UI, "
+          f"{TARGETS['offset_after_trim']:g} mV after trim, even-to-odd {EVEN_ODD_ALLOWANCE:g} UI and "
+          f"data-to-edge {DATA_EDGE_ALLOWANCE:g} UI of clock path")
+    for row, unit in UNITS.items():
+        print(f"  measured {row} {measured[row][0]:g} {unit}: {measured[row][1]}")
+    for row, (value, source) in clock.items():
+        print(f"  measured {row} {value:g} UI, three sigma over the mismatch seeds: {source}")
     print(f"  sampler noise {SAMPLER_NOISE_MV:g} mV rms (standard error {SAMPLER_NOISE_ERROR_MV:g} mV): lane "
           "bench at ss, schematic, input-referred")
-    print(f"  duty 50 +-{DUTY_ERROR * 100:g} %: design target (no sign-off row measures the clock duty cycle)")
-    notes = [
-        f"{width:g} UI / 2",
-        f"{offset:g} mV x {width:g} UI / {height:g} mV",
-        f"{multiple:.2f} x {SAMPLER_NOISE_MV:g} mV x {width:g} UI / {height:g} mV (BER {BER:g})",
-        f"{DUTY_ERROR * 100:g} % of 2 UI",
-        f"tracking, {dither_codes(tracking_step):g} code + 0.5 code of rounding",
-        f"{multiple:.2f} x {SIGMA_J} UI rms (BER {BER:g})",
-    ]
-    for (name, value), note in zip(terms, notes):
-        print(f"  {name:40} {value:+8.4f} UI  {note}")
-    print(f"  {'margin':40} {total:+8.4f} UI  ({total / BAUD * 1e12:+.1f} ps)")
+    print(f"  dither: tracking, {dither_codes(GAIN_SETS['tracking'][0]):g} code + 0.5 code of rounding, both modes")
+    print(f"  {'term':40} " + " ".join(f"{name:>16}" for name in columns))
+    names = [name for name, _ in columns["spread-spectrum"][0]]
+    for name in names:
+        cells = [dict(terms).get(name) for terms, _ in columns.values()]
+        print(f"  {name:40} " + " ".join(f"{'':>16}" if value is None else f"{value:+13.4f} UI" for value in cells))
+    print(f"  {'margin':40} " + " ".join(f"{total:+13.4f} UI" for _, total in columns.values()))
     print()
+
+
+def ssc_sawtooth_ui():
+    """Largest phase that the data gains between two code steps, each side, in UI."""
+    return ppm_to_codes(-SSC_LOWEST_PPM) / 2 / CODES_PER_UI
+
+
+def print_spread_spectrum():
+    need = ppm_to_codes(-SSC_LOWEST_PPM)
+    pull_in = PULL_IN_CODES / LATENCY
+    from_preset = ppm_to_codes(max(-SSC_LOWEST_PPM + SSC_PRESET_PPM, SSC_HIGHEST_PPM - SSC_PRESET_PPM))
+    register = SSC_FREQUENCY_LIMIT / 2**12
+    slope = SSC_SLOPE_PPM_PER_US * UPDATE * 1e6 * 1e-6 * WORD_BITS * CODES_PER_UI
+    step = 2**SSC_TRACK_J * 2**-12
+    print(f"Spread-spectrum mode, latency {LATENCY} words")
+    print(f"  code slew {SSC_SLEW_CODES} codes a word = {codes_to_ppm(SSC_SLEW_CODES):.0f} ppm; frequency register "
+          f"+-{SSC_FREQUENCY_LIMIT} steps = {register:g} codes a word = {codes_to_ppm(register):.0f} ppm")
+    print(f"  rates to follow {SSC_HIGHEST_PPM:+d} to {SSC_LOWEST_PPM:+d} ppm, up to {need:.2f} codes a word")
+    print(f"  bang-bang pull-in from an empty register about {PULL_IN_CODES}/L = {pull_in:g} codes a word "
+          f"({codes_to_ppm(pull_in):.0f} ppm), short of {need:.2f}; from the {SSC_PRESET_PPM:+d} ppm preset "
+          f"the largest pull is {from_preset:.2f} codes a word")
+    print(f"  tracking at k {SSC_TRACK_K}, j {SSC_TRACK_J}: a slope of {SSC_SLOPE_PPM_PER_US:g} ppm/us is "
+          f"{slope:.3g} codes a word each word, a mean vote of {slope / step:.2f}")
+    print(f"  sawtooth between code steps +-{ssc_sawtooth_ui():.3f} UI ({need:.2f} codes a word, half each side)")
+    print(f"  a {SSC_SLEW_CODES}-code step shortens one sampler clock cycle by {SSC_SLEW_CODES * PS_PER_CODE:.1f} ps")
+    print()
+
+
+def codes_to_ppm(codes):
+    return codes / ppm_to_codes(1)
 
 
 def print_reference_check():
@@ -488,6 +572,7 @@ def main(argv=None):
     try:
         print_detector()
         print_loop()
+        print_spread_spectrum()
         print_margin(args.values or VALUES, args.values is not None)
         print_reference_check()
     except (OSError, ValueError, ArithmeticError, np.linalg.LinAlgError) as error:

@@ -202,3 +202,36 @@ def test_repeated_peaking_is_found():
 
 def test_linear_frequency_steps():
     assert [budget.linear_frequency_step(2.0**k / 4096) * 4096 for k in range(4)] == [1, 2, 3, 4]
+
+
+# spread-spectrum terms
+
+def test_sawtooth_at_5300_ppm():
+    # 5,300 ppm of 512 codes a word is 2.71 codes a word, half of it each side of 32 codes a UI
+    assert budget.ssc_sawtooth_ui() == pytest.approx(5300e-6 * 512 / 2 / 32, rel=1e-9)
+    assert budget.ssc_sawtooth_ui() == pytest.approx(0.0424, abs=1e-4)
+
+
+def test_edge_and_sawtooth_terms_only_when_given():
+    plain, total = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7)
+    both, with_both = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, edge_error=0.02, sawtooth=0.04)
+    assert len(both) == len(plain) + 2
+    assert dict(both)["data-to-edge spacing error"] == pytest.approx(-0.02)
+    assert dict(both)["spread-spectrum sawtooth"] == pytest.approx(-0.04)
+    assert with_both == pytest.approx(total - 0.06)
+    _, negative = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, edge_error=-0.02, sawtooth=-0.04)
+    assert negative == pytest.approx(with_both)
+
+
+def test_ppm_and_codes_round_trip():
+    assert budget.codes_to_ppm(1) == pytest.approx(1953.125)
+    assert budget.codes_to_ppm(budget.ppm_to_codes(-2500)) == pytest.approx(-2500)
+
+
+def test_clock_path_rows_from_values_file(tmp_path):
+    rows = [["clock_even_odd_error", "tt", "0.03", "UI", "schematic"],
+            ["clock_data_edge_error", "ss", "0.5", "UI", "schematic"]]
+    found = budget.clock_path_inputs(values_file(tmp_path / "values.csv", rows))
+    assert found["clock_even_odd_error"][0] == pytest.approx(0.03)
+    # no tt row of the other, so the typed-in figure stands
+    assert found["clock_data_edge_error"][0] == pytest.approx(budget.CLOCK_PATH["clock_data_edge_error"])
