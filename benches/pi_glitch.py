@@ -17,9 +17,95 @@ WALK_CODES = 4
 # After 8 cycles the ck delay lies within 0.3 ps of its settled value (pi bench, tt).
 SETTLE = 8
 
+# spread-spectrum loads through each quadrant boundary
+BOUNDARIES = (32, 48, 0, 16)
+LOADS = (2, 3, 4)
+HALF_WORD = 4 * PERIOD
+# Each case starts 5/16 of a cycle later than a whole number of cycles after the one before,
+# so the 24 cases visit every sixteenth of the cycle at least once.
+CASE_PHASE = 5 / 16
+
 
 def changed_lines(before, after):
     return [bit for bit in range(18) if ((before ^ after) >> bit) & 1]
+
+
+def word_of(words, state):
+    """Control word of a code, or of a (lines, signs) pair: the steering lines of one code under
+    the signs of another, as the lines stand while a boundary waits for its sign."""
+    if isinstance(state, tuple):
+        lines, signs = state
+        return (words[lines] & 0xFFFF) | (words[signs] & 0x30000)
+    return words[state]
+
+
+def boundary_case(words, boundary, load, upward):
+    """One multi-code pass through a quadrant boundary, as the logic loads it.
+
+    The steering lines of the step onto the boundary change together while the signs stay, the
+    sign of the idle pair follows half a word later, and the next word steps on. Returns the
+    first code and the states (step on, sign, step off).
+    """
+    direction = 1 if upward else -1
+    start = (boundary - direction * load) % 64
+    end = (boundary + direction * load) % 64
+    states = [(boundary, start), (boundary, end), end]
+    if bin((words[start] ^ words[end]) & 0x30000).count("1") != 1:
+        raise ValueError(f"codes {start} and {end} differ in other than one sign")
+    return start, states
+
+
+def quadrant_walk(code, target):
+    """Codes of a walk up to WALK_CODES a step that stays inside one quadrant."""
+    distance = (target - code + 32) % 64 - 32
+    if code // 16 != target // 16 or code % 16 == 0 or target % 16 == 0:
+        raise ValueError(f"walk {code} to {target} leaves its quadrant")
+    codes = []
+    while code != target:
+        step = max(-WALK_CODES, min(WALK_CODES, distance))
+        code += step
+        distance -= step
+        codes.append(code)
+    return codes
+
+
+def boundary_schedule(words, code, time):
+    """Multi-code loads of 2, 3 and 4 codes up to and away from every boundary, both ways.
+
+    The first turn takes each boundary up and down at 2 and 3 codes and up at 4, and leaves
+    above it, and the second turn comes back down at 4 codes, so no walk crosses a boundary.
+    """
+    passes = []
+    for boundary in BOUNDARIES:
+        for load in LOADS:
+            passes.append((boundary, load, True))
+            if load != LOADS[-1]:
+                passes.append((boundary, load, False))
+    passes += [(boundary, LOADS[-1], False) for boundary in reversed(BOUNDARIES)]
+
+    events = []
+    loads = 0
+    for index, (boundary, load, upward) in enumerate(passes):
+        start, states = boundary_case(words, boundary, load, upward)
+        for step in quadrant_walk(code, start):
+            events.append((time, step, {}))
+            time += PERIOD
+        lead = SKEW if index % 2 == 0 else -SKEW
+        before = word_of(words, start)
+        moments = (time, time + HALF_WORD, time + HALF_WORD + PERIOD)
+        for moment, state, sign in zip(moments, states, (lead, 0.0, -lead)):
+            after = word_of(words, state)
+            skew = {}
+            if sign:
+                early, late = skew_groups(changed_lines(before, after))
+                skew = {bit: -sign for bit in early}
+                skew.update({bit: sign for bit in late})
+                loads += 1
+            events.append((moment, state, skew))
+            before = after
+        code = states[-1]
+        time = moments[-1] + PERIOD + CASE_PHASE * PERIOD
+    return events, time, loads, len(passes)
 
 
 def skew_groups(lines):
@@ -29,7 +115,8 @@ def skew_groups(lines):
 
 
 def schedule(words, settle=16):
-    """Control changes: walks between the cases, then each case both ways at 16 phases of the cycle."""
+    """Control changes: walks between the cases, then each single-code case both ways at 16
+    phases of the cycle, then the multi-code loads through every boundary."""
     spacing = PERIOD + PERIOD / PHASES
     events = []
     time = settle * PERIOD
@@ -50,7 +137,20 @@ def schedule(words, settle=16):
             events.append((time, target, skew))
             code = target
             time += spacing
-    return events, time + 2 * PERIOD
+    multi, time, _, _ = boundary_schedule(words, code, time)
+    return events + multi, time + 2 * PERIOD
+
+
+def multi_code_loads(words, events):
+    """Skewed events that move two steering lines or more at once."""
+    count = 0
+    before = words[TRANSITIONS[0][0]]
+    for _, state, skew in events:
+        after = word_of(words, state)
+        if skew and bin((before ^ after) & 0xFFFF).count("1") > 1:
+            count += 1
+        before = after
+    return count
 
 
 def control_text(words, events):
@@ -63,7 +163,7 @@ def control_text(words, events):
     points = {bit: [(0.0, (words[TRANSITIONS[0][0]] >> bit) & 1)] for bit in range(18)}
     for time, code, skew in events:
         for bit in range(18):
-            value = (words[code] >> bit) & 1
+            value = (word_of(words, code) >> bit) & 1
             if value != points[bit][-1][1]:
                 start = time + skew.get(bit, 0.0)
                 points[bit] += [(start, points[bit][-1][1]), (start + pi_phase.EDGE, value)]
@@ -120,6 +220,7 @@ def main():
     print(f"# {len(events)} control changes, {len(edges)} ck1g6 edges")
     print(f"min_pulse_ps = {np.min(widths) * 1e12:.3f}")
     print(f"divider_slips = {slips(edges, clock, 4)}")
+    print(f"multi_code_loads = {multi_code_loads(words, events)}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
     return 0
 

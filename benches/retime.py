@@ -35,6 +35,30 @@ CHARGE_TOLERANCE = 1e-16
 CLOCK_LEAD = 0.125
 TRIP = 0.48
 
+# A four-code step of both interpolators moves every later edge of their clocks 9.8 ps earlier
+# (4 x 2.44 ps). Each step is a 40 ps raised-cosine phase ramp of the clock source that starts
+# 20 ps after the named crossing, so it is over 8 ps before the next crossing that it moves.
+CODE_STEP_SHIFT = 9.8e-12
+SHIFT_DELAY = 20e-12
+SHIFT_RAMP = 40e-12
+
+# Each interpolator's rank takes a new code at its own rising crossing, so a step lands in the
+# half cycle after a rising or a falling crossing, and either clock can move first. These six
+# shorten a cycle for the setup and the hold of every stream, with 1 mV decisions on the setups of
+# all four and 150 mV decisions on the holds of de, do and ee. They come closer together than the
+# one step a word that the logic allows, which only the word flops notice, as a harder case.
+PHASE_STEPS = (
+    ("e", 9, "rise", CODE_STEP_SHIFT), ("d", 10, "rise", CODE_STEP_SHIFT),
+    ("e", 10, "rise", CODE_STEP_SHIFT), ("d", 11, "rise", CODE_STEP_SHIFT),
+    ("d", 13, "fall", CODE_STEP_SHIFT), ("e", 13, "fall", CODE_STEP_SHIFT),
+    ("d", 14, "fall", CODE_STEP_SHIFT), ("e", 14, "fall", CODE_STEP_SHIFT),
+    ("e", 15, "rise", CODE_STEP_SHIFT), ("d", 16, "rise", CODE_STEP_SHIFT),
+    ("d", 17, "fall", CODE_STEP_SHIFT), ("e", 17, "fall", CODE_STEP_SHIFT),
+)
+
+# nominal edge of each clock net in periods, before CLOCK_LEAD
+CLOCK_OFFSETS = {"ckd": 0.0, "ckdb": 0.5, "cke": 0.25, "ckeb": 0.75}
+
 # sampler input in mV, cycled bit by bit; the sign follows a PRBS7
 AMPLITUDES_MV = (1, 150, 1, 150, 3, 40, 1, 150, 10, 150, 1, 20)
 
@@ -58,13 +82,92 @@ def stream_bits(name):
     return signs, amplitudes
 
 
+def step_edge(clock, cycle, crossing):
+    """Nominal source time of the crossing of clock 'd' or 'e' after which a phase step starts."""
+    if clock not in ("d", "e") or crossing not in ("rise", "fall"):
+        raise ValueError(f"no phase step after the {crossing} of clock {clock}")
+    return (cycle + CLOCK_OFFSETS[f"ck{clock}"] + (0.5 if crossing == "fall" else 0.0) - CLOCK_LEAD) * PERIOD
+
+
+def advance(steps, clock, time):
+    """How much earlier than nominal the edge of clock 'd' or 'e' due at nominal source time `time` comes."""
+    return sum(shift for name, cycle, crossing, shift in steps
+               if name == clock and step_edge(name, cycle, crossing) < time - 1e-12)
+
+
+def phase_text(steps, clock):
+    """Behavioural expression of the advance of one clock's source, in seconds.
+
+    Each ramp starts SHIFT_DELAY after its crossing as the earlier steps have already moved it.
+    """
+    terms = ["0"]
+    for name, cycle, crossing, shift in steps:
+        if name == clock:
+            edge = step_edge(name, cycle, crossing)
+            start = edge - advance(steps, clock, edge) + SHIFT_DELAY
+            phase = f"{np.pi / SHIFT_RAMP:.9e}*min(max(time-{start:.9e},0),{SHIFT_RAMP:.9e})"
+            terms.append(f"{shift / 2:.4e}*(1-cos({phase}))")
+    return "+".join(terms)
+
+
+def clock_of(net):
+    return net[2]
+
+
+def nominal_fire(name, index):
+    """Source time of the edge that fires bit `index` of a stream."""
+    return (index + STREAMS[name][2] - CLOCK_LEAD) * PERIOD
+
+
+def nominal_capture(name, index):
+    """Source time of the retiming edge that takes bit `index` of a stream, a quarter period on at least."""
+    fire = nominal_fire(name, index)
+    offset = CLOCK_OFFSETS[STREAMS[name][1]] - CLOCK_LEAD
+    cycle = np.floor((fire + PERIOD / 4) / PERIOD - offset + 1e-9) + 1
+    return (cycle + offset) * PERIOD
+
+
+def step_losses(name, index, steps=None):
+    """Setup and hold that the phase steps take from bit `index` of a stream (negative is a gain).
+
+    Setup is lost when the retiming edge has moved earlier than the firing edge, and hold when the
+    firing edge has moved earlier than the retiming edge of the bit before.
+    """
+    steps = PHASE_STEPS if steps is None else steps
+    sampler, retime, _ = STREAMS[name]
+    fire = advance(steps, clock_of(sampler), nominal_fire(name, index))
+    capture = advance(steps, clock_of(retime), nominal_capture(name, index))
+    before = advance(steps, clock_of(retime), nominal_capture(name, index - 1))
+    return capture - fire, fire - before
+
+
+def firing_index(name, fire, steps=None):
+    """Bit of a stream that a firing edge at `fire` takes, with the phase steps before it added back."""
+    steps = PHASE_STEPS if steps is None else steps
+    offset = STREAMS[name][2]
+    index, shift = None, 0.0
+    for _ in range(3):
+        guess = int(np.floor((fire + shift - (offset - CLOCK_LEAD) * PERIOD - 140e-12) / PERIOD)) + 1
+        if guess == index:
+            break
+        index = guess
+        shift = advance(steps, clock_of(STREAMS[name][0]), nominal_fire(name, index))
+    return index
+
+
 def data_source(name, offset):
-    """Differential PWL into one sampler. Bit k holds from the reset phase before its firing to the one after."""
+    """Differential PWL into one sampler. Bit k holds from the reset phase before its firing to the one after.
+
+    The input moves with the phase steps of its sampler's clock, so that a step changes the timing
+    behind the sampler and not the sampler's own decision.
+    """
     signs, amplitudes = stream_bits(name)
+    clock = clock_of(STREAMS[name][0])
     points_p, points_n = [(0.0, DATA_COMMON)], [(0.0, DATA_COMMON)]
     for k in range(BITS):
         volts = (1 if signs[k] else -1) * amplitudes[k] * 1e-3 / 2
         start = (k - 1 + offset - CLOCK_LEAD) * PERIOD + 125e-12
+        start -= advance(PHASE_STEPS, clock, nominal_fire(name, k))
         if start < 0:
             start = 0.0
         points_p += [(start, points_p[-1][1]), (start + DATA_EDGE, DATA_COMMON + volts)]
@@ -88,10 +191,11 @@ def deck(title):
     lines.append("Cvbn vbn 0 20f")
     lines.append(".ic v(vbn)=0.42 v(vref)=0.1")
 
-    # clock sources, 200 ohm a side, the edge clock 90 degrees behind
+    # clock sources, 200 ohm a side, the edge clock 90 degrees behind, each with its phase steps
     for clock, phase in (("d", 360 * CLOCK_LEAD), ("e", 360 * CLOCK_LEAD - 90)):
-        lines.append(f"Vck{clock}p s{clock}p 0 SIN(0.5 {CLOCK_AMPLITUDE} {FREQUENCY:.6e} 0 0 {phase})")
-        lines.append(f"Vck{clock}n s{clock}n 0 SIN(0.5 {-CLOCK_AMPLITUDE} {FREQUENCY:.6e} 0 0 {phase})")
+        angle = f"{2 * np.pi * FREQUENCY:.9e}*(time+{phase_text(PHASE_STEPS, clock)})+{np.radians(phase):.9e}"
+        lines.append(f"Bck{clock}p s{clock}p 0 V=0.5+{CLOCK_AMPLITUDE}*sin({angle})")
+        lines.append(f"Bck{clock}n s{clock}n 0 V=0.5-{CLOCK_AMPLITUDE}*sin({angle})")
         lines.append(f"Rck{clock}p s{clock}p pi{clock}p {SOURCE_OHMS}")
         lines.append(f"Rck{clock}n s{clock}n pi{clock}n {SOURCE_OHMS}")
         lines.append(f"Xclkbuf_{clock} pi{clock}p pi{clock}n ck{clock} ck{clock}b ckx{clock} vdd 0 clkbuf")
@@ -135,14 +239,20 @@ def both_edges(time, volts, level):
 
 
 def retime_window(fires, data_edges, clock_edges, period):
-    """Setup and hold of every data transition against the retiming clock.
+    """Smallest setup and hold over every data transition, and the count of transitions."""
+    timed = retime_transitions(fires, data_edges, clock_edges, period)
+    return min(setup for _, setup, _ in timed), min(hold for _, _, hold in timed), len(timed)
+
+
+def retime_transitions(fires, data_edges, clock_edges, period):
+    """Setup and hold of every data transition against the retiming clock, with its firing's position.
 
     Bit k fires at fires[k] and is retimed on the first clock edge at least a quarter period later.
     A transition inside (fires[k], fires[k+1]) belongs to bit k: its setup is taken against bit k's
     retiming edge and its hold against bit k-1's. A transition after its own retiming edge comes out
     as negative setup.
     """
-    setups, holds = [], []
+    timed = []
     fires = np.asarray(fires)
     clock_edges = np.asarray(clock_edges)
     for k in range(1, len(fires) - 1):
@@ -154,11 +264,22 @@ def retime_window(fires, data_edges, clock_edges, period):
         if len(inside) > 1:
             raise ValueError(f"{len(inside)} data transitions after one firing at {fires[k]:.4e}")
         for edge in inside:
-            setups.append(later[0] - edge)
-            holds.append(edge - earlier[0])
-    if not setups:
+            timed.append((k, later[0] - edge, edge - earlier[0]))
+    if not timed:
         raise ValueError("no data transition to time")
-    return min(setups), min(holds), len(setups)
+    return timed
+
+
+def shortened(name, timed, indices, steps=None):
+    """The setups and holds of retime_transitions that a phase step took time from, by firing position."""
+    short = {"setup": [], "hold": []}
+    for position, setup, hold in timed:
+        setup_loss, hold_loss = step_losses(name, indices[position], steps)
+        if setup_loss > CODE_STEP_SHIFT / 2:
+            short["setup"].append((position, setup))
+        if hold_loss > CODE_STEP_SHIFT / 2:
+            short["hold"].append((position, hold))
+    return short
 
 
 def capture_window(capture_edges, data_edges):
@@ -183,9 +304,14 @@ def duty(time, volts, level, start):
     falls = measure.crossings(time, volts, level, "fall")
     falls = falls[falls > rises[0]]
     count = min(len(rises) - 1, len(falls))
-    if count < 4:
+    periods = np.diff(rises)[:count]
+    highs = falls[:count] - rises[:count]
+
+    # cycles that a phase step shortened are left out
+    steady = np.abs(periods - np.median(periods)) < 1e-12
+    if np.count_nonzero(steady) < 4:
         raise ValueError("too few clock cycles for a duty cycle")
-    return float(np.mean((falls[:count] - rises[:count]) / np.diff(rises)[:count]))
+    return float(np.mean(highs[steady] / periods[steady]))
 
 
 def word_errors(q_values, decided):
@@ -253,14 +379,15 @@ def main():
     decided = {}
     decision_errors = 0
     transitions = 0
+    short_transitions = 0
     small_transitions = 0
     for name, (clock, retime, offset) in STREAMS.items():
         fires = measure.crossings(time, wave[clock], level, "rise")
         fires = fires[(fires > SETTLE) & (fires < STOP - PERIOD)]
+        indices = [firing_index(name, fire) for fire in fires]
         signs, amplitudes = stream_bits(name)
         decided[name] = {}
-        for fire in fires:
-            index = int(np.floor((fire - (offset - CLOCK_LEAD) * PERIOD - 140e-12) / PERIOD)) + 1
+        for fire, index in zip(fires, indices):
             if not 0 <= index < BITS:
                 continue
             bit = int(logic(f"out_{name}", fire + 0.85 * PERIOD))
@@ -271,12 +398,22 @@ def main():
                 small_transitions += 1
         data_edges = both_edges(time, wave[f"out_{name}"], level)
         clock_edges = measure.crossings(time, wave[retime], level, "rise")
-        setup, hold, count = retime_window(fires, data_edges, clock_edges, PERIOD)
-        figures[f"setup_{name}_ps"] = setup * 1e12
-        figures[f"hold_{name}_ps"] = hold * 1e12
-        transitions += count
+        timed = retime_transitions(fires, data_edges, clock_edges, PERIOD)
+        figures[f"setup_{name}_ps"] = min(setup for _, setup, _ in timed) * 1e12
+        figures[f"hold_{name}_ps"] = min(hold for _, _, hold in timed) * 1e12
+        transitions += len(timed)
+
+        # the same windows on the cycles that a phase step shortened
+        short = shortened(name, timed, indices)
+        short_transitions += len({position for position, _ in short["setup"] + short["hold"]})
+        for kind, values in short.items():
+            if not values:
+                raise ValueError(f"stream {name}: no {kind} timed on a shortened cycle")
+            figures[f"{kind}_short_{name}_ps"] = min(value for _, value in values) * 1e12
     figures["setup_min_ps"] = min(figures[f"setup_{name}_ps"] for name in STREAMS)
     figures["hold_min_ps"] = min(figures[f"hold_{name}_ps"] for name in STREAMS)
+    figures["setup_short_min_ps"] = min(figures[f"setup_short_{name}_ps"] for name in STREAMS)
+    figures["hold_short_min_ps"] = min(figures[f"hold_short_{name}_ps"] for name in STREAMS)
 
     # word flops: shift register against the delayed word clock inside each deserialiser
     setups, holds = [], []
@@ -305,7 +442,11 @@ def main():
     figures["words_checked"] = checked
     figures["decision_errors"] = decision_errors
     figures["transitions_timed"] = transitions
+    figures["transitions_shortened"] = short_transitions
     figures["transitions_1mv"] = small_transitions
+
+    # The clock buffers take a few cycles to recover from a phase step, and the duty cycle over
+    # the later unshortened cycles includes that, about 0.3 % low at ss.
     figures["duty_ckd_pct"] = duty(time, wave["ckd"], level, STOP / 2) * 100
     figures["duty_cke_pct"] = duty(time, wave["cke"], level, STOP / 2) * 100
     for key, value in figures.items():

@@ -5,7 +5,9 @@ create_clock -name ck1g6 -period 625 -waveform {0 312.5} [get_ports ck1g6]
 create_generated_clock -name word_clk -source [get_ports ck1g6] -edges {2 4 6} \
   [get_pins {divider.word_clock_buffer/Y}]
 
-set_clock_uncertainty 5 [all_clocks]
+# In the spread-spectrum mode a four-code step of the interpolator shortens one cycle of every
+# clock derived from it by 9.8 ps (4 x 2.44 ps), so the uncertainty is 5 ps plus that step.
+set_clock_uncertainty 14.8 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
