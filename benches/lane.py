@@ -33,6 +33,18 @@ RUN_NS = 28000.0
 TRAIN_NS = 8000.0
 REGISTER_NS = 50.0
 PPM = 300
+FAR_PHASES_UI = tuple(0.25 * index for index in range(8))
+
+# Spread-spectrum runs: a 33 kHz sweep down to -5,000 ppm, locked from eight points of it on the
+# long trace and four on the short one, and one run over 20 us plus one 30 kHz period.
+SSC_KHZ = 33.0
+SSC_PPM = -5000.0
+SSC_LONG_STARTS = tuple(index / 8 for index in range(8))
+SSC_SHORT_STARTS = (0.0, 0.25, 0.5, 0.75)
+SSC_PERIOD_RUN_NS = LIMIT_NS + 33340.0
+SSC_PERIOD_PPM = -PPM
+# the control write follows the mode write by a few words, because lane_top takes them in turn
+SSC_WRITE_NS = REGISTER_NS + 10.0
 
 # Jitter tolerance: sinusoidal jitter at rb/1667 from SJ_FROM_NS, when the logic has tracked for
 # about 1.8 us, then 2 periods for the loop to settle and 30 periods of margins and counted bits.
@@ -44,6 +56,10 @@ SJ_PERIODS = 30
 SJ_TAIL_NS = 20.0
 SJ_FIRST_UIPP = 0.25
 SJ_RUNS = 4
+SJ_SEEDS = (1, 2, 3)
+SJ_OFFSETS_PPM = (0, PPM, -PPM)
+# a case that fails at the nominal case's amplitude lies just below it, so its search steps down gently
+SJ_BELOW_FACTOR = 1.25
 
 # sampler clocks in the lane, data and edge, even and odd
 CLOCKS = "v(xlane.ckd) v(xlane.cke) v(xlane.ckdb) v(xlane.ckeb)"
@@ -52,6 +68,11 @@ CLOCKS = "v(xlane.ckd) v(xlane.cke) v(xlane.ckdb) v(xlane.ckeb)"
 def mode_writes(channel):
     """The short trace is chosen by a register write while rst_n is still low."""
     return [("mode", 0, REGISTER_NS)] if channel == "short" else []
+
+
+def ssc_writes(channel):
+    """The spread-spectrum mode is set by control bit 0 while rst_n is still low."""
+    return mode_writes(channel) + [("control", 1, SSC_WRITE_NS)]
 
 
 # the model around the logic
@@ -75,6 +96,12 @@ class Training:
         result = self.run(f"wake_{channel}_{ppm:+d}", channel, ppm=ppm, run_ns=RUN_NS)
         return wake.judge(result.record, result.sent)
 
+    def lock(self, name, channel, ppm, **settings):
+        """Verdict and result of a run from reset, RUN_NS long unless settings say otherwise."""
+        settings.setdefault("run_ns", RUN_NS)
+        result = self.run(name, channel, ppm=ppm, **settings)
+        return wake.judge(result.record, result.sent), result
+
     def codes(self, channel):
         """Boost, trims and codes that the logic holds after training on the model at 0 ppm."""
         result = self.run(f"train_{channel}", channel, run_ns=TRAIN_NS)
@@ -88,33 +115,111 @@ class Training:
 
 def model_bench():
     training = Training(parameters.PAIRS)
+    print(f"# characterisation and model build: {training.cpu_build:.1f} CPU seconds")
 
     # short trace at its own boost from reset, 0 ppm
+    start = spice.cpu_seconds()
     short = training.wake("short", 0)
     late = short.word_times_ps > short.release_ps + 1e3 * LIMIT_NS
-    print(f"# short trace, boost {BOOST['short']}, 0 ppm: {short.summary()}")
+    print(f"# short trace, boost {BOOST['short']}, 0 ppm: {short.summary()}; "
+          f"{spice.cpu_seconds() - start:.1f} CPU seconds")
     print(f"short_errors = {int(short.word_errors[late].sum())}")
     print(f"short_bits = {short.stretch_bits if short.passed else 0}")
 
-    # reset to error-free data at +-300 ppm on both traces
-    locks = {}
-    for channel in ("short", "long"):
-        for ppm in (PPM, -PPM):
-            verdict = training.wake(channel, ppm)
-            print(f"# {channel} trace, {ppm:+d} ppm: {verdict.summary()}")
-            if verdict.passed:
-                locks[channel, ppm] = verdict.lock_time_ps / 1e6
-                print(f"lock_{channel}_{'plus' if ppm > 0 else 'minus'}{PPM}_us = {locks[channel, ppm]:.3f}")
-    if len(locks) == 4:
-        print(f"lock_us = {max(locks.values()):.3f}")
-    else:
-        print("# lock_us not printed: a run above has no error-free stretch of 100,000 bits")
+    lock_times(training)
     assumed = dict(re.findall(r"^(noise_mv|jitter_ui) (\S+)$", training.params.read_text(), flags=re.MULTILINE))
     print(f"# the model takes the characterised {assumed['noise_mv']} mV rms of sampler noise and assumes "
           f"{assumed['jitter_ui']} UI rms of random jitter; error counts are estimates at those figures")
 
     jitter_tolerance(training, float(assumed["noise_mv"]))
+    spread_spectrum(training)
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+def lock_name(ppm):
+    return f"{'plus' if ppm > 0 else 'minus'}{abs(ppm)}"
+
+
+def lock_times(training):
+    """Reset to error-free data at +-300 ppm on both traces, the worst of eight far-end phases each."""
+    start = spice.cpu_seconds()
+    locks, settles = {}, {}
+    for channel in ("short", "long"):
+        for ppm in (PPM, -PPM):
+            for phase in FAR_PHASES_UI:
+                case = (channel, ppm, phase)
+                verdict, result = training.lock(f"lock_{channel}_{ppm:+d}_{phase:.2f}", channel, ppm,
+                                                far_phase_ui=phase)
+                settle, final = wake.freq_settle_time(result.record)
+                locks[case] = verdict.lock_time_ps / 1e6 if verdict.passed else None
+                settles[case] = settle / 1e6 if settle is not None else None
+                settled = (f"within 5 % of its final {final:.0f} after {settles[case]:.3f} us" if settle is not None
+                           else f"still outside 5 % of its final {final:.0f} at the end")
+                print(f"# {channel} trace, {ppm:+d} ppm, far-end phase {phase:.2f} UI: {verdict.summary()}; "
+                      f"frequency register {settled}")
+            cases = {phase: locks[channel, ppm, phase] for phase in FAR_PHASES_UI}
+            if None not in cases.values():
+                phase, worst = wake.worst(cases)
+                print(f"# {channel} trace, {ppm:+d} ppm: worst lock at far-end phase {phase:.2f} UI")
+                print(f"lock_{channel}_{lock_name(ppm)}_us = {worst:.3f}")
+    print(f"# lock runs: {len(locks)} runs of {RUN_NS / 1e3:g} us, {spice.cpu_seconds() - start:.1f} CPU seconds")
+
+    failed = [case for case, value in locks.items() if value is None]
+    if failed:
+        print(f"# lock_us not printed: {len(failed)} runs have no final error-free stretch of 100,000 bits, "
+              f"the first {failed[0][0]} trace, {failed[0][1]:+d} ppm, far-end phase {failed[0][2]:.2f} UI")
+    else:
+        (channel, ppm, phase), worst = wake.worst(locks)
+        print(f"# worst lock: {channel} trace, {ppm:+d} ppm, far-end phase {phase:.2f} UI")
+        print(f"lock_us = {worst:.3f}")
+    unsettled = [case for case, value in settles.items() if value is None]
+    if unsettled:
+        print(f"# freq_settle_us not printed: the frequency register of {len(unsettled)} runs ends outside 5 % "
+              f"of its final value")
+    else:
+        (channel, ppm, phase), worst = wake.worst(settles)
+        print(f"# slowest frequency register: {channel} trace, {ppm:+d} ppm, far-end phase {phase:.2f} UI; "
+              f"its final value is the mean over the last {wake.FREQ_FINAL_PS / 1e6:g} us")
+        print(f"freq_settle_us = {worst:.3f}")
+
+
+def spread_spectrum(training):
+    """Reset to error-free data from points of the sweep, and errors over a whole sweep period."""
+    start = spice.cpu_seconds()
+    cases = [("long", ppm, point) for ppm in (PPM, -PPM) for point in SSC_LONG_STARTS]
+    cases += [("short", PPM if index % 2 == 0 else -PPM, point) for index, point in enumerate(SSC_SHORT_STARTS)]
+    locks = {}
+    for channel, ppm, point in cases:
+        verdict, _ = training.lock(f"ssc_lock_{channel}_{ppm:+d}_{point:.3f}", channel, ppm, writes=ssc_writes(channel),
+                                   ssc_khz=SSC_KHZ, ssc_ppm=SSC_PPM, ssc_start=point)
+        locks[channel, ppm, point] = verdict.lock_time_ps / 1e6 if verdict.passed else None
+        print(f"# spread spectrum, {channel} trace, {ppm:+d} ppm, sweep from {point:.3f} of its period: "
+              f"{verdict.summary()}")
+    print(f"# spread-spectrum lock runs: {len(cases)} runs of {RUN_NS / 1e3:g} us, "
+          f"{spice.cpu_seconds() - start:.1f} CPU seconds")
+    failed = [case for case, value in locks.items() if value is None]
+    if failed:
+        print(f"# ssc_lock_us not printed: {len(failed)} runs have no final error-free stretch of 100,000 bits, "
+              f"the first {failed[0][0]} trace, {failed[0][1]:+d} ppm, sweep from {failed[0][2]:.3f}")
+    else:
+        (channel, ppm, point), worst = wake.worst(locks)
+        print(f"# worst spread-spectrum lock: {channel} trace, {ppm:+d} ppm, sweep from {point:.3f} of its period")
+        print(f"ssc_lock_us = {worst:.3f}")
+
+    # a whole 30 kHz period after the limit
+    start = spice.cpu_seconds()
+    verdict, _ = training.lock("ssc_period", "long", SSC_PERIOD_PPM, writes=ssc_writes("long"), ssc_khz=SSC_KHZ,
+                               ssc_ppm=SSC_PPM, run_ns=SSC_PERIOD_RUN_NS)
+    late = verdict.word_times_ps > verdict.release_ps + 1e3 * LIMIT_NS
+    errors = int(verdict.word_errors[late].sum())
+    print(f"# spread spectrum over {SSC_PERIOD_RUN_NS / 1e3:g} us, long trace, {SSC_PERIOD_PPM:+d} ppm, "
+          f"{SSC_KHZ:g} kHz sweep to {SSC_PPM:+g} ppm: {verdict.summary()}; {errors} bit errors after "
+          f"{LIMIT_NS / 1e3:g} us; {spice.cpu_seconds() - start:.1f} CPU seconds")
+    if verdict.passed:
+        print(f"ssc_errors = {errors}")
+        print(f"ssc_bits = {verdict.stretch_bits}")
+    else:
+        print("# ssc_errors and ssc_bits not printed: the run has no final error-free stretch of 100,000 bits")
 
 
 class NotTracking(Exception):
@@ -122,7 +227,12 @@ class NotTracking(Exception):
 
 
 def jitter_tolerance(training, noise_mv):
-    """Largest sinusoidal jitter at rb/1667 whose error-rate estimate from the phase margins is at most 1e-12."""
+    """Largest sinusoidal jitter at rb/1667 whose error-rate estimate from the phase margins is at most 1e-12,
+    the worst over seeds and far-end offsets.
+
+    The nominal case (first seed, 0 ppm) is searched. Every other case is checked at that amplitude and
+    searched downwards only where it fails there, so a case that passes counts at that amplitude.
+    """
     start = spice.cpu_seconds()
     ui_ps = float(re.search(r"^ui_ps (\S+)$", training.params.read_text(), flags=re.MULTILINE).group(1))
     mhz = 1e6 / (ui_ps * SJ_DIVIDER)
@@ -131,36 +241,70 @@ def jitter_tolerance(training, noise_mv):
     stop = margins_from + SJ_PERIODS * period_ns
     counted = {}
 
-    def estimate(amplitude):
-        result = training.run(f"jtol_{amplitude:.4f}", "long", run_ns=stop + SJ_TAIL_NS, jitter_ui=SJ_RANDOM_UI,
-                              sj_uipp=amplitude, sj_mhz=mhz, sj_from_ns=SJ_FROM_NS, margins_from_ns=margins_from)
-        if not jitter.tracking_at(result.record, SJ_FROM_NS * 1e3, STATE_TRACK):
-            raise NotTracking(f"the logic is not tracking with its checker locked at {SJ_FROM_NS / 1e3:g} us")
-        rate, samples = jitter.error_rate_estimate(result.margins, SJ_RANDOM_UI * ui_ps, noise_mv)
-        errors, bits = jitter.count_errors(result.record, result.sent, margins_from * 1e3)
-        counted[amplitude] = (rate, samples, errors, bits)
-        print(f"# sinusoidal jitter {amplitude:.4f} UIpp: estimate {rate:.2e} over {samples} data samples, "
-              f"{errors} bit errors counted in {bits} bits")
-        return rate
+    def estimator(seed, ppm):
+        rates = {}
 
+        def estimate(amplitude):
+            if amplitude in rates:
+                return rates[amplitude]
+            result = training.run(f"jtol_{seed}_{ppm:+d}_{amplitude:.4f}", "long", ppm=ppm, seed=seed,
+                                  run_ns=stop + SJ_TAIL_NS, jitter_ui=SJ_RANDOM_UI, sj_uipp=amplitude, sj_mhz=mhz,
+                                  sj_from_ns=SJ_FROM_NS, margins_from_ns=margins_from)
+            if not jitter.tracking_at(result.record, SJ_FROM_NS * 1e3, STATE_TRACK):
+                raise NotTracking(f"seed {seed}, {ppm:+d} ppm: the logic is not tracking with its checker locked "
+                                  f"at {SJ_FROM_NS / 1e3:g} us")
+            rate, samples = jitter.error_rate_estimate(result.margins, SJ_RANDOM_UI * ui_ps, noise_mv)
+            errors, bits = jitter.count_errors(result.record, result.sent, margins_from * 1e3)
+            counted[seed, ppm, amplitude] = (rate, samples, errors, bits)
+            print(f"# seed {seed}, {ppm:+d} ppm, sinusoidal jitter {amplitude:.4f} UIpp: estimate {rate:.2e} over "
+                  f"{samples} data samples, {errors} bit errors counted in {bits} bits")
+            rates[amplitude] = rate
+            return rate
+
+        return estimate
+
+    nominal = (SJ_SEEDS[0], 0)
+    found = {}
     try:
-        points = jitter.search(estimate, SJ_FIRST_UIPP, SJ_RUNS)
+        points = jitter.search(estimator(*nominal), SJ_FIRST_UIPP, SJ_RUNS)
+        found[nominal] = jitter.tolerance(points)
+        if found[nominal] is None:
+            print(f"# jtol_uipp not printed: seed {nominal[0]}, 0 ppm, the smallest amplitude tried, "
+                  f"{min(points):.4f} UIpp, gives {points[min(points)]:.2e}, above {jitter.TARGET_RATE:g}")
+            return
+        for seed in SJ_SEEDS:
+            for ppm in SJ_OFFSETS_PPM:
+                if (seed, ppm) == nominal:
+                    continue
+                estimate = estimator(seed, ppm)
+                if estimate(found[nominal]) <= jitter.TARGET_RATE:
+                    found[seed, ppm] = found[nominal]
+                    continue
+                points = jitter.search(estimate, found[nominal], SJ_RUNS, factor=SJ_BELOW_FACTOR)
+                found[seed, ppm] = jitter.tolerance(points)
+                if found[seed, ppm] is None:
+                    print(f"# jtol_uipp not printed: seed {seed}, {ppm:+d} ppm, the smallest amplitude tried, "
+                          f"{min(points):.4f} UIpp, gives {points[min(points)]:.2e}, above {jitter.TARGET_RATE:g}")
+                    return
     except NotTracking as error:
         print(f"# jtol_uipp not printed: {error}")
         return
-    found = jitter.tolerance(points)
-    print(f"# jitter tolerance is an estimate from the model: long trace, 0 ppm, loop tracking, sinusoidal jitter "
-          f"at {mhz:.4f} MHz from {SJ_FROM_NS / 1e3:g} us, {SJ_PERIODS} periods after {SJ_SETTLE_PERIODS} to settle, "
+
+    # among cases that share the smallest amplitude, the one with the highest estimate there
+    _, amplitude = wake.worst(found, largest=False)
+    (seed, ppm), _ = wake.worst({case: counted[case + (amplitude,)][0] for case, value in found.items()
+                                 if value == amplitude})
+    print(f"# jitter tolerance is an estimate from the model: long trace, loop tracking, sinusoidal jitter at "
+          f"{mhz:.4f} MHz from {SJ_FROM_NS / 1e3:g} us, {SJ_PERIODS} periods after {SJ_SETTLE_PERIODS} to settle, "
           f"{SJ_RANDOM_UI} UI rms random jitter and {noise_mv:g} mV rms sampler noise folded in at each crossing's "
-          f"slope; {len(points)} runs, {spice.cpu_seconds() - start:.1f} CPU seconds")
-    if found is None:
-        print(f"# jtol_uipp not printed: the smallest amplitude tried, {min(points):.4f} UIpp, gives "
-              f"{points[min(points)]:.2e}, above {jitter.TARGET_RATE:g}")
-        return
-    rate, samples, errors, bits = counted[found]
-    print(f"# at {found:.4f} UIpp: estimate {rate:.2e} over {samples} data samples; {errors} errors counted in "
-          f"{bits} bits of the same run")
-    print(f"jtol_uipp = {found:.4f}")
+          f"slope; worst of seeds {', '.join(str(value) for value in SJ_SEEDS)} and far-end offsets "
+          f"{', '.join(f'{value:+d}' for value in SJ_OFFSETS_PPM)} ppm, each checked at the nominal case's "
+          f"amplitude and searched below it only where it fails; {len(counted)} runs, "
+          f"{spice.cpu_seconds() - start:.1f} CPU seconds")
+    rate, samples, errors, bits = counted[seed, ppm, amplitude]
+    print(f"# worst case seed {seed}, {ppm:+d} ppm at {amplitude:.4f} UIpp: estimate {rate:.2e} over {samples} data "
+          f"samples; {errors} errors counted in {bits} bits of the same run")
+    print(f"jtol_uipp = {amplitude:.4f}")
     print(f"jtol_rate_estimate = {rate:.3g}")
     print(f"jtol_samples = {samples}")
     print(f"jtol_errors = {errors}")

@@ -96,17 +96,18 @@ def tolerance(points, target=TARGET_RATE):
     return best
 
 
-def search(estimate, first, runs, target=TARGET_RATE, ceiling=2.0, floor=0.05, resolution=0.01):
+def search(estimate, first, runs, target=TARGET_RATE, ceiling=2.0, floor=0.05, resolution=0.01, factor=2.0):
     """Amplitudes tried and their estimates, in a search for the largest amplitude at most target.
 
     estimate(amplitude) gives the rate. Until an amplitude passes and a larger one fails, the
-    amplitude doubles up to ceiling, or halves down to floor and then tries 0. Between the two, the
+    amplitude grows by `factor` up to ceiling, or shrinks by it down to floor and then tries 0. A
+    factor near 1 suits a first amplitude known to lie just above the answer. Between the two, the
     next amplitude is where the rate meets the target on the line through them on the Q scale, on
     which the margin lost to the sinusoid shows nearly straight, kept a tenth of the bracket from
     either end. The search stops after `runs` estimates or at the resolution.
     """
-    if not 0 < first <= ceiling or not 0 < floor <= first or runs < 1:
-        raise ValueError("needs 0 < floor <= first <= ceiling and at least one run")
+    if not 0 < first <= ceiling or not 0 < floor <= first or runs < 1 or not factor > 1:
+        raise ValueError("needs 0 < floor <= first <= ceiling, at least one run and a factor above 1")
 
     points = {}
     amplitude = first
@@ -123,11 +124,11 @@ def search(estimate, first, runs, target=TARGET_RATE, ceiling=2.0, floor=0.05, r
         if high is None:
             if low >= ceiling:
                 break
-            amplitude = min(2 * low, ceiling)
+            amplitude = min(factor * low, ceiling)
         elif low is None:
             if high == 0:
                 break
-            amplitude = high / 2 if high / 2 >= floor else 0.0
+            amplitude = high / factor if high / factor >= floor else 0.0
         else:
             if high - low <= resolution:
                 break

@@ -13,7 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("model/rx_model_pkg.sv", "model/rx_model.sv")
 COLUMNS = ("time_ps", "data", "code_d", "code_e", "freq", "state", "cal", "cal_flag", "trim_de", "trim_do",
-           "trim_ee", "trim_eo", "boost", "checker_lock", "checker_errors", "status")
+           "trim_ee", "trim_eo", "boost", "checker_lock", "checker_errors", "status", "pi_d_code")
+STATUS_FIELD = 1 + COLUMNS.index("status")  # position of the hex status in a word line
 WORD_DTYPE = np.dtype([("time_ps", float)] + [(name, np.int64) for name in COLUMNS[1:]])
 PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "prbs7_inverted")
 MAX_EVENTS = 16  # rst_n pulses and register writes that lane_top takes
@@ -141,6 +142,24 @@ class Scenario:
     code_offset_d: int = 0
     code_offset_from_ns: float = 0.0
     margins_from_ns: float = None  # phase margins of the data samples from this time on, if given
+    ssc_khz: float = 0.0           # far-end sweep, 0 for none
+    ssc_ppm: float = -5000.0
+    ssc_start: float = 0.0         # fraction of the sweep period at t = 0
+    far_phase_ui: float = 0.0
+    max_step: int = None           # largest code step between two samples, by default from the writes
+
+    def largest_step(self):
+        """max_step if given, else 4 when a write to control sets ssc (bit 0) or warm (bit 1), else 1."""
+        if self.max_step is not None:
+            return int(self.max_step)
+        control = None
+        for register, value, _ in self.writes:
+            if register == "control" or not isinstance(register, str):
+                if control is None:
+                    control = register_addresses().get("control")
+                if register in ("control", control) and int(value) & 0b11:
+                    return 4
+        return 1
 
     def plusargs(self, record, sent):
         if self.trace not in ("long", "short"):
@@ -165,6 +184,16 @@ class Scenario:
             if not -32 <= int(self.code_offset_d) <= 32:
                 raise ValueError(f"code_offset_d {self.code_offset_d} is not -32..32")
             arguments.update(code_offset_d=int(self.code_offset_d), code_offset_from_ns=f"{self.code_offset_from_ns:g}")
+        if self.ssc_khz:
+            if self.ssc_khz < 0 or not 0 <= self.ssc_start < 1:
+                raise ValueError("a sweep needs ssc_khz > 0 and 0 <= ssc_start < 1")
+            arguments.update(ssc_khz=f"{self.ssc_khz:g}", ssc_ppm=f"{self.ssc_ppm:g}", ssc_start=f"{self.ssc_start:g}")
+        if self.far_phase_ui:
+            arguments["far_phase_ui"] = f"{self.far_phase_ui:g}"
+        step = self.largest_step()
+        if not 1 <= step <= 16:
+            raise ValueError(f"max_step {step} is not 1..16")
+        arguments["max_step"] = step
         addresses = None
         for index, (register, value, at_ns) in enumerate(self.writes):
             if isinstance(register, str):
@@ -273,11 +302,13 @@ def read_record(path):
         elif kind == "word" and len(fields) == 1 + len(COLUMNS):
             if columns is None:
                 raise RecordError(f"{path} line {number}: a word before the columns line")
-            for name, text in (("data", fields[2]), ("status", fields[-1])):
+            for name, text in (("data", fields[2]), ("status", fields[STATUS_FIELD])):
                 if not re.fullmatch(r"[0-9a-fA-F]{4}", text):
                     raise RecordError(f"{path} line {number}: {name} {text!r} is not 4 hex digits")
             rows.append((_float(fields[1], path, number), int(fields[2], 16))
-                        + tuple(_int(value, path, number) for value in fields[3:-1]) + (int(fields[-1], 16),))
+                        + tuple(_int(value, path, number) for value in fields[3:STATUS_FIELD])
+                        + (int(fields[STATUS_FIELD], 16),)
+                        + tuple(_int(value, path, number) for value in fields[STATUS_FIELD + 1:]))
         elif kind == "end" and len(fields) == 2:
             end_ps = _float(fields[1], path, number)
         else:
@@ -302,8 +333,10 @@ def write_record(path, record):
     pending = next(rows, None)
     for event in events + [None]:
         while pending is not None and (event is None or pending["time_ps"] < event.time_ps):
-            values = " ".join(str(int(pending[name])) for name in COLUMNS[2:-1])
-            lines.append(f"word {pending['time_ps']:.3f} {int(pending['data']):04x} {values} {int(pending['status']):04x}")
+            values = " ".join(str(int(pending[name])) for name in COLUMNS[2:STATUS_FIELD - 1])
+            tail = " ".join(str(int(pending[name])) for name in COLUMNS[STATUS_FIELD:])
+            lines.append(f"word {pending['time_ps']:.3f} {int(pending['data']):04x} {values} "
+                         f"{int(pending['status']):04x} {tail}")
             pending = next(rows, None)
         if event is not None:
             lines.append(f"event {event.time_ps:.3f} {event.what} " + " ".join(str(value) for value in event.values))
@@ -323,17 +356,51 @@ def words_array(times_ps, data, **columns):
 
 # sent bits
 
+TIME_EVERY = 64  # bits between the time lines of a sent-bits file
+
+
 @dataclass
 class Sent:
+    """The far end's bits. Bit k starts at start + k * ui_far unless times are listed, as they are
+    for a sweeping far end: time_ps[i] is the start of bit time_index[i], the last index one past
+    the last bit, and bits between them are spaced evenly."""
     pattern: str
     start_ps: float
     ui_far_ps: float
     ppm: float
     bits: np.ndarray
+    time_index: np.ndarray = None
+    time_ps: np.ndarray = None
+
+    def bit_start_ps(self, index):
+        """Start of bit `index` (any real index, arrays too), extended beyond the list at its end rates."""
+        index = np.asarray(index, dtype=float)
+        if self.time_index is None or len(self.time_index) < 2:
+            return self.start_ps + index * self.ui_far_ps
+        return _line_through(index, self.time_index, self.time_ps)
+
+    def newest_bit(self, time_ps):
+        """Index of the last bit that starts at or before time_ps, -1 before the first."""
+        time_ps = np.asarray(time_ps, dtype=float)
+        if self.time_index is None or len(self.time_index) < 2:
+            return np.floor((time_ps - self.start_ps) / self.ui_far_ps).astype(np.int64)
+        index = np.floor(_line_through(time_ps, self.time_ps, self.time_index)).astype(np.int64)
+        # the inverse line may round across a bit start, so the bits on either side are checked
+        index = np.where(self.bit_start_ps(index + 1) <= time_ps, index + 1, index)
+        index = np.where(self.bit_start_ps(index) > time_ps, index - 1, index)
+        return np.maximum(index, -1)
+
+
+def _line_through(x, xp, fp):
+    """Piecewise-linear fp(x) through the points, carried on beyond both ends along the end segments."""
+    y = np.interp(x, xp, fp)
+    below, above = x < xp[0], x > xp[-1]
+    y = np.where(below, fp[0] + (x - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0]), y)
+    return np.where(above, fp[-1] + (x - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2]), y)
 
 
 def read_sent(path):
-    """The far end's bits: bit k spans start + k * ui_far .. start + (k + 1) * ui_far."""
+    """The far end's bits and a time line every TIME_EVERY bits and after the last bit."""
     path, lines = _lines(path, "sent-bits")
     if len(lines) < 3:
         raise RecordError(f"{path}: too short")
@@ -347,21 +414,47 @@ def read_sent(path):
     if len(tail) != 2 or tail[0] != "end":
         raise RecordError(f"{path}: no end line, so the run did not finish")
     count = _int(tail[1], path, len(lines))
-    text = "".join(line.strip() for line in lines[2:-1])
-    if re.search(r"[^01]", text):
-        raise RecordError(f"{path}: bit lines hold characters other than 0 and 1")
-    if len(text) != count:
-        raise RecordError(f"{path}: {len(text)} bits where the end line says {count}")
-    bits = np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
-    return Sent(header[1], start, ui_far, ppm, bits.astype(np.uint8))
+
+    pieces, read, indices, times = [], 0, [], []
+    for number, line in enumerate(lines[2:-1], start=3):
+        fields = line.split()
+        if fields[:1] == ["time"]:
+            if len(fields) != 3:
+                raise RecordError(f"{path} line {number}: expected 'time INDEX PS'")
+            index, time = _int(fields[1], path, number), _float(fields[2], path, number)
+            if index != read:
+                raise RecordError(f"{path} line {number}: time of bit {index} after {read} bits")
+            if times and time <= times[-1]:
+                raise RecordError(f"{path} line {number}: bit times do not rise")
+            indices.append(index)
+            times.append(time)
+        else:
+            text = line.strip()
+            if not re.fullmatch(r"[01]+", text):
+                raise RecordError(f"{path} line {number}: bit lines hold characters other than 0 and 1")
+            pieces.append(text)
+            read += len(text)
+    if read != count:
+        raise RecordError(f"{path}: {read} bits where the end line says {count}")
+    expected = list(range(0, count, TIME_EVERY)) + [count]
+    if indices != expected:
+        missing = sorted(set(expected) - set(indices))
+        raise RecordError(f"{path}: no time line for bit {missing[0] if missing else indices[-1]}")
+    if abs(times[0] - start) > 1e-3:
+        raise RecordError(f"{path}: bit 0 starts at {times[0]} ps, not at the header's {start} ps")
+    bits = np.frombuffer("".join(pieces).encode(), dtype=np.uint8) - ord("0")
+    return Sent(header[1], start, ui_far, ppm, bits.astype(np.uint8), np.array(indices), np.array(times))
 
 
 def write_sent(path, sent):
+    """Write a Sent in rx_model's format, with bit times from its own list or its constant UI."""
     bits = "".join(str(int(bit)) for bit in sent.bits)
+    starts = sent.bit_start_ps(np.arange(0, len(bits) + 1))
     lines = ["# sent bits written by flexreach.model.write_sent",
              f"sent {sent.pattern} {sent.start_ps:.6f} {sent.ui_far_ps:.9f} {sent.ppm:.6f}"]
-    lines += [bits[i:i + 64] for i in range(0, len(bits), 64)]
-    lines.append(f"end {len(bits)}")
+    for first in range(0, len(bits), TIME_EVERY):
+        lines += [f"time {first} {starts[first]:.6f}", bits[first:first + TIME_EVERY]]
+    lines += [f"time {len(bits)} {starts[len(bits)]:.6f}", f"end {len(bits)}"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 

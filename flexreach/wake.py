@@ -43,9 +43,13 @@ def received_bits(data):
 
 
 def _delay_range(times_ps, first_word, count_words, sent):
-    """Delays that keep every bit of the given words causal and within MAX_LATENCY_BITS."""
+    """Delays that keep every bit of the given words causal and within MAX_LATENCY_BITS.
+
+    The newest bit sent by each word's time comes from the sent bits' own times, because a sweeping
+    far end drifts by thousands of bits from a count at its mean rate.
+    """
     words = np.arange(first_word, first_word + count_words)
-    newest_sent = np.floor((times_ps[words] - sent.start_ps) / sent.ui_far_ps).astype(np.int64)
+    newest_sent = sent.newest_bit(times_ps[words])
     latest = newest_sent - (WORD_BITS * words + WORD_BITS - 1)
     return int(latest.max()) - MAX_LATENCY_BITS, int(latest.min())
 
@@ -139,6 +143,45 @@ def judge(record, sent, min_stretch_bits=MIN_STRETCH_BITS):
         return verdict(False, f"the run ends with {times.size - stretch[1]} words in error after its last "
                               f"error-free stretch", delay, errors, stretch)
     return verdict(True, "", delay, errors, stretch)
+
+
+# figures over several runs
+
+FREQ_BAND = 0.05
+FREQ_FINAL_PS = 2e6
+
+
+def freq_settle_time(record, band=FREQ_BAND, final_ps=FREQ_FINAL_PS):
+    """Time after the last rst_n release at which the frequency register comes and stays within
+    band * |final| of its final value, the mean over the last final_ps of the record. Returns that
+    time in ps (None if the last word is still outside) and the final value."""
+    releases = record.releases()
+    if not releases:
+        raise model.RecordError("the record has no rst_n release")
+    words = record.words[record.words["time_ps"] > releases[-1]]
+    if words.size == 0 or words["time_ps"][-1] - words["time_ps"][0] < final_ps:
+        raise model.RecordError(f"the record holds less than {final_ps / 1e6:g} us after the rst_n release")
+    times, freq = words["time_ps"], words["freq"].astype(float)
+    final = float(freq[times >= times[-1] - final_ps].mean())
+    if final == 0:
+        raise ValueError("the final frequency register value is 0, so a band relative to it is empty")
+    outside = np.flatnonzero(np.abs(freq - final) > band * abs(final))
+    if outside.size == 0:
+        return float(times[0] - releases[-1]), final
+    if outside[-1] == freq.size - 1:
+        return None, final
+    return float(times[outside[-1] + 1] - releases[-1]), final
+
+
+def worst(values, largest=True):
+    """(case, value) of the largest value of a mapping, or of the smallest; every case needs a value."""
+    if not values:
+        raise ValueError("no case to pick from")
+    missing = [case for case, value in values.items() if value is None]
+    if missing:
+        raise ValueError(f"case {missing[0]} has no value")
+    case = (max if largest else min)(values, key=lambda case: values[case])
+    return case, values[case]
 
 
 # command line

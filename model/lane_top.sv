@@ -19,7 +19,7 @@ module lane_top
 
   logic [15:0] data;
   logic [5:0]  code_d, code_e;
-  logic [11:0] freq;
+  logic [15:0] freq;
   logic [2:0]  state;
   logic        cal_flag, checker_lock;
   logic [15:0] checker_errors;
@@ -27,8 +27,9 @@ module lane_top
   int    record_fd = 0;
   real   run_ns, cfg_release_ns, rst_release_ns;
   string record_path;
-  string scenario_keys [12] = '{"params", "trace", "ppm", "pattern", "seed", "noise_mv", "jitter_ui", "sj_uipp",
-                                "sj_mhz", "sj_from_ns", "code_offset_d", "code_offset_from_ns"};
+  string scenario_keys [17] = '{"params", "trace", "ppm", "pattern", "seed", "noise_mv", "jitter_ui", "sj_uipp",
+                                "sj_mhz", "sj_from_ns", "code_offset_d", "code_offset_from_ns", "ssc_khz", "ssc_ppm",
+                                "ssc_start", "far_phase_ui", "max_step"};
 
   rx_model model (
     .pi_d(pi_d), .pi_e(pi_e),
@@ -88,7 +89,7 @@ module lane_top
       if ($value$plusargs({scenario_keys[i], "=%s"}, text))
         $fwrite(record_fd, "run %s %s\n", scenario_keys[i], text);
     end
-    $fwrite(record_fd, "columns time_ps data code_d code_e freq state cal cal_flag trim_de trim_do trim_ee trim_eo boost checker_lock checker_errors status\n");
+    $fwrite(record_fd, "columns time_ps data code_d code_e freq state cal cal_flag trim_de trim_do trim_ee trim_eo boost checker_lock checker_errors status pi_d_code\n");
     #1;
     cfg_rst_n = 1'b0;
     note("cfg_rst_n 0");
@@ -149,9 +150,9 @@ module lane_top
   // comes back a word late.
   always @(posedge word_clk)
     if (record_fd != 0)
-      $fwrite(record_fd, "word %.3f %h %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %h\n", $realtime, data,
+      $fwrite(record_fd, "word %.3f %h %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %0d\n", $realtime, data,
               code_d, code_e, $signed(freq), state, cal, cal_flag, trim_de, trim_do, trim_ee, trim_eo, boost,
-              checker_lock, checker_errors, reg_rdata);
+              checker_lock, checker_errors, reg_rdata, rx_model_pkg::pi_code(pi_d));
 
   initial begin
     #1;

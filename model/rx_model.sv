@@ -2,7 +2,8 @@
 // sent sequence convolved with the characterised pulse response of the trace and boost in use,
 // each of the four samplers compares it with its trimmed threshold plus noise at the decision
 // instant of its interpolator code, and the decisions are retimed and deserialised 1:4 as in the
-// transistor lane. Parameters come from the characterisation file named by +params.
+// transistor lane. The far end may sweep its rate, so we integrate its bit times one bit at a
+// time and find bits by their times. Parameters come from the characterisation file named by +params.
 `timescale 1ps / 1fs
 module rx_model
   import rx_model_pkg::*;
@@ -36,6 +37,11 @@ module rx_model
   localparam int NOISE = 0;
   localparam int JITTER = 1;
 
+  // bit searches, each with its own starting point
+  localparam int PULSE_FIRST = 0;
+  localparam int PULSE_LAST = 1;
+  localparam int CAL_BIT = 2;
+
   // Phase margin search, half a UI each way in steps of at least 0.5 ps, then bisection. Beyond
   // half a UI the jitter that we assume (0.03 UI rms at most) adds nothing to an error rate.
   localparam real MARGIN_WINDOW_UI = 0.5;
@@ -63,6 +69,8 @@ module rx_model
   // scenario
   int       trace;
   real      ppm, ui_far_ps, launch_ps;
+  real      ssc_khz, ssc_ppm, ssc_start, far_phase_ui, first_bit_ps;
+  int       max_step;
   pattern_t pattern;
   string    pattern_text;
   int       divider_phase;
@@ -79,10 +87,12 @@ module rx_model
   real slope_bound [2][8];
   real jump_bound [2][8];
 
-  // far end
+  // far end, with the start of every bit sent and of the next one
   logic [31:0] pattern_state;
   bit          sent [];
+  real         bit_time [];
   int          sent_count = 0;
+  int          search_from [3] = '{-1, -1, -1};
   int          sent_fd = 0;
   logic [63:0] sent_line;
 
@@ -351,24 +361,56 @@ module rx_model
 
   // far end
 
-  function automatic real bit_start_ps(int k);
-    return start_ps + k * ui_far_ps;
+  // rate offset: static ppm plus a triangle from 0 down to ssc_ppm and back, at ssc_start of its
+  // period at t = 0
+  function automatic real rate_ppm(real t);
+    real phase;
+    if (ssc_khz == 0.0) return ppm;
+    phase = t * ssc_khz * 1e-9 + ssc_start;
+    phase -= $floor(phase);
+    return ppm + ssc_ppm * ((phase < 0.5) ? 2.0 * phase : 2.0 * (1.0 - phase));
+  endfunction
+
+  // Sends the next bit and finds the start of the one after it, t[k+1] = t[k] + UI / (1 + ppm(t[k]) 1e-6).
+  // At a fixed rate we keep the product first + k * UI instead, so that no rounding collects.
+  function automatic void send_bit();
+    logic value;
+    value = pattern_bit(pattern, pattern_state);
+    pattern_state = pattern_next(pattern, pattern_state);
+    if (sent_count == sent.size()) begin
+      sent = new[2 * sent.size() + 1024](sent);
+      bit_time = new[sent.size() + 1](bit_time);
+    end
+    if (sent_fd != 0 && sent_count % 64 == 0)
+      $fwrite(sent_fd, "time %0d %.6f\n", sent_count, bit_time[sent_count]);
+    sent[sent_count] = value;
+    if (ssc_khz == 0.0)
+      bit_time[sent_count + 1] = first_bit_ps + (sent_count + 1) * ui_far_ps;
+    else
+      bit_time[sent_count + 1] = bit_time[sent_count] + ui_ps / (1.0 + rate_ppm(bit_time[sent_count]) * 1e-6);
+    sent_count++;
+    if (sent_fd != 0) begin
+      sent_line[63 - (sent_count - 1) % 64] = value;
+      if (sent_count % 64 == 0) $fwrite(sent_fd, "%b\n", sent_line);
+    end
   endfunction
 
   function automatic logic sent_bit(int k);
-    logic value;
-    while (sent_count <= k) begin
-      value = pattern_bit(pattern, pattern_state);
-      pattern_state = pattern_next(pattern, pattern_state);
-      if (sent_count == sent.size()) sent = new[2 * sent.size() + 1024](sent);
-      sent[sent_count] = value;
-      sent_count++;
-      if (sent_fd != 0) begin
-        sent_line[63 - (sent_count - 1) % 64] = value;
-        if (sent_count % 64 == 0) $fwrite(sent_fd, "%b\n", sent_line);
-      end
-    end
+    while (sent_count <= k) send_bit();
     return sent[k];
+  endfunction
+
+  // Last bit that starts before t (at or before, if inclusive), -1 if none. The far end runs on
+  // until a bit starts after t. Each kind of search walks from its own last answer, because it
+  // asks for nearly the same time again.
+  function automatic int last_bit_before(real t, bit inclusive, int search);
+    int k;
+    while (bit_time[sent_count] <= t) send_bit();
+    k = search_from[search];
+    while (inclusive ? bit_time[k + 1] <= t : bit_time[k + 1] < t) k++;
+    while (k >= 0 && (inclusive ? bit_time[k] > t : bit_time[k] >= t)) k--;
+    search_from[search] = k;
+    return k;
   endfunction
 
   function automatic real symbol(logic value);
@@ -405,7 +447,8 @@ module rx_model
     real sum, span;
 
     if (cal_high) begin
-      k_last = (t < start_ps) ? 0 : int'($floor((t - start_ps) / ui_far_ps));
+      k_last = last_bit_before(t, 1'b1, CAL_BIT);
+      if (k_last < 0) k_last = 0;
       return cal_dc_mv + cal_residual_mvpp / 2.0 * symbol(sent_bit(k_last));
     end
 
@@ -415,12 +458,11 @@ module rx_model
     end
 
     span = (pulse_count[trace][code] - 1) * pulse_dt_ps[trace][code];
-    k_first = int'($ceil((t - pulse_t0_ps[trace][code] - span - start_ps) / ui_far_ps));
-    k_last = int'($floor((t - pulse_t0_ps[trace][code] - start_ps) / ui_far_ps));
-    if (k_first < 0) k_first = 0;
+    k_first = last_bit_before(t - pulse_t0_ps[trace][code] - span, 1'b0, PULSE_FIRST) + 1;
+    k_last = last_bit_before(t - pulse_t0_ps[trace][code], 1'b1, PULSE_LAST);
     sum = dc_mv[trace][code];
     for (int k = k_first; k <= k_last; k++)
-      sum += symbol(sent_bit(k)) * pulse_response_mv(trace, code, t - bit_start_ps(k));
+      sum += symbol(sent[k]) * pulse_response_mv(trace, code, t - bit_time[k]);
     return sum;
   endfunction
 
@@ -440,7 +482,7 @@ module rx_model
   endfunction
 
   function automatic void check_known(string name, logic [17:0] value, real t);
-    if ($isunknown(value)) $fatal(1, "rx_model: %s is unknown (%b) at %.1f ps", name, value, t);
+    assert (!$isunknown(value)) else $fatal(1, "rx_model: %s is unknown (%b) at %.1f ps", name, value, t);
   endfunction
 
   function automatic int code_of(int stream, real t);
@@ -489,13 +531,12 @@ module rx_model
     real span, size, largest;
     code = int'(boost);
     span = (pulse_count[trace][code] - 1) * pulse_dt_ps[trace][code];
-    k_first = int'($ceil((t - pulse_t0_ps[trace][code] - span - start_ps) / ui_far_ps));
-    k_last = int'($floor((t - pulse_t0_ps[trace][code] - start_ps) / ui_far_ps));
-    if (k_first < 0) k_first = 0;
+    k_first = last_bit_before(t - pulse_t0_ps[trace][code] - span, 1'b0, PULSE_FIRST) + 1;
+    k_last = last_bit_before(t - pulse_t0_ps[trace][code], 1'b1, PULSE_LAST);
     best = -1;
     largest = 0.0;
     for (int k = k_first; k <= k_last; k++) begin
-      size = pulse_response_mv(trace, code, t - bit_start_ps(k));
+      size = pulse_response_mv(trace, code, t - bit_time[k]);
       if (size < 0) size = -size;
       if (size > largest) begin
         largest = size;
@@ -511,7 +552,8 @@ module rx_model
 
   // Largest slope of the noiseless input over every bit pattern (mV/ps), and the largest step
   // that the ends of the pulse table can add. The sum of |h'| over the bits is constant between
-  // the phases where some bit meets a table point, so it is read just after each of them.
+  // the phases where some bit meets a table point, so it is read just after each of them. The
+  // bits are taken ui_far_ps apart, so under a sweep the bound is only approximate.
   function automatic void find_bounds(int channel, int code);
     int first, points, index;
     real dt, phase, sum;
@@ -634,11 +676,11 @@ module rx_model
   end
 
   // One sampler: it fires at n * T_ck + decision[code] + turns * T_ck + jitter. The turn count
-  // follows the code across the 63 to 0 wrap, so that a step moves the sample by one code. A data
-  // sampler's code offset that passes the wrap adds its own turn, so that the offset moves the
-  // sample by whole codes and never by a whole clock cycle.
+  // follows the code across the 63/0 wrap, so that a step of up to max_step codes moves the sample
+  // by that many codes. A data sampler's code offset that passes the wrap adds its own turn, so
+  // that the offset moves the sample by whole codes and never by a whole clock cycle.
   task automatic run_sampler(int stream);
-    int cycle, turns, code, next_code, step, offset, shifted, wraps;
+    int cycle, turns, code, next_code, next_turns, offset, shifted, wraps;
     real nominal, instant, previous;
     logic value;
 
@@ -656,9 +698,9 @@ module rx_model
       nominal = (cycle + turns + wraps) * ck_period_ps + decision_ps[stream][shifted - 64 * wraps];
       nominal += sinusoidal_jitter_ps(nominal);
       instant = nominal + jitter_ui * ui_ps * gaussian(JITTER);
-      if (instant <= previous || instant < $realtime)
-        $fatal(1, "rx_model: sampling instant of %s runs backwards: %.4f ps, now %.4f ps, previous %.4f ps",
-               stream_name(stream), instant, $realtime, previous);
+      assert (instant > previous && instant >= $realtime)
+        else $fatal(1, "rx_model: sampling instant of %s runs backwards: %.4f ps, now %.4f ps, previous %.4f ps",
+                    stream_name(stream), instant, $realtime, previous);
       #(instant - $realtime);
 
       value = decide(stream, instant);
@@ -674,13 +716,17 @@ module rx_model
       #(LATCH_PS);
       latch[stream] = value;
       next_code = code_of(stream, $realtime);
-      step = (next_code - code + 64) % 64;
-      if (step > 1 && step < 63 && lane_running)
-        $fatal(1, "rx_model: %s code stepped from %0d to %0d between two samples at %.1f ps",
-               (stream == DE || stream == DO) ? "pi_d" : "pi_e", code, next_code, $realtime);
-      if (code == 63 && next_code == 0) turns++;
-      if (code == 0 && next_code == 63) turns--;
+      next_turns = turns_after(code, next_code, turns, max_step);
+      if (lane_running) begin
+        assert (magnitude(code_step(code, next_code)) <= max_step)
+          else $fatal(1, "rx_model: %s code stepped from %0d to %0d between two samples at %.1f ps (max_step %0d)",
+                      (stream == DE || stream == DO) ? "pi_d" : "pi_e", code, next_code, $realtime, max_step);
+        assert (magnitude(next_code + 64 * next_turns - code - 64 * turns) <= max_step)
+          else $fatal(1, "rx_model: %s unwrapped code moved from %0d to %0d at %.1f ps (max_step %0d)",
+                      stream_name(stream), code + 64 * turns, next_code + 64 * next_turns, $realtime, max_step);
+      end
       code = next_code;
+      turns = next_turns;
       previous = instant;
       cycle++;
     end
@@ -734,6 +780,25 @@ module rx_model
     ppm = 0.0;
     void'($value$plusargs("ppm=%f", ppm));
     ui_far_ps = ui_ps / (1.0 + ppm * 1e-6);
+    ssc_khz = 0.0;
+    void'($value$plusargs("ssc_khz=%f", ssc_khz));
+    ssc_ppm = -5000.0;
+    void'($value$plusargs("ssc_ppm=%f", ssc_ppm));
+    ssc_start = 0.0;
+    void'($value$plusargs("ssc_start=%f", ssc_start));
+    if (ssc_khz < 0 || ssc_start < 0 || ssc_start >= 1)
+      $fatal(1, "rx_model: +ssc_khz=%g must not be negative and +ssc_start=%g must lie in 0..1", ssc_khz, ssc_start);
+    if (magnitude(ppm) + magnitude(ssc_ppm) >= 1e5)
+      $fatal(1, "rx_model: +ppm=%g and +ssc_ppm=%g leave the far end more than 10 %% off its rate", ppm, ssc_ppm);
+    far_phase_ui = 0.0;
+    void'($value$plusargs("far_phase_ui=%f", far_phase_ui));
+    first_bit_ps = start_ps + far_phase_ui * ui_ps;
+    sent = new[0];
+    bit_time = new[1];
+    bit_time[0] = first_bit_ps;
+    max_step = 1;
+    void'($value$plusargs("max_step=%d", max_step));
+    if (max_step < 1 || max_step > 16) $fatal(1, "rx_model: +max_step=%0d is not 1..16", max_step);
     void'($value$plusargs("noise_mv=%f", noise_mv));
     void'($value$plusargs("jitter_ui=%f", jitter_ui));
     launch_ps = LAUNCH_PS;
@@ -768,7 +833,7 @@ module rx_model
       sent_fd = $fopen(path, "w");
       if (sent_fd == 0) $fatal(1, "rx_model: cannot write '%s'", path);
       $fwrite(sent_fd, "# rx_model sent bits, corner %s, parameters %s\n", corner, parameter_path);
-      $fwrite(sent_fd, "sent %s %.6f %.9f %.6f\n", pattern_text, start_ps, ui_far_ps, ppm);
+      $fwrite(sent_fd, "sent %s %.6f %.9f %.6f\n", pattern_text, first_bit_ps, ui_far_ps, ppm);
     end
     samples_fd = 0;
     if ($value$plusargs("samples=%s", path)) begin
@@ -809,6 +874,7 @@ module rx_model
     if (sent_fd != 0) begin
       for (int i = 0; i < sent_count % 64; i++) $fwrite(sent_fd, "%0d", sent_line[63 - i]);
       if (sent_count % 64 != 0) $fwrite(sent_fd, "\n");
+      $fwrite(sent_fd, "time %0d %.6f\n", sent_count, bit_time[sent_count]);
       $fwrite(sent_fd, "end %0d\n", sent_count);
       $fclose(sent_fd);
     end

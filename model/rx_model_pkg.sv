@@ -62,6 +62,23 @@ package rx_model_pkg;
     endcase
   endfunction
 
+  // Code step the short way round (-32..31)
+  function automatic int code_step(int code, int next_code);
+    return (next_code - code + 96) % 64 - 32;
+  endfunction
+
+  // Turn count after the code moves from code to next_code. A step of at most max_step codes that
+  // passes 63/0 adds or removes a turn. A larger jump keeps the count, because only the logic's
+  // configuration reset makes one, and then the sample may move anywhere.
+  function automatic int turns_after(int code, int next_code, int turns, int max_step);
+    int step;
+    step = code_step(code, next_code);
+    if (step > max_step || step < -max_step) return turns;
+    if (code + step > 63) return turns + 1;
+    if (code + step < 0) return turns - 1;
+    return turns;
+  endfunction
+
   // Far-end sequences. The state holds the last bits sent, bit 0 the most recent.
   function automatic logic [31:0] pattern_seed(pattern_t pattern);
     return (pattern == PRBS31) ? 32'h7FFF_FFFF : 32'h7F;

@@ -26,7 +26,7 @@ module cdr_logic
   output logic [15:0] data,
   output logic [5:0]  code_d,
   output logic [5:0]  code_e,
-  output logic [11:0] freq,
+  output logic [15:0] freq,
   output logic [2:0]  state,
   output logic        cal_flag,
   output logic        checker_lock,
@@ -40,14 +40,20 @@ module cdr_logic
   logic signed [FREQ_BITS-1:0] freq_register;
   state_t                      lane_state;
   logic                        loop_enable, checker_enable;
-  logic [2:0]                  phase_gain;
-  logic [1:0]                  freq_gain;
+  logic [2:0]                  phase_gain, freq_gain;
   logic [3:0]                  cal_flags;
-  logic [2:0]                  timeouts;
+  logic [2:0]                  timeouts, relocks;
   logic                        mode_write, prbs_sel;
   logic [2:0]                  phase_gain_acq, phase_gain_trk;
   logic [1:0]                  freq_gain_acq, freq_gain_trk;
   logic [15:0]                 acq_time;
+  logic                        ssc_change, ssc, warm, relock;
+  logic [5:0]                  warm_phase;
+  logic [2:0]                  ssc_phase_gain_acq, ssc_phase_gain_trk;
+  logic [2:0]                  ssc_freq_gain_acq, ssc_freq_gain_trk;
+  logic signed [FREQ_BITS-1:0] warm_freq;
+  logic [5:0]                  warm_trim_de, warm_trim_do, warm_trim_ee, warm_trim_eo;
+  logic                        load, preset, walk, arrived;
 
   // Clocks and resets. The word clock starts when the configuration reset is released, and the
   // word-clock logic leaves reset two words later, so every flop there sees a clock edge while
@@ -76,8 +82,9 @@ module cdr_logic
   // half a word later. That is 2.19 ns from the newer capture and 2.81 ns (2.25 words) from the
   // older one. The detector after d[15] votes a word later.
   loop_filter filter (
-    .clk(word_clock), .cfg_reset_n, .rst_n(lane_reset_n), .enable(loop_enable), .error,
-    .phase_gain, .freq_gain, .freq(freq_register), .code(code_d), .code_next(code_d_next)
+    .clk(word_clock), .cfg_reset_n, .rst_n(lane_reset_n), .enable(loop_enable), .ssc, .walk,
+    .load, .load_phase(warm_phase), .load_freq(warm_freq), .preset, .error, .phase_gain,
+    .freq_gain, .freq(freq_register), .code(code_d), .code_next(code_d_next), .arrived
   );
 
   assign code_e = code_d + 6'd16;
@@ -91,10 +98,12 @@ module cdr_logic
   // wake-up
   sequencer wake (
     .clk(word_clock), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
-    .mode_write, .acq_time, .phase_gain_acq, .phase_gain_trk, .freq_gain_acq, .freq_gain_trk,
-    .freq(freq_register), .checker_lock, .state(lane_state), .cal, .loop_enable,
-    .checker_enable, .phase_gain, .freq_gain, .trim_de, .trim_do, .trim_ee, .trim_eo,
-    .cal_flags, .timeouts
+    .mode_write, .ssc_change, .ssc, .warm, .relock, .acq_time, .phase_gain_acq,
+    .phase_gain_trk, .freq_gain_acq, .freq_gain_trk, .ssc_phase_gain_acq, .ssc_phase_gain_trk,
+    .ssc_freq_gain_acq, .ssc_freq_gain_trk, .warm_trim_de, .warm_trim_do, .warm_trim_ee,
+    .warm_trim_eo, .freq(freq_register), .arrived, .checker_lock, .state(lane_state), .cal,
+    .loop_enable, .checker_enable, .load, .preset, .walk, .phase_gain, .freq_gain, .trim_de,
+    .trim_do, .trim_ee, .trim_eo, .cal_flags, .timeouts, .relocks
   );
 
   assign state = lane_state;
@@ -108,10 +117,12 @@ module cdr_logic
   // registers
   registers control (
     .clk(word_clock), .cfg_reset_n, .addr(reg_addr), .wdata(reg_wdata), .write(reg_write),
-    .state(lane_state), .cal_flags, .timeouts, .checker_lock, .checker_errors,
+    .state(lane_state), .cal_flags, .timeouts, .relocks, .checker_lock, .checker_errors,
     .trim_de, .trim_do, .trim_ee, .trim_eo, .freq(freq_register), .code_d, .code_e,
     .rdata(reg_rdata), .mode_write, .boost, .phase_gain_acq, .phase_gain_trk,
-    .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel
+    .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel, .ssc_change, .ssc, .warm, .relock,
+    .warm_phase, .ssc_phase_gain_acq, .ssc_phase_gain_trk, .ssc_freq_gain_acq,
+    .ssc_freq_gain_trk, .warm_freq, .warm_trim_de, .warm_trim_do, .warm_trim_ee, .warm_trim_eo
   );
 
 endmodule

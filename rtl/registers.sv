@@ -12,6 +12,7 @@ module registers
   input  state_t                      state,
   input  logic [3:0]                  cal_flags,
   input  logic [2:0]                  timeouts,
+  input  logic [2:0]                  relocks,
   input  logic                        checker_lock,
   input  logic [15:0]                 checker_errors,
   input  logic [5:0]                  trim_de,
@@ -29,7 +30,21 @@ module registers
   output logic [1:0]                  freq_gain_acq,
   output logic [1:0]                  freq_gain_trk,
   output logic [15:0]                 acq_time,
-  output logic                        prbs_sel
+  output logic                        prbs_sel,
+  output logic                        ssc_change,
+  output logic                        ssc,
+  output logic                        warm,
+  output logic                        relock,
+  output logic [5:0]                  warm_phase,
+  output logic [2:0]                  ssc_phase_gain_acq,
+  output logic [2:0]                  ssc_phase_gain_trk,
+  output logic [2:0]                  ssc_freq_gain_acq,
+  output logic [2:0]                  ssc_freq_gain_trk,
+  output logic signed [FREQ_BITS-1:0] warm_freq,
+  output logic [5:0]                  warm_trim_de,
+  output logic [5:0]                  warm_trim_do,
+  output logic [5:0]                  warm_trim_ee,
+  output logic [5:0]                  warm_trim_eo
 );
 
   logic        mode;
@@ -37,6 +52,7 @@ module registers
   logic [15:0] read_word;
 
   assign mode_write = write && (addr == ADDR_MODE);
+  assign ssc_change = write && (addr == ADDR_CONTROL) && (wdata[CONTROL_SSC_POS] != ssc);
 
   // writable fields
   always_ff @(posedge clk or negedge cfg_reset_n) begin
@@ -50,6 +66,19 @@ module registers
       freq_gain_trk <= FREQ_GAIN_TRK_RESET;
       acq_time <= ACQ_TIME_RESET;
       prbs_sel <= PRBS_SEL_RESET;
+      ssc <= 1'b0;
+      warm <= 1'b0;
+      relock <= 1'b0;
+      warm_phase <= '0;
+      ssc_phase_gain_acq <= SSC_PHASE_GAIN_ACQ_RESET;
+      ssc_phase_gain_trk <= SSC_PHASE_GAIN_TRK_RESET;
+      ssc_freq_gain_acq <= SSC_FREQ_GAIN_ACQ_RESET;
+      ssc_freq_gain_trk <= SSC_FREQ_GAIN_TRK_RESET;
+      warm_freq <= '0;
+      warm_trim_de <= WARM_TRIM_RESET;
+      warm_trim_do <= WARM_TRIM_RESET;
+      warm_trim_ee <= WARM_TRIM_RESET;
+      warm_trim_eo <= WARM_TRIM_RESET;
     end else if (write) begin
       case (addr)
         ADDR_MODE: mode <= wdata[0];
@@ -65,6 +94,27 @@ module registers
         end
         ADDR_ACQ_TIME: acq_time <= wdata;
         ADDR_PRBS: prbs_sel <= wdata[0];
+        ADDR_CONTROL: begin
+          ssc <= wdata[CONTROL_SSC_POS];
+          warm <= wdata[CONTROL_WARM_POS];
+          relock <= wdata[CONTROL_RELOCK_POS];
+          warm_phase <= wdata[CONTROL_WARM_PHASE_POS +: 6];
+        end
+        ADDR_SSC_GAIN: begin
+          ssc_phase_gain_acq <= wdata[SSC_PHASE_GAIN_ACQ_POS +: 3];
+          ssc_phase_gain_trk <= wdata[SSC_PHASE_GAIN_TRK_POS +: 3];
+          ssc_freq_gain_acq <= wdata[SSC_FREQ_GAIN_ACQ_POS +: 3];
+          ssc_freq_gain_trk <= wdata[SSC_FREQ_GAIN_TRK_POS +: 3];
+        end
+        ADDR_WARM_FREQ: warm_freq <= wdata;
+        ADDR_WARM_TRIM_DATA: begin
+          warm_trim_de <= wdata[0 +: 6];
+          warm_trim_do <= wdata[HIGH_HALF_POS +: 6];
+        end
+        ADDR_WARM_TRIM_EDGE: begin
+          warm_trim_ee <= wdata[0 +: 6];
+          warm_trim_eo <= wdata[HIGH_HALF_POS +: 6];
+        end
         default: ;
       endcase
     end
@@ -93,11 +143,25 @@ module registers
       end
       ADDR_ACQ_TIME: read_word = acq_time;
       ADDR_PRBS: read_word[0] = prbs_sel;
+      ADDR_CONTROL: begin
+        read_word[CONTROL_SSC_POS] = ssc;
+        read_word[CONTROL_WARM_POS] = warm;
+        read_word[CONTROL_RELOCK_POS] = relock;
+        read_word[CONTROL_WARM_PHASE_POS +: 6] = warm_phase;
+      end
+      ADDR_SSC_GAIN: begin
+        read_word[SSC_PHASE_GAIN_ACQ_POS +: 3] = ssc_phase_gain_acq;
+        read_word[SSC_PHASE_GAIN_TRK_POS +: 3] = ssc_phase_gain_trk;
+        read_word[SSC_FREQ_GAIN_ACQ_POS +: 3] = ssc_freq_gain_acq;
+        read_word[SSC_FREQ_GAIN_TRK_POS +: 3] = ssc_freq_gain_trk;
+      end
+      ADDR_WARM_FREQ: read_word = warm_freq;
       ADDR_STATUS: begin
         read_word[STATUS_STATE_POS +: 3] = state;
         read_word[STATUS_CAL_FLAG_POS +: 4] = cal_flags;
         read_word[STATUS_TIMEOUT_POS +: 3] = timeouts;
         read_word[STATUS_LOCK_POS] = checker_lock;
+        read_word[STATUS_RELOCK_POS +: 3] = relocks;
       end
       ADDR_TRIM_DATA: begin
         read_word[0 +: 6] = trim_de;
@@ -112,6 +176,14 @@ module registers
       ADDR_CODE: begin
         read_word[0 +: 6] = code_d;
         read_word[HIGH_HALF_POS +: 6] = code_e;
+      end
+      ADDR_WARM_TRIM_DATA: begin
+        read_word[0 +: 6] = warm_trim_de;
+        read_word[HIGH_HALF_POS +: 6] = warm_trim_do;
+      end
+      ADDR_WARM_TRIM_EDGE: begin
+        read_word[0 +: 6] = warm_trim_ee;
+        read_word[HIGH_HALF_POS +: 6] = warm_trim_eo;
       end
       default: ;
     endcase

@@ -250,3 +250,18 @@ def test_tracking_is_read_from_the_first_word_at_the_time():
     assert not jitter.tracking_at(record, 2500.0, 2)
     with pytest.raises(model.RecordError):
         jitter.tracking_at(record, 3500.0, 3)
+
+
+def test_search_below_a_known_failure_with_a_small_factor():
+    tried = []
+
+    def estimate(amplitude):
+        tried.append(amplitude)
+        return straight(amplitude)
+
+    points = jitter.search(estimate, 0.4, 4, factor=1.25)
+    assert tried[:2] == [0.4, 0.32]
+    limit = (10 - 7.0345) / 8
+    assert limit - 0.01 <= jitter.tolerance(points) <= limit
+    with pytest.raises(ValueError):
+        jitter.search(estimate, 0.4, 4, factor=1.0)

@@ -89,6 +89,52 @@ def test_sampler_input_follows_the_pulse_sum(bench, trace, boost, height, ppm):
     assert np.allclose(samples["v_mv"][keep], expected, atol=1e-6)
 
 
+# far-end rate profile
+
+def rate_profile_times(first, count, ppm=0.0, khz=0.0, depth=-5000.0, start=0.0):
+    """t[k+1] = t[k] + UI / (1 + ppm(t[k]) 1e-6), the triangle at `start` of its period at t = 0."""
+    times = [first]
+    for _ in range(count):
+        phase = (times[-1] * khz * 1e-9 + start) % 1.0
+        offset = ppm + depth * (2.0 * phase if phase < 0.5 else 2.0 * (1.0 - phase))
+        times.append(times[-1] + UI / (1.0 + offset * 1e-6))
+    return np.array(times)
+
+
+def test_fixed_rate_bit_times(bench):
+    folder, _ = bench("times_fixed", ppm=300)
+    sent = model.read_sent(folder / "sent.txt")
+    listed = START + sent.time_index * (UI / (1 + 300e-6))
+    assert np.allclose(sent.time_ps, listed, atol=2e-6)
+
+
+@pytest.mark.parametrize("start, far_phase", [(0.0, 0.0), (0.25, 0.75), (0.6, 1.5)])
+def test_sweep_bit_times_follow_the_rate_profile(bench, start, far_phase):
+    # a 5 MHz sweep so that 200 ns hold a whole period
+    folder, _ = bench(f"times_sweep_{start}", ppm=-300, ssc_khz=5000, ssc_ppm=-5000, ssc_start=start,
+                      far_phase_ui=far_phase)
+    sent = model.read_sent(folder / "sent.txt")
+    assert sent.start_ps == pytest.approx(START + far_phase * UI, abs=1e-6)
+    times = rate_profile_times(START + far_phase * UI, int(sent.time_index[-1]), -300, 5000, -5000, start)
+    assert np.allclose(sent.time_ps, times[sent.time_index], atol=1e-5)
+    spacing = np.diff(sent.time_ps[:-1]) / 64
+    assert spacing.min() == pytest.approx(UI / (1 - 300e-6), rel=2e-4)
+    assert spacing.max() == pytest.approx(UI / (1 - 5300e-6), rel=2e-4)
+
+
+def test_sampler_input_follows_the_swept_bits(bench):
+    # as in the pulse-sum case, v_in carries the sign of the bit that started T0 before the sample
+    folder, _ = bench("sum_sweep", ppm=300, ssc_khz=5000, ssc_ppm=-5000, ssc_start=0.4, far_phase_ui=0.5)
+    sent = model.read_sent(folder / "sent.txt")
+    samples = samples_of(folder)
+    index = sent.newest_bit(samples["instant_ps"] - T0)
+    start = sent.bit_start_ps(index)
+    away = np.minimum(samples["instant_ps"] - T0 - start, sent.bit_start_ps(index + 1) - samples["instant_ps"] + T0)
+    keep = (index >= 0) & (away > 0.02 * UI)
+    assert keep.sum() > 500
+    assert np.allclose(samples["v_mv"][keep], 100.0 * (2.0 * sent.bits[index[keep]] - 1), atol=1e-6)
+
+
 def test_decisions_equal_the_sent_bits(bench):
     folder, _ = bench("decisions", run_ns=2000)
     _, words = model.read_captures(folder / "words.txt")
@@ -202,6 +248,41 @@ def test_two_code_step_is_fatal(bench):
     fatal(outcome, "pi_d code stepped from 16 to 18")
 
 
+@pytest.mark.parametrize("limit", [2, 4])
+def test_step_beyond_max_step_is_fatal(bench, limit):
+    bench(f"steps_{limit}", step=-limit, steps=20, step_from_ns=20, max_step=limit)
+    _, outcome = bench(f"steps_{limit}_over", check=False, step=limit + 1, steps=3, step_from_ns=20, max_step=limit)
+    fatal(outcome, f"pi_d code stepped from 16 to {17 + limit}")
+
+
+@pytest.mark.parametrize("step", [3, -3, 4, -4])
+def test_multi_code_wrap_moves_the_sample_by_its_codes(bench, step):
+    # 30 steps from code 16 pass 63/0 once or twice; every sample sits at the unwrapped code
+    folder, _ = bench(f"wrap_{step}", jitter_ui=0, step=step, steps=30, step_from_ns=20, max_step=4)
+    for stream, shift in (("de", 0.0), ("do", UI), ("ee", 0.0), ("eo", UI)):
+        mine = samples_of(folder, stream)
+        unwrapped = mine["code"] + 64 * mine["turns"]
+        assert np.allclose(mine["instant_ps"], mine["cycle"] * PERIOD + 20.0 + unwrapped * STEP + shift, atol=1e-3)
+        assert np.abs(np.diff(unwrapped)).max() == abs(step)
+    assert unwrapped[-1] - unwrapped[0] == 30 * step
+
+
+def test_turn_count_of_every_move(tmp_path):
+    command = model.build(tmp_path, top="turns_tb", sources=SOURCES + [model.ROOT / "model/tb/turns_tb.sv"])
+    output = model.run(command, tmp_path, {}).output
+    rows = [tuple(int(value) for value in line.split()[1:]) for line in output.splitlines()
+            if line.startswith("turns ")]
+    assert len(rows) == 3 * 64 * 64
+    for limit, code, next_code, step, turns in rows:
+        shortest = (next_code - code + 32) % 64 - 32
+        assert step == shortest
+        # a step within the limit moves the unwrapped code by that step, a larger jump keeps the turn
+        expected = (code + shortest) // 64 if abs(shortest) <= limit else 0
+        assert turns == expected, (limit, code, next_code)
+        if abs(shortest) <= limit:
+            assert next_code + 64 * turns - code == shortest
+
+
 def test_missing_pulse_response_is_fatal(bench):
     _, outcome = bench("no_pulse", check=False, boost=3)
     fatal(outcome, "no pulse response for the long trace at boost 3")
@@ -225,6 +306,11 @@ def test_unknown_input_is_fatal(tmp_path):
     outcome = model.run(command, tmp_path / "unknown", {"params": SINGLE_TAP, "run_ns": 60, "unknown_at_ns": 30},
                         check=False)
     fatal(outcome, "pi_d is unknown")
+    for name, text in (("pi_e", "pi_e is unknown"), ("trim", "is unknown (000000000000xxxxxx)"), ("boost", "boost is unknown"),
+                       ("cal", "cal is unknown"), ("running", "lane_running is unknown")):
+        outcome = model.run(command, tmp_path / f"unknown_{name}",
+                            {"params": SINGLE_TAP, "run_ns": 60, "unknown_at_ns": 30, "unknown": name}, check=False)
+        fatal(outcome, text)
 
 
 def edited(tmp_path, name, edit):

@@ -20,8 +20,8 @@ CODE_LATENCY_PS = 937.5 + 1250.0
 LINE_LATENCY_PS = CODE_LATENCY_PS + 625.0
 
 # a deliberate test bug: the frequency register loses its reset
-UNRESET_FREQ = ("    if (!rst_n) freq <= '0;\n    else if (enable)",
-                "    if (enable)")
+UNRESET_FREQ = ("    if (!rst_n) freq <= '0;\n    else if (load)",
+                "    if (load)")
 
 
 @pytest.fixture(scope="module", params=["icarus", "verilator"])
@@ -64,7 +64,8 @@ def test_reset_test_counts_an_unreset_register(tmp_path):
     text = path.read_text()
     assert UNRESET_FREQ[0] in text
     path.write_text(text.replace(*UNRESET_FREQ))
-    assert rtl.reset_x_outputs(root=tmp_path) == 12
+    # the 16 bits of freq, and once the loop runs the codes and interpolator lines it steers
+    assert rtl.reset_x_outputs(root=tmp_path) == 62
 
 
 def test_parse_x_outputs():

@@ -5,7 +5,8 @@ import pytest
 from flexreach import rtl
 
 CHECKS = ["reset_values", "write_read_back", "boost_follows_mode", "boost_follows_field",
-          "status_read_back", "status_read_only", "reset_restores"]
+          "status_read_back", "control_read_back", "ssc_change_strobe", "status_read_only",
+          "reset_restores"]
 
 
 @pytest.fixture(scope="module")

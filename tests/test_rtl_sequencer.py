@@ -8,7 +8,8 @@ CHECKS = ["calibrate_after_release", "calibration_under_2us", "trims_inside", "n
           "acquisition_gains", "acquisition_time", "tracking_gains", "no_track_timeout_locked",
           "mode_write_acquires", "mode_write_reacquire_time", "trims_kept", "trims_beyond",
           "flags_beyond", "acquire_timeout_flag", "track_timeout_flag", "end_code_inside_no_flag",
-          "mode_write_restarts_acquisition", "calibration_timeout", "cal_only_while_calibrating"]
+          "mode_write_restarts_acquisition", "nearest_above_flip", "calibration_timeout",
+          "cal_only_while_calibrating"]
 
 
 @pytest.fixture(scope="module")
@@ -29,8 +30,9 @@ def test_check(bench, name):
 
 def test_calibration_time(bench):
     # a word for the start pulse, 64 words of settling, the first 8-word read, 7 reads of 8
-    # settling and 8 counted words, and a word to leave
-    assert bench.values["calibration_words"] == 1 + 64 + 8 + 7 * 16 + 1
+    # settling and 8 counted words, the two codes either side of the flip with 8 settling and
+    # 128 counted words each, and a word to leave
+    assert bench.values["calibration_words"] == 1 + 64 + 8 + 7 * 16 + 2 * (8 + 128) + 1
 
 
 def test_acquisition_time(bench):

@@ -9,7 +9,8 @@ module open_loop_tb;
   logic        cal;
   logic [3:0]  q_de, q_do, q_ee, q_eo;
   logic        ck1g6;
-  logic        unknown;
+  logic        running;
+  logic        unknown_d, unknown_e;
 
   int  words_fd, code, step, steps, trim_code, boost_code;
   real run_ns, step_from_ns, step_every_ns, cal_until_ns, unknown_at_ns, boost_at_ns;
@@ -19,13 +20,13 @@ module open_loop_tb;
   pi_decoder decoder_d (.code(code_d), .ctl(decoded_d));
   pi_decoder decoder_e (.code(code_e), .ctl(decoded_e));
 
-  assign pi_d = unknown ? 18'bx : decoded_d;
-  assign pi_e = decoded_e;
+  assign pi_d = unknown_d ? 18'bx : decoded_d;
+  assign pi_e = unknown_e ? 18'bx : decoded_e;
 
   rx_model model (
     .pi_d(pi_d), .pi_e(pi_e),
     .trim_de(trim), .trim_do(trim), .trim_ee(trim), .trim_eo(trim),
-    .boost(boost), .cal(cal), .lane_running(1'b1),
+    .boost(boost), .cal(cal), .lane_running(running),
     .q_de(q_de), .q_do(q_do), .q_ee(q_ee), .q_eo(q_eo),
     .ck1g6(ck1g6)
   );
@@ -45,7 +46,9 @@ module open_loop_tb;
     cal_until_ns = 0;
     void'($value$plusargs("cal_until_ns=%f", cal_until_ns));
     cal = cal_until_ns > 0;
-    unknown = 1'b0;
+    running = 1'b1;
+    unknown_d = 1'b0;
+    unknown_e = 1'b0;
     run_ns = 100;
     void'($value$plusargs("run_ns=%f", run_ns));
 
@@ -86,12 +89,21 @@ module open_loop_tb;
     end
   end
 
-  // faults
+  // faults: +unknown_at_ns turns one input unknown, pi_d unless +unknown=NAME names another
   initial begin
+    string name;
     #1;
     if ($value$plusargs("unknown_at_ns=%f", unknown_at_ns)) begin
+      name = "pi_d";
+      void'($value$plusargs("unknown=%s", name));
       #(1000.0 * unknown_at_ns - $realtime);
-      unknown = 1'b1;
+      if (name == "pi_d") unknown_d = 1'b1;
+      else if (name == "pi_e") unknown_e = 1'b1;
+      else if (name == "trim") trim = 6'bx;
+      else if (name == "boost") boost = 3'bx;
+      else if (name == "cal") cal = 1'bx;
+      else if (name == "running") running = 1'bx;
+      else $fatal(1, "open_loop_tb: +unknown=%s names no input", name);
     end
   end
 

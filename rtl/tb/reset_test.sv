@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 module reset_test;
 
-  localparam int OUTPUT_BITS = 1 + 16 + 18 + 18 + 4 * 6 + 3 + 1 + 16 + 6 + 6 + 12 + 3 + 1 + 1 + 16;
+  localparam int OUTPUT_BITS = 1 + 16 + 18 + 18 + 4 * 6 + 3 + 1 + 16 + 6 + 6 + 16 + 3 + 1 + 1 + 16;
 
   logic        ck1g6 = 1'b0;
   logic        cfg_rst_n;
@@ -17,7 +17,7 @@ module reset_test;
   logic [17:0] pi_d, pi_e;
   logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, code_d, code_e;
   logic [2:0]  boost, state;
-  logic [11:0] freq;
+  logic [15:0] freq;
 
   logic [OUTPUT_BITS-1:0] outputs, unknown;
   logic [30:0] pattern = 31'h1;

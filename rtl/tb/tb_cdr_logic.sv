@@ -17,7 +17,7 @@ module tb_cdr_logic;
   logic [17:0] pi_d, pi_e, table_d, table_e;
   logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, code_d, code_e;
   logic [2:0]  boost, state;
-  logic [11:0] freq;
+  logic [15:0] freq;
 
   cdr_logic dut (.*);
   sampler_standin standin (.*);
@@ -114,9 +114,9 @@ module tb_cdr_logic;
     report("short_boost_in_reset", boost == 3'd2, $sformatf("boost %0d", boost));
 
     // wake: calibration with one sampler beyond the trim range
-    standin.offset_mv[SAMPLER_DE] = 1.5 * (32 - 20) - 0.75;
-    standin.offset_mv[SAMPLER_DO] = 1.5 * (32 - 40) - 0.75;
-    standin.offset_mv[SAMPLER_EE] = 1.5 * (32 - 33) - 0.75;
+    standin.offset_mv[SAMPLER_DE] = 1.5 * (32 - 20) - 0.4;
+    standin.offset_mv[SAMPLER_DO] = 1.5 * (32 - 40) - 0.4;
+    standin.offset_mv[SAMPLER_EE] = 1.5 * (32 - 33) - 0.4;
     standin.offset_mv[SAMPLER_EO] = -70.0;
     standin.pattern = standin.QUIET;
     @(negedge word_clk);
@@ -197,7 +197,7 @@ module tb_cdr_logic;
       #3;
       if (code_d != held_code || pi_d != held_pi) ok = 1'b0;
     end
-    ok = ok && freq == 12'd0 && state == STATE_RESET;
+    ok = ok && freq == 16'd0 && state == STATE_RESET;
     rst_n = 1'b1;
     while (state != STATE_ACQUIRE) begin
       @(posedge word_clk);

@@ -1,4 +1,4 @@
-// Loop filter gains, saturation, wrap and the code slew
+// Loop filter gains, saturation, wrap, the code slew and its clamp, loads and presets
 `timescale 1ps / 1fs
 module tb_loop_filter;
   import cdr_pkg::*;
@@ -9,9 +9,16 @@ module tb_loop_filter;
   logic                        enable = 1'b0;
   logic signed [1:0]           error = 2'sd0;
   logic [2:0]                  phase_gain = 3'd6;
-  logic [1:0]                  freq_gain = 2'd0;
+  logic [2:0]                  freq_gain = 3'd0;
+  logic                        ssc = 1'b0;
+  logic                        walk = 1'b0;
+  logic                        load = 1'b0;
+  logic [CODE_BITS-1:0]        load_phase = '0;
+  logic signed [FREQ_BITS-1:0] load_freq = '0;
+  logic                        preset = 1'b0;
   logic signed [FREQ_BITS-1:0] freq;
   logic [CODE_BITS-1:0]        code, code_next;
+  logic                        arrived;
 
   int failures;
   int ok;
@@ -31,6 +38,8 @@ module tb_loop_filter;
     @(negedge clk);
     enable = 1'b0;
     error = 2'sd0;
+    ssc = 1'b0;
+    walk = 1'b0;
     cfg_reset_n = 1'b0;
     rst_n = 1'b0;
     #10;
@@ -46,10 +55,35 @@ module tb_loop_filter;
     else $display("fail %s %s", name, detail);
   endtask
 
+  // Signed distance of the accumulator from the code, in steps of 2^-12 codes, modulo a turn.
+  function automatic int lead();
+    return int'($signed(ACCUMULATOR_BITS'(dut.accumulator - {code, 12'd0})));
+  endfunction
+
+  // True when the code stayed, or moved by at most SLEW codes either way and passed no
+  // quadrant boundary before the end of its step.
+  function automatic bit legal_step(logic [5:0] from, logic [5:0] to, int slew);
+    int moved, direction;
+    moved = int'(6'(to - from));
+    direction = 1;
+    if (moved >= 32) begin
+      moved = 64 - moved;
+      direction = -1;
+    end
+    if (moved > slew) return 1'b0;
+    for (int n = 1; n < moved; n++) begin
+      if (6'(from + direction * n) % 16 == 0) return 1'b0;
+    end
+    return 1'b1;
+  endfunction
+
   int expected;
   logic [CODE_BITS-1:0] last_code;
   int wrapped;
-  logic [CODE_BITS-1:0] target;
+  int worst;
+  int steps [$];
+  string seen;
+  int targets [5] = '{14, 18, 13, 2, 62};
 
   initial begin
     #100;
@@ -58,7 +92,7 @@ module tb_loop_filter;
     for (int k = 3; k <= 6; k++) begin
       restart();
       phase_gain = 3'(k);
-      freq_gain = 2'd0;
+      freq_gain = 3'd0;
       word(2'sd1);
       expected = (1 << (k + 6));
       ok = (dut.accumulator == expected) && (freq == 1);
@@ -86,7 +120,7 @@ module tb_loop_filter;
     for (int j = 0; j <= 3; j++) begin
       restart();
       phase_gain = 3'd3;
-      freq_gain = 2'(j);
+      freq_gain = 3'(j);
       word(2'sd1);
       ok = (freq == (1 << j)) && (dut.accumulator == 512);
       word(2'sd0);
@@ -101,7 +135,7 @@ module tb_loop_filter;
     // a late word from zero wraps the accumulator down and the code takes the short way
     restart();
     phase_gain = 3'd6;
-    freq_gain = 2'd0;
+    freq_gain = 3'd0;
     word(-2'sd1);
     report("late_wraps_down",
            dut.accumulator == (1 << 18) - (1 << 12) && freq == -1 && code == 6'd63,
@@ -110,7 +144,7 @@ module tb_loop_filter;
     // saturation at +-1049 steps
     restart();
     phase_gain = 3'd3;
-    freq_gain = 2'd3;
+    freq_gain = 3'd3;
     repeat (200) word(2'sd1);
     ok = freq == FREQ_LIMIT;
     repeat (400) word(-2'sd1);
@@ -119,7 +153,7 @@ module tb_loop_filter;
     // the accumulator wraps at 64 codes and the code follows 63 to 0 upwards
     restart();
     phase_gain = 3'd3;
-    freq_gain = 2'd3;
+    freq_gain = 3'd3;
     repeat (140) word(2'sd1);
     ok = freq == FREQ_LIMIT;
     wrapped = 0;
@@ -133,31 +167,34 @@ module tb_loop_filter;
     report("accumulator_wraps", ok && wrapped == 1,
            $sformatf("code stepped other than 0 or +1, or no wrap (wrapped %0d)", wrapped));
 
-    // slew: the target outruns the code, which moves one code a word and catches up later
+    // slew: the phase path alone asks for a code a word and the frequency register adds a
+    // quarter, so the code moves one code every word and the clamp keeps the target with it
     restart();
     phase_gain = 3'd6;
-    freq_gain = 2'd3;
+    freq_gain = 3'd3;
     ok = 1;
+    worst = 0;
     last_code = code;
-    for (int n = 0; n < 150; n++) begin
+    for (int n = 0; n < 300; n++) begin
       word(2'sd1);
-      if (code != last_code + 1'b1) ok = 0;
+      if (code != 6'(last_code + 1)) ok = 0;
+      if (lead() > worst) worst = lead();
+      if (lead() < 0) ok = 0;
       last_code = code;
     end
-    target = dut.accumulator[17:12];
-    ok = ok && (6'(target - code) > 6'd10);
-    for (int n = 0; n < 60; n++) begin
+    ok = ok && freq == FREQ_LIMIT && worst == (1 << 12);
+    for (int n = 0; n < 10; n++) begin
       word(2'sd0);
-      if (code != last_code && code != last_code + 1'b1) ok = 0;
+      if (code != last_code && code != 6'(last_code + 1)) ok = 0;
       last_code = code;
     end
     report("slew_one_code_a_word", ok && code == dut.accumulator[17:12],
-           $sformatf("code %0d target %0d", code, dut.accumulator[17:12]));
+           $sformatf("code %0d target %0d largest lead %0d", code, dut.accumulator[17:12], worst));
 
     // the short way round: a target 40 codes up is reached by 24 steps down
     restart();
     phase_gain = 3'd6;
-    freq_gain = 2'd0;
+    freq_gain = 3'd0;
     force dut.accumulator = 18'(40 << 12);
     word(2'sd0);
     ok = code == 6'd63;
@@ -190,7 +227,7 @@ module tb_loop_filter;
     // nothing moves while the loop is disabled
     restart();
     phase_gain = 3'd6;
-    freq_gain = 2'd3;
+    freq_gain = 3'd3;
     repeat (5) word(2'sd1);
     expected = dut.accumulator;
     last_code = code;
@@ -203,7 +240,7 @@ module tb_loop_filter;
     // lane reset clears only the frequency; the configuration reset clears the rest
     restart();
     phase_gain = 3'd6;
-    freq_gain = 2'd3;
+    freq_gain = 3'd3;
     repeat (32) word(2'sd1);
     last_code = code;
     expected = dut.accumulator;
@@ -217,6 +254,196 @@ module tb_loop_filter;
     #1;
     ok = ok && code == 6'd0 && dut.accumulator == 0;
     report("lane_reset_holds_code", ok, $sformatf("code %0d freq %0d", code, freq));
+
+    // spread-spectrum gains j 4 and 5, and 6 or 7 taken as 5
+    for (int j = 4; j <= 7; j++) begin
+      restart();
+      ssc = 1'b1;
+      phase_gain = 3'd3;
+      freq_gain = 3'(j);
+      word(2'sd1);
+      expected = (j > 5) ? 32 : (1 << j);
+      report($sformatf("freq_gain_ssc_%0d", j), freq == expected, $sformatf("freq %0d", freq));
+    end
+
+    // with ssc clear a gain above 3 is taken as 3
+    restart();
+    freq_gain = 3'd5;
+    word(2'sd1);
+    report("freq_gain_clamped", freq == 8, $sformatf("freq %0d", freq));
+
+    // saturation at +-12,288 steps with ssc set, then at +-1,049 once it is cleared
+    restart();
+    ssc = 1'b1;
+    phase_gain = 3'd3;
+    freq_gain = 3'd5;
+    repeat (400) word(2'sd1);
+    ok = freq == FREQ_LIMIT_SSC;
+    repeat (800) word(-2'sd1);
+    report("freq_saturates_ssc", ok && freq == -FREQ_LIMIT_SSC, $sformatf("freq %0d", freq));
+    @(negedge clk);
+    ssc = 1'b0;
+    word(2'sd0);
+    report("freq_limit_follows_mode", freq == -FREQ_LIMIT, $sformatf("freq %0d", freq));
+
+    // Four codes a word with ssc set. The frequency register alone asks for three codes a word
+    // and the quadrant stops hold the code below four, so the clamp must act.
+    restart();
+    ssc = 1'b1;
+    phase_gain = 3'd6;
+    freq_gain = 3'd5;
+    ok = 1;
+    worst = 0;
+    last_code = code;
+    for (int n = 0; n < 800; n++) begin
+      word(2'sd1);
+      if (!legal_step(last_code, code, 4) || 6'(code - last_code) >= 6'd32) ok = 0;
+      if (lead() > worst) worst = lead();
+      if (lead() < -(4 << 12)) ok = 0;
+      last_code = code;
+    end
+    report("slew_four_codes_ssc", ok && freq == FREQ_LIMIT_SSC && worst <= (4 << 12),
+           $sformatf("code %0d freq %0d largest lead %0d", code, freq, worst));
+    ok = 1;
+    for (int n = 0; n < 800; n++) begin
+      word(-2'sd1);
+      if (!legal_step(last_code, code, 4)) ok = 0;
+      if (lead() > (4 << 12) || lead() < -(4 << 12)) ok = 0;
+      last_code = code;
+    end
+    report("slew_four_codes_down_ssc", ok && freq == -FREQ_LIMIT_SSC,
+           $sformatf("code %0d freq %0d", code, freq));
+
+    // quadrant stops on the way up, down and through the wrap
+    restart();
+    ssc = 1'b1;
+    enable = 1'b0;
+    walk = 1'b1;
+    steps.delete();
+    foreach (targets[i]) begin
+      force dut.accumulator = 18'(targets[i] << 12);
+      for (int n = 0; n < 6; n++) begin
+        word(2'sd0);
+        if (steps.size() == 0 || steps[$] != code) steps.push_back(code);
+      end
+    end
+    release dut.accumulator;
+    seen = "";
+    foreach (steps[i]) seen = {seen, $sformatf(" %0d", steps[i])};
+    report("quadrant_stops", seen == " 4 8 12 14 16 18 16 13 9 5 2 0 62", seen);
+
+    // Target 31.5 codes ahead: the code steps up the short way, and the clamp pulls the target
+    // back to four codes ahead of the code sent.
+    restart();
+    ssc = 1'b1;
+    phase_gain = 3'd6;
+    freq_gain = 3'd0;
+    word(2'sd0);
+    dut.accumulator = 18'((63 << 11));
+    steps.delete();
+    for (int n = 0; n < 4; n++) begin
+      word(2'sd0);
+      if (n == 0) expected = lead();
+      if (steps.size() == 0 || steps[$] != code) steps.push_back(code);
+    end
+    seen = "";
+    foreach (steps[i]) seen = {seen, $sformatf(" %0d", steps[i])};
+    report("clamp_half_turn_ahead", seen == " 4 8" && expected == (4 << 12) && lead() == 0,
+           $sformatf("codes%s, lead after the first word %0d", seen, expected));
+
+    // target 31.5 codes behind: the code steps down
+    restart();
+    ssc = 1'b1;
+    phase_gain = 3'd6;
+    freq_gain = 3'd0;
+    word(2'sd0);
+    dut.accumulator = 18'((65 << 11));
+    steps.delete();
+    for (int n = 0; n < 4; n++) begin
+      word(2'sd0);
+      if (n == 0) expected = lead();
+      if (steps.size() == 0 || steps[$] != code) steps.push_back(code);
+    end
+    seen = "";
+    foreach (steps[i]) seen = {seen, $sformatf(" %0d", steps[i])};
+    report("clamp_half_turn_behind", seen == " 60 56" && expected == -(4 << 12) && lead() == 0,
+           $sformatf("codes%s, lead after the first word %0d", seen, expected));
+
+    // Slew of one code with the frequency register at its limit and a phase step of one code:
+    // unclamped, the target would gain a quarter code a word and be half a turn ahead in 128.
+    restart();
+    phase_gain = 3'd6;
+    freq_gain = 3'd3;
+    repeat (140) word(2'sd1);
+    ok = 1;
+    last_code = code;
+    for (int n = 0; n < 400; n++) begin
+      word(2'sd1);
+      if (code != 6'(last_code + 1)) ok = 0;
+      if (lead() > (1 << 12) || lead() < 0) ok = 0;
+      last_code = code;
+    end
+    report("clamp_fixed_mode", ok && freq == FREQ_LIMIT, $sformatf("code %0d lead %0d", code, lead()));
+
+    // a load sets the accumulator to the middle of a code and the frequency register, and
+    // leaves the code, which then walks there at four codes a word
+    restart();
+    enable = 1'b0;
+    @(negedge clk);
+    load = 1'b1;
+    load_phase = 6'd30;
+    load_freq = -16'sd700;
+    @(posedge clk);
+    #1;
+    ok = dut.accumulator == {6'd30, 12'h800} && freq == -700 && code == 6'd0 && !arrived;
+    @(negedge clk);
+    load = 1'b0;
+    walk = 1'b1;
+    steps.delete();
+    for (int n = 0; n < 10; n++) begin
+      @(posedge clk);
+      #1;
+      if (steps.size() == 0 || steps[$] != code) steps.push_back(code);
+    end
+    seen = "";
+    foreach (steps[i]) seen = {seen, $sformatf(" %0d", steps[i])};
+    ok = ok && seen == " 4 8 12 16 20 24 28 30" && arrived && freq == -700
+         && dut.accumulator == {6'd30, 12'h800};
+    report("load_and_walk", ok, seen);
+
+    // a load beyond the limit of the mode is saturated
+    restart();
+    enable = 1'b0;
+    @(negedge clk);
+    load = 1'b1;
+    load_freq = 16'sd5000;
+    @(posedge clk);
+    #1;
+    ok = freq == FREQ_LIMIT;
+    @(negedge clk);
+    ssc = 1'b1;
+    load_freq = -16'sd13000;
+    @(posedge clk);
+    #1;
+    @(negedge clk);
+    load = 1'b0;
+    report("load_saturates", ok && freq == -FREQ_LIMIT_SSC, $sformatf("freq %0d", freq));
+
+    // the preset acts only with ssc set
+    restart();
+    enable = 1'b0;
+    @(negedge clk);
+    preset = 1'b1;
+    @(posedge clk);
+    #1;
+    ok = freq == 0;
+    @(negedge clk);
+    ssc = 1'b1;
+    @(posedge clk);
+    #1;
+    @(negedge clk);
+    preset = 1'b0;
+    report("preset_ssc", ok && freq == FREQ_PRESET_SSC, $sformatf("freq %0d", freq));
 
     $display("done");
     $finish(0);

@@ -14,14 +14,21 @@ module tb_registers;
   logic [1:0]  freq_gain_acq, freq_gain_trk;
   logic [15:0] acq_time;
   logic        prbs_sel;
+  logic        ssc_change, ssc, warm, relock;
+  logic [5:0]  warm_phase;
+  logic [2:0]  ssc_phase_gain_acq, ssc_phase_gain_trk, ssc_freq_gain_acq, ssc_freq_gain_trk;
+  logic signed [FREQ_BITS-1:0] warm_freq;
+  logic [5:0]  warm_trim_de, warm_trim_do, warm_trim_ee, warm_trim_eo;
   state_t      state = STATE_TRACK;
 
   registers dut (
     .clk, .cfg_reset_n, .addr, .wdata, .write, .state, .cal_flags(4'b1010),
-    .timeouts(3'b101), .checker_lock(1'b1), .checker_errors(16'hBEEF), .trim_de(6'd1),
-    .trim_do(6'd2), .trim_ee(6'd3), .trim_eo(6'd63), .freq(-12'sd1049), .code_d(6'd50),
-    .code_e(6'd2), .rdata, .mode_write, .boost, .phase_gain_acq, .phase_gain_trk,
-    .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel
+    .timeouts(3'b101), .relocks(3'd5), .checker_lock(1'b1), .checker_errors(16'hBEEF),
+    .trim_de(6'd1), .trim_do(6'd2), .trim_ee(6'd3), .trim_eo(6'd63), .freq(-16'sd12288),
+    .code_d(6'd50), .code_e(6'd2), .rdata, .mode_write, .boost, .phase_gain_acq,
+    .phase_gain_trk, .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel, .ssc_change, .ssc,
+    .warm, .relock, .warm_phase, .ssc_phase_gain_acq, .ssc_phase_gain_trk, .ssc_freq_gain_acq,
+    .ssc_freq_gain_trk, .warm_freq, .warm_trim_de, .warm_trim_do, .warm_trim_ee, .warm_trim_eo
   );
 
   always #625 clk = ~clk;
@@ -51,10 +58,13 @@ module tb_registers;
   bit ok;
   int pulses;
 
+  int ssc_pulses;
   always @(posedge clk) if (mode_write) pulses++;
+  always @(posedge clk) if (ssc_change) ssc_pulses++;
 
   initial begin
     pulses = 0;
+    ssc_pulses = 0;
     #2000;
     cfg_reset_n = 1'b1;
 
@@ -69,6 +79,16 @@ module tb_registers;
     ok = ok && value == 16'd3200;
     read(ADDR_PRBS, value);
     ok = ok && value == 16'h0000;
+    read(ADDR_CONTROL, value);
+    ok = ok && value == 16'h0000;
+    read(ADDR_SSC_GAIN, value);
+    ok = ok && value == 16'h2536;
+    read(ADDR_WARM_FREQ, value);
+    ok = ok && value == 16'h0000;
+    read(ADDR_WARM_TRIM_DATA, value);
+    ok = ok && value == 16'h2020;
+    read(ADDR_WARM_TRIM_EDGE, value);
+    ok = ok && value == 16'h2020 && !ssc && !warm && !relock && warm_phase == 6'd0;
     report("reset_values", ok && boost == 3'd6 && phase_gain_acq == 3'd6
            && phase_gain_trk == 3'd3 && freq_gain_acq == 2'd3 && freq_gain_trk == 2'd1
            && acq_time == 16'd3200 && !prbs_sel, $sformatf("last read %h", value));
@@ -103,7 +123,7 @@ module tb_registers;
 
     // status read-back
     read(ADDR_STATUS, value);
-    ok = value == 16'h15A3;
+    ok = value == 16'hB5A3;
     read(ADDR_TRIM_DATA, value);
     ok = ok && value == 16'h0201;
     read(ADDR_TRIM_EDGE, value);
@@ -111,11 +131,38 @@ module tb_registers;
     read(ADDR_ERRORS, value);
     ok = ok && value == 16'hBEEF;
     read(ADDR_FREQ, value);
-    ok = ok && value == 16'hFBE7;
+    ok = ok && value == 16'hD000;
     read(ADDR_CODE, value);
-    ok = ok && value == 16'h0232;
-    read(4'hF, value);
-    report("status_read_back", ok && value == 16'h0000, $sformatf("last read %h", value));
+    report("status_read_back", ok && value == 16'h0232, $sformatf("last read %h", value));
+
+    // control, spread-spectrum gains and the warm state, unused bits read zero
+    write_word(ADDR_CONTROL, 16'hFFFF);
+    ok = ssc && warm && relock && warm_phase == 6'd63 && ssc_pulses == 1;
+    write_word(ADDR_CONTROL, 16'h2A07);
+    ok = ok && ssc_pulses == 1 && warm_phase == 6'd42;
+    write_word(ADDR_SSC_GAIN, 16'hFFFF);
+    write_word(ADDR_WARM_FREQ, 16'hEB7C);
+    write_word(ADDR_WARM_TRIM_DATA, 16'hFF15);
+    write_word(ADDR_WARM_TRIM_EDGE, 16'h2A3F);
+    read(ADDR_CONTROL, value);
+    ok = ok && value == 16'h2A07;
+    read(ADDR_SSC_GAIN, value);
+    ok = ok && value == 16'h7777;
+    read(ADDR_WARM_FREQ, value);
+    ok = ok && value == 16'hEB7C && warm_freq == -16'sd5252;
+    read(ADDR_WARM_TRIM_DATA, value);
+    ok = ok && value == 16'h3F15;
+    read(ADDR_WARM_TRIM_EDGE, value);
+    report("control_read_back", ok && value == 16'h2A3F && warm_trim_de == 6'd21
+           && warm_trim_do == 6'd63 && warm_trim_ee == 6'd63 && warm_trim_eo == 6'd42
+           && ssc_freq_gain_acq == 3'd7, $sformatf("last read %h", value));
+
+    // a control write strobes ssc_change only when it changes ssc
+    write_word(ADDR_CONTROL, 16'h0006);
+    ok = ssc_pulses == 2 && !ssc;
+    write_word(ADDR_CONTROL, 16'h0002);
+    report("ssc_change_strobe", ok && ssc_pulses == 2 && pulses == 2,
+           $sformatf("ssc pulses %0d mode pulses %0d", ssc_pulses, pulses));
 
     // status registers ignore writes
     write_word(ADDR_ERRORS, 16'h1234);
@@ -127,7 +174,12 @@ module tb_registers;
     #10;
     cfg_reset_n = 1'b1;
     read(ADDR_GAIN, value);
-    report("reset_restores", value == 16'h1336 && boost == 3'd6 && acq_time == 16'd3200,
+    read(ADDR_CONTROL, value);
+    ok = value == 16'h0000;
+    read(ADDR_WARM_TRIM_EDGE, value);
+    ok = ok && value == 16'h2020;
+    read(ADDR_GAIN, value);
+    report("reset_restores", ok && value == 16'h1336 && boost == 3'd6 && acq_time == 16'd3200,
            $sformatf("gain %h boost %0d", value, boost));
 
     $display("done");

@@ -16,12 +16,11 @@ module tb_sequencer;
   logic        checker_lock = 1'b0;
 
   state_t      state;
-  logic        cal, loop_enable, checker_enable;
-  logic [2:0]  phase_gain;
-  logic [1:0]  freq_gain;
+  logic        cal, loop_enable, checker_enable, load, preset, walk;
+  logic [2:0]  phase_gain, freq_gain;
   logic [5:0]  trim_de, trim_do, trim_ee, trim_eo;
   logic [3:0]  cal_flags;
-  logic [2:0]  timeouts;
+  logic [2:0]  timeouts, relocks;
 
   word_clock divider (.ck1g6, .cfg_rst_n, .word_clk, .word_clk_port(), .ck_reset_n);
   reset_sync config_reset (.clk(word_clk), .async_rst_n(ck_reset_n), .sync_rst_n(cfg_reset_n));
@@ -31,10 +30,13 @@ module tb_sequencer;
   sampler_standin standin (.*);
   sequencer dut (
     .clk(word_clk), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
-    .mode_write, .acq_time, .phase_gain_acq(3'd6), .phase_gain_trk(3'd3),
-    .freq_gain_acq(2'd3), .freq_gain_trk(2'd1), .freq, .checker_lock, .state, .cal,
-    .loop_enable, .checker_enable, .phase_gain, .freq_gain, .trim_de, .trim_do, .trim_ee,
-    .trim_eo, .cal_flags, .timeouts
+    .mode_write, .ssc_change(1'b0), .ssc(1'b0), .warm(1'b0), .relock(1'b0), .acq_time,
+    .phase_gain_acq(3'd6), .phase_gain_trk(3'd3), .freq_gain_acq(2'd3), .freq_gain_trk(2'd1),
+    .ssc_phase_gain_acq(3'd6), .ssc_phase_gain_trk(3'd3), .ssc_freq_gain_acq(3'd5),
+    .ssc_freq_gain_trk(3'd2), .warm_trim_de(6'd32), .warm_trim_do(6'd32), .warm_trim_ee(6'd32),
+    .warm_trim_eo(6'd32), .freq, .arrived(1'b0), .checker_lock, .state, .cal, .loop_enable,
+    .checker_enable, .load, .preset, .walk, .phase_gain, .freq_gain, .trim_de, .trim_do,
+    .trim_ee, .trim_eo, .cal_flags, .timeouts, .relocks
   );
 
   always #312.5 ck1g6 = ~ck1g6;
@@ -57,9 +59,16 @@ module tb_sequencer;
     end
   endtask
 
-  // Offset that puts the decision flip between codes c and c+1, 0.75 mV either side.
+  // Offset that puts the threshold 0.4 mV below zero at code c, so c is the nearest code and
+  // the flip lies between c and c+1.
   function automatic real offset_for(int c);
-    return 1.5 * (32 - c) - 0.75;
+    return 1.5 * (32 - c) - 0.4;
+  endfunction
+
+  // Offset that puts the threshold 0.4 mV above zero at code c, so c is the nearest code and
+  // the flip lies between c-1 and c.
+  function automatic real offset_above(int c);
+    return 1.5 * (32 - c) + 0.4;
   endfunction
 
   task automatic wake(input real de, input real do_, input real ee, input real eo);
@@ -169,6 +178,12 @@ module tb_sequencer;
     words_until(STATE_TRACK, 1000, count);
     report("mode_write_restarts_acquisition", count == LOOP_HOLD_WORDS + 100,
            $sformatf("%0d words", count));
+
+    // the nearest code above the flip is kept, not the code below it
+    wake(offset_above(20), offset_above(41), offset_above(26), offset_above(51));
+    words_until(STATE_ACQUIRE, 4000, count);
+    report("nearest_above_flip", trim_de == 20 && trim_do == 41 && trim_ee == 26 && trim_eo == 51
+           && cal_flags == 4'b0000, $sformatf("%0d %0d %0d %0d", trim_de, trim_do, trim_ee, trim_eo));
 
     // a calibration that never finishes is cut off by its time-out
     wake(0.0, 0.0, 0.0, 0.0);
