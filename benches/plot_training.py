@@ -25,6 +25,8 @@ PPM = 300
 RUN_NS = 12000.0
 # 2^-12 codes a word against 32 codes a UI and a word of 16 UI
 PPM_PER_STEP = 1e6 / (4096 * 32 * 16)
+CODES_PER_UI = 32
+UI_PS = 1e12 / 12.8e9
 STATES = {1: ("calibrate", "tab:orange"), 2: ("acquire", "tab:green"), 3: ("track", "tab:blue"),
           4: ("warm", "tab:purple")}
 
@@ -63,8 +65,21 @@ def main():
     code = np.unwrap(words["code_d"] * 2 * np.pi / 64) * 64 / (2 * np.pi)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    top.plot(time, code, color="black", linewidth=0.6)
-    top.set_ylabel("code_d (unwrapped)")
+    if args.ssc:
+        # The sweep turns the code through thousands of codes, so we plot it less the far end's
+        # own drift (a slower far end needs a later, higher code), zeroed over the last 2 us. The
+        # last words lie beyond the listed bit times, so they are left out.
+        sent = result.sent
+        index = np.interp(words["time_ps"], sent.bit_start_ps(np.arange(sent.bits.size)), np.arange(sent.bits.size))
+        drift = CODES_PER_UI * ((words["time_ps"] - sent.start_ps) / UI_PS - index)
+        inside = words["time_ps"] < sent.bit_start_ps(sent.bits.size - 1)
+        error = (code - drift)[inside]
+        error -= np.median(error[time[inside] > time[inside][-1] - 2.0])
+        top.plot(time[inside], error, color="black", linewidth=0.6)
+        top.set_ylabel("code_d less drift")
+    else:
+        top.plot(time, code, color="black", linewidth=0.6)
+        top.set_ylabel("code_d (unwrapped)")
     bottom.plot(time, words["freq"] * PPM_PER_STEP, color="black", linewidth=0.6)
     if args.ssc:
         # the register holds the correction, so it runs opposite to the far end's offset
@@ -81,12 +96,12 @@ def main():
             for axes in (top, bottom):
                 axes.axvspan(time[inside][0], time[inside][-1], color=colour, alpha=0.12, linewidth=0,
                              label=name if axes is top else None)
-    top.legend(loc="lower left", fontsize=7, frameon=False)
+    top.legend(loc="upper right" if args.ssc else "lower left", fontsize=7, frameon=False)
     lock = f"error-free from {verdict.stretch_start_ps / 1e6 - verdict.release_ps / 1e6:.2f} us" \
         if verdict.stretch_start_ps is not None else "no error-free stretch"
     if args.ssc:
-        top.set_title(f"spread-spectrum mode, long trace, {SSC_KHZ:g} kHz sweep to {SSC_DEPTH:+.0f} ppm on "
-                      f"{SSC_PPM:+d} ppm, model at tt ({lock})", fontsize=8)
+        top.set_title(f"ssc, long trace, {SSC_KHZ:g} kHz to {SSC_DEPTH:+.0f} ppm on {SSC_PPM:+d} ppm, "
+                      f"model at tt ({lock})", fontsize=8)
     else:
         top.set_title(f"long trace, {PPM:+d} ppm, model at tt ({lock})", fontsize=9)
     figure.tight_layout()
