@@ -23,7 +23,8 @@ PLOTS = [
 ]
 LAYOUT_PLOT = "doc/layout_logic.png"
 FLOW_FIGURE = re.compile(r"^(cells|area_um2) = (\d+(?:\.\d+)?)$")
-README_SECTIONS = ["### Analog lane (`circuits/rx_lane.sp`)", "### Logic (`rtl/cdr_logic.sv`)", "### Registers"]
+README_SECTIONS = ["### Analog lane (`circuits/rx_lane.sp`)", "### Logic (`rtl/cdr_logic.sv`)", "### Registers",
+                   "### Spread-spectrum mode", "### Warm start"]
 
 
 class DatasheetError(Exception):
@@ -114,7 +115,8 @@ def readme_parts(root):
         if start < 0:
             raise DatasheetError(f"README.md lacks the section {heading}")
         end = text.find("\n#", start + len(heading))
-        parts[heading] = text[start + len(heading):end if end > 0 else None].strip()
+        # the README links its plots from the root, the datasheet from doc/ beside them
+        parts[heading] = text[start + len(heading):end if end > 0 else None].strip().replace("](doc/", "](")
     return parts
 
 
@@ -265,6 +267,10 @@ def build(root, run):
         readme["### Logic (`rtl/cdr_logic.sv`)"],
         "## Registers",
         readme["### Registers"],
+        "## Spread-spectrum mode",
+        readme["### Spread-spectrum mode"],
+        "## Warm start",
+        readme["### Warm start"],
         "## Performance",
         f"Every figure below was printed by the sign-off run (`signoff run signoff/flex_reach.toml`) of commit "
         f"{commit}, whose verdict was SIGNOFF {verdict}. The lane and block figures are from the schematic with "
@@ -274,7 +280,8 @@ def build(root, run):
         "## Logic layout",
         f"The logic (`rtl/`) is the only drawn part. The flow bench of the same run took it through the kit's stock "
         f"OpenROAD flow (`flow/flow.sh`): {cells:,} standard cells in {area:.1f} um², routed, and timed by OpenSTA "
-        f"at the slow and the fast corner, one corner loaded at a time, with a 5 % derate. Its slack and route "
+        f"at the slow and the fast corner, one corner loaded at a time, with a 5 % derate and 14.8 ps of clock "
+        f"uncertainty. Its slack and route "
         f"rows are in the table above.",
         f"![Routed logic, drawn by KLayout from the flow's GDS of this run]({Path(LAYOUT_PLOT).name})\n\n"
         f"Routed logic, drawn by KLayout from the flow's GDS of this run (`make layout`).",

@@ -445,8 +445,8 @@ Review of the built lane
 
 With every row met, the circuits, benches, logic and model were read again by two reviewers with no
 part in them, one for the analog lane and one for the clock recovery and its model. They worked by
-reading, hand calculation and small model runs. R5-6, R5-8, R5-10, R5-11 and R5-12 are mended with
-the spread-spectrum mode and the closed-loop lane, so they are not yet covered.
+reading, hand calculation and small model runs. R5-6 is mended with the closed-loop lane, so it is
+not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -514,7 +514,10 @@ the spread-spectrum mode and the closed-loop lane, so they are not yet covered.
        frequency register far from its final value still reads as locked.
      - minor
      - The worst of eight far-end phases, with the frequency register's settling printed beside it.
-     - Not yet covered (``R5-8`` in ``signoff/pending``).
+     - Row ``lock_time`` (``model`` bench, every corner): the worst of 32 runs, eight far-end phases
+       a quarter of a UI apart at +300 and -300 ppm on both traces, with ``freq_settle_us`` (the
+       time for the register to stay within 5 % of its final value) printed beside it;
+       ``tests/test_wake.py``.
    * - R5-9
      - The model was compared with the transistors on the bits its pulse was fitted to.
      - minor
@@ -525,27 +528,35 @@ the spread-spectrum mode and the closed-loop lane, so they are not yet covered.
    * - R5-10
      - Calibration ends below the flip, so two samplers of four sat a whole step off, the same way.
      - minor
-     - The search keeps the code nearer the threshold, judged against the nearest code.
-     - Not yet covered (``R5-10`` in ``signoff/pending``).
+     - After the six-step search, calibration reads the two codes either side of the flip with 1,024
+       decisions each and keeps the one whose count of ones lies nearer half.
+     - ``logic`` bench case ``calibration_seeded_offsets`` (the offsets of seed 1 of the offset
+       bench, ``tests/cases/model_tt_seeded_offsets.params``, each trim against the nearest code with
+       no tolerance), and the ``nearest_above_flip`` case of ``rtl/tb/tb_sequencer.sv``.
    * - R5-11
      - The time-outs never fire and do not end their states, and nothing reacts to a loss of lock.
      - minor
-     - Each time-out ends its state, and a loss of lock while tracking returns to acquisition.
-     - Not yet covered (``R5-11`` in ``signoff/pending``).
+     - Each time-out ends its state: a calibration time-out stops every search and keeps its codes,
+       an acquisition time-out (the register within one step of its limit) goes on to tracking, and
+       the tracking time-out only raises its flag. With ``relock`` set, the checker dropping its lock
+       while tracking returns to acquisition and is counted.
+     - ``rtl/tb/tb_timeouts.sv`` (each time-out forced short, relock off and on), run by
+       ``tests/test_rtl_timeouts.py`` and by the ``logic`` bench.
    * - R5-12
      - The jitter tolerance is one seed at 0 ppm.
      - minor
      - The worst of three seeds and of ±300 ppm, at the characterised sampler noise.
-     - Not yet covered (``R5-12`` in ``signoff/pending``); the model bench already runs it at the
-       characterised noise.
+     - Row ``jitter_tolerance`` (``model`` bench, every corner): the worst of seeds 1, 2 and 3 at
+       -300, 0 and +300 ppm, at the characterised sampler noise, printed as an estimate with its
+       assumptions; ``tests/test_jitter.py``.
 
 Review of the plan for the spread-spectrum mode
 -----------------------------------------------
 
 The plan for the spread-spectrum mode, the warm start and the closed-loop lane was read by one
-reviewer with no part in it, working cases by hand and with a word-level model of the loop. Those
-parts are not built yet, so only the budget items of R6-5 that bear on the lane as it stands are
-covered.
+reviewer with no part in it, working cases by hand and with a word-level model of the loop. The
+spread-spectrum mode and the warm start are built in the logic and the model. The closed-loop
+transistor lane is not built yet, so R6-3 and the ``lane_ssc`` part of R6-5 are not yet covered.
 
 .. list-table::
    :header-rows: 1
@@ -561,12 +572,17 @@ covered.
        short of the 2.71 codes a word at -5,300 ppm.
      - serious
      - Spread-spectrum acquisition starts from -2,500 ppm (+5,243 steps).
-     - Not yet covered (``flex_reach:spec:ssc_lock_time`` in ``signoff/pending``).
+     - Row ``ssc_lock_time`` (``model`` bench, every corner: eight points of the 33 kHz sweep at
+       +300 and -300 ppm on the long trace and four on the short trace), rows ``ssc_errors`` and
+       ``ssc_bits``, and the ``logic`` bench cases ``ssc_lock_top_+300ppm`` and
+       ``ssc_lock_bottom_-300ppm``.
    * - R6-2
      - A warm load of the code leaves a sign wrong, so the loop runs backwards for up to 91 words.
      - serious
      - A warm start loads the accumulator, never the code, and holds the loop while the code walks.
-     - Not yet covered (``R6-2`` in ``signoff/pending``).
+     - ``logic`` bench cases of warm starts at codes 8, 30, 40 and 56 (the code that ``pi_d``
+       renders checked every word) and from a state 16 codes off, ``rtl/tb/tb_warm.sv``. The
+       closed-loop ``lane`` bench that starts from a warm state is not built yet.
    * - R6-3
      - A warm state read at an arbitrary time is up to 16 codes off the lane's far-end phase.
      - serious
@@ -576,7 +592,8 @@ covered.
      - A loss of lock read from the error count would restart acquisition on every PRBS31 window.
      - minor
      - Recovery is enabled by ``relock`` and triggered by the checker dropping its lock.
-     - Not yet covered (``R6-4`` in ``signoff/pending``).
+     - ``logic`` bench cases ``prbs31_unselected_relock_off`` and ``prbs31_unselected_relock_on``
+       (PRBS31 data with ``prbs_sel`` at 0: no relock is counted), ``rtl/tb/tb_timeouts.sv``.
    * - R6-5
      - A 1,500-decision noise deck, 20 mismatch seeds at three corners and a 282-bit spread-spectrum
        lane would add 125 to 165 CPU minutes, and the margin sum on the design targets goes
@@ -584,5 +601,6 @@ covered.
      - serious
      - The noise deck stays under 120 CPU seconds, ``clock_mismatch`` runs 10 seeds at tt under 5
        CPU minutes, and the margin sum is taken on the measured ss eye.
-     - Each bench's printed CPU seconds, CI's printed total, ``make budget``; ``lane_ssc`` is not
+     - Each bench's printed CPU seconds, CI's printed total, ``make budget`` (the margin sums on the
+       design targets, on the measured ss eye and in the spread-spectrum mode); ``lane_ssc`` is not
        built yet.

@@ -455,3 +455,47 @@ Flow script that lost its corner name
    flow rows without a value. The loop names the corner again (b205800). The routed block of that
    run, timed by hand with the mended commands, reads the same slack as in cf31fd2 (setup 67.5 and
    175 ps, hold 29.1 and 15.2 ps, no route violation).
+
+Spread-spectrum mode, warm start and wake-up
+--------------------------------------------
+
+Clamp and multi-code step missed the word at the slow corner
+   The first loop filter chained the new logic behind the adders: the code's distance to the
+   accumulator, the step limited by the slew and the quadrant boundary, the new code, and then the
+   clamp against that new code. After clock-tree synthesis the path from ``freq`` to the
+   accumulator had -370 ps of setup slack at the slow corner. The adders now also give the
+   accumulator's offset from the code sent, and everything that depends on the code alone (the room
+   to the next boundary, the two limited steps and the two clamp values) comes from registers, so
+   only a compare of six bits and a select follow the adders. The routed logic then met setup with
+   98 ps to spare at the slow corner.
+
+Warm load repeated during the lane reset
+   The warm load strobe was decoded from the sequencer's state alone, which reads reset for as long
+   as ``rst_n`` is low, so the unit testbench counted seven loads for one warm start. Each wrote the
+   same value, but the strobe is now gated with the synchronised lane reset, and ``tb_timeouts``
+   checks that exactly one load happens.
+
+Warm walk one word over its budget
+   The walk ended when ``code_d`` equalled the accumulator's integer part, a word after the last
+   step, so a walk from code 0 to 30 spent nine words in the warm state against eight. The loop
+   filter now reports arrival when the step it is about to take lands on the target, and the
+   sequencer enters tracking on that edge.
+
+Calibration testbenches with the threshold midway between two codes
+   The sequencer and top-level testbenches set each stand-in offset 0.75 mV either side of two
+   codes (1.5 mV a code), which suited a search that kept the code below the flip. Once the
+   calibration compares the two codes either side of the flip, such an offset has no nearest code
+   and the result follows the noise. The offsets now sit 0.4 mV from the expected code, and a
+   further case puts the nearest code above the flip, which the old search missed.
+
+Unknown frequency register reaches the codes
+   The reset test's planted fault (the frequency register without its reset) left 12 unknown
+   outputs, because the old one-code step turned an unknown target into a step up. The multi-code
+   step passes the unknown through to ``code_d`` and the interpolator lines, so the same fault now
+   gives 62 unknown outputs. The test's expected count was raised, and the fault is still caught.
+
+Jitter tolerance halved past the worst case
+   With the worst taken over three seeds and three offsets, a case that failed at the nominal
+   case's amplitude searched downwards by halving, so its four runs left a coarse bracket and the
+   tt figure read 0.3966 UIpp. The downward searches now step by a factor of 1.25 (the nominal
+   search keeps its factor of 2), and the same tt run then read 0.4016 UIpp.

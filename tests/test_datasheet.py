@@ -96,3 +96,18 @@ def test_flow_figures_missing_fail(tmp_path, text):
     write_flow_log(tmp_path, text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.flow_figures(tmp_path)
+
+
+def test_readme_sections_link_plots_from_doc(tmp_path):
+    (tmp_path / "README.md").write_text(
+        "# x\n\nfirst\n\nsecond\n\n```\ndiagram\n```\n\n"
+        + "".join(f"{heading}\n\ntext of {heading}\n\n" for heading in datasheet.README_SECTIONS[:-1])
+        + f"{datasheet.README_SECTIONS[-1]}\n\n![trace](doc/training.png)\n")
+    parts = datasheet.readme_parts(tmp_path)
+    assert parts[datasheet.README_SECTIONS[-1]] == "![trace](training.png)"
+
+
+def test_readme_section_missing_fails(tmp_path):
+    (tmp_path / "README.md").write_text("# x\n\nfirst\n\nsecond\n\n```\ndiagram\n```\n\n### Registers\n\ntable\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.readme_parts(tmp_path)

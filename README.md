@@ -12,7 +12,9 @@ samplers and a 1:4 deserialiser on each of their streams. Clock recovery is digi
 votes the sixteen bang-bang phase detectors of each word, runs a second-order loop, and steers two
 6-bit current-mode interpolators that rotate the bench's quadrature 6.4 GHz clocks, so the lane
 has no oscillator of its own. After reset the logic sets the boost of the selected mode,
-calibrates the four samplers' offsets, acquires and then tracks.
+calibrates the four samplers' offsets, acquires and then tracks. A spread-spectrum mode follows a
+host that sweeps its rate down by up to 5,000 ppm at 30 to 33 kHz, and a warm start resumes from
+a saved state in a few words.
 
 ```
  far end (PRBS, 600 mVppd, 50 ohm a side, 15 ps edges) -- channel (short / long) -- AC coupling
@@ -212,22 +214,34 @@ vote turns them into a signed 2-bit error once a word. Early means the clock mus
 the code rises.
 
 The loop filter is second order. The phase path adds 2^k × 2^-6 codes a vote (k from 3 to 6), the
-frequency path adds 2^j × 2^-12 codes to a signed frequency register that saturates at ±500 ppm
-(j from 0 to 3), and an unsigned phase accumulator of 6 + 12 bits adds both every word and wraps.
-The code sent to the data interpolator, `code_d`, follows the accumulator's top six bits by at most
-one code a word, and `code_e = code_d + 16`. `rtl/pi_decoder.sv` turns each code into 16 steering
-lines and two signs, and a sign changes half a word after the steering line of its step, while its
-pair carries no current. From a sample to the code change it drives takes at most four words.
+frequency path adds 2^j × 2^-12 codes to a signed 16-bit frequency register that saturates at
+±500 ppm (±1,049 steps, j from 0 to 3), and an unsigned phase accumulator of 6 + 12 bits adds both
+every word and wraps. The code sent to the data interpolator, `code_d`, follows the accumulator's
+top six bits the short way round by at most one code a word, and `code_e = code_d + 16`. The
+accumulator is held within that slew of the code sent, so a slew-limited code can never fall half
+a turn behind and then step the wrong way. `rtl/pi_decoder.sv` turns each code into 16 steering
+lines and two signs, and a sign changes half a word after the steering lines of its step, while
+its pair carries no current. From a sample to the code change it drives takes at most four words.
 
 After `rst_n` is released, the sequencer reads `mode`, sets that mode's boost and raises `cal`. It
 calibrates the four samplers together: the decisions at trim codes 0 and 63 tell whether the
 offset lies inside the trim range, and if it does not, the sampler's calibration flag is raised
 and the nearer end code is kept. Otherwise a six-step binary search, each step a majority of 64
-decisions, finds the code where the decision flips. The sequencer then drops `cal`, acquires at
-the acquisition gains for `acq_time` words and tracks at the tracking gains. Every state has its
-own time-out flag. A write to `mode` while tracking returns the loop to acquisition. The PRBS7 or
-PRBS31 checker never seeds from zeros and counts a run longer than the pattern allows as an error,
-so a dead lane never reads as locked.
+decisions, finds where the decision flips, and the two codes either side of the flip are read with
+1,024 decisions each. The one whose count of ones lies nearer half is kept, so the residual is at
+most half a trim step. Calibration takes 458 words (0.57 us). The sequencer then drops `cal`,
+acquires at the acquisition gains for `acq_time` words and tracks at the tracking gains. A write
+to `mode` while tracking returns the loop to acquisition. The PRBS7 or PRBS31 checker never seeds
+from zeros and counts a run longer than the pattern allows as an error, so a dead lane never reads
+as locked.
+
+Each state has a time-out with its own flag, which never fires in normal operation. A calibration
+that runs out (1,600 words) stops every search and keeps the codes it holds. An acquisition that
+ends with the frequency register within one step of its limit raises its flag and goes on to
+tracking. The tracking time-out (12,800 words without the checker's lock) only raises its flag,
+because scrambled traffic or a PRBS31 host with `prbs_sel` at 0 never seeds the checker. For the
+same reason a loss of lock restarts acquisition only when `relock` is set, and then it is the
+checker dropping its lock while tracking that does so, counted in the status register.
 
 The real-number model (`model/rx_model.sv`) carries the lane from the pad to the samplers as its
 equations read. It convolves the bits with the pad-to-sampler pulse response at the chosen boost,
@@ -239,9 +253,12 @@ fitted to 128 bits of a front-end PRBS9 run, the decision instant of every fourt
 interpolator, clock buffer and sampler, the sampler's offset, trim step and input-referred noise,
 and the residue while `cal` is high. Unless a row says otherwise the model assumes 0.01 UI rms
 random jitter and takes the sampler noise characterised at its corner, and every error count it
-prints is an estimate at those figures. Its assertions stop a run
-on an unknown input, a code step of more than one code a word, and a sampling instant that runs
-backwards.
+prints is an estimate at those figures. Its far end takes a rate profile, a static offset plus
+the triangle of a spread-spectrum host at a given sweep frequency and starting point, and
+integrates each bit's time, and the lock judge aligns the received bits with those sent by their
+index. Its SystemVerilog assertions (`assert ... else $fatal`) stop a run on an unknown input, a
+code step of more than the mode's slew (one code, or four with `ssc` or `warm` written), a turn
+count that a step across 63 and 0 would leave wrong, and a sampling instant that runs backwards.
 
 The training trace below is the long trace at +300 ppm at tt, from a model run on the committed tt
 parameters (`benches/plot_training.py tests/cases/model_tt.params`). The frequency register
@@ -249,6 +266,44 @@ settles at 300 ppm during acquisition (negative, because a faster far end needs 
 clock), and the code then walks down at a steady rate, wrapping from 0 to 63 along the way.
 
 ![training trace, long trace, +300 ppm, model at tt](doc/training_tt_long.png)
+
+### Spread-spectrum mode
+
+A spread-spectrum host sweeps its rate down by up to 5,000 ppm in a triangle at 30 to 33 kHz on top
+of its ±300 ppm, so the lane must follow +300 to -5,300 ppm (up to 2.71 codes a word) at slopes up
+to 330 ppm/us. With `ssc` set the frequency register saturates at ±12,288 steps (3 codes a word,
+5,859 ppm), and the code moves up to four codes a word (7,812 ppm) as one load of the steering
+lines. A step that would cross a quadrant boundary (code 0, 16, 32 or 48) stops there, the sign
+of the idle pair changes half a word later, and the next word goes on. Within a quadrant the lines
+are a thermometer, so a rank that catches part of a load holds a code between the old and the new
+one. A bang-bang loop pulls in from an empty register only up to about 8/L codes a word with L
+words of latency, 2 codes a word here, so acquisition starts with the register preset to the
+middle of the sweep (-2,500 ppm, +5,243 steps), from where the largest pull is 1.43 codes a word.
+Acquisition runs at k 6 and j 5 and tracking at k 3 and j 2, whose mean vote of about 0.22 follows
+the 330 ppm/us slope. Between steps the data moves up to 2.7 codes, a sawtooth of ±0.042 UI that
+`make budget` adds to the margin sum, and a four-code step shortens one sampler clock cycle by
+9.8 ps, which the retiming bench and the flow's clock uncertainty carry. A write that changes `ssc`
+while acquiring or tracking returns to acquisition. With `ssc` clear nothing of this applies,
+except the clamp of the accumulator to the slew.
+
+The training trace below is the long trace in the spread-spectrum mode at -300 ppm with the
+33 kHz sweep, from reset over one sweep period (model at tt on the committed parameters,
+`benches/plot_training.py tests/cases/model_tt.params doc/training_tt_ssc.png --ssc`). The top
+panel is the code less the far end's own drift, so it is flat once the loop follows. The register
+starts from its preset and then follows the far end's rate (dashed, sign reversed).
+
+![training trace, spread-spectrum mode, model at tt](doc/training_tt_ssc.png)
+
+### Warm start
+
+With `warm` set when `rst_n` is released, the sequencer skips calibration and acquisition. It
+loads the four trims from `warm_trim_*`, the accumulator from `warm_phase` (the middle of that
+code) and the frequency register from `warm_freq`, and holds the loop and the checker while
+`code_d` walks to the accumulator at up to four codes a word (at most eight words, state 4). It
+then tracks at the tracking gains of the mode. The code itself is never loaded, because a sign
+changes only over an idle pair: a code loaded from 0 to 30 would keep the I sign of code 0,
+render about code 2 and run the loop backwards. A module that keeps the status registers over a
+power-down relocks in a few words instead of about 0.6 us.
 
 ## Logic layout
 
@@ -262,6 +317,7 @@ routed block with OpenSTA one corner at a time, with parasitics from the flow's 
 |---|---|
 | `ck1g6` | 625 ps |
 | word clock | generated on the divider's clock buffer, `ck1g6` divided by 2 from its falling edge |
+| every clock | 14.8 ps of uncertainty: 5 ps, plus the 9.8 ps by which a four-code step of the spread-spectrum mode shortens one cycle |
 | `q_*` | launched after the falling edge of `ck1g6`, 24.3 ps earliest (ff) and 57.9 ps latest (ss), the lane bench's launch delays |
 | `reg_*` | 250 ps after the word clock |
 | `pi_d`, `pi_e` | settled within 449 ps of the launching word-clock edge: three cycles of the interpolator's 6.4 GHz rank clock, less 20 ps for its setup, so the rank holds the steering lines before the signs move half a word later |
@@ -398,24 +454,32 @@ capture's `q_ee0`.
 | `trim_de`, `trim_do`, `trim_ee`, `trim_eo` | out | 6 each | sampler trims |
 | `boost`, `cal` | out | 3, 1 | CTLE boost and calibration switch |
 | `data` | out | 16 | received data word |
-| `code_d`, `code_e`, `freq`, `state` | out | 6, 6, 12, 3 | loop state, also in the registers |
+| `code_d`, `code_e`, `freq`, `state` | out | 6, 6, 16, 3 | loop state, also in the registers |
 | `cal_flag`, `checker_lock`, `checker_errors` | out | 1, 1, 16 | status |
 
 ### Registers
 
 | address | name | bits | reset | meaning |
 |---|---|---|---|---|
-| 0x0 | `mode` | [0] | 1 | 1 long trace, 0 short trace; read at the release of `rst_n`, and a write while tracking returns to acquisition |
+| 0x0 | `mode` | [0] | 1 | 1 long trace, 0 short trace; read at the release of `rst_n`, and a write while acquiring or tracking returns to acquisition |
 | 0x1 | `boost` | [2:0] short, [6:4] long | 0, 6 | CTLE boost of each mode |
 | 0x2 | `gain` | [2:0] k acquire, [6:4] k track, [9:8] j acquire, [13:12] j track | 6, 3, 3, 1 | phase gain 2^k × 2^-6 codes, frequency gain 2^j × 2^-12 codes; k is held to 3..6 |
 | 0x3 | `acq_time` | [15:0] | 3200 | acquisition time in words (4 us) |
 | 0x4 | `prbs` | [0] | 0 | checker pattern, 0 PRBS7, 1 PRBS31 |
-| 0x8 | `status` | [2:0] state, [4] to [7] calibration flags of de, do, ee, eo, [8] to [10] time-outs of calibrate, acquire, track, [12] checker lock | | read only; state 0 reset, 1 calibrate, 2 acquire, 3 track |
+| 0x5 | `control` | [0] `ssc`, [1] `warm`, [2] `relock`, [13:8] `warm_phase` | 0, 0, 0, 0 | spread-spectrum mode (a change while acquiring or tracking returns to acquisition), warm start at the release of `rst_n`, relock on a loss of the checker's lock, and the integer part of the accumulator that a warm start loads |
+| 0x6 | `ssc_gain` | [2:0] k acquire, [6:4] k track, [10:8] j acquire, [14:12] j track | 6, 3, 5, 2 | gains of the spread-spectrum mode; j above 5 is taken as 5 |
+| 0x7 | `warm_freq` | [15:0] | 0 | frequency register that a warm start loads, signed |
+| 0x8 | `status` | [2:0] state, [4] to [7] calibration flags of de, do, ee, eo, [8] to [10] time-outs of calibrate, acquire, track, [12] checker lock, [15:13] relocks | | read only; state 0 reset, 1 calibrate, 2 acquire, 3 track, 4 warm walk; the relock count saturates at 7 |
 | 0x9 | `trim_data` | [5:0] de, [13:8] do | | read only |
 | 0xA | `trim_edge` | [5:0] ee, [13:8] eo | | read only |
 | 0xB | `errors` | [15:0] | | read only, checker errors |
-| 0xC | `freq` | [15:0] | | read only, frequency register in 2^-12 codes a word, sign-extended; 1049 is 500 ppm |
+| 0xC | `freq` | [15:0] | | read only, frequency register in 2^-12 codes a word, signed; 1049 is 500 ppm, and in the spread-spectrum mode 12,288 is 5,859 ppm |
 | 0xD | `code` | [5:0] `code_d`, [13:8] `code_e` | | read only |
+| 0xE | `warm_trim_data` | [5:0] de, [13:8] do | 32, 32 | trims that a warm start loads |
+| 0xF | `warm_trim_edge` | [5:0] ee, [13:8] eo | 32, 32 | trims that a warm start loads |
+
+A module saves its state for a warm start by reading `trim_data`, `trim_edge`, `code` (whose
+`code_d` serves as `warm_phase`) and `freq`. Every register reads back at its own address.
 
 Every register is reset by `cfg_rst_n` only, so it can be written while `rst_n` holds the lane in
 reset.
