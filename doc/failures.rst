@@ -357,6 +357,16 @@ CI run over its time with the flow (open)
    made a cheaper fault (the flow stopped after 3 minutes), but it gave the row no value (above).
    The case stays in ``signoff/pending``.
 
+   With the spread-spectrum mode, ``.ci/run`` on a clean clone of commit a25dc3b, with nothing else
+   running, took 41.8 minutes and 295.2 CPU minutes. The mode added about 7 CPU minutes a corner
+   to the model bench (32 lock runs over eight far-end phases, 20 spread-spectrum lock runs, the
+   jitter tolerance over three seeds and three offsets), about 5 a corner to ``pi_glitch`` for its
+   multi-code loads, and 6 to the flow for a block of 6,827 cells instead of 4,534. Against that,
+   the crossed-outputs fault now aims at a five-second CTLE polarity row instead of the model
+   bench's short-trace row, which reran the whole model bench at three corners, and the five
+   faults together took 201 seconds of wall time. The synthesis bench of the layout fault ran at
+   three corners with the same figure, and now runs at one.
+
 Junction areas, noise and mismatch
 ----------------------------------
 

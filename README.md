@@ -48,13 +48,10 @@ a saved state in a few words.
 
 Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
 BSIM-CMG and junction areas on every device, from the RTL around the model, or from the logic
-through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 785c42c (`signoff
-run`, bench named in the last column, at the corner of its column). In that run the flow routed the
-logic, but its script then stopped before timing, because a rewrite for the synthesis stage had
-dropped the corner name it passes to `flow/timing.tcl` (mended in b205800). The three routed-logic
-rows are that run's routed block timed by hand with the mended commands and read with the flow
-bench's own readers (4,534 cells, 507 µm², the same as in commit cf31fd2, since the RTL is
-unchanged). A transient run
+through the flow, by the sign-off run of `.ci/run` in a clean clone of commit a25dc3b (`signoff
+run`, bench named in the last column, at the corner of its column). That run ended `SIGNOFF OPEN`:
+every row was met except the three rows of the closed-loop transistor lane (`lane_ssc`), which is
+not built yet and is on the open list, and the five planted faults were caught. A transient run
 proves no low error rate: the lane figures are the bits of one run, not a rate. Model figures are
 estimates at 0.01 UI rms random jitter and the sampler noise characterised at the same corner (its
 row below), except the jitter tolerance, which assumes 0.03 UI rms.
@@ -73,19 +70,22 @@ row below), except the jitter tolerance, which assumes 0.03 UI rms.
 | supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.243 pJ/bit | 0.216 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
 | q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.5 to 43.9 ps | 52.7 to 62.3 ps | 27.0 to 33.0 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (353,920) | 0 (353,904) | 0 (354,064) | model on that corner's characterisation | `model` |
-| reset to error-free data, worst of ±300 ppm on both traces | at most 20 us | 0.239 us | 0.239 us | 0.239 us | model | `model` |
-| sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12 (stretch) | at least 0.05 UIpp | 0.418 UIpp | 0.250 UIpp | 0.435 UIpp | model (estimate) | `model` |
-| logic bench cases failed (cases run) | 0 (at least 8) | 0 (16) |  |  | RTL around the model, tt parameters | `logic` |
+| reset to error-free data, worst of eight far-end phases a quarter of a UI apart at ±300 ppm on both traces (32 runs) | at most 20 us | 0.592 us | 0.594 us | 0.593 us | model | `model` |
+| frequency register within 5 % of its final value, worst of the same runs (printed only) |  | 5.26 us | 5.33 us | 5.33 us | model | `model` |
+| sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12, worst of seeds 1 to 3 at -300, 0 and +300 ppm (stretch) | at least 0.05 UIpp | 0.402 UIpp | 0.210 UIpp | 0.424 UIpp | model (estimate) | `model` |
+| spread-spectrum mode: reset to error-free data, worst of eight points of the 33 kHz sweep at ±300 ppm on the long trace and four on the short trace (20 runs) | at most 20 us | 0.633 us | 0.644 us | 0.648 us | model | `model` |
+| spread-spectrum mode: bits in error after 20 us over one 30 kHz period, long trace, 33 kHz sweep on -300 ppm (bits in the last error-free stretch) | 0 (at least 426,667) | 0 (672,032) | 0 (672,032) | 0 (672,032) | model (estimate) | `model` |
+| logic bench cases failed (cases run) | 0 (at least 8) | 0 (33) |  |  | RTL around the model, tt parameters | `logic` |
 | calibration flag raised for an offset beyond the trim range | at least 1 | 1 |  |  | RTL | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | RTL | `logic` |
-| worst setup slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | 0.0675, 0.175 ns (see below) |  |  | routed logic | `flow` |
-| worst hold slack of the routed logic, 5 % derate, slow and fast corner | at least 0 ns | 0.0291, 0.0152 ns (see below) |  |  | routed logic | `flow` |
-| detailed-route violations of the routed logic | 0 | 0 (see below) |  |  | routed logic | `flow` |
-| setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | 0.3722 ns |  |  | synthesised logic | `flow_synth` |
+| worst setup slack of the routed logic, 5 % derate, 14.8 ps uncertainty, slow and fast corner | at least 0 ns | 0.0981, 0.2096 ns |  |  | routed logic | `flow` |
+| worst hold slack of the routed logic, 5 % derate, 14.8 ps uncertainty, slow and fast corner | at least 0 ns | 0.0344, 0.0126 ns |  |  | routed logic | `flow` |
+| detailed-route violations of the routed logic | 0 | 0 |  |  | routed logic | `flow` |
+| setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | 0.3728 ns |  |  | synthesised logic | `flow_synth` |
 | PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 1.4e-05 mVpp | 0.0017 mVpp | 2e-06 mVpp | schematic | `cal_feedthrough` |
 | interpolator INL over 64 codes | at most 18 deg | 2.51 deg | 4.59 deg | 2.62 deg | schematic | `pi` |
 | smallest interpolator step, wrap included | at least 0.1 deg | 4.56 deg | 4.38 deg | 4.39 deg | schematic | `pi` |
-| narrowest clock pulse through quadrant steps, 10 ps skew (divider slips) | at least 60 ps (0) | 74.0 ps (0) | 71.6 ps (0) | 74.5 ps (0) | schematic | `pi_glitch` |
+| narrowest clock pulse through single-code quadrant steps and 48 loads of two to four codes up to and away from each boundary, 10 ps skew (divider slips) | at least 60 ps (0) | 68.3 ps (0) | 66.7 ps (0) | 67.2 ps (0) | schematic | `pi_glitch` |
 | clock spacing with 8 mV on every interpolator and buffer transistor, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI | 0.0158, 0.0219 UI |  |  | schematic | `clock_mismatch` |
 | sampler offset after trim, 20 seeds (before trim, stretch at most 48 mV) | at most 12 mV | 5.25 (56.6) mV | 7.25 (55.9) mV | 8.25 (60.4) mV | schematic | `offset` |
 | sampler clock to output | at most 45 ps | 28.5 ps | 39.0 ps | 22.3 ps | schematic | `sampler` |
@@ -95,32 +95,39 @@ row below), except the jitter tolerance, which assumes 0.03 UI rms.
 | the same with passives 15 % low, at 0 and 100 C | at least 10 dB |  | 11.5, 10.3 dB |  | schematic | `ctle` |
 | the same at 0.665 V and 100 C | at least 10 dB |  |  | 12.1 dB | schematic | `ctle` |
 | CTLE peaking at 6.4 GHz, boost 0, at 0 and 100 C | at most 3 dB at ss |  | 1.21, 1.15 dB |  | schematic | `ctle` |
-| retiming setup, hold, sampler input 1 to 150 mV, worst of 0 and 100 C | at least 20 ps |  | 38.6, 56.0 ps | 52.7, 49.5 ps | schematic | `retime` |
+| retiming setup, hold, sampler input 1 to 150 mV, six cycles shortened by 9.8 ps, worst of 0 and 100 C | at least 20 ps |  | 31.9, 45.7 ps | 45.1, 38.9 ps | schematic | `retime` |
+| CTLE in-phase gain sign at 1 MHz, both boosts | +1 |  +1 |  |  | schematic | `ctle` |
 
 The lane's boost, trims and codes are the logic's: each lane run characterises the blocks at its
 corner, trains the real logic on the model with those parameters, and drives the transistor lane
 with what the logic holds after tracking. The model's eye is taken for the same bits at the same
 sampler input. `make budget` gives the bang-bang gain 1/(σj√2π) of 39.9 a UI and the sampling
-margin at ss, now with the characterised sampler noise (4.60 mV rms at ss, 7.03 sigma at 1e-12
-through the eye's slope). On the design targets (80 mVppd, 0.5 UI, 3 mV residual offset, 1 % duty
-error, 0.5 code of dither, 0.01 UI rms jitter at 1e-12) the sum is -0.092 UI, of which the noise
-takes 0.202 UI, so the design targets no longer close. On the measured ss eye (202.5 mVppd and
-0.793 UI from the wire-load run at its estimated loads, 7.25 mV after trim from the offset bench)
-it is +0.120 UI. `make budget` takes the measured figures from a sign-off run's `values.csv` when
-one is given.
+margin at ss with the characterised sampler noise (4.60 mV rms at ss, 7.03 sigma at 1e-12 through
+the eye's slope), dither, 0.01 UI rms jitter at 1e-12 and the clock path. On the design targets
+(80 mVppd, 0.5 UI, 3 mV after trim, 0.02 UI even to odd and 0.04 UI data to edge) the sum is
+-0.132 UI, so the design targets do not close. On the measured ss eye (202.45 mVppd and 0.793 UI,
+7.25 mV after trim, and the `clock_mismatch` bench's 0.0158 and 0.0219 UI) it is +0.102 UI, and
++0.060 UI in the spread-spectrum mode with its ±0.042 UI sawtooth. `make budget` takes the
+measured figures from a sign-off run's `values.csv` when one is given, and otherwise from the
+run of commit 785c42c, whose lane figures this run repeats.
 
-The jitter tolerance is the largest amplitude of four model runs whose estimate stays at or
-below 1e-12. At ss the runs at 0.341 and 0.359 UIpp gave 1.25e-12 and 9.15e-12, so its figure is
-the 0.25 UIpp of the first run, a lower bound.
+The jitter tolerance is searched at the nominal case (seed 1, 0 ppm) and then checked at that
+amplitude for seeds 1 to 3 at -300, 0 and +300 ppm, searching downwards only where a case fails
+(18 to 30 model runs a corner). At ss the worst case is 0.210 UIpp.
 
-Not met, and printed by CI from `signoff/pending`: the rows of the spread-spectrum mode and the
-closed-loop transistor lane, which are not built yet, with the review findings that they mend; the
-sampler's trim range at one crossed corner; the CPU budgets and the time of the whole CI run. In
-the run above the offset bench took 639 to 653 CPU seconds a corner against 180, the model bench
-823 to 864 against 360, of which the characterisation took 579 to 738 against 240, and the noise
-lap 158 to 174 against 120. CPU seconds on this machine rise by up to 1.9 times when every core
-is busy, and that run held the load at 8 to 11 on the 8 cores. The attempts behind these are in
-`doc/failures.rst`.
+The lock time is set mostly by calibration (458 words), and the loop keeps the data clean through
+acquisition: on the short trace every far-end phase locks at the same 0.579 us. The frequency
+register's settling beside it (about 5.3 us) shows the loop itself, which settles during the 4 us
+of acquisition and the first microsecond of tracking.
+
+Not met, and printed by CI from `signoff/pending`: the rows of the closed-loop transistor lane,
+which is not built yet, with the review finding that it mends; the sampler's trim range at one
+crossed corner; the CPU budgets and the time of the whole CI run. The run above took 41.8 minutes
+of wall time and 295.2 CPU minutes on 8 cores with nothing else running, against 30 minutes and
+200 CPU minutes. Its largest benches were the flow (2,688 CPU seconds), the lane (1,491 to 1,730 a
+corner against 600), the model (935 to 959 against 360, of which the characterisation took 498 to
+548 against 240), `clock_mismatch` (636 against 300), `pi_glitch` (492 to 533 against 120) and
+the offset bench (469 to 484 against 180). The attempts behind these are in `doc/failures.rst`.
 
 The eye below is the ss lane at the locked code from `make bathtub` (256 bits, schematic, the work
 tree of the wire-load runs below), plotted by `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
@@ -336,11 +343,13 @@ the 5 % derate (`flow/synth_timing.tcl`). It takes about a minute where the whol
 forty CPU minutes, so the layout fault (the lines' bound written in ns in the ps SDC) is aimed at
 its row and the flow no longer runs twice in CI.
 
-In the sign-off run of commit cf31fd2 the routed logic has 4,534 standard cells with 507 µm² of
-cell area on a 35.5 µm square, no detailed-route violation and no gated interpolator line. Its
-worst setup slack is +67.5 ps at the slow corner and +175 ps at the fast corner, and its worst hold
-slack +29.1 ps and +15.2 ps. The flow bench took 2,313 CPU seconds in that run, most of it in
-detailed routing, and the plot below is its layout (`make layout`).
+In the sign-off run of commit a25dc3b the routed logic has 6,827 standard cells with 757 µm² of
+cell area on a 42.8 µm square, no detailed-route violation and no gated interpolator line. The
+spread-spectrum arithmetic and the wider frequency register account for the growth from 4,534
+cells. Its worst setup slack is +98.1 ps at the slow corner and +210 ps at the fast corner, and its
+worst hold slack +34.4 ps and +12.6 ps, with 14.8 ps of clock uncertainty. The flow bench took
+2,688 CPU seconds in that run, most of it in detailed routing, and the plot below is its layout
+(`make layout`).
 
 
 ![routed logic, metal layers](doc/layout_logic.png)
@@ -391,7 +400,7 @@ Other targets:
 | command | what it does |
 |---|---|
 | `make wake CHANNEL=short` | reset to lock on the model at tt, over the trace that `CHANNEL` names |
-| `make budget` | the loop budget: bang-bang gain, the linearised loop at both gain sets, dither and slew, the sampling margin at ss, and the check against the published table |
+| `make budget` | the loop budget: bang-bang gain, the linearised loop at both gain sets, dither and slew, the spread-spectrum mode's slew, range, pull-in and sawtooth, the sampling-margin sums at ss on the design targets, on the measured eye and in the spread-spectrum mode, and the check against the published table |
 | `make model-params` | regenerates `tests/cases/model_tt.params`, the logic bench's tt model parameters, from the schematic |
 | `make wireload` | reruns the lane at ss and ff, retiming, interpolator, sampler and CTLE with every wire load doubled and writes `doc/wireload.rst` |
 | `make bathtub` | `doc/bathtub_ss_long.png`: model errors and estimated rate against the data code offset at ss, beside five transistor lane runs |
