@@ -363,7 +363,8 @@ then charge through the far end, the termination and the precharge, about 70 to 
 mode, instead of through the 10 kohm divider. The largest coupling capacitor is 100 nF, and
 `rst_n` must be held low for at least 100 us once the supply and the far end are up. After the
 release a residual error decays through the 10 kohm divider over milliseconds, so it stays still
-through the 236 ns of calibration.
+through the 0.57 us of calibration. The clocked runs below were made with the calibration of that
+commit, which took 236 ns, and were not repeated for the longer one.
 
 `make startup` shows this on the schematic (run on commit 4b68d0c). The settling deck holds the
 far end at 0 V, the trace, the two capacitors and `rx_term` alone, and starts from discharged
