@@ -367,6 +367,11 @@ CI run over its time with the flow (open)
    faults together took 201 seconds of wall time. The synthesis bench of the layout fault ran at
    three corners with the same figure, and now runs at one.
 
+   The same run on a clean clone of commit 45b53fb (the synthesis bench at one corner, documents),
+   on another machine of the same kind with nothing else running, took 49.0 minutes and 342.2 CPU
+   minutes: every bench took about 15 % more CPU seconds (the flow 3,129 against 2,688, the lane
+   1,755 to 1,997 against 1,491 to 1,730), for the same row figures. The case stays open.
+
 Junction areas, noise and mismatch
 ----------------------------------
 

@@ -48,7 +48,7 @@ a saved state in a few words.
 
 Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
 BSIM-CMG and junction areas on every device, from the RTL around the model, or from the logic
-through the flow, by the sign-off run of `.ci/run` in a clean clone of commit a25dc3b (`signoff
+through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 45b53fb (`signoff
 run`, bench named in the last column, at the corner of its column). That run ended `SIGNOFF OPEN`:
 every row was met except the three rows of the closed-loop transistor lane (`lane_ssc`), which is
 not built yet and is on the open list, and the five planted faults were caught. A transient run
@@ -69,7 +69,7 @@ row below), except the jitter tolerance, which assumes 0.03 UI rms.
 | sampler input-referred noise, 200 decisions (lane bench's characterisation) |  | 4.26 mV rms | 4.59 mV rms | 3.72 mV rms | schematic | `lane` |
 | supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.243 pJ/bit | 0.216 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
 | q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.5 to 43.9 ps | 52.7 to 62.3 ps | 27.0 to 33.0 ps | schematic | `lane` |
-| short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (353,920) | 0 (353,904) | 0 (354,064) | model on that corner's characterisation | `model` |
+| short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (349,632) | 0 (349,520) | 0 (349,712) | model on that corner's characterisation | `model` |
 | reset to error-free data, worst of eight far-end phases a quarter of a UI apart at ±300 ppm on both traces (32 runs) | at most 20 us | 0.592 us | 0.594 us | 0.593 us | model | `model` |
 | frequency register within 5 % of its final value, worst of the same runs (printed only) |  | 5.26 us | 5.33 us | 5.33 us | model | `model` |
 | sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12, worst of seeds 1 to 3 at -300, 0 and +300 ppm (stretch) | at least 0.05 UIpp | 0.402 UIpp | 0.210 UIpp | 0.424 UIpp | model (estimate) | `model` |
@@ -122,12 +122,16 @@ of acquisition and the first microsecond of tracking.
 
 Not met, and printed by CI from `signoff/pending`: the rows of the closed-loop transistor lane,
 which is not built yet, with the review finding that it mends; the sampler's trim range at one
-crossed corner; the CPU budgets and the time of the whole CI run. The run above took 41.8 minutes
-of wall time and 295.2 CPU minutes on 8 cores with nothing else running, against 30 minutes and
-200 CPU minutes. Its largest benches were the flow (2,688 CPU seconds), the lane (1,491 to 1,730 a
-corner against 600), the model (935 to 959 against 360, of which the characterisation took 498 to
-548 against 240), `clock_mismatch` (636 against 300), `pi_glitch` (492 to 533 against 120) and
-the offset bench (469 to 484 against 180). The attempts behind these are in `doc/failures.rst`.
+crossed corner; the CPU budgets and the time of the whole CI run. The run above took 49.0 minutes
+of wall time and 342.2 CPU minutes on 8 cores with nothing else running, against 30 minutes and
+200 CPU minutes. Its largest benches were the flow (3,129 CPU seconds), the lane (1,755 to 1,997 a
+corner against 600), the model (1,162 to 1,180 against 360, of which the characterisation took 642
+to 709 against 240), `clock_mismatch` (750 against 300), `pi_glitch` (526 to 623 against 120) and
+the offset bench (559 to 580 against 180). Commit a25dc3b, which differs from it by the synthesis
+bench running at three corners instead of one and by documents, ran the same way on another machine
+of the same kind in 41.8 minutes and 295.2 CPU minutes, with the datasheet's rows equal to the
+digits it prints, so CPU seconds vary by about 15 % with the machine. The attempts behind these
+are in `doc/failures.rst`.
 
 The eye below is the ss lane at the locked code from `make bathtub` (256 bits, schematic, the work
 tree of the wire-load runs below), plotted by `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
@@ -343,12 +347,12 @@ the 5 % derate (`flow/synth_timing.tcl`). It takes about a minute where the whol
 forty CPU minutes, so the layout fault (the lines' bound written in ns in the ps SDC) is aimed at
 its row and the flow no longer runs twice in CI.
 
-In the sign-off run of commit a25dc3b the routed logic has 6,827 standard cells with 757 µm² of
+In the sign-off run of commit 45b53fb the routed logic has 6,827 standard cells with 757 µm² of
 cell area on a 42.8 µm square, no detailed-route violation and no gated interpolator line. The
 spread-spectrum arithmetic and the wider frequency register account for the growth from 4,534
 cells. Its worst setup slack is +98.1 ps at the slow corner and +210 ps at the fast corner, and its
 worst hold slack +34.4 ps and +12.6 ps, with 14.8 ps of clock uncertainty. The flow bench took
-2,688 CPU seconds in that run, most of it in detailed routing, and the plot below is its layout
+3,129 CPU seconds in that run, most of it in detailed routing, and the plot below is its layout
 (`make layout`).
 
 
