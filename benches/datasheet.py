@@ -23,6 +23,8 @@ PLOTS = [
 ]
 LAYOUT_PLOT = "doc/layout_logic.png"
 FLOW_FIGURE = re.compile(r"^(cells|area_um2) = (\d+(?:\.\d+)?)$")
+CONSTRAINTS = "flow/constraint.sdc"
+UNCERTAINTY = re.compile(r"^set_clock_uncertainty (\d+(?:\.\d+)?) \[all_clocks\]$", re.MULTILINE)
 README_SECTIONS = ["### Analog lane (`circuits/rx_lane.sp`)", "### Logic (`rtl/cdr_logic.sv`)", "### Registers",
                    "### Spread-spectrum mode", "### Warm start"]
 
@@ -74,6 +76,14 @@ def flow_figures(run):
     if set(figures) != {"cells", "area_um2"}:
         raise DatasheetError("the flow bench's log gives no cell count or area")
     return int(figures["cells"]), figures["area_um2"]
+
+
+def clock_uncertainty(root):
+    """The clock uncertainty, in ps, that the flow's constraints give every clock."""
+    found = UNCERTAINTY.findall(read_text(root / CONSTRAINTS))
+    if len(found) != 1:
+        raise DatasheetError(f"{CONSTRAINTS} gives {len(found)} clock uncertainties for all clocks, not one")
+    return found[0]
 
 
 def statuses_of(run):
@@ -233,6 +243,7 @@ def build(root, run):
     wireload = wireload_of(root)
     readme = readme_parts(root)
     cells, area = flow_figures(run)
+    uncertainty = clock_uncertainty(root)
     if not (root / LAYOUT_PLOT).is_file():
         raise DatasheetError(f"missing plot {LAYOUT_PLOT}")
     corners = tomllib.loads(read_text(root / "signoff/flex_reach.limits.toml"))["corner"]
@@ -280,8 +291,8 @@ def build(root, run):
         "## Logic layout",
         f"The logic (`rtl/`) is the only drawn part. The flow bench of the same run took it through the kit's stock "
         f"OpenROAD flow (`flow/flow.sh`): {cells:,} standard cells in {area:.1f} um², routed, and timed by OpenSTA "
-        f"at the slow and the fast corner, one corner loaded at a time, with a 5 % derate and 14.8 ps of clock "
-        f"uncertainty. Its slack and route "
+        f"at the slow and the fast corner, one corner loaded at a time, with a 5 % derate and {uncertainty} ps of "
+        f"clock uncertainty. Its slack and route "
         f"rows are in the table above.",
         f"![Routed logic, drawn by KLayout from the flow's GDS of this run]({Path(LAYOUT_PLOT).name})\n\n"
         f"Routed logic, drawn by KLayout from the flow's GDS of this run (`make layout`).",

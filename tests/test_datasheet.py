@@ -111,3 +111,26 @@ def test_readme_section_missing_fails(tmp_path):
     (tmp_path / "README.md").write_text("# x\n\nfirst\n\nsecond\n\n```\ndiagram\n```\n\n### Registers\n\ntable\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.readme_parts(tmp_path)
+
+
+def write_constraints(root, text):
+    (root / "flow").mkdir(parents=True, exist_ok=True)
+    (root / "flow" / "constraint.sdc").write_text(text)
+
+
+def test_clock_uncertainty_read_from_the_constraints(tmp_path):
+    write_constraints(tmp_path, "create_clock -period 625 [get_ports ck1g6]\nset_clock_uncertainty 14.8 [all_clocks]\n")
+    assert datasheet.clock_uncertainty(tmp_path) == "14.8"
+
+
+@pytest.mark.parametrize("text", ["create_clock -period 625 [get_ports ck1g6]\n",
+                                  "set_clock_uncertainty 5 [all_clocks]\nset_clock_uncertainty 9.8 [all_clocks]\n",
+                                  "set_clock_uncertainty x [all_clocks]\n"])
+def test_clock_uncertainty_missing_twice_or_garbled_fails(tmp_path, text):
+    write_constraints(tmp_path, text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.clock_uncertainty(tmp_path)
+
+
+def test_clock_uncertainty_of_the_project():
+    assert datasheet.clock_uncertainty(datasheet.ROOT) == "14.8"
