@@ -4,9 +4,10 @@ CORNER ?= tt
 CHANNEL ?= long
 CONFIG := signoff/flex_reach.toml
 VENV := build/venv
+PLOT_VENV := build/plotvenv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup lane wake test pytest signoff channels budget model-params datasheet wireload flow layout clean
+.PHONY: setup lane lane-ssc lane-acquire wake test pytest signoff channels budget model-params datasheet wireload flow layout clean
 
 setup: $(VENV)/ready
 
@@ -16,15 +17,33 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Every row of the lane bench is judged: the target fails unless the bench's own log reads no
-# error over the bits it compared and no row was missed or left unmeasured.
-LANE_LOG = build/signoff/lane-$(CORNER)-$(CHANNEL)/spec/lane/$(CORNER)/command.log
+# error over the bits it compared and no row was missed or left unmeasured. CHANNEL names any
+# trace in channels/ (channels/generate.py --name writes one), and BOOST writes its boost field.
+BOOST ?=
+LANE_NAME = $(CORNER)-$(CHANNEL)$(if $(BOOST),-boost$(BOOST))
+LANE_LOG = build/signoff/lane-$(LANE_NAME)/spec/lane/$(CORNER)/command.log
 lane: setup
 	mkdir -p build
-	CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(CORNER)-$(CHANNEL) \
-		| tee build/lane-$(CORNER)-$(CHANNEL).log
+	CHANNEL=$(CHANNEL) BOOST=$(BOOST) signoff sim $(CONFIG) lane --corner $(CORNER) --out build/signoff/lane-$(LANE_NAME) \
+		| tee build/lane-$(LANE_NAME).log
 	grep -qx "errors = 0" $(LANE_LOG)
 	grep -q "^bits_compared = [1-9]" $(LANE_LOG)
-	! grep -E "^row .*(missed|not measured)" build/lane-$(CORNER)-$(CHANNEL).log
+	! grep -E "^row .*(missed|not measured)" build/lane-$(LANE_NAME).log
+
+# The spread-spectrum mode on transistors at CORNER (the sign-off run holds tt); like lane above
+SSC_LOG = build/signoff/lane-ssc-$(CORNER)/spec/lane_ssc/$(CORNER)/command.log
+lane-ssc: setup
+	mkdir -p build
+	signoff sim $(CONFIG) lane_ssc --corner $(CORNER) --out build/signoff/lane-ssc-$(CORNER) \
+		| tee build/lane-ssc-$(CORNER).log
+	grep -qx "errors = 0" $(SSC_LOG)
+	! grep -E "^row .*(missed|not measured)" build/lane-ssc-$(CORNER).log
+
+# doc/acquire_tt.png: a warm start 16 codes off, the code a word on transistors and on the model
+lane-acquire: setup $(PLOT_VENV)/ready
+	signoff sim $(CONFIG) lane_acquire --corner tt --out build/signoff/lane-acquire | tee build/lane-acquire.log
+	$(PLOT_VENV)/bin/python benches/plot_acquire.py build/signoff/lane-acquire/spec/lane_acquire/tt/acquire.txt \
+		doc/acquire_tt.png
 
 # reset to lock on the model at tt, over the trace that CHANNEL names
 wake: setup
@@ -52,7 +71,6 @@ $(addprefix startup-,$(STARTUP_CLOCKED)): startup-clocked-%:
 # doc/bathtub_ss_long.png: bits in error against the data samplers' code offset at ss, from the
 # model and from five transistor lane runs at once (about 30 minutes on five cores)
 .PHONY: bathtub
-PLOT_VENV := build/plotvenv
 
 $(PLOT_VENV)/ready: requirements.txt requirements-plot.txt
 	python3 -m venv $(PLOT_VENV)

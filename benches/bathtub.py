@@ -45,7 +45,7 @@ def lane_folder(out, offset):
 
 def start_lane(out, offset):
     folder = lane_folder(out, offset)
-    command = ["signoff", "sim", CONFIG, "lane", "--corner", CORNER, "--out", str(folder)]
+    command = ["signoff", "sim", CONFIG, "lane_held", "--corner", CORNER, "--out", str(folder)]
     environment = dict(os.environ, CODE_OFFSET=str(offset), CHANNEL=TRACE)
     with open(folder.parent / f"{folder.name}.log", "w") as log:
         return subprocess.Popen(command, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
@@ -96,7 +96,7 @@ def run_lanes(out, offsets, reuse=False):
 
 def read_lane(out, offset):
     """Errors and bits compared of one lane run, from the bench's own output."""
-    path = lane_folder(out, offset) / "spec" / "lane" / CORNER / "command.log"
+    path = lane_folder(out, offset) / "spec" / "lane_held" / CORNER / "command.log"
     if not path.is_file():
         raise RuntimeError(f"the lane run at code offset {offset:+d} left no {path}")
     values = {}
@@ -176,7 +176,7 @@ def main(argv=None):
                 print(f"# transistor lane, offset {point['offset']:+d} (code_d {point['code_d']}): "
                       f"{point['errors']} errors in {point['bits']} bits")
 
-    params = arguments.params or lane_folder(out, 0) / "spec" / "lane" / CORNER / "model.params"
+    params = arguments.params or lane_folder(out, 0) / "spec" / "lane_held" / CORNER / "model.params"
     if not Path(params).is_file():
         raise RuntimeError(f"no model parameters at {params}")
     result = {"corner": CORNER, "trace": TRACE, "model": model_part(out, params), "lane": lane}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # The lane and its model: characterise at the corner, train the logic on the model, carry PRBS7 on transistors
 
+import math
 import os
 import re
 import sys
@@ -10,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import parameters  # noqa: E402
-from flexreach import characterise, front_end, lane, measure, model, pi_phase, prbs, rtl, spice, wake  # noqa: E402
+from flexreach import characterise, cosim, front_end, lane, measure, model, pi_phase, prbs, rtl, spice, wake  # noqa: E402
 from flexreach import jitter  # noqa: E402
 
 UI = lane.UI
@@ -324,16 +325,457 @@ def wake_bench():
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 
-# the transistor lane
+# the transistor lane with the logic running in it
 
 driven = front_end.driven
 
+# Closed-loop timeline in seconds. Each write is held a little over a word, so that at least one
+# word-clock edge falls 50 ps or more inside it whatever the divider's phase.
+WORD = 16 * UI
+CK_PERIOD = 8 * UI
+CFG_RELEASE = 0.4e-9
+WRITE_FROM = 4.0e-9
+WRITE_HOLD = 1.35e-9
+# rst_n to tracking: the reset synchroniser and the warm load, then at least a word of walk (the tt
+# lane entered tracking 4.2 ns after rst_n with a one-code walk)
+TRACK_WORDS = 2.5
+WALK_CODES = 4
+LANE_PPM = PPM
+SSC_LANE_PPM = SSC_PPM
+STATE_WARM = 4
+END_MARGIN = 1.0e-9
+# the model's state is read once its frequency register has settled
+READ_FROM = 1e-9 * TRAIN_NS
+# a walk this short costs a word at most
+SHORT_WALK = 4
+ACQUIRE_OFFSET = 16
+ACQUIRE_WORDS = 24
 
-def lane_deck(channel, first, bits, setting, table, stop, vcm):
+
+def boost_setting(channel):
+    """Boost from BOOST, written to the selected trace's boost field, else the trace's own."""
+    text = os.environ.get("BOOST", "").strip()
+    if not text:
+        return BOOST.get(channel, BOOST["long"]), None
+    if not re.fullmatch(r"[0-7]", text):
+        raise ValueError(f"BOOST={text!r} is not a boost of 0..7")
+    boost = int(text)
+    if channel == "short":
+        return boost, boost | BOOST["long"] << 4
+    return boost, BOOST["short"] | boost << 4
+
+
+def lane_channel():
+    """The trace that CHANNEL names, any that channels/generate.py wrote into channels/."""
+    channel = os.environ.get("CHANNEL", "long").strip()
+    parameters.check_pairs([(channel, boost_setting(channel)[0])])
+    return channel
+
+
+class Handover:
+    """The warm state that the logic reached on the model with the lane's own far end.
+
+    The lane's loop starts from the loaded accumulator when tracking begins, so the state is read
+    where the far end stands as it did then: the planned start of tracking plus whole drift periods.
+    """
+
+    def __init__(self, training, channel, ppm, ssc, release, span, boost_field):
+        self.training, self.channel, self.ppm, self.ssc = training, channel, ppm, ssc
+        self.release = release
+        self.period = lane.drift_period(ppm)
+        self.span = span
+        self.boost_field = boost_field
+        self.setup = self.writes_before_release()
+        self.phase, self.result, self.state, self.walk_words = self.choose_phase()
+
+    def writes_before_release(self):
+        writes = mode_writes(self.channel)
+        if self.boost_field is not None:
+            writes.append(("boost", self.boost_field, REGISTER_NS + 5.0))
+        if self.ssc:
+            writes.append(("control", 1, SSC_WRITE_NS + 5.0))
+        return writes
+
+    def track_start(self, walk_words):
+        return self.release + (TRACK_WORDS + max(1, walk_words)) * WORD
+
+    def reads(self, walk_words):
+        """Read times for a walk of walk_words: whole drift periods after tracking starts, and one more."""
+        first, turns = lane.read_time(self.track_start(walk_words), self.period, READ_FROM)
+        return [(first + extra * self.period, turns + extra) for extra in (0, 1)]
+
+    def run(self, phase):
+        stop = self.reads(1 + 64 // WALK_CODES)[1][0] + self.span
+        name = f"handover_{'ssc_' if self.ssc else ''}{self.ppm:+g}_{phase:.4f}"
+        return self.training.run(name, self.channel, ppm=self.ppm, far_phase_ui=phase, run_ns=stop * 1e9 + 5.0,
+                                 writes=self.setup)
+
+    def word(self, result, time):
+        """The model's word nearest `time`, at most half a word (1.3 codes at 5,000 ppm) from it."""
+        words = result.record.words
+        if words.size == 0 or not words["time_ps"][0] <= time * 1e12 <= words["time_ps"][-1]:
+            raise model.ModelError(f"the model's words do not reach {time * 1e9:.3f} ns")
+        return words[np.argmin(np.abs(words["time_ps"] - time * 1e12))]
+
+    def settled(self, result, phase):
+        """Distance to code 0, read time, turns, word and walk of the read whose code lies nearest code 0."""
+        best = None
+        for extra in (0, 1):
+            # the walk's length moves the start of tracking, so the read follows it until they agree
+            walk_words = 0
+            for _ in range(3):
+                read, turns = self.reads(walk_words)[extra]
+                word = self.word(result, read)
+                walk = -(-abs(lane.code_distance(word["code_d"], 0)) // WALK_CODES)
+                if walk == walk_words:
+                    break
+                walk_words = walk
+            if int(word["state"]) != STATE_TRACK or not int(word["checker_lock"]):
+                raise model.ModelError(f"the logic on the model is not tracking with its checker locked at "
+                                       f"{read * 1e9:.1f} ns (far-end phase {phase:.4f} UI)")
+            distance = abs(lane.code_distance(word["code_d"], 0))
+            if best is None or distance < best[0]:
+                best = (distance, read, turns, word, walk_words)
+        return best
+
+    def choose_phase(self):
+        """Far-end phase whose read code lies nearest code 0, where the lane's walk starts."""
+        tried = {}
+        tried[0.0] = (self.run(0.0),)
+        tried[0.0] += self.settled(tried[0.0][0], 0.0)
+        if tried[0.0][1] > SHORT_WALK // 2:
+            code = int(tried[0.0][4]["code_d"])
+            for sign in (-1, 1):
+                phase = (sign * lane.code_distance(code, 0) / 32) % 1.0
+                tried[phase] = (self.run(phase),)
+                tried[phase] += self.settled(tried[phase][0], phase)
+                if tried[phase][1] <= SHORT_WALK // 2:
+                    break
+        phase, (result, _, read, turns, word, walk_words) = min(tried.items(), key=lambda item: item[1][1])
+        self.read, self.turns = read, turns
+        self.align = self.track_start(walk_words)
+        return phase, result, word, walk_words
+
+    def at(self, time):
+        """The model's code at the time that stands for the lane's `time`."""
+        return int(self.word(self.result, self.read + (time - self.align))["code_d"])
+
+    def writes(self, offset=0):
+        """Register writes of the warm start: the setup, the trims, the frequency register, then control."""
+        state = self.state
+        code = (int(state["code_d"]) + offset) % 64
+        control = (1 << 1) | (1 if self.ssc else 0) | (code << 8)
+        writes = [(register, value) for register, value, _ in self.setup if register != "control"]
+        writes += [("warm_trim_data", int(state["trim_de"]) | int(state["trim_do"]) << 8),
+                   ("warm_trim_edge", int(state["trim_ee"]) | int(state["trim_eo"]) << 8),
+                   ("warm_freq", int(state["freq"]) & 0xFFFF),
+                   ("control", control)]
+        return writes, code
+
+
+def register_writes(writes):
+    addresses = model.register_addresses()
+    return [(addresses[name] if isinstance(name, str) else name, value) for name, value in writes]
+
+
+def lane_deck(channel, far, logic, stop, vcm):
+    outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
+    saved = " ".join(f"v({name})" for name in outputs.split())
+    watched = " ".join(f"v({net})" for nets in logic["watched"].values() for net in nets)
+    bus = front_end.bus
+    return spice.preamble("* transistor lane: PRBS7 over the trace, the clock-recovery logic closing the loop",
+                          ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
+        front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), far,
+        logic["controls"], logic["block"],
+        "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias vdd",
+        f"+ {bus('pi_d', 18)}",
+        f"+ {bus('pi_e', 18)}",
+        "+ boost0 boost1 boost2 cal",
+        f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)}",
+        f"+ {outputs} ck1g6 vdd 0 rx_lane",
+        # the logic's inputs
+        *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in outputs.split() + ["ck1g6"]],
+        front_end.OPTIONS,
+        f".tran {front_end.STEP:g} {stop:.4e} 0 {front_end.STEP:g} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd) {CLOCKS} {watched}",
+        "run",
+        f"wrdata lane.txt v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
+        f"wrdata clocks.txt {CLOCKS}",
+        f"wrdata logic.txt {watched}",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def recover(time, columns, vdd, settle, words_wanted=COMPARE_WORDS):
+    """Data and edge bits in time order from the 16 outputs, captured on ck1g6's rising edges."""
+    names = [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
+    lines = np.column_stack([columns[name] for name in names])
+    keep = time >= settle
+    words = measure.sample_bus(time[keep], columns["v(ck1g6)"][keep], lines[keep], vdd / 2, "rise")
+    if len(words) < words_wanted + 1:
+        raise RuntimeError(f"only {len(words)} words after {settle * 1e9:.3f} ns")
+    return lane.unpack_words(words[:words_wanted])
+
+
+class ClosedLoop:
+    """One transistor lane run with the logic in it, from a warm start handed over by the model."""
+
+    def __init__(self, name, ppm, ssc=False, compare_words=COMPARE_WORDS, offset=0, extra_words=0):
+        self.name, self.ppm, self.ssc, self.compare_words, self.offset = name, ppm, ssc, compare_words, offset
+        self.channel = lane_channel()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.boost, boost_field = boost_setting(self.channel)
+        start = spice.cpu_seconds()
+        self.training = Training([(self.channel, self.boost)])
+        self.library, self.inputs, self.outputs = cosim.build(spice.run_folder("cosim"))
+        self.cpu_training = spice.cpu_seconds() - start
+
+        setup_writes = len(mode_writes(self.channel)) + (boost_field is not None) + (1 if ssc else 0)
+        self.release = WRITE_FROM + (setup_writes + 4) * WRITE_HOLD
+        self.planned_span = (TRACK_WORDS + 2 + extra_words) * WORD + (compare_words + 1) * CK_PERIOD + END_MARGIN
+        start = spice.cpu_seconds()
+        self.handover = Handover(self.training, self.channel, ppm, ssc, self.release, self.planned_span, boost_field)
+        self.writes, self.warm_code = self.handover.writes(offset)
+        walk = abs(lane.code_distance(self.warm_code, 0))
+        self.track_planned = self.handover.track_start(-(-walk // WALK_CODES))
+        self.stop = self.track_planned + (compare_words + 1 + 2 * extra_words) * CK_PERIOD + END_MARGIN
+        self.cpu_handover = spice.cpu_seconds() - start
+
+    def describe(self):
+        state = self.handover.state
+        print(f"# characterisation at the corner and the logic's d_cosim build: {self.cpu_training:.1f} CPU seconds")
+        print(f"# far end {self.ppm:+g} ppm{', spread-spectrum mode' if self.ssc else ''}, phase "
+              f"{self.handover.phase:.4f} UI; the model's state is read at {self.handover.read * 1e9:.3f} ns, the "
+              f"lane's planned start of tracking {self.handover.align * 1e9:.3f} ns plus {self.handover.turns} drift "
+              f"periods of {self.handover.period * 1e9:.3f} ns; {self.cpu_handover:.1f} CPU seconds")
+        print(f"# warm state: code {int(state['code_d'])}, frequency register {int(state['freq'])}, trims "
+              f"{int(state['trim_de'])} {int(state['trim_do'])} {int(state['trim_ee'])} {int(state['trim_eo'])}, "
+              f"boost {int(state['boost'])}" + (f"; warm_phase written {self.offset:+d} codes off, {self.warm_code}"
+                                                 if self.offset else ""))
+        print(f"# bridges: adc_bridge {cosim.ADC_DELAY * 1e12:g} ps, d_cosim {cosim.LOGIC_DELAY * 1e12:g} ps, "
+              f"dac_bridge edges {cosim.DAC_EDGE * 1e12:g} ps into {cosim.DRIVER_OHMS} ohm")
+
+    def far_end(self):
+        ui = UI / (1 + self.ppm * 1e-6)
+        begin = START + self.handover.phase * UI
+        first = -math.floor(begin / ui)
+        count = math.ceil((self.stop - begin) / ui) + 1
+        period = prbs.prbs7(127)
+        bits = [period[k % 127] for k in range(first, count)]
+        return front_end.far_end(self.channel, first, bits, ui=ui, start=begin), ui, begin
+
+    def run(self):
+        far, self.ui_far, self.begin = self.far_end()
+        levels = cosim.schedule(CFG_RELEASE, register_writes(self.writes), WRITE_FROM, WRITE_HOLD, self.release)
+        logic = {"controls": cosim.control_sources(levels), "block": cosim.logic_block(self.library, self.inputs,
+                                                                                        self.outputs),
+                 "watched": cosim.watched_nets(self.outputs)}
+        vcm = front_end.common_mode(spice.run_folder("common_mode"))
+        self.folder = spice.run_folder(self.name)
+        start = spice.cpu_seconds()
+        spice.run(lane_deck(self.channel, far, logic, self.stop, vcm), self.folder, "lane")
+        self.cpu_lane = spice.cpu_seconds() - start
+        names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
+        names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
+        self.time, self.columns = spice.read_vectors(self.folder / "lane.txt", names)
+        watched = logic["watched"]
+        watch_names = [f"v({net})" for nets in watched.values() for net in nets]
+        watch_time, watch = spice.read_vectors(self.folder / "logic.txt", watch_names)
+        self.words = lane.watched_words(watch_time, watch[f"v({watched['word_clk'][0]})"],
+                                        [watch[f"v({net})"] for net in watched["code_d"]],
+                                        [watch[f"v({net})"] for net in watched["state"]],
+                                        watch[f"v({watched['checker_lock'][0]})"], self.vdd / 2)
+        times, codes, states, locks = self.words
+        for time, code, state, lock in zip(*self.words):
+            print(f"# word at {time * 1e9:7.3f} ns: state {state}, code_d {code}, checker lock {lock}")
+        tracking = np.nonzero(states == STATE_TRACK)[0]
+        if tracking.size == 0 or np.any(states[tracking[0]:] != STATE_TRACK):
+            raise RuntimeError("the logic does not reach tracking and stay there in the lane")
+        # the word clock's falling edge reads a state that its rising edge set half a word before
+        self.track = times[tracking[0]] - WORD / 2
+        arrival = self.begin + self.cursor_delay() + SETTLE_BITS * UI
+        if self.track < arrival:
+            raise RuntimeError(f"tracking starts at {self.track * 1e9:.3f} ns, before the data has settled at "
+                               f"the samplers ({arrival * 1e9:.3f} ns)")
+        self.compared = (times >= self.track) & (times <= self.time[-1])
+        print(f"# rst_n released at {self.release * 1e9:.3f} ns, tracking from {self.track * 1e9:.3f} ns "
+              f"(planned {self.track_planned * 1e9:.3f}), run to {self.stop * 1e9:.3f} ns; transistor lane "
+              f"{self.cpu_lane:.1f} CPU seconds")
+
+    def cursor_delay(self):
+        return characterise.cursor_delay(self.training.params.read_text(), self.channel, self.boost)
+
+    def bits(self):
+        data, edges = recover(self.time, self.columns, self.vdd, self.track, self.compare_words)
+        return data, edges
+
+    def distances(self):
+        """Code distance to the model at the end: the lane's, and the model's own warm start over the same bits."""
+        times, codes, _, _ = self.words
+        end = times[-1] - WORD / 2
+        reference = self.handover.at(end)
+        lane_distance = lane.code_distance(codes[-1], reference)
+        writes = [(name, value, (WRITE_FROM + index * WRITE_HOLD) * 1e9) for index, (name, value)
+                  in enumerate(self.writes)]
+        replay = self.training.run(f"replay_{self.name}", self.channel, ppm=self.ppm,
+                                   far_phase_ui=self.handover.phase, writes=writes,
+                                   cfg_release_ns=CFG_RELEASE * 1e9, rst_release_ns=self.release * 1e9,
+                                   run_ns=self.stop * 1e9)
+        replay_words = replay.record.words
+        index = np.searchsorted(replay_words["time_ps"], end * 1e12, side="right") - 1
+        model_distance = lane.code_distance(replay_words["code_d"][index], reference)
+        return lane_distance, model_distance, reference, replay_words
+
+
+def lane_bench():
+    loop = ClosedLoop("lane", LANE_PPM)
+    loop.describe()
+    print("code_offset = 0")
+    print(f"model_cpu_seconds = {spice.cpu_seconds():.1f}")
+    text = loop.training.params.read_text()
+    worst = measure.worst_eye(*characterise.pulse_table(text, loop.channel, loop.boost), UI,
+                              parameters.TAIL_FLOOR, parameters.QUIET)
+    print(f"# model pulse fitted on {parameters.fit_source(loop.channel)}; the model and schematic eyes below are "
+          f"taken on the lane's PRBS7 over the compared words, bits the fit never saw")
+    print(f"# worst-case eye of the schematic's fitted pulse, {loop.channel} trace at boost {loop.boost}: cursor "
+          f"{worst['cursor'] * 1e3:.2f} mV at {worst['phase'] * 1e12:.1f} ps after the far-end bit "
+          f"({(worst['phase'] - worst['peak']) * 1e12:+.1f} ps from the peak), ISI {worst['isi'] * 1e3:.2f} mV "
+          f"over the precursors and {worst['reach_ui']} UI of tail")
+
+    loop.run()
+    time, columns, vdd = loop.time, loop.columns, loop.vdd
+    data, edges = loop.bits()
+    result = measure.compare_bits(data, PATTERN)
+    checked = measure.check_edges(data, edges)
+    times, codes, states, _ = loop.words
+    compared_codes = codes[loop.compared]
+    settle = loop.track
+
+    window = time >= settle
+    eye = measure.eye(time[window], (columns["v(xlane.samp_p)"] - columns["v(xlane.samp_n)"])[window],
+                      loop.ui_far, PATTERN, settle)
+    energy = measure.energy_per_bit(time[window], -columns["i(vdd)"][window], vdd,
+                                    (time[window][-1] - time[window][0]) / UI)
+    outputs = np.column_stack([columns[f"v(q_{stream}{index})"] for stream in STREAMS for index in range(4)])
+    delays = measure.launch_delays(time[window], columns["v(ck1g6)"][window], outputs[window], vdd / 2, "fall")
+
+    # the model's eye over the same bits and window
+    dump = model.eye(loop.training.command, loop.training.folder / "eye", loop.training.params, loop.channel,
+                     loop.boost, settle * 1e9, loop.stop * 1e9, ppm=loop.ppm)
+    model_eye = measure.eye(dump.times, dump.volts, loop.ui_far, PATTERN, settle)
+    height_error = abs(model_eye["height"] - eye["height"]) / eye["height"] * 100
+    width_error = abs(model_eye["width"] - eye["width"]) / eye["width"] * 100
+
+    # sampling margins at the data samplers' decision instants, at the middle code of the compared words
+    code = int(np.round(np.median(compared_codes)))
+    instants = [characterise.decision_table(text, stream)[code] for stream in ("de", "do")]
+
+    lane_distance, model_distance, reference, _ = loop.distances()
+    travel = lane.code_travel(compared_codes)
+
+    print(f"errors = {result['errors']}")
+    print(f"bits_compared = {result['bits_compared']}")
+    print(f"edge_errors = {checked['edge_errors']}")
+    print(f"edges_checked = {checked['edges_checked']}")
+    print(f"# code_d over the compared words runs {compared_codes[0]} to {compared_codes[-1]}, "
+          f"{travel:+d} codes net; the model's code at the matching time is {reference}")
+    print(f"code_d = {compared_codes[-1]}")
+    print(f"code_travel = {travel}")
+    print(f"code_distance = {lane_distance}")
+    print(f"model_code_distance = {model_distance}")
+    print(f"eye_height_mv = {eye['height'] * 1e3:.2f}")
+    print(f"eye_width_ui = {eye['width']:.4f}")
+    print(f"eye_height_worst_mv = {worst['height'] * 1e3:.2f}")
+    print(f"eye_worst_phase_ps = {worst['phase'] * 1e12:.1f}")
+    print(f"model_eye_height_mv = {model_eye['height'] * 1e3:.2f}")
+    print(f"model_eye_width_ui = {model_eye['width']:.4f}")
+    print(f"eye_height_error_pct = {height_error:.2f}")
+    print(f"eye_width_error_pct = {width_error:.2f}")
+    print(f"sampling_margin_ui = {lane.sampling_margin(eye, instants):.4f}")
+    print(f"model_sampling_margin_ui = {lane.sampling_margin(model_eye, instants):.4f}")
+    print(f"energy_pj_per_bit = {energy:.4f}")
+    print(f"q_delay_min_ps = {delays['min'] * 1e12:.2f}")
+    print(f"q_delay_max_ps = {delays['max'] * 1e12:.2f}")
+
+    # edge samplers half a UI after the data samplers: the lane's clock crossings, and the model's tables
+    clock_time, clocks = spice.read_vectors(loop.folder / "clocks.txt", CLOCKS.split())
+    keep = clock_time >= settle
+    places, model_places = [], []
+    for data_clock, edge_clock, data_stream, edge_stream in (("ckd", "cke", "de", "ee"), ("ckdb", "ckeb", "do", "eo")):
+        places.append(lane.edge_place(clock_time[keep], clocks[f"v(xlane.{data_clock})"][keep],
+                                      clocks[f"v(xlane.{edge_clock})"][keep], vdd / 2))
+        model_places.append(lane.decision_place(characterise.decision_table(text, data_stream),
+                                                characterise.decision_table(text, edge_stream),
+                                                code, (code + 16) % 64))
+    print(f"# edge clock after data clock, even {places[0]:.4f} UI, odd {places[1]:.4f} UI (schematic, code moving); "
+          f"model tables even {model_places[0]:.4f} UI, odd {model_places[1]:.4f} UI at code {code}")
+    print(f"edge_place_ui = {np.mean(places):.4f}")
+    print(f"model_edge_place_ui = {np.mean(model_places):.4f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+def lane_ssc_bench():
+    """Spread-spectrum mode on transistors, the far end at the bottom of the sweep."""
+    loop = ClosedLoop("lane_ssc", SSC_LANE_PPM, ssc=True)
+    loop.describe()
+    loop.run()
+    data, edges = loop.bits()
+    result = measure.compare_bits(data, PATTERN)
+    checked = measure.check_edges(data, edges)
+    compared_codes = loop.words[1][loop.compared]
+    travel = lane.code_travel(compared_codes)
+    lane_distance, model_distance, reference, _ = loop.distances()
+    print(f"errors = {result['errors']}")
+    print(f"bits_compared = {result['bits_compared']}")
+    print(f"edge_errors = {checked['edge_errors']}")
+    print(f"edges_checked = {checked['edges_checked']}")
+    print(f"# code_d over the compared words runs {compared_codes[0]} to {compared_codes[-1]}; the model's code at "
+          f"the matching time is {reference}")
+    print(f"code_travel = {abs(travel)}")
+    print(f"code_distance = {lane_distance}")
+    print(f"model_code_distance = {model_distance}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+def lane_acquire_bench():
+    """A warm start ACQUIRE_OFFSET codes off the model's code: the code against time, transistors and model."""
+    loop = ClosedLoop("lane_acquire", LANE_PPM, compare_words=COMPARE_WORDS // 2, offset=ACQUIRE_OFFSET,
+                      extra_words=ACQUIRE_WORDS)
+    loop.describe()
+    loop.run()
+    data, edges = loop.bits()
+    result = measure.compare_bits(data, PATTERN)
+    lane_distance, model_distance, reference, replay = loop.distances()
+    times, codes, states, _ = loop.words
+    path = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build/run") / "acquire.txt"
+    lines = ["# code_d a word: transistor lane (schematic) and the model, both from the same warm start",
+             f"# the model's own run read from the lane's planned start of tracking plus {loop.handover.turns} drift "
+             f"periods; reference code {reference} at the end",
+             "source time_ns state code_d"]
+    lines += [f"lane {time * 1e9:.4f} {state} {code}" for time, state, code in zip(times, states, codes)]
+    lines += [f"model {word['time_ps'] / 1e3:.4f} {int(word['state'])} {int(word['code_d'])}" for word in replay]
+    reference_times = np.arange(loop.release, loop.stop, WORD)
+    lines += [f"reference {time * 1e9:.4f} 3 {loop.handover.at(time)}" for time in reference_times]
+    path.write_text("\n".join(lines) + "\n")
+    print(f"# codes written to {path}")
+    print(f"errors = {result['errors']}")
+    print(f"bits_compared = {result['bits_compared']}")
+    print(f"code_distance = {lane_distance}")
+    print(f"model_code_distance = {model_distance}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+# the held-code lane
+
+def held_lane_deck(channel, first, bits, setting, table, stop, vcm):
     outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
     saved = " ".join(f"v({name})" for name in outputs.split())
     bus = front_end.bus
-    return spice.preamble("* transistor lane: PRBS7 over the trace",
+    return spice.preamble("* transistor lane: PRBS7 over the trace, codes held",
                           ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
         front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), front_end.far_end(channel, first, bits),
         driven(front_end.statics(setting["boost"], 0, setting["trims"])),
@@ -361,21 +803,11 @@ def lane_deck(channel, first, bits, setting, table, stop, vcm):
     ]) + "\n"
 
 
-def recover(time, columns, vdd, settle):
-    """Data and edge bits in time order from the 16 outputs, captured on ck1g6's rising edges."""
-    names = [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
-    lines = np.column_stack([columns[name] for name in names])
-    keep = time >= settle
-    words = measure.sample_bus(time[keep], columns["v(ck1g6)"][keep], lines[keep], vdd / 2, "rise")
-    if len(words) < COMPARE_WORDS + 1:
-        raise RuntimeError(f"only {len(words)} words after settling")
-    return lane.unpack_words(words[:COMPARE_WORDS])
-
-
-def lane_bench():
-    channel = os.environ.get("CHANNEL", "long")
+def held_lane_bench():
+    """The lane with the codes that the logic found on the model held still; the bathtub scan moves code_d."""
+    channel = lane_channel()
     if channel not in BOOST:
-        raise SystemExit(f"CHANNEL must be one of {', '.join(BOOST)}")
+        raise SystemExit(f"CHANNEL must be one of {', '.join(BOOST)} for the held-code lane")
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = rtl.pi_table()
 
@@ -414,7 +846,7 @@ def lane_bench():
     stop = START + count * UI
     vcm = front_end.common_mode(spice.run_folder("common_mode"))
     folder = spice.run_folder("lane")
-    spice.run(lane_deck(channel, first, bits, setting, table, stop, vcm), folder, "lane")
+    spice.run(held_lane_deck(channel, first, bits, setting, table, stop, vcm), folder, "lane")
     names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
     names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
     time, columns = spice.read_vectors(folder / "lane.txt", names)
@@ -483,7 +915,9 @@ def parameters_bench():
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
 
 
-BENCHES = {"lane": lane_bench, "model": model_bench, "wake": wake_bench, "parameters": parameters_bench}
+BENCHES = {"lane": lane_bench, "lane_ssc": lane_ssc_bench, "lane_acquire": lane_acquire_bench,
+           "lane_held": held_lane_bench, "model": model_bench,
+           "wake": wake_bench, "parameters": parameters_bench}
 
 
 if __name__ == "__main__":
@@ -491,6 +925,6 @@ if __name__ == "__main__":
         raise SystemExit(f"usage: lane.py {{{'|'.join(BENCHES)}}}")
     try:
         BENCHES[sys.argv[1]]()
-    except (spice.SpiceError, model.ModelError, model.RecordError, RuntimeError, ValueError) as error:
+    except (spice.SpiceError, model.ModelError, model.RecordError, cosim.CosimError, RuntimeError, ValueError) as error:
         print(f"{sys.argv[1]}: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 """Parameters of the real-number model at the corner of the run, from block simulations."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,11 +29,11 @@ EXTRA_PAIRS = (("long", 0), ("short", 6))
 
 # The far end sends a PRBS9 stretch from t = 0 rather than the lane's PRBS7, so that the lane's
 # eye is compared on bits the fit never saw. The seed puts the 9-bit run of ones 89 UI after START.
-# BITS after START give each trace FIT_BITS cursors in the fitted record with two to spare, and
-# the record then spans over twice SPAN.
+# The run lasts until FIT_BITS cursors and FIT_SPARE more fall in the fitted record, the cursor
+# taken to lie the trace's own delay after its bit, and the record then spans over twice SPAN.
 FIT_SEED = 0x52
-BITS = {"long": 125, "short": 119}
 FIT_BITS = 128
+FIT_SPARE = 2
 # the fit starts once the supplies and bias have settled from power-up
 SETTLE = 0.5e-9
 
@@ -44,7 +45,8 @@ SPAN = 40 * UI
 # the tail counts as pinned once it stays under this over the last QUIET UI before SPAN
 TAIL_FLOOR = 0.5e-3
 QUIET = 2
-LATEST_CURSOR = 3e-9
+# the cursor search runs from 0 to this far past the trace's delay
+CURSOR_REACH = 1e-9
 # a few percent, of the pulse peak in height and of a UI in width
 EYE_TOLERANCE = 0.05
 
@@ -61,20 +63,92 @@ TRIM_CODES = (32, 0, 63)
 TRIM_FIRST = (12e-3, 10)
 TRIM_LATER = (8e-3, 10)
 
-CAL_CHANNEL = "long"
-CAL_BITS = 32
+# The cal run takes the first front end's trace and boost. It sends the trace's delay in bits and
+# CAL_DATA_BITS more, and needs CAL_DATA_UI of data at the pads.
+CAL_DATA_BITS = 17
+CAL_DATA_UI = 16
 # the pads count as carrying data once their difference passes this
 PAD_SWING = 0.05
+
+# Trace delay: one bit of 1 Vppd from 50 ohm a side into 50 ohm a side, timed from its start to
+# its peak at the trace's end. The record doubles from DELAY_RECORD until the pulse has passed.
+DELAY_STEP = 0.5e-12
+DELAY_LAUNCH = 20e-12
+DELAY_RECORD = 4e-9
+DELAY_LONGEST = 32e-9
 
 JITTER_UI = 0.01
 
 
+# traces
+
+def channel_file(channel, channels=None):
+    """channels/NAME.sp (or NAME.sp in the folder given), checked to hold subcircuit channel_NAME."""
+    if not isinstance(channel, str) or not characterise.TRACE_NAME.fullmatch(channel):
+        raise ValueError(f"trace name {channel!r} must be a letter followed by letters, digits or _")
+    path = Path(channels or ROOT / "channels") / f"{channel}.sp"
+    if not path.is_file():
+        raise ValueError(f"no trace {channel}: {path} does not exist (write it with channels/generate.py)")
+    heads = [line.split() for line in path.read_text().splitlines() if line.lower().startswith(".subckt ")]
+    if not any(len(words) == 6 and words[1] == f"channel_{channel}" for words in heads):
+        raise ValueError(f"{path} holds no subcircuit channel_{channel} with ports inp inn outp outn")
+    return path.resolve()
+
+
+def delay_deck(channel, path, stop):
+    begin = DELAY_LAUNCH - front_end.EDGE / 2
+    width = UI - front_end.EDGE
+    pulse = f"pulse(0 {{level}} {begin:g} {front_end.EDGE:g} {front_end.EDGE:g} {width:g} 1)"
+    return "\n".join([
+        f"* delay of the {channel} trace alone",
+        f".include {path}",
+        f"Vp sp 0 {pulse.format(level=0.5)}",
+        f"Vn sn 0 {pulse.format(level=-0.5)}",
+        "Rsp sp inp 50",
+        "Rsn sn inn 50",
+        f"Xchannel inp inn outp outn channel_{channel}",
+        "Rlp outp 0 50",
+        "Rln outn 0 50",
+        f".tran {DELAY_STEP:g} {stop:.4e} 0 {DELAY_STEP:g}",
+        ".control",
+        "run",
+        "wrdata delay.txt v(outp)-v(outn)",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+_delays = {}
+
+
+def trace_delay(channel, channels=None):
+    """Seconds from a far-end bit's start to its peak at the end of the trace, the channel alone."""
+    path = channel_file(channel, channels)
+    key = (channel, path.read_text())
+    if key in _delays:
+        return _delays[key]
+    folder = spice.run_folder(f"delay_{channel}")
+    stop = DELAY_RECORD
+    while True:
+        spice.run(delay_deck(channel, path, stop), folder, "delay")
+        time, columns = spice.read_wrdata(folder / "delay.txt", 1)
+        if time[-1] < stop * 0.999:
+            raise spice.SpiceError(f"{channel} delay run stopped at {time[-1]:.3e} s")
+        wave = columns[:, 0]
+        passed = np.any(wave[int(np.argmax(wave)):] < wave.max() / 2)
+        if passed or stop >= DELAY_LONGEST:
+            break
+        stop *= 2
+    _delays[key] = characterise.peak_delay(time, wave, DELAY_LAUNCH)
+    return _delays[key]
+
+
 # pulse response
 
-def front_end_deck(channel, boost, first, bits, vcm):
+def front_end_deck(channel, boost, first, bits, vcm, channels=None):
     stop = START + (first + len(bits)) * UI
     deck = spice.preamble(f"* model characterisation: {channel} trace at boost {boost}",
-                          ["circuits/ctle.sp", f"channels/{channel}.sp"])
+                          ["circuits/ctle.sp", channel_file(channel, channels)])
     return deck + "\n".join([
         front_end.supplies(vcm, "vcm"), front_end.buffer_clocks(), front_end.far_end(channel, first, bits),
         front_end.statics(boost, 0, TRIMS),
@@ -96,11 +170,14 @@ def front_end_deck(channel, boost, first, bits, vcm):
     ]) + "\n"
 
 
-def fit_front_end(first, bits, time, volts):
-    """Pulse response and DC term of one front-end run, and the eyes that check them."""
+def fit_front_end(first, bits, time, volts, latest):
+    """Pulse response and DC term of one front-end run, and the eyes that check them.
+
+    The cursor is searched for up to `latest` after its bit.
+    """
     grid = np.arange(SETTLE, time[-1], GRID)
     wave = np.interp(grid, time, volts)
-    delay, sign = characterise.cursor(grid, wave, first, bits, START, UI, LATEST_CURSOR)
+    delay, sign = characterise.cursor(grid, wave, first, bits, START, UI, latest)
     cursors = START + UI * (first + np.arange(len(bits))) + delay
     fitted_bits = int(np.count_nonzero((cursors >= grid[0]) & (cursors <= grid[-1])))
     if fitted_bits < FIT_BITS or grid[-1] - grid[0] < 2 * SPAN:
@@ -122,27 +199,35 @@ def fit_front_end(first, bits, time, volts):
             "bits": fitted_bits, "record": grid[-1] - grid[0]}
 
 
-def fit_bits(channel):
+def bits_after_start(delay):
+    """Bits after START that put FIT_BITS + FIT_SPARE cursors, `delay` after their bits, in the record."""
+    first = -int(np.floor(START / UI))
+    earliest = max(first, math.ceil((SETTLE - START - delay) / UI))
+    return FIT_BITS + FIT_SPARE - 1 + earliest + math.ceil(delay / UI)
+
+
+def fit_bits(channel, channels=None):
     """First bit index and the PRBS9 bits that the far end sends from t = 0 in the front-end run."""
     first = -int(np.floor(START / UI))
-    return first, prbs.prbs9(BITS[channel] - first, FIT_SEED)
+    return first, prbs.prbs9(bits_after_start(trace_delay(channel, channels)) - first, FIT_SEED)
 
 
-def fit_source(channel):
-    first, bits = fit_bits(channel)
+def fit_source(channel, channels=None):
+    first, bits = fit_bits(channel, channels)
     return (f"PRBS9 from state 0x{FIT_SEED:03x}, {len(bits)} bits from t = 0, at least {FIT_BITS} of them "
             f"with their cursor in the record fitted from {SETTLE * 1e9:g} ns on")
 
 
-def pulse_response(channel, boost, vcm):
-    first, bits = fit_bits(channel)
-    stop = START + BITS[channel] * UI
+def pulse_response(channel, boost, vcm, channels=None):
+    first, bits = fit_bits(channel, channels)
+    stop = START + (first + len(bits)) * UI
     folder = spice.run_folder(f"front_{channel}_{boost}")
-    spice.run(front_end_deck(channel, boost, first, bits, vcm), folder, "front")
+    spice.run(front_end_deck(channel, boost, first, bits, vcm, channels), folder, "front")
     time, columns = spice.read_vectors(folder / "front.txt", ["v(samp_p)", "v(samp_n)"])
     if time[-1] < stop * 0.999:
         raise spice.SpiceError(f"{channel} {boost}: run stopped at {time[-1]:.3e} s")
-    return fit_front_end(first, np.array(bits), time, columns["v(samp_p)"] - columns["v(samp_n)"])
+    latest = trace_delay(channel, channels) + CURSOR_REACH
+    return fit_front_end(first, np.array(bits), time, columns["v(samp_p)"] - columns["v(samp_n)"], latest)
 
 
 # decision instants
@@ -211,21 +296,20 @@ def trim_line():
 
 # calibration residual
 
-def cal_deck(bits, stop):
-    """CTLE with cal high and PRBS over the long trace, the samplers' clocks held low.
+def cal_deck(channel, boost, bits, stop, channels=None):
+    """CTLE with cal high and PRBS over the trace, the samplers' clocks held low.
 
     This is the cal_feedthrough bench's deck with fewer bits and a 2 ps step. It does not ride in
     the clocked front-end run because the latches' kickback there reads as 0.57 mVpp at tt, against
     well under 0.01 mVpp of feedthrough.
     """
-    boost = cal_feedthrough.BOOST[CAL_CHANNEL]
     deck = spice.preamble("* model characterisation: residue at the samplers while cal is high",
-                          ["circuits/ctle.sp", f"channels/{CAL_CHANNEL}.sp"])
+                          ["circuits/ctle.sp", channel_file(channel, channels)])
     return deck + "\n".join([
         "Vdd vdd 0 {vdd}",
         "Vbench vbench 0 {vdd}",
         "Ibias vbench vbn 50u",
-        *cal_feedthrough.far_end(CAL_CHANNEL, bits),
+        *cal_feedthrough.far_end(channel, bits),
         "Xterm pad_p pad_n vcm vbn vdd vdd 0 rx_term",
         "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vdd 0 ctle",
         "Vcal cal 0 {vdd}",
@@ -241,12 +325,16 @@ def cal_deck(bits, stop):
     ]) + "\n"
 
 
-def cal_residual():
+def cal_bits(channel, channels=None):
+    return math.ceil(trace_delay(channel, channels) / UI) + CAL_DATA_BITS
+
+
+def cal_residual(channel, boost, channels=None):
     """Peak-to-peak and mean differential at the sampler inputs from the first data at the pads on."""
-    bits = prbs.prbs7(CAL_BITS)
+    bits = prbs.prbs7(cal_bits(channel, channels))
     stop = cal_feedthrough.START + len(bits) * UI
     folder = spice.run_folder("cal")
-    spice.run(cal_deck(bits, stop), folder, "cal")
+    spice.run(cal_deck(channel, boost, bits, stop, channels), folder, "cal")
     time, columns = spice.read_wrdata(folder / "residue.txt", 2)
     if time[-1] < stop * 0.999:
         raise spice.SpiceError(f"cal run stopped at {time[-1]:.3e} s")
@@ -255,8 +343,8 @@ def cal_residual():
     if arrived.size == 0:
         raise spice.SpiceError("no data reached the pads in the cal run")
     window = time >= time[arrived[0]]
-    if time[-1] - time[arrived[0]] < 16 * UI or np.ptp(pads[window]) < 0.1:
-        raise spice.SpiceError("the pads carry under 16 UI or under 100 mVpp of data in the cal run")
+    if time[-1] - time[arrived[0]] < CAL_DATA_UI * UI or np.ptp(pads[window]) < 0.1:
+        raise spice.SpiceError(f"the pads carry under {CAL_DATA_UI} UI or under 100 mVpp of data in the cal run")
     if not np.all(np.isfinite(residue[window])):
         raise spice.SpiceError("non-finite residue in the cal run")
     return float(np.ptp(residue[window])), float(np.mean(residue[window])), float(time[-1] - time[arrived[0]])
@@ -265,7 +353,7 @@ def cal_residual():
 # the run
 
 def title(corner, pairs):
-    if len(pairs) > len(PAIRS):
+    if set(pairs) == set(PAIRS + EXTRA_PAIRS):
         return (f"# generated by make model-params (benches/lane.py parameters, ALL_BOOSTS=1) from a {corner} "
                 "characterisation of the schematic; do not edit")
     run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run").resolve()
@@ -274,11 +362,33 @@ def title(corner, pairs):
     return f"# generated by benches/lane.py from a {corner} characterisation of the schematic, run {run}"
 
 
-def write_parameters(pairs):
+def check_pairs(pairs, channels=None):
+    """The (trace, boost) pairs as a tuple, each trace a file of channels/generate.py's form and boost 0..7."""
+    pairs = tuple(tuple(pair) for pair in pairs)
+    if not pairs:
+        raise ValueError("no front end to characterise")
+    for pair in pairs:
+        if len(pair) != 2:
+            raise ValueError(f"{pair!r} is not a (trace, boost) pair")
+        channel, boost = pair
+        channel_file(channel, channels)
+        if isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost <= 7:
+            raise ValueError(f"boost {boost!r} of the {channel} trace is not 0..7")
+    if len(set(pairs)) != len(pairs):
+        raise ValueError("a front end is listed twice")
+    if len({channel for channel, _ in pairs}) > characterise.MAX_TRACES:
+        raise ValueError(f"more than {characterise.MAX_TRACES} traces, the model holds no more")
+    return pairs
+
+
+def write_parameters(pairs, channels=None):
     """Characterise the blocks at the run's corner, write model.params in the run folder, return its path.
 
-    pairs lists the (trace, boost) front ends whose pulse responses the runs will select.
+    pairs lists the (trace, boost) front ends whose pulse responses the runs will select. Each
+    trace is channels/NAME.sp, or NAME.sp in the folder `channels` when one is given. The cal run
+    takes the first pair's trace and boost.
     """
+    pairs = check_pairs(pairs, channels)
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise spice.SpiceError("SIGNOFF_CORNER is not set: run benches through signoff")
@@ -296,11 +406,22 @@ def write_parameters(pairs):
     vcm = front_end.common_mode(spice.run_folder("common_mode"))
     lap("setup")
 
+    # trace delays, the channel alone
+    delays = {}
+    for channel, _ in pairs:
+        if channel not in delays:
+            delays[channel] = trace_delay(channel, channels)
+            print(f"# {channel} trace alone: a far-end bit peaks {delays[channel] * 1e12:.1f} ps after it starts, "
+                  f"so the front-end run sends {bits_after_start(delays[channel])} bits after START")
+            print(f"trace_delay_{channel}_ps = {delays[channel] * 1e12:.1f}")
+    lap("delay")
+
     # front ends
-    pulses = {}
+    pulses, cursors = {}, {}
     for channel, boost in pairs:
-        result = pulse_response(channel, boost, vcm)
+        result = pulse_response(channel, boost, vcm, channels)
         pulses[(channel, boost)] = (result["t0"], GRID, result["values"], result["dc"])
+        cursors[(channel, boost)] = result["delay"]
         name = f"{channel}_{boost}"
         simulated, fitted = result["simulated"], result["fitted"]
         peak = np.abs(result["values"]).max()
@@ -312,7 +433,7 @@ def write_parameters(pairs):
         print(f"pulse_peak_{name}_mv = {peak * 1e3:.3f}")
         print(f"dc_{name}_mv = {result['dc'] * 1e3:.3f}")
         print(f"fit_residual_{name}_mv = {result['residual'] * 1e3:.3f}")
-        print(f"# {channel} trace, boost {boost}: fitted on {result['bits']} bits of {fit_source(channel)}, "
+        print(f"# {channel} trace, boost {boost}: fitted on {result['bits']} bits of {fit_source(channel, channels)}, "
               f"{result['record'] / UI:.1f} UI of record")
         print(f"pulse_tail_{name}_mv = {result['tail'] * 1e3:.3f}")
         if result["tail"] >= TAIL_FLOOR:
@@ -351,18 +472,21 @@ def write_parameters(pairs):
     print(f"sampler_noise_mv = {noise['sigma'] * 1e3:.3f}")
 
     # calibration residue
-    residual, cal_dc, span = cal_residual()
+    cal_channel, cal_boost = pairs[0]
+    residual, cal_dc, span = cal_residual(cal_channel, cal_boost, channels)
     lap("cal")
-    print(f"# cal residue over {span / UI:.0f} UI of data at the pads, {CAL_CHANNEL} trace")
+    print(f"# cal residue over {span / UI:.0f} UI of data at the pads, {cal_channel} trace")
     print(f"cal_residual_mvpp = {residual * 1e3:.4g}")
     print(f"cal_dc_mv = {cal_dc * 1e3:.4g}")
 
     text = characterise.params_text(
         title(corner, pairs), corner, pulses, decisions,
         {stream: offset for stream in STREAMS}, {stream: step for stream in STREAMS}, residual, cal_dc,
-        noise["sigma"], JITTER_UI,
-        notes=[f"pulse, dc: least-squares fit of a front-end run of {fit_source(pairs[0][0])}, "
+        noise["sigma"], JITTER_UI, delays=delays, cursors=cursors,
+        notes=[f"pulse, dc: least-squares fit of a front-end run of {fit_source(pairs[0][0], channels)}, "
                "loaded by the four clocked samplers",
+               "trace_delay_ps: start of a far-end bit to its peak at the end of the trace alone, 50 ohm both "
+               "ends; cursor_ps: start of a far-end bit to its cursor at the samplers, from the fit",
                "decision: interpolator and clock buffer every fourth code (ck for de, ckb for do), straight "
                "lines between, plus the sampler's own decision offset; ee and eo take de and do's instants",
                "offset, trim_step: one sampler at codes 0, 32 and 63, the same for all four (no mismatch)",

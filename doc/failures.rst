@@ -514,3 +514,28 @@ Jitter tolerance halved past the worst case
    case's amplitude searched downwards by halving, so its four runs left a coarse bracket and the
    tt figure read 0.3966 UIpp. The downward searches now step by a factor of 1.25 (the nominal
    search keeps its factor of 2), and the same tt run then read 0.4016 UIpp.
+
+Traces other than long and short
+--------------------------------
+
+Cal run over before the data arrived
+   A 200 mm trace from ``channels/generate.py --name user_200 --length-mm 200`` (20 dB at
+   6.4 GHz) could not be characterised at boost 7. The cal run sent a fixed 32 bits from 100 ps,
+   which suits the long trace, so on the longer trace its record ended with under 16 UI of data at
+   the pads and the run was refused. The characterisation now first runs each trace alone (one bit
+   from 50 ohm into 50 ohm a side) and times the peak of that bit at the far end. This delay reads
+   1099.4 ps on the long trace, 317.6 ps on the short one and 1366.4 ps on the 200 mm one (tt).
+   The cal run sends the delay in whole bits plus 17 (32 bits on the long trace, as before) on the
+   trace and boost of the first front end, and the 200 mm trace then gave 19 UI of data. The fit
+   run's length and the cursor search are sized from the same delay, so the short trace's run is
+   one bit shorter than before and its fitted residual moved from 0.586 to 0.589 mV.
+
+Eye windows that started before the cursor
+   The lane's eyes are taken from a fixed 16 UI after the far end's first bit. The long trace's
+   cursor reaches the samplers 1092 ps (14 UI) after its bit, but the 200 mm trace's takes 1358 ps
+   at boost 7. The model sends no bits before its first one, so its eye over that window read
+   83.7 mVppd and 0.20 UI, against 172.1 mVppd and 0.84 UI from 2 UI after the cursor. The
+   schematic front end of the characterisation read 174.7 mVppd and 0.82 UI on that trace. Each
+   trace's delay and the cursor delay that the fit finds now go into the parameter file
+   (``trace_delay_ps`` and ``cursor_ps``), so a window can start from the cursor.
+   ``characterise.cursor_delay`` reads it back.

@@ -2,6 +2,7 @@
 
 import math
 import numbers
+import re
 
 import numpy as np
 
@@ -10,7 +11,9 @@ from flexreach import lane, measure, prbs
 UI = lane.UI
 PERIOD = lane.PERIOD
 STREAMS = ("de", "do", "ee", "eo")
-CHANNELS = ("long", "short")
+# a trace is named as channels/generate.py names it, and the model holds up to eight
+TRACE_NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+MAX_TRACES = 8
 CODES = 64
 PRBS7 = 127
 
@@ -141,6 +144,38 @@ def cursor(times, volts, first, bits, start, ui, latest, step=2e-12):
     return float(best_delay), (1 if best > 0 else -1)
 
 
+# trace delay
+
+def peak_delay(times, volts, start):
+    """Time from `start` to the peak of a positive pulse that has passed in full.
+
+    The waveform must fall back under half its peak before the record ends, so that a record cut
+    short of the pulse fails rather than reading its last sample as the peak. A pulse whose
+    largest excursion is negative fails too, because the trace would then invert the data.
+    """
+    times = np.asarray(times, float)
+    volts = np.asarray(volts, float)
+    if times.ndim != 1 or times.shape != volts.shape or times.size < 3:
+        raise ValueError("times and volts must be one-dimensional, of one length and three points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(volts))) or np.any(np.diff(times) <= 0):
+        raise ValueError("times must rise and both must be finite")
+    index = int(np.argmax(volts))
+    peak = volts[index]
+    if peak <= 0 or peak < -volts.min():
+        raise ValueError("no positive pulse: the waveform's largest excursion is not above 0 V")
+    if not np.any(volts[index:] < peak / 2):
+        raise ValueError("the record ends before the pulse falls to half its peak")
+    if times[index] <= start:
+        raise ValueError("the pulse peaks before it was sent")
+    # parabola through the peak sample and its neighbours
+    if 0 < index < times.size - 1:
+        around = times[index - 1:index + 2] - times[index]
+        bend, slope, _ = np.polyfit(around, volts[index - 1:index + 2], 2)
+        if bend < 0:
+            return float(times[index] - slope / (2 * bend) - start)
+    return float(times[index] - start)
+
+
 # fit check
 
 def eye_slots(times, volts, first, start, ui, delay, begin, end):
@@ -268,11 +303,13 @@ def _ps(seconds):
 
 
 def params_text(title, corner, pulses, decisions, offsets, steps, cal_residual, cal_dc,
-                noise=1e-3, jitter_ui=0.01, notes=()):
+                noise=1e-3, jitter_ui=0.01, notes=(), delays=None, cursors=None):
     """Text of the model's parameter file. Times are in seconds and voltages in volts here.
 
-    pulses maps (channel, boost) to (t0, dt, values, dc); decisions, offsets and steps map each
-    stream to its 64 decision instants, its threshold at trim code 32 and its trim step.
+    pulses maps (channel, boost) to (t0, dt, values, dc) and cursors maps it to the delay from a
+    far-end bit to its cursor at the samplers; delays maps each trace to the delay of the channel
+    alone; decisions, offsets and steps map each stream to its 64 decision instants, its threshold
+    at trim code 32 and its trim step.
     """
     if not title.startswith("#") or "\n" in title:
         raise ValueError("the title must be one comment line")
@@ -284,9 +321,25 @@ def params_text(title, corner, pulses, decisions, offsets, steps, cal_residual, 
 
     if not pulses:
         raise ValueError("no pulse response")
+    delays, cursors = dict(delays or {}), dict(cursors or {})
+    for channel, delay in sorted(delays.items()):
+        if not isinstance(channel, str) or not TRACE_NAME.fullmatch(channel):
+            raise ValueError(f"trace name {channel!r} must be a letter followed by letters, digits or _")
+        if _finite(delay, f"delay of the {channel} trace") <= 0:
+            raise ValueError(f"the delay of the {channel} trace must be positive")
+        lines.append(f"trace_delay_ps {channel} {_ps(delay)}")
+    if len(delays) > MAX_TRACES:
+        raise ValueError(f"{len(delays)} traces, the model holds {MAX_TRACES}")
+    for channel, boost in pulses:
+        if channel not in delays or isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost < 8:
+            raise ValueError(f"unknown front end {channel} {boost}: every trace needs its delay and a boost of 0..7")
+    if set(cursors) != set(pulses):
+        raise ValueError("every pulse response needs its cursor delay, and every cursor delay its pulse")
+    for (channel, boost), cursor_seconds in sorted(cursors.items()):
+        if _finite(cursor_seconds, "cursor delay") <= 0:
+            raise ValueError(f"the cursor delay of the {channel} trace at boost {boost} must be positive")
+        lines.append(f"cursor_ps {channel} {boost} {_ps(cursor_seconds)}")
     for (channel, boost), (t0, dt, values, dc) in sorted(pulses.items()):
-        if channel not in CHANNELS or isinstance(boost, bool) or not isinstance(boost, int) or not 0 <= boost < 8:
-            raise ValueError(f"unknown front end {channel} {boost}")
         _finite(t0, "t0")
         if _finite(dt, "dt") <= 0:
             raise ValueError("dt must be positive")
@@ -347,3 +400,39 @@ def pulse_table(text, channel, boost):
     if not (math.isfinite(t0) and math.isfinite(dt) and dt > 0 and values.size >= 2 and np.all(np.isfinite(values))):
         raise ValueError(f"the pulse line for the {channel} trace at boost {boost} is not a finite pulse")
     return t0 + dt * np.arange(values.size), values
+
+
+def _one_line(text, words, what):
+    lines = [line.split() for line in text.splitlines() if line.split()[:len(words)] == words]
+    if len(lines) != 1:
+        raise ValueError(f"{len(lines)} {what} lines, one expected")
+    line = lines[0]
+    if len(line) != len(words) + 1:
+        raise ValueError(f"the {what} line holds {len(line) - len(words)} values, one expected")
+    try:
+        value = float(line[-1]) * 1e-12
+    except ValueError:
+        raise ValueError(f"the {what} line's {line[-1]!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"the {what} line's {line[-1]} is not a positive delay")
+    return value
+
+
+def cursor_delay(text, channel, boost):
+    """Seconds from a far-end bit's start to its cursor at the samplers, for one trace and boost."""
+    return _one_line(text, ["cursor_ps", channel, str(boost)], f"cursor_ps {channel} {boost}")
+
+
+def trace_delay(text, channel):
+    """Seconds from a far-end bit's start to the peak of its pulse at the end of the trace alone."""
+    return _one_line(text, ["trace_delay_ps", channel], f"trace_delay_ps {channel}")
+
+
+def traces(text):
+    """Names of the traces whose pulse responses a parameter file carries, in the file's order."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["pulse"] and len(words) > 1 and words[1] not in names:
+            names.append(words[1])
+    return names

@@ -23,18 +23,19 @@ def levels(prefix, word, count):
     return "\n".join(f"V{prefix}{bit} {prefix}{bit} 0 {{vdd*{(word >> bit) & 1}}}" for bit in range(count))
 
 
-def far_end(channel, first, bits, coupling="100n"):
+def far_end(channel, first, bits, coupling="100n", ui=UI, start=START):
     """PRBS7 far end from t = 0, 600 mVppd from 50 ohm a side, the trace and the board's AC coupling.
 
-    Bit `first` starts with an edge from 0 V, and the coupling capacitors start uncharged (uic). The
-    pattern's mean is near 0 V, so they stay near their settled state, as on a running link.
+    Bit k starts at start + k * ui. Bit `first` starts with an edge from 0 V, and the coupling
+    capacitors start uncharged (uic). The pattern's mean is near 0 V, so they stay near their
+    settled state, as on a running link.
     """
-    begin = START + first * UI
+    begin = start + first * ui
     if begin < EDGE / 2:
         raise ValueError("the first bit's edge would start before t = 0")
     level = 0.3 if bits[0] else -0.3
     high = [(0.0, 0.0), (begin - EDGE / 2, 0.0), (begin + EDGE / 2, level)]
-    high += prbs.pwl_points(bits, UI, EDGE, 0.3, -0.3, begin)[1:]
+    high += prbs.pwl_points(bits, ui, EDGE, 0.3, -0.3, begin)[1:]
     low = [(time, -volts) for time, volts in high]
     return "\n".join([
         prbs.pwl_source("farp", "fp", "0", high).rstrip(),

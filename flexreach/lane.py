@@ -1,5 +1,7 @@
 """Lane bench arithmetic: code delays, sampling margins, edge placement, and the bits read off the outputs."""
 
+from pathlib import Path
+
 import numpy as np
 
 from flexreach import measure
@@ -99,3 +101,89 @@ def decision_place(data, edge, code_d, code_e):
            for code in (code_d, code_e)):
         raise ValueError("codes must be integers 0..63")
     return float((edge[code_e] - data[code_d]) % PERIOD / UI)
+
+
+# closed loop
+
+CODES = 64
+
+
+def code_distance(code, reference):
+    """code - reference in codes, folded into -32..31."""
+    return int((int(code) - int(reference) + CODES // 2) % CODES - CODES // 2)
+
+
+def code_travel(codes):
+    """Net codes turned through over a sequence of word codes, each step folded into -32..31."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 2:
+        raise ValueError("code travel needs at least two codes")
+    if not np.isin(codes, np.arange(CODES)).all():
+        raise ValueError("codes must lie in 0..63")
+    steps = (np.diff(codes.astype(int)) + CODES // 2) % CODES - CODES // 2
+    return int(steps.sum())
+
+
+def drift_period(ppm, ui=UI):
+    """Time in which a far end ppm off the local clock slips one UI against it."""
+    if not np.isfinite(ppm) or ppm == 0:
+        raise ValueError("a drift period needs a finite, non-zero offset")
+    return ui / abs(ppm * 1e-6)
+
+
+def read_time(release, period, earliest):
+    """First time release + n periods (n whole) at or after `earliest`."""
+    if period <= 0:
+        raise ValueError("the period must be positive")
+    turns = max(0, int(np.ceil((earliest - release) / period - 1e-9)))
+    return release + turns * period, turns
+
+
+def watched_words(times, word_clock, code_lines, state_lines, lock_line, level):
+    """Time, code_d, state and checker lock at every falling edge of the watched word clock.
+
+    The outputs leave the logic together with its word clock, so they are read half a word after
+    the rising edge that moved them. code_lines and state_lines are columns most significant bit
+    first, as the d_cosim ports give them.
+    """
+    bits = measure.sample_bus(times, word_clock, np.column_stack([*code_lines, *state_lines, lock_line]), level,
+                              "fall")
+    ticks = measure.crossings(times, word_clock, level, "fall")
+    if len(ticks) != len(bits) or len(bits) == 0:
+        raise ValueError("no word clock edge in the waveform")
+    weights = 2 ** np.arange(len(code_lines) - 1, -1, -1)
+    codes = bits[:, :len(code_lines)] @ weights
+    states = bits[:, len(code_lines):-1] @ 2 ** np.arange(len(state_lines) - 1, -1, -1)
+    return np.asarray(ticks), codes.astype(int), states.astype(int), bits[:, -1].astype(int)
+
+
+ACQUIRE_SOURCES = ("lane", "model", "reference")
+
+
+def read_acquire(path):
+    """Time in ns, state and code_d of each source of a lane_acquire file, one array each."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} does not exist")
+    found = {source: [] for source in ACQUIRE_SOURCES}
+    header = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or line.startswith("#"):
+            continue
+        if fields == ["source", "time_ns", "state", "code_d"]:
+            header = True
+            continue
+        if not header or len(fields) != 4 or fields[0] not in found:
+            raise ValueError(f"{path}:{number}: unreadable line {line!r}")
+        try:
+            row = (float(fields[1]), int(fields[2]), int(fields[3]))
+        except ValueError:
+            raise ValueError(f"{path}:{number}: unreadable line {line!r}") from None
+        if not 0 <= row[2] < CODES:
+            raise ValueError(f"{path}:{number}: code {row[2]} is not 0..63")
+        found[fields[0]].append(row)
+    missing = [source for source, rows in found.items() if not rows]
+    if missing:
+        raise ValueError(f"{path} has no {', '.join(missing)} codes")
+    return {source: np.array(rows) for source, rows in found.items()}

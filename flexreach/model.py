@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from flexreach import characterise
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("model/rx_model_pkg.sv", "model/rx_model.sv")
 COLUMNS = ("time_ps", "data", "code_d", "code_e", "freq", "state", "cal", "cal_flag", "trim_de", "trim_do",
@@ -48,6 +50,21 @@ def register_addresses():
     if not found:
         raise ModelError(f"{path} defines no ADDR_ localparam")
     return {name.lower(): int(value, 16) for name, value in found}
+
+
+def parameter_traces(params):
+    """Traces whose pulse responses a parameter file carries, in the file's order."""
+    path = Path(params)
+    if not path.is_file():
+        raise ValueError(f"parameter file {path} does not exist")
+    return characterise.traces(path.read_text())
+
+
+def check_trace(params, trace):
+    """Raise ValueError unless the parameter file carries a pulse response for the trace."""
+    names = parameter_traces(params)
+    if trace not in names:
+        raise ValueError(f"trace {trace!r} is not in {params}, which carries {', '.join(names) or 'no trace'}")
 
 
 # build and run
@@ -162,8 +179,7 @@ class Scenario:
         return 1
 
     def plusargs(self, record, sent):
-        if self.trace not in ("long", "short"):
-            raise ValueError(f"trace must be long or short, not {self.trace!r}")
+        check_trace(self.params, self.trace)
         if self.pattern not in PATTERNS:
             raise ValueError(f"pattern must be one of {PATTERNS}, not {self.pattern!r}")
         if len(self.writes) > MAX_EVENTS or len(self.rst_pulses) > MAX_EVENTS:
@@ -490,6 +506,7 @@ def read_eye(path):
 
 def eye(command, folder, params, trace, boost, from_ns, to_ns, pattern="prbs7", ppm=0.0):
     """v_in of the model without noise on a 1 ps grid from from_ns to to_ns (eye dump mode)."""
+    check_trace(params, trace)
     folder = Path(folder).resolve()
     path = folder / "eye.txt"
     path.unlink(missing_ok=True)
@@ -546,7 +563,7 @@ def read_margins(path):
     """Phase margins of the noiseless input at each data sample (+margins=FILE)."""
     path, lines = _lines(path, "margin")
     header = lines[1].split() if len(lines) > 1 else []
-    if len(header) != 9 or header[0] != "margins" or header[1] not in ("long", "short"):
+    if len(header) != 9 or header[0] != "margins" or not characterise.TRACE_NAME.fullmatch(header[1]):
         raise RecordError(f"{path} line 2: expected 'margins TRACE UI_PS UI_FAR_PS WINDOW_PS CODE_OFFSET_D SJ_UIPP "
                           "SJ_MHZ SJ_FROM_PS'")
     ui, ui_far, window = (_float(value, path, 2) for value in header[2:5])

@@ -55,12 +55,22 @@ def divider_instance(clock, prefix):
     return text, outputs
 
 
-def bench_clocks():
-    """Quadrature 6.4 GHz sines, 0.5 V common mode, 0.4 Vpp a side, each from 50 ohm."""
+def bench_clocks(common_mode=0.5, amplitude=0.2, source_ohms=50, quadrature_deg=0.0):
+    """Quadrature 6.4 GHz sines, each side from its own source resistance.
+
+    By default 0.5 V common mode, 0.2 V amplitude (0.4 Vpp a side) and 50 ohm. quadrature_deg moves
+    the Q and QB pair together off their -90 and +90 deg, so Q lags I by 90 - quadrature_deg deg.
+    """
+    values = (common_mode, amplitude, source_ohms, quadrature_deg)
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and np.isfinite(value)
+               for value in values):
+        raise ValueError(f"bench clocks need finite numbers, got {values}")
+    if amplitude <= 0 or source_ohms <= 0 or common_mode - amplitude < 0:
+        raise ValueError(f"bench clocks need a positive amplitude and source above ground, got {values}")
     lines = ["* bench clocks"]
-    for name, phase in (("ck_i", 0), ("ck_q", -90), ("ck_ib", 180), ("ck_qb", 90)):
-        lines.append(f"Vsrc_{name} src_{name} 0 sin(0.5 0.2 {FREQUENCY:g} 0 0 {phase})")
-        lines.append(f"Rsrc_{name} src_{name} {name} 50")
+    for name, phase in (("ck_i", 0), ("ck_q", -90 + quadrature_deg), ("ck_ib", 180), ("ck_qb", 90 + quadrature_deg)):
+        lines.append(f"Vsrc_{name} src_{name} 0 sin({common_mode:g} {amplitude:g} {FREQUENCY:g} 0 0 {phase:g})")
+        lines.append(f"Rsrc_{name} src_{name} {name} {source_ohms:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -187,12 +197,14 @@ def unwrap(raw):
 
 
 def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measured=tuple(range(64)), chain=None,
-          smooth=False, measures=None):
+          smooth=False, measures=None, clocks=None):
     """Step through the measured codes and back to the first, each for a few cycles, and return their ck delays.
 
     chain is the deck text from the interpolator on (pi_chain's by default). With one cycle a code,
     each code is read at the crossing where the rank takes the next code, a cycle after its own.
-    smooth gives the control lines raised-cosine edges from behavioural sources.
+    smooth gives the control lines raised-cosine edges from behavioural sources. clocks is the deck
+    text of the bench clocks (bench_clocks() by default); the delays are read against v(ck_i)-v(ck_ib)
+    at the interpolator's pins either way.
 
     In batch mode ngspice runs the transient a second time for a dot .meas line, so measures, when
     given, holds `meas` lines for the control block, and the supply measure joins them there. None
@@ -216,7 +228,9 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measure
         chain, _ = pi_chain()
     supply_measure = f"meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={stop:.4e}\n"
     dot, after = ("." + supply_measure, "") if measures is None else ("", supply_measure + measures)
-    deck = (preamble + supplies() + bench_clocks() + bias() + control_sources(schedule, smooth=smooth) + chain
+    if clocks is None:
+        clocks = bench_clocks()
+    deck = (preamble + supplies() + clocks + bias() + control_sources(schedule, smooth=smooth) + chain
             + "* run\n" + OPTIONS
             + f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic\n"
             + dot + ".control\nset wr_singlescale\nrun\n" + after

@@ -33,6 +33,7 @@ module rx_model
   // text and table limits
   localparam int MAX_WORDS = 8192;
   localparam int MAX_PULSE_POINTS = 65536;
+  localparam int MAX_TRACES = 8;
 
   localparam int NOISE = 0;
   localparam int JITTER = 1;
@@ -56,13 +57,18 @@ module rx_model
   real trim_step_mv [4];
   real cal_residual_mvpp, cal_dc_mv;
   real noise_mv, jitter_ui;
-  bit  have_pulse [2][8];
-  bit  have_dc [2][8];
-  real pulse_t0_ps [2][8];
-  real pulse_dt_ps [2][8];
-  int  pulse_first [2][8];
-  int  pulse_count [2][8];
-  real dc_mv [2][8];
+  string trace_names [MAX_TRACES];
+  int  trace_count;
+  bit  have_pulse [MAX_TRACES][8];
+  bit  have_dc [MAX_TRACES][8];
+  bit  have_cursor [MAX_TRACES][8];
+  real pulse_t0_ps [MAX_TRACES][8];
+  real pulse_dt_ps [MAX_TRACES][8];
+  int  pulse_first [MAX_TRACES][8];
+  int  pulse_count [MAX_TRACES][8];
+  real dc_mv [MAX_TRACES][8];
+  real cursor_ps [MAX_TRACES][8];
+  real trace_delay_ps [MAX_TRACES];
   real pulse_mv [MAX_PULSE_POINTS];
   int  pulse_points;
 
@@ -83,9 +89,9 @@ module rx_model
   int  margins_fd = 0;
   int  margins_count = 0;
   real margins_from_ps;
-  bit  have_bound [2][8];
-  real slope_bound [2][8];
-  real jump_bound [2][8];
+  bit  have_bound [MAX_TRACES][8];
+  real slope_bound [MAX_TRACES][8];
+  real jump_bound [MAX_TRACES][8];
 
   // far end, with the start of every bit sent and of the next one
   logic [31:0] pattern_state;
@@ -121,10 +127,10 @@ module rx_model
 
   typedef enum int {
     KEY_CORNER, KEY_UI, KEY_CK_PERIOD, KEY_START, KEY_PULSE, KEY_DC, KEY_DECISION, KEY_OFFSET,
-    KEY_TRIM_STEP, KEY_CAL_RESIDUAL, KEY_CAL_DC, KEY_NOISE, KEY_JITTER, KEY_UNKNOWN
+    KEY_TRIM_STEP, KEY_CAL_RESIDUAL, KEY_CAL_DC, KEY_NOISE, KEY_JITTER, KEY_TRACE_DELAY, KEY_CURSOR, KEY_UNKNOWN
   } key_t;
 
-  bit seen [16][16];
+  bit seen [16][8 * MAX_TRACES];
 
   function automatic void fail_line(string why);
     $fatal(1, "rx_model: %s line %0d: %s", parameter_path, line_number, why);
@@ -168,6 +174,8 @@ module rx_model
     if (name == "cal_dc_mv") return KEY_CAL_DC;
     if (name == "noise_mv") return KEY_NOISE;
     if (name == "jitter_ui") return KEY_JITTER;
+    if (name == "trace_delay_ps") return KEY_TRACE_DELAY;
+    if (name == "cursor_ps") return KEY_CURSOR;
     return KEY_UNKNOWN;
   endfunction
 
@@ -202,11 +210,37 @@ module rx_model
     return stream;
   endfunction
 
+  // traces
+
+  function automatic int trace_index(string name);
+    for (int i = 0; i < trace_count; i++)
+      if (trace_names[i] == name) return i;
+    return -1;
+  endfunction
+
+  function automatic string trace_name(int channel);
+    return trace_names[channel];
+  endfunction
+
+  function automatic string trace_list();
+    string text;
+    if (trace_count == 0) return "none";
+    text = trace_names[0];
+    for (int i = 1; i < trace_count; i++) text = {text, ", ", trace_names[i]};
+    return text;
+  endfunction
+
+  // A trace is known from the first line that names it.
   function automatic int channel_word(int index);
     int channel;
-    channel = channel_index(word(index));
-    if (channel < 0) fail_line($sformatf("unknown channel '%s'", word(index)));
-    return channel;
+    channel = trace_index(word(index));
+    if (channel >= 0) return channel;
+    if (!is_name(word(index)))
+      fail_line($sformatf("trace name '%s' must be a letter followed by letters, digits or _", word(index)));
+    if (trace_count == MAX_TRACES) fail_line($sformatf("more than %0d traces", MAX_TRACES));
+    trace_names[trace_count] = word(index);
+    trace_count++;
+    return trace_count - 1;
   endfunction
 
   function automatic int boost_word(int index);
@@ -224,11 +258,13 @@ module rx_model
     parameter_path = path;
     pulse_points = 0;
     for (int i = 0; i < 16; i++)
-      for (int j = 0; j < 16; j++) seen[i][j] = 0;
-    for (int c = 0; c < 2; c++)
+      for (int j = 0; j < 8 * MAX_TRACES; j++) seen[i][j] = 0;
+    trace_count = 0;
+    for (int c = 0; c < MAX_TRACES; c++)
       for (int b = 0; b < 8; b++) begin
         have_pulse[c][b] = 0;
         have_dc[c][b] = 0;
+        have_cursor[c][b] = 0;
       end
     noise_mv = 1.0;
     jitter_ui = 0.01;
@@ -273,6 +309,22 @@ module rx_model
           mark_seen(key, 8 * channel + code, $sformatf("dc %s %0d", word(1), code));
           dc_mv[channel][code] = number(3);
           have_dc[channel][code] = 1;
+        end
+        KEY_CURSOR: begin
+          expect_words(4);
+          channel = channel_word(1);
+          code = boost_word(2);
+          mark_seen(key, 8 * channel + code, $sformatf("cursor_ps %s %0d", word(1), code));
+          cursor_ps[channel][code] = number(3);
+          if (cursor_ps[channel][code] <= 0) fail_line("a cursor delay must be positive");
+          have_cursor[channel][code] = 1;
+        end
+        KEY_TRACE_DELAY: begin
+          expect_words(3);
+          channel = channel_word(1);
+          mark_seen(key, channel, $sformatf("trace_delay_ps %s", word(1)));
+          trace_delay_ps[channel] = number(2);
+          if (trace_delay_ps[channel] <= 0) fail_line("a trace delay must be positive");
         end
         KEY_DECISION, KEY_OFFSET, KEY_TRIM_STEP: begin
           expect_words(key == KEY_DECISION ? 66 : 3);
@@ -333,11 +385,14 @@ module rx_model
         $fatal(1, "rx_model: %s: decision %s spans more than one turn", path, stream_name(i));
     end
 
-    for (int c = 0; c < 2; c++)
-      for (int b = 0; b < 8; b++)
+    for (int c = 0; c < trace_count; c++)
+      for (int b = 0; b < 8; b++) begin
         if (have_pulse[c][b] != have_dc[c][b])
           $fatal(1, "rx_model: %s: %s boost %0d has a pulse or a dc line but not both",
-                 path, channel_name(c), b);
+                 path, trace_name(c), b);
+        if (have_cursor[c][b] && !have_pulse[c][b])
+          $fatal(1, "rx_model: %s: %s boost %0d has a cursor_ps line but no pulse", path, trace_name(c), b);
+      end
   endtask
 
   // random sources
@@ -432,7 +487,7 @@ module rx_model
 
   function automatic void fatal_no_pulse(int code, real t);
     $fatal(1, "rx_model: no pulse response for the %s trace at boost %0d (t = %.1f ps)",
-           channel_name(trace), code, t);
+           trace_name(trace), code, t);
   endfunction
 
   // The logic selects its boost and steps its codes once its lane reset is released
@@ -741,7 +796,7 @@ module rx_model
     if (fd == 0) $fatal(1, "rx_model: cannot write eye file '%s'", path);
     points = int'($floor(to_ps - from_ps)) + 1;
     $fwrite(fd, "# rx_model eye dump, corner %s, parameters %s\n", corner, parameter_path);
-    $fwrite(fd, "eye %s %0d %.6f 1 %0d %.9f %.6f %s %.6f\n", channel_name(trace), code,
+    $fwrite(fd, "eye %s %0d %.6f 1 %0d %.9f %.6f %s %.6f\n", trace_name(trace), code,
             from_ps, points, ui_far_ps, start_ps, pattern_text, ppm);
     for (int i = 0; i < points; i++)
       $fwrite(fd, "%.6f\n", v_in_mv(from_ps + i, 1'b0, code) / 1000.0);
@@ -771,8 +826,8 @@ module rx_model
 
     text = "long";
     void'($value$plusargs("trace=%s", text));
-    trace = channel_index(text);
-    if (trace < 0) $fatal(1, "rx_model: +trace=%s is neither long nor short", text);
+    trace = trace_index(text);
+    if (trace < 0) $fatal(1, "rx_model: +trace=%s is not a trace of %s, which carries %s", text, path, trace_list());
     pattern_text = "prbs7";
     void'($value$plusargs("pattern=%s", pattern_text));
     if (pattern_index(pattern_text) < 0) $fatal(1, "rx_model: unknown +pattern=%s", pattern_text);
@@ -842,7 +897,7 @@ module rx_model
     end
     margins_fd = 0;
     margins_from_ps = 0.0;
-    for (int c = 0; c < 2; c++)
+    for (int c = 0; c < MAX_TRACES; c++)
       for (int b = 0; b < 8; b++) have_bound[c][b] = 0;
     if ($value$plusargs("margins=%s", path)) begin
       if ($value$plusargs("margins_from_ns=%f", from_ns)) margins_from_ps = 1000.0 * from_ns;
@@ -850,7 +905,7 @@ module rx_model
       if (margins_fd == 0) $fatal(1, "rx_model: cannot write '%s'", path);
       $fwrite(margins_fd, "# rx_model phase margins of the noiseless input, corner %s, parameters %s\n",
               corner, parameter_path);
-      $fwrite(margins_fd, "margins %s %.6f %.6f %.6f %0d %.6f %.6f %.6f\n", channel_name(trace), ui_ps, ui_far_ps,
+      $fwrite(margins_fd, "margins %s %.6f %.6f %.6f %0d %.6f %.6f %.6f\n", trace_name(trace), ui_ps, ui_far_ps,
               MARGIN_WINDOW_UI * ui_ps, code_offset_d, sj_uipp, sj_mhz, sj_from_ps);
     end
 

@@ -8,9 +8,6 @@ package rx_model_pkg;
   localparam int EE = 2;
   localparam int EO = 3;
 
-  localparam int LONG = 0;
-  localparam int SHORT = 1;
-
   typedef enum int {PRBS7, PRBS31, ZEROS, ONES, PRBS7_INVERTED} pattern_t;
 
   function automatic string stream_name(int stream);
@@ -25,16 +22,6 @@ package rx_model_pkg;
   function automatic int stream_index(string name);
     for (int stream = 0; stream < 4; stream++)
       if (name == stream_name(stream)) return stream;
-    return -1;
-  endfunction
-
-  function automatic string channel_name(int channel);
-    return (channel == LONG) ? "long" : "short";
-  endfunction
-
-  function automatic int channel_index(string name);
-    if (name == "long") return LONG;
-    if (name == "short") return SHORT;
     return -1;
   endfunction
 
@@ -156,6 +143,19 @@ package rx_model_pkg;
 
   function automatic bit is_comment(string word);
     return word.len() > 0 && word[0] == "#";
+  endfunction
+
+  // a trace name as channels/generate.py takes it: a letter, then letters, digits or _
+  function automatic bit is_name(string text);
+    byte character;
+    if (text.len() == 0) return 0;
+    for (int i = 0; i < text.len(); i++) begin
+      character = text[i];
+      if (!((character >= "a" && character <= "z") || (character >= "A" && character <= "Z")
+            || (i > 0 && (is_digit(character) || character == "_"))))
+        return 0;
+    end
+    return 1;
   endfunction
 
   function automatic bit is_count(string text);

@@ -29,17 +29,17 @@ while [ $# -gt 0 ]; do
   shift
 done
 [ "$CODE_OFFSET" = "$FAIL_AT" ] && exit 1
-mkdir -p "$out/spec/lane/ss"
+mkdir -p "$out/spec/lane_held/ss"
 errors=0
 [ "$CODE_OFFSET" = "4" ] && errors=2
 printf 'code_offset = %s\\ncode_d = %s\\nerrors = %s\\nbits_compared = 256\\n' "$CODE_OFFSET" "$((48 + CODE_OFFSET))" \
-  "$errors" > "$out/spec/lane/ss/command.log"
+  "$errors" > "$out/spec/lane_held/ss/command.log"
 echo "lane ss: errors=$errors ($CHANNEL)"
 """
 
 
 def write_output(out, offset, text):
-    folder = bathtub.lane_folder(out, offset) / "spec" / "lane" / "ss"
+    folder = bathtub.lane_folder(out, offset) / "spec" / "lane_held" / "ss"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "command.log").write_text(text)
 

@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -148,3 +149,56 @@ def test_generated_files_are_current(tmp_path):
     for path in generate.write(tmp_path):
         committed = ROOT / "channels" / path.name
         assert committed.read_text() == path.read_text(), f"{committed} is stale: run channels/generate.py"
+
+
+# traces of other lengths
+
+def generate_command(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "channels/generate.py"), *arguments], capture_output=True,
+                          text=True)
+
+
+def test_default_run_writes_the_committed_traces(tmp_path):
+    result = generate_command("--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["long.sp", "short.sp"]
+    for name in ("long.sp", "short.sp"):
+        assert (tmp_path / name).read_bytes() == (ROOT / "channels" / name).read_bytes()
+
+
+def test_named_trace_has_its_own_subcircuit_and_header(tmp_path):
+    result = generate_command("--name", "user_200", "--length-mm", "200", "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert [path.name for path in tmp_path.iterdir()] == ["user_200.sp"]
+    lines = (tmp_path / "user_200.sp").read_text().splitlines()
+    assert lines[0] == (ROOT / "channels/long.sp").read_text().splitlines()[0]
+    assert lines[1].startswith("* user_200 host trace: 200 mm stripline a side") and "20 dB at 6.4 GHz" in lines[1]
+    assert ".subckt channel_user_200 inp inn outp outn" in lines
+    assert not any("channel_long" in line for line in lines)
+
+
+def test_named_trace_loss_and_delay_follow_its_length():
+    spec = generate.trace_spec(0.2)
+    assert spec["loss"] == pytest.approx(20.0) and spec["ladder_delay"] == pytest.approx(218e-12)
+    _, values = generate.fit_channel(spec)
+    response = generate.s21(values, np.linspace(0, 6.4e9, 641))
+    assert -20 * math.log10(abs(response[-1])) == pytest.approx(20.0, abs=0.05)
+    delay = -np.unwrap(np.angle(response))[-1] / (2 * np.pi * 6.4e9)
+    assert delay / (0.2 * math.sqrt(generate.DK) / generate.LIGHT) == pytest.approx(1, abs=0.02)
+
+
+def test_committed_lengths_give_the_committed_traces(tmp_path):
+    for name, length in (("long", "160"), ("short", "40")):
+        result = generate_command("--name", name, "--length-mm", length, "--out", str(tmp_path))
+        assert result.returncode == 0, result.stderr
+        assert (tmp_path / f"{name}.sp").read_bytes() == (ROOT / "channels" / f"{name}.sp").read_bytes()
+
+
+@pytest.mark.parametrize("arguments", [("--name", "9x", "--length-mm", "200"), ("--name", "a-b", "--length-mm", "200"),
+                                       ("--name", "user",), ("--length-mm", "200"),
+                                       ("--name", "user", "--length-mm", "0.1"),
+                                       ("--name", "user", "--length-mm", "nan")])
+def test_bad_options_write_nothing(tmp_path, arguments):
+    result = generate_command(*arguments, "--out", str(tmp_path))
+    assert result.returncode != 0
+    assert not list(tmp_path.iterdir())

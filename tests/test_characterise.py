@@ -233,7 +233,8 @@ def good_tables():
 def params(**change):
     pulses, decisions, offsets, steps = good_tables()
     arguments = {"title": "# test", "corner": "tt", "pulses": pulses, "decisions": decisions,
-                 "offsets": offsets, "steps": steps, "cal_residual": 1e-8, "cal_dc": -1e-9}
+                 "offsets": offsets, "steps": steps, "cal_residual": 1e-8, "cal_dc": -1e-9,
+                 "delays": {"long": 1099.4e-12}, "cursors": {("long", 6): 1092e-12}}
     arguments.update(change)
     return characterise.params_text(**arguments)
 
@@ -320,11 +321,100 @@ def test_parameter_file_rejects_a_wrong_count_of_codes():
 def test_parameter_file_rejects_a_bad_front_end_or_title():
     pulses, _, _, _ = good_tables()
     with pytest.raises(ValueError):
-        params(pulses={("medium", 6): pulses[("long", 6)]})
+        params(pulses={("medium", 6): pulses[("long", 6)]}, cursors={("medium", 6): 1e-9})
     with pytest.raises(ValueError):
-        params(pulses={("long", 8): pulses[("long", 6)]})
+        params(pulses={("long", 8): pulses[("long", 6)]}, cursors={("long", 8): 1e-9})
     with pytest.raises(ValueError):
         params(title="no comment")
+
+
+# traces and their delays
+
+def test_a_third_trace_goes_into_the_file():
+    pulses, _, _, _ = good_tables()
+    text = params(pulses={**pulses, ("user_200", 7): pulses[("long", 6)]},
+                  delays={"long": 1099.4e-12, "user_200": 1366.4e-12},
+                  cursors={("long", 6): 1092e-12, ("user_200", 7): 1356e-12})
+    assert characterise.traces(text) == ["long", "user_200"]
+    assert "trace_delay_ps user_200 1366.4000" in text.splitlines()
+    assert "cursor_ps user_200 7 1356.0000" in text.splitlines()
+    assert characterise.pulse_table(text, "user_200", 7)[1] == pytest.approx([0.0, 0.05, 0.09, 0.01, 0.0])
+
+
+def test_every_pulse_needs_its_trace_delay_and_cursor():
+    pulses, _, _, _ = good_tables()
+    with pytest.raises(ValueError):
+        params(delays={})
+    with pytest.raises(ValueError):
+        params(cursors={})
+    with pytest.raises(ValueError):
+        params(cursors={("long", 6): 1092e-12, ("long", 0): 1092e-12})
+    with pytest.raises(ValueError):
+        params(cursors={("long", 6): -1092e-12})
+    with pytest.raises(ValueError):
+        params(delays={"long": 1099.4e-12, "user-200": 1e-9})
+    with pytest.raises(ValueError):
+        params(delays={"long": float("nan")})
+    many = {f"trace{index}": 1e-9 for index in range(characterise.MAX_TRACES)}
+    with pytest.raises(ValueError):
+        params(delays=dict(many, long=1099.4e-12))
+
+
+def test_cursor_delay_reads_back():
+    text = params()
+    assert characterise.cursor_delay(text, "long", 6) == pytest.approx(1092e-12, abs=1e-16)
+    assert characterise.trace_delay(text, "long") == pytest.approx(1099.4e-12, abs=1e-16)
+
+
+def test_cursor_delay_fails_when_missing_or_garbled():
+    text = params()
+    with pytest.raises(ValueError, match="0 cursor_ps long 0 lines"):
+        characterise.cursor_delay(text, "long", 0)
+    with pytest.raises(ValueError, match="0 cursor_ps short 6 lines"):
+        characterise.cursor_delay(text, "short", 6)
+    for garbled in ("cursor_ps long 6 1092.0x", "cursor_ps long 6 nan", "cursor_ps long 6 -1092",
+                    "cursor_ps long 6 0", "cursor_ps long 6", "cursor_ps long 6 1092 1093"):
+        broken = text.replace("cursor_ps long 6 1092.0000", garbled)
+        assert broken != text
+        with pytest.raises(ValueError):
+            characterise.cursor_delay(broken, "long", 6)
+    with pytest.raises(ValueError, match="2 cursor_ps long 6 lines"):
+        characterise.cursor_delay(text + "cursor_ps long 6 1093\n", "long", 6)
+    with pytest.raises(ValueError):
+        characterise.trace_delay(text.replace("trace_delay_ps long", "# trace_delay_ps long"), "long")
+
+
+def bit_at_trace_end(delay, start=20e-12, width=UI, step=0.5e-12, stop=4e-9):
+    """A smooth pulse peaking `delay` after start, on an uneven time grid."""
+    times = np.cumsum(np.where(np.arange(int(stop / step)) % 3 == 0, 0.3 * step, 1.35 * step))
+    volts = 0.18 * np.exp(-0.5 * ((times - start - delay) / (0.6 * width)) ** 2)
+    return times, volts
+
+
+def test_peak_delay_of_a_known_pulse():
+    times, volts = bit_at_trace_end(1099.4e-12)
+    assert characterise.peak_delay(times, volts, 20e-12) == pytest.approx(1099.4e-12, abs=0.05e-12)
+    times, volts = bit_at_trace_end(2 * 1099.4e-12)
+    assert characterise.peak_delay(times, volts, 20e-12) == pytest.approx(2 * 1099.4e-12, abs=0.05e-12)
+    # a later launch reads as a shorter delay
+    assert characterise.peak_delay(times, volts, 100e-12) == pytest.approx(2 * 1099.4e-12 - 80e-12, abs=0.05e-12)
+
+
+def test_peak_delay_fails_on_a_bad_record():
+    times, volts = bit_at_trace_end(1099.4e-12)
+    with pytest.raises(ValueError, match="no positive pulse"):
+        characterise.peak_delay(times, -volts, 20e-12)
+    cut = times < 20e-12 + 1099.4e-12 + 10e-12
+    with pytest.raises(ValueError, match="record ends"):
+        characterise.peak_delay(times[cut], volts[cut], 20e-12)
+    with pytest.raises(ValueError):
+        characterise.peak_delay(times, np.where(np.arange(times.size) == 50, np.nan, volts), 20e-12)
+    with pytest.raises(ValueError):
+        characterise.peak_delay(times[:-1], volts, 20e-12)
+    with pytest.raises(ValueError):
+        characterise.peak_delay(times[::-1], volts, 20e-12)
+    with pytest.raises(ValueError, match="before it was sent"):
+        characterise.peak_delay(times, volts, 2e-9)
 
 
 # the committed tt file
@@ -341,5 +431,12 @@ def test_committed_tt_file_holds_every_front_end():
     decisions = {row[1]: np.array(row[2:], float) for row in rows if row[0] == "decision"}
     assert set(decisions) == set(characterise.STREAMS)
     assert all(values.size == 64 and np.all(np.diff(values) > 0) for values in decisions.values())
-    assert {row[0] for row in rows} == {"corner", "ui_ps", "ck_period_ps", "start_ps", "pulse", "dc", "decision",
-                                        "offset", "trim_step", "cal_residual_mvpp", "cal_dc_mv", "noise_mv", "jitter_ui"}
+    # a file written before the delays were measured carries neither delay line
+    keys = {row[0] for row in rows}
+    assert keys - {"trace_delay_ps", "cursor_ps"} == {"corner", "ui_ps", "ck_period_ps", "start_ps", "pulse", "dc",
+                                                      "decision", "offset", "trim_step", "cal_residual_mvpp",
+                                                      "cal_dc_mv", "noise_mv", "jitter_ui"}
+    if keys & {"trace_delay_ps", "cursor_ps"}:
+        for channel, boost in pulses:
+            assert characterise.cursor_delay("\n".join(lines), channel, boost) > 0
+            assert characterise.trace_delay("\n".join(lines), channel) > 0

@@ -102,6 +102,7 @@ def test_margin_log_fields(tmp_path):
     assert list(read.samples["right_ps"]) == [WINDOW, 8.5]
     assert list(read.samples["right_slope"]) == [0.0, 6.2]
     assert list(read.samples["bit"]) == [50, 51] and list(read.samples["sent"]) == [1, 0]
+    assert model.read_margins(write_log(tmp_path, LOG.replace("margins long", "margins user_200"))).trace == "user_200"
 
 
 BROKEN = {
@@ -113,7 +114,7 @@ BROKEN = {
     "negative": lambda text: text.replace("12.2500", "-12.2500"),
     "beyond_window": lambda text: text.replace("21.3500", "39.5000"),
     "bad_bit": lambda text: text.replace(" 51 0 0 ", " 51 2 0 "),
-    "header": lambda text: text.replace("margins long", "margins medium"),
+    "header": lambda text: text.replace("margins long", "margins 9x"),
     "no_comment": lambda text: text.split("\n", 1)[1],
 }
 

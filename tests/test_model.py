@@ -339,6 +339,13 @@ BAD_FILES = {
     "pulse_no_dc": (lambda lines: [line for line in lines if not line.startswith("dc short")],
                     "short boost 0 has a pulse or a dc line but not both"),
     "boost_range": (replace("dc", "dc long 9 0"), "boost 9 out of 0..7"),
+    "trace_name": (replace("dc", "dc 9x 6 0"), "trace name '9x' must be a letter"),
+    "cursor_no_pulse": (lambda lines: lines + ["cursor_ps short 4 320"], "short boost 4 has a cursor_ps line but no pulse"),
+    "cursor_twice": (lambda lines: lines + ["cursor_ps long 6 1092", "cursor_ps long 6 1093"],
+                     "'cursor_ps long 6' given twice"),
+    "negative_delay": (lambda lines: lines + ["trace_delay_ps long -5"], "a trace delay must be positive"),
+    "nine_traces": (lambda lines: lines + [f"trace_delay_ps extra{index} 100" for index in range(7)],
+                    "more than 8 traces"),
 }
 
 
@@ -352,6 +359,42 @@ def test_malformed_parameter_file_is_fatal(bench, tmp_path, name):
 def test_missing_parameter_file_is_fatal(bench, tmp_path):
     _, outcome = bench("no_file", check=False, params=tmp_path / "none.params")
     fatal(outcome, "cannot open parameter file")
+
+
+# traces other than long and short
+
+def with_third_trace(tmp_path):
+    """The single-tap case plus a 300 mV tap on trace user_200 at boost 7, with its delay lines."""
+    lines = SINGLE_TAP.read_text().splitlines()
+    lines += ["trace_delay_ps user_200 1356.5", "cursor_ps user_200 7 1356.0",
+              f"pulse user_200 7 {T0} 9.765625 9 " + " ".join(["0.3"] * 9), "dc user_200 7 0"]
+    path = tmp_path / "three.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_a_third_trace_is_taken_from_the_parameter_file(bench, tmp_path):
+    params = with_third_trace(tmp_path)
+    folder, _ = bench("third_trace", params=params, trace="user_200", boost=7)
+    sent = model.read_sent(folder / "sent.txt")
+    samples = samples_of(folder)
+    position = (samples["instant_ps"] - START - T0) / UI
+    keep = (position >= 0) & (np.abs(position - np.round(position)) > 0.02)
+    expected = 300.0 * (2.0 * sent.bits[np.floor(position[keep]).astype(int)] - 1)
+    assert keep.sum() > 500
+    assert np.allclose(samples["v_mv"][keep], expected, atol=1e-6)
+    eye = model.eye(bench.command, tmp_path / "eye", params, "user_200", 7, 10, 40)
+    assert eye.trace == "user_200" and eye.boost == 7
+    assert measure.eye(eye.times, eye.volts, eye.ui_far, prbs.prbs7(127), eye.times[0])["height"] \
+        == pytest.approx(0.6, abs=1e-9)
+
+
+def test_a_trace_the_file_does_not_carry_is_refused(bench, tmp_path):
+    _, outcome = bench("unknown_trace", check=False, trace="medium")
+    fatal(outcome, "+trace=medium is not a trace of")
+    fatal(outcome, "which carries long, short")
+    with pytest.raises(ValueError, match="'user_200' is not in"):
+        model.eye(bench.command, tmp_path / "eye", SINGLE_TAP, "user_200", 7, 10, 40)
 
 
 # eye dump

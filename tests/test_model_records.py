@@ -5,6 +5,8 @@ import pytest
 
 from flexreach import model
 
+PARAMS = model.ROOT / "tests/cases/model_single_tap.params"
+
 RECORD = """# lane_top record of the lane model closed around cdr_logic
 run run_ns 28000.000
 run trace long
@@ -152,7 +154,7 @@ def test_sample_log(tmp_path):
 
 
 def test_scenario_plusargs(tmp_path):
-    scenario = model.Scenario(params="p.params", trace="short", ppm=-300, writes=[("mode", 0, 50), (4, 1, 60)],
+    scenario = model.Scenario(params=PARAMS, trace="short", ppm=-300, writes=[("mode", 0, 50), (4, 1, 60)],
                               rst_pulses=[(12000, 5)])
     arguments = scenario.plusargs("r.txt", "s.txt")
     address = model.register_addresses()["mode"]
@@ -161,9 +163,23 @@ def test_scenario_plusargs(tmp_path):
     assert arguments["rst_pulse0"] == "12000,5"
     assert arguments["trace"] == "short" and arguments["ppm"] == "-300"
     with pytest.raises(ValueError):
-        model.Scenario(params="p", writes=[("nonsense", 1, 5)]).plusargs("r", "s")
-    with pytest.raises(ValueError):
-        model.Scenario(params="p", trace="medium").plusargs("r", "s")
+        model.Scenario(params=PARAMS, writes=[("nonsense", 1, 5)]).plusargs("r", "s")
+    with pytest.raises(ValueError, match="'medium' is not in .*, which carries long, short"):
+        model.Scenario(params=PARAMS, trace="medium").plusargs("r", "s")
+    with pytest.raises(ValueError, match="does not exist"):
+        model.Scenario(params=tmp_path / "none.params").plusargs("r", "s")
+
+
+def test_scenario_takes_any_trace_of_its_parameter_file(tmp_path):
+    params = tmp_path / "three.params"
+    text = PARAMS.read_text()
+    third = [line.replace(" long 6 ", " user_200 7 ") for line in text.splitlines()
+             if line.startswith(("pulse long 6 ", "dc long 6 "))]
+    params.write_text(text + "\n".join(third) + "\n")
+    assert model.parameter_traces(params) == ["long", "short", "user_200"]
+    assert model.Scenario(params=params, trace="user_200").plusargs("r", "s")["trace"] == "user_200"
+    with pytest.raises(ValueError, match="'user_300' is not in"):
+        model.Scenario(params=params, trace="user_300").plusargs("r", "s")
 
 
 def test_missing_tools_raise(monkeypatch, tmp_path):
@@ -180,17 +196,17 @@ def test_max_step_follows_the_control_writes():
              ([("control", 4, 50.0)], 1), ([(control, 3, 50.0)], 4), ([(control - 1, 3, 50.0)], 1),
              ([("mode", 0, 50.0), ("control", 0x101, 60.0)], 4))
     for writes, step in cases:
-        scenario = model.Scenario(params="x.params", writes=writes)
+        scenario = model.Scenario(params=PARAMS, writes=writes)
         assert scenario.plusargs("r", "s")["max_step"] == step, writes
-    assert model.Scenario(params="x.params", writes=[("control", 1, 50.0)], max_step=2).plusargs("r", "s")["max_step"] == 2
+    assert model.Scenario(params=PARAMS, writes=[("control", 1, 50.0)], max_step=2).plusargs("r", "s")["max_step"] == 2
 
 
 def test_sweep_plusargs():
-    plain = model.Scenario(params="x.params").plusargs("r", "s")
+    plain = model.Scenario(params=PARAMS).plusargs("r", "s")
     assert not {"ssc_khz", "ssc_ppm", "ssc_start", "far_phase_ui"} & set(plain)
-    swept = model.Scenario(params="x.params", ssc_khz=33, ssc_start=0.125, far_phase_ui=0.75).plusargs("r", "s")
+    swept = model.Scenario(params=PARAMS, ssc_khz=33, ssc_start=0.125, far_phase_ui=0.75).plusargs("r", "s")
     assert (swept["ssc_khz"], swept["ssc_ppm"], swept["ssc_start"], swept["far_phase_ui"]) == ("33", "-5000", "0.125",
                                                                                                 "0.75")
     for settings in ({"ssc_khz": 33, "ssc_start": 1.0}, {"ssc_khz": -1}, {"max_step": 0}, {"max_step": 17}):
         with pytest.raises(ValueError):
-            model.Scenario(params="x.params", **settings).plusargs("r", "s")
+            model.Scenario(params=PARAMS, **settings).plusargs("r", "s")

@@ -129,3 +129,11 @@ def test_measures_move_into_the_control_block(monkeypatch):
     assert control.index("run\n") < control.index("meas tran ipi avg i(vdd_pi)") < control.index("meas tran extra")
     assert control.index("meas tran extra") < control.index("wrdata")
     assert ".meas tran ipi avg i(vdd_pi)" in captured_deck(monkeypatch)
+
+
+def test_sweep_takes_the_given_bench_clocks(monkeypatch):
+    assert pi_phase.bench_clocks() in captured_deck(monkeypatch)
+    clocks = pi_phase.bench_clocks(common_mode=0.42, amplitude=0.16, source_ohms=200, quadrature_deg=3.0)
+    deck = captured_deck(monkeypatch, clocks=clocks)
+    assert clocks in deck and pi_phase.bench_clocks() not in deck
+    assert deck.count("* bench clocks") == 1
