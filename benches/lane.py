@@ -614,18 +614,27 @@ class ClosedLoop:
         return data, edges
 
     def distances(self):
-        """Code distance to the model at the end: the lane's, and the model's own warm start over the same bits."""
+        """Code distance to the model at the end: the lane's, and the model's own warm start over the same bits.
+
+        The model takes a write at a word-clock edge after its time and holds it a word, so its
+        writes are two words apart. Where they would run past the lane's release, the model's run
+        is moved on by whole drift periods, which leaves the far end where it stood for the lane.
+        """
         times, codes, _, _ = self.words
         end = times[-1] - WORD / 2
         reference = self.handover.at(end)
         lane_distance = lane.code_distance(codes[-1], reference)
-        writes = [(name, value, (WRITE_FROM + index * WRITE_HOLD) * 1e9) for index, (name, value)
-                  in enumerate(self.writes)]
+        gap = 2 * WORD
+        last = WRITE_FROM + len(self.writes) * gap
+        shift = math.ceil(max(0.0, last - self.release) / self.handover.period) * self.handover.period
+        writes = [(name, value, (WRITE_FROM + index * gap) * 1e9) for index, (name, value) in enumerate(self.writes)]
         replay = self.training.run(f"replay_{self.name}", self.channel, ppm=self.ppm,
                                    far_phase_ui=self.handover.phase, writes=writes,
-                                   cfg_release_ns=CFG_RELEASE * 1e9, rst_release_ns=self.release * 1e9,
-                                   run_ns=self.stop * 1e9)
-        replay_words = replay.record.words
+                                   cfg_release_ns=CFG_RELEASE * 1e9, rst_release_ns=(self.release + shift) * 1e9,
+                                   run_ns=(self.stop + shift) * 1e9)
+        replay_words = replay.record.words.copy()
+        replay_words["time_ps"] -= shift * 1e12
+        replay_words = replay_words[replay_words["time_ps"] >= 0]
         index = np.searchsorted(replay_words["time_ps"], end * 1e12, side="right") - 1
         model_distance = lane.code_distance(replay_words["code_d"][index], reference)
         return lane_distance, model_distance, reference, replay_words

@@ -538,4 +538,38 @@ Eye windows that started before the cursor
    schematic front end of the characterisation read 174.7 mVppd and 0.82 UI on that trace. Each
    trace's delay and the cursor delay that the fit finds now go into the parameter file
    (``trace_delay_ps`` and ``cursor_ps``), so a window can start from the cursor.
-   ``characterise.cursor_delay`` reads it back.
+   ``characterise.cursor_delay`` reads it back. The closed-loop lane compares from the start of
+   tracking and stops with an error if that comes before the cursor plus 16 UI.
+
+Closed-loop lane
+----------------
+
+Crash on a bridge with one node too many
+   The first hand-written co-simulation deck gave ``adc_bridge`` 41 inputs and 40 outputs, and
+   ngspice stopped with a segmentation fault in ``digital.cm`` instead of a netlist error. Every
+   node list of the bridges and of ``d_cosim`` is now built from the ports in the ``inputs.h`` and
+   ``outputs.h`` that ``vlnggen`` writes, most significant bit first, and a unit test counts them
+   and checks that a warm start lands through them in ngspice.
+
+Library named after a file that was not there
+   ``vlnggen`` names the library and its build folder after the first ``.v`` file on its command
+   line. With only ``.sv`` sources it wrote a hidden ``.so`` into ``_obj_dir``. The build now copies
+   the wrapper to ``cdr_cosim.v`` and passes ``+systemverilogext+v``.
+
+Warm state read at the release
+   The plan read the model's state at the lane's ``rst_n`` release plus whole drift periods. The
+   accumulator is frozen during the warm walk and only moves once tracking starts, which the first
+   tt lane reached 4.2 ns after the release. At -5,000 ppm the far end slips 0.27 UI (8.6 codes) in
+   that time. The state is now read at the planned start of tracking plus whole drift periods, from
+   the model word nearest that time.
+
+128 compared bits cannot show 32 codes of travel
+   At -5,000 ppm the far end slips 0.005 UI a bit, so 128 bits turn the code by 0.64 UI (20.5
+   codes), short of the 32 codes that ``lane_ssc_code_travel`` asks. ``lane_ssc`` compares 256 bits,
+   about 41 codes.
+
+Bathtub scan with a running loop
+   ``make bathtub`` moves the data code away from the lock point and counts errors, which a
+   running loop undoes. The held-code lane is kept as the ``lane_held`` bench for that scan, at
+   0 ppm, with no row on it.
+
