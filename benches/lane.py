@@ -342,12 +342,11 @@ TRACK_WORDS = 2.5
 WALK_CODES = 4
 LANE_PPM = PPM
 SSC_LANE_PPM = SSC_PPM
-STATE_WARM = 4
 END_MARGIN = 1.0e-9
 # the model's state is read once its frequency register has settled
 READ_FROM = 1e-9 * TRAIN_NS
-# a walk this short costs a word at most
-SHORT_WALK = 4
+# a read code within this many codes of 0 keeps the walk to a word
+NEAR_ZERO = 2
 ACQUIRE_OFFSET = 16
 ACQUIRE_WORDS = 24
 
@@ -422,14 +421,14 @@ class Handover:
         best = None
         for extra in (0, 1):
             # the walk's length moves the start of tracking, so the read follows it until they agree
-            walk_words = 0
+            walk = 0
             for _ in range(3):
+                walk_words = walk
                 read, turns = self.reads(walk_words)[extra]
                 word = self.word(result, read)
                 walk = -(-abs(lane.code_distance(word["code_d"], 0)) // WALK_CODES)
                 if walk == walk_words:
                     break
-                walk_words = walk
             if int(word["state"]) != STATE_TRACK or not int(word["checker_lock"]):
                 raise model.ModelError(f"the logic on the model is not tracking with its checker locked at "
                                        f"{read * 1e9:.1f} ns (far-end phase {phase:.4f} UI)")
@@ -443,13 +442,13 @@ class Handover:
         tried = {}
         tried[0.0] = (self.run(0.0),)
         tried[0.0] += self.settled(tried[0.0][0], 0.0)
-        if tried[0.0][1] > SHORT_WALK // 2:
+        if tried[0.0][1] > NEAR_ZERO:
             code = int(tried[0.0][4]["code_d"])
             for sign in (-1, 1):
                 phase = (sign * lane.code_distance(code, 0) / 32) % 1.0
                 tried[phase] = (self.run(phase),)
                 tried[phase] += self.settled(tried[phase][0], phase)
-                if tried[phase][1] <= SHORT_WALK // 2:
+                if tried[phase][1] <= NEAR_ZERO:
                     break
         phase, (result, _, read, turns, word, walk_words) = min(tried.items(), key=lambda item: item[1][1])
         self.read, self.turns = read, turns
@@ -679,9 +678,8 @@ def lane_bench():
     height_error = abs(model_eye["height"] - eye["height"]) / eye["height"] * 100
     width_error = abs(model_eye["width"] - eye["width"]) / eye["width"] * 100
 
-    # sampling margins at the data samplers' decision instants, at the middle code of the compared words
+    # the model's tables at the middle code of the compared words
     code = int(np.round(np.median(compared_codes)))
-    instants = [characterise.decision_table(text, stream)[code] for stream in ("de", "do")]
 
     lane_distance, model_distance, reference, _ = loop.distances()
     travel = lane.code_travel(compared_codes)
@@ -704,8 +702,6 @@ def lane_bench():
     print(f"model_eye_width_ui = {model_eye['width']:.4f}")
     print(f"eye_height_error_pct = {height_error:.2f}")
     print(f"eye_width_error_pct = {width_error:.2f}")
-    print(f"sampling_margin_ui = {lane.sampling_margin(eye, instants):.4f}")
-    print(f"model_sampling_margin_ui = {lane.sampling_margin(model_eye, instants):.4f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
     print(f"q_delay_min_ps = {delays['min'] * 1e12:.2f}")
     print(f"q_delay_max_ps = {delays['max'] * 1e12:.2f}")

@@ -27,8 +27,8 @@ CTLE = ("peak_long_db", "peak_short_db")
 # The retime and ctle rows sweep the temperature, so those runs pin it to get one value a corner.
 # The lane goes first because it takes longest.
 RUNS = (
-    ("lane", "ss", None, LANE),
-    ("lane", "ff", None, LANE),
+    ("lane_held", "ss", None, LANE),
+    ("lane_held", "ff", None, LANE),
     ("retime", "ss", 0, RETIME),
     ("retime", "ss", 100, RETIME),
     ("retime", "ff", 0, RETIME),
@@ -182,7 +182,7 @@ def document(rows, commit, date, left_out=()):
         "lane's bits are those of one short run and give no error rate.\n\n"
         "Each row comes from two runs, ``signoff sim signoff/flex_reach.toml`` followed by the run "
         "column and ``--at wire_scale=1`` or ``--at wire_scale=2``, each with ``-j 1`` in its own "
-        "folder (build/wireload/lane-ss-w2 for the lane at ss with doubled loads). The move is the "
+        "folder (build/wireload/lane_held-ss-w2 for the held-code lane at ss with doubled loads). The move is the "
         "value at 2 less the value at 1, with the change in percent except for counts and dB.\n\n"
     )
     if left_out:

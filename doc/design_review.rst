@@ -445,8 +445,7 @@ Review of the built lane
 
 With every row met, the circuits, benches, logic and model were read again by two reviewers with no
 part in them, one for the analog lane and one for the clock recovery and its model. They worked by
-reading, hand calculation and small model runs. R5-6 is mended with the closed-loop lane, so it is
-not yet covered.
+reading, hand calculation and small model runs.
 
 .. list-table::
    :header-rows: 1
@@ -503,7 +502,9 @@ not yet covered.
      - The interpolator meets only an ideal quadrature clock at 0.5 V common mode from 50 ohm.
      - minor
      - A ``pi`` case with 0.42 V common mode, 0.32 Vpp, ±3° of quadrature error and 200 ohm.
-     - Not yet covered (``R5-6`` in ``signoff/pending``).
+     - Rows ``pi_inl`` and ``pi_min_step`` (``pi`` bench, every corner) take the worst of the
+       nominal clocks and two degraded ones, 0.42 V common mode, 0.32 Vpp a side and 200 ohm with
+       Q and QB 3° off either way (``tests/test_pi_bench_clocks.py``).
    * - R5-7
      - The short trace at boost 0, the largest swing into the CTLE, never ran on transistors.
      - minor
@@ -554,9 +555,11 @@ Review of the plan for the spread-spectrum mode
 -----------------------------------------------
 
 The plan for the spread-spectrum mode, the warm start and the closed-loop lane was read by one
-reviewer with no part in it, working cases by hand and with a word-level model of the loop. The
-spread-spectrum mode and the warm start are built in the logic and the model. The closed-loop
-transistor lane is not built yet, so R6-3 and the ``lane_ssc`` part of R6-5 are not yet covered.
+reviewer with no part in it, working cases by hand and with a word-level model of the loop. Before
+the closed-loop lane was built, its bench plan was read again by another reviewer. That reading
+moved the handover from the release to the start of tracking (the accumulator is frozen during
+the warm walk), took the model's word nearest the read time, and confirmed that 128 compared bits
+cannot show the 32 codes that ``lane_ssc_code_travel`` asks at -5,000 ppm.
 
 .. list-table::
    :header-rows: 1
@@ -582,12 +585,19 @@ transistor lane is not built yet, so R6-3 and the ``lane_ssc`` part of R6-5 are 
      - A warm start loads the accumulator, never the code, and holds the loop while the code walks.
      - ``logic`` bench cases of warm starts at codes 8, 30, 40 and 56 (the code that ``pi_d``
        renders checked every word) and from a state 16 codes off, ``rtl/tb/tb_warm.sv``. The
-       closed-loop ``lane`` bench that starts from a warm state is not built yet.
+       closed-loop ``lane`` and ``lane_ssc`` benches start every run from a warm state on
+       transistors, with ``pi_d`` and ``pi_e`` driven by the logic through ``d_cosim``.
    * - R6-3
      - A warm state read at an arbitrary time is up to 16 codes off the lane's far-end phase.
      - serious
-     - The model runs with the lane's far end, read at whole drift periods of one UI.
-     - Not yet covered (``flex_reach:spec:lane_ssc_errors`` in ``signoff/pending``).
+     - The model runs with the lane's far end, read at whole drift periods of one UI after the
+       lane's planned start of tracking.
+     - Rows ``lane_code_distance`` (``lane``, every corner, +300 ppm) and
+       ``lane_ssc_code_distance`` (``lane_ssc``, tt, -5,000 ppm) hold the lane's code at the end
+       within 4 codes of the model's own lock at the matching far-end phase, and the benches print
+       ``model_code_distance``, the same for the model run from the same warm start. Every
+       compared bit passes through the running loop (``tests/test_closed_loop.py``,
+       ``tests/test_cosim_build.py``).
    * - R6-4
      - A loss of lock read from the error count would restart acquisition on every PRBS31 window.
      - minor
@@ -602,5 +612,6 @@ transistor lane is not built yet, so R6-3 and the ``lane_ssc`` part of R6-5 are 
      - The noise deck stays under 120 CPU seconds, ``clock_mismatch`` runs 10 seeds at tt under 5
        CPU minutes, and the margin sum is taken on the measured ss eye.
      - Each bench's printed CPU seconds, CI's printed total, ``make budget`` (the margin sums on the
-       design targets, on the measured ss eye and in the spread-spectrum mode); ``lane_ssc`` is not
-       built yet.
+       design targets, on the measured ss eye and in the spread-spectrum mode). ``lane_ssc`` runs
+       at tt and ``make lane-ssc CORNER=ss`` and ``CORNER=ff`` are recorded in the README. It
+       compares 256 bits, not 128, because 128 bits at -5,000 ppm turn the code 20.5 codes.

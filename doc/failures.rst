@@ -573,3 +573,11 @@ Bathtub scan with a running loop
    running loop undoes. The held-code lane is kept as the ``lane_held`` bench for that scan, at
    0 ppm, with no row on it.
 
+Warm start half a UI off does not pull in
+   ``make lane-acquire`` wrote ``warm_phase`` 16 codes from the model's code at tt. The code walked
+   there in four words and then stayed within three codes of it for 33 words, on transistors and
+   on the model alike, with 29 errors in 128 bits. Half a UI off, the edge samplers take the eye
+   centre and the votes cancel. The warm state is handed over at the lock point's own far-end
+   phase, within 2 codes in every run, and a state that may be stale by more than a few codes must
+   go through acquisition instead of a warm start.
+

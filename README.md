@@ -46,29 +46,97 @@ a saved state in a few words.
 
 ## Results
 
+### The loop closed on transistors
+
+The transistor lane runs with the real logic inside it. `rtl/cdr_logic.sv` is built by Verilator
+(`ngspice vlnggen`) behind a wrapper whose ports are each at most 32 bits
+(`benches/cosim/cdr_cosim.sv`), and `d_cosim` runs it in the same ngspice transient as the
+analog lane. `ck1g6` and the sixteen `q_*` lines enter through `adc_bridge` at half the supply.
+Every interpolator, trim, boost and `cal` line leaves through `dac_bridge` and the same 1 kohm
+driver resistance the held codes had. The bridges and the logic take 5 ps, 25 ps and 15 ps edges,
+about 37 ps from a clock edge to half swing at a pin, the order of a flop's clock-to-output (the
+routed logic's own figure was not taken from the flow for this). Each node list is built from the port order in the build's own `inputs.h` and `outputs.h`.
+
+A run starts the way a module resumes from a saved state. The model first runs with the lane's
+own far end (its ppm and start phase) from reset, and its code, frequency register and trims are
+read once it has tracked for 8 us, at the lane's planned start of tracking plus a whole number of
+one-UI drift periods (260.4 ns at 300 ppm, 15.625 ns at 5,000 ppm). The far end's start phase is
+chosen so that this code lies next to code 0, where the lane's `code_d` waits, so the warm walk
+takes a word. The bench writes that state into the warm registers while `rst_n` is low, releases
+it, and compares every bit from the word in which the logic starts tracking. The model then runs
+again from the same warm start over the same bits, and both end codes are compared with the
+model's own lock at the matching far-end phase (`code_distance`, `model_code_distance`).
+
+The figures below are from `make lane` and `make lane-ssc` at each corner on commit d7d8290 in a
+clean clone, eight runs at once on the 8 cores (schematic, with the model where named). A run
+carries 256 bits, which prove no low error rate.
+
+| figure | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| long trace, far end at +300 ppm, loop running: bits in error (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic |
+| edge samples in error | 0 | 0 | 0 | 0 | schematic |
+| `code_d` over the compared bits (net codes) |  | 0 to 61 (-3) | 0 to 60 (-4) | 63 to 60 (-3) | schematic |
+| end code against the model's own lock, lane (model from the same warm start) | -4 to 4 codes | 0 (1) | -2 (0) | -1 (0) | schematic and model |
+| `rst_n` release to tracking |  | 4.81 ns | 4.85 ns | 4.15 ns | schematic |
+| eye at the sampler input, height and width | at least 50 mVppd and 0.35 UI at ss | 189.0 mVppd, 0.848 UI | 202.9 mVppd, 0.797 UI | 157.6 mVppd, 0.887 UI | schematic |
+| model eye against the transistors', height and width | at most 20 % each | 0.81 %, 1.38 % | 0.16 %, 1.96 % | 0.66 %, 0.44 % | model and schematic |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.244 pJ/bit | 0.217 pJ/bit | 0.271 pJ/bit | schematic |
+| spread-spectrum mode, far end at -5,000 ppm: bits in error (bits compared) | 0 (at least 127) at tt | 0 (256) | 0 (256) | 0 (256) | schematic |
+| codes that `code_d` turned through over the compared bits | at least 32 at tt | 42 | 41 | 39 | schematic |
+| end code against the model's own lock, lane (model from the same warm start) | -4 to 4 codes at tt | 1 (-1) | 0 (-2) | -2 (-6) | schematic and model |
+| CPU seconds of the lane bench, spread-spectrum bench (eight runs at once) |  | 3,473, 3,592 | 3,520, 3,601 | 3,915, 3,937 | |
+
+In the spread-spectrum runs the code turns about 2.5 codes a word through all 256 bits, which no
+held code survives, and the interpolators' multi-code steps carry every bit at every corner. The
+model's own run from the same warm start ended 6 codes from its locked run at ff, where the lane
+ended 2 codes off. Why the model's run from the warm start lags its own locked run there has not
+been looked into yet.
+
+![warm start 16 codes off on transistors and on the model, tt](doc/acquire_tt.png)
+
+`make lane-acquire` on commit d7d8290 (tt, schematic and model, 41.6 ns after tracking starts,
+5,485 CPU seconds) wrote `warm_phase` 16 codes above the model's code, half a UI off, so the data
+samplers start on the crossing. On both the code walked to 16 in four words, and then neither loop
+moved more than three codes in 33 words, while the lock point drifted from 0 to 59. The lane
+ended 19 codes and the model 18 codes from it, and the lane counted 29 errors in 128 bits. Half a
+UI off, the edge samplers sit in the eye centre and the votes cancel, so a bang-bang loop has no
+pull there. The transistors and the model follow each other word for word through the walk and the
+stall, which is why the handover above keeps the warm code within a few codes of the lock point.
+
+A trace of the user's own runs the same way. `channels/generate.py --name user_200 --length-mm 200`
+wrote a 200 mm trace of the generator's own kind (20 dB at 6.4 GHz), and
+`make lane CHANNEL=user_200 BOOST=7` on commit d7d8290 (tt, schematic) carried 256 bits with no
+error and no edge error, the code running 62 to 59 and ending 1 code from the model's own lock
+(the model from the same warm start 0). The characterisation measured the trace's delay (1366.4 ps
+to its peak, against 1099.4 ps for the long trace) and sized its runs from it. The eye at the
+sampler input was 172.9 mVppd and 0.824 UI, and the model's over the same bits 172.7 mVppd and
+0.836 UI (0.13 % and 1.42 % off). The trace file is not committed.
+
+### Every row
+
 Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
 BSIM-CMG and junction areas on every device, from the RTL around the model, or from the logic
 through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 45b53fb (`signoff
-run`, bench named in the last column, at the corner of its column). That run ended `SIGNOFF OPEN`:
-every row was met except the three rows of the closed-loop transistor lane (`lane_ssc`), which is
-not built yet and is on the open list, and the five planted faults were caught. A transient run
-proves no low error rate: the lane figures are the bits of one run, not a rate. Model figures are
-estimates at 0.01 UI rms random jitter and the sampler noise characterised at the same corner (its
-row below), except the jitter tolerance, which assumes 0.03 UI rms.
+run`, bench named in the last column, at the corner of its column), except the lane rows and the
+interpolator rows, which are from the closed-loop lane runs above and from `signoff sim ... pi`
+at each corner on commit d7d8290. That run of 45b53fb ended `SIGNOFF OPEN` with only the rows of
+the closed-loop lane open, which was not built then, and the five planted faults were caught. A
+transient run proves no low error rate: the lane figures are the bits of one run, not a rate.
+Model figures are estimates at 0.01 UI rms random jitter and the sampler noise characterised at
+the same corner (its row below), except the jitter tolerance, which assumes 0.03 UI rms.
 
 | figure | limit | tt | ss | ff | source | bench |
 |---|---|---|---|---|---|---|
-| PRBS7 bits in error over the long trace (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
+| PRBS7 bits in error over the long trace, +300 ppm, loop running (bits compared) | 0 (at least 254) | 0 (256) | 0 (256) | 0 (256) | schematic | `lane` |
 | edge samples in error where two equal bits leave no transition | 0 | 0 | 0 | 0 | schematic | `lane` |
-| eye height at the sampler input, long trace | at least 50 mVppd at ss | 188.5 mVppd | 202.4 mVppd | 157.3 mVppd | schematic | `lane` |
+| eye height at the sampler input, long trace | at least 50 mVppd at ss | 189.0 mVppd | 202.9 mVppd | 157.6 mVppd | schematic | `lane` |
 | peak-distortion eye of the transistors' pulse, long trace | at least 50 mVppd at ss | 176.4 mVppd | 185.5 mVppd | 139.6 mVppd | schematic | `lane` |
-| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.844 UI | 0.793 UI | 0.879 UI | schematic | `lane` |
-| model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | 0.7 %, 2.3 % | 0.3 %, 2.5 % | 0.3 %, 0.9 % | model and schematic | `lane` |
-| sampling margin, transistors (model) |  | 0.397 UI (0.405) | 0.346 UI (0.358) | 0.419 UI (0.421) | schematic (model) | `lane` |
-| edge clocks' rise after the data clocks at the held codes (L-6) | 0.5 UI | 0.501 UI | 0.503 UI | 0.500 UI | schematic | `lane` |
-| sampler input-referred noise, 200 decisions (lane bench's characterisation) |  | 4.26 mV rms | 4.59 mV rms | 3.72 mV rms | schematic | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.243 pJ/bit | 0.216 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
-| q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.5 to 43.9 ps | 52.7 to 62.3 ps | 27.0 to 33.0 ps | schematic | `lane` |
+| eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.848 UI | 0.797 UI | 0.887 UI | schematic | `lane` |
+| model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | 0.81 %, 1.38 % | 0.16 %, 1.96 % | 0.66 %, 0.44 % | model and schematic | `lane` |
+| edge clocks' rise after the data clocks, code moving (L-6) | 0.5 UI | 0.500 UI | 0.500 UI | 0.499 UI | schematic | `lane` |
+| sampler input-referred noise, 200 decisions (lane bench's characterisation) |  | 4.26 mV rms | 4.60 mV rms | 3.72 mV rms | schematic | `lane` |
+| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.244 pJ/bit | 0.217 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
+| q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.4 to 43.9 ps | 52.6 to 62.3 ps | 26.9 to 33.0 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (349,632) | 0 (349,520) | 0 (349,712) | model on that corner's characterisation | `model` |
 | reset to error-free data, worst of eight far-end phases a quarter of a UI apart at ±300 ppm on both traces (32 runs) | at most 20 us | 0.592 us | 0.594 us | 0.593 us | model | `model` |
 | frequency register within 5 % of its final value, worst of the same runs (printed only) |  | 5.26 us | 5.33 us | 5.33 us | model | `model` |
@@ -83,8 +151,8 @@ row below), except the jitter tolerance, which assumes 0.03 UI rms.
 | detailed-route violations of the routed logic | 0 | 0 |  |  | routed logic | `flow` |
 | setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | 0.3728 ns |  |  | synthesised logic | `flow_synth` |
 | PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 1.4e-05 mVpp | 0.0017 mVpp | 2e-06 mVpp | schematic | `cal_feedthrough` |
-| interpolator INL over 64 codes | at most 18 deg | 2.51 deg | 4.59 deg | 2.62 deg | schematic | `pi` |
-| smallest interpolator step, wrap included | at least 0.1 deg | 4.56 deg | 4.38 deg | 4.39 deg | schematic | `pi` |
+| interpolator INL over 64 codes, worst of the bench clocks and two degraded sets (R5-6) | at most 18 deg | 3.48 deg | 5.18 deg | 3.52 deg | schematic | `pi` |
+| smallest interpolator step, wrap included, worst of the same | at least 0.1 deg | 4.40 deg | 4.38 deg | 4.39 deg | schematic | `pi` |
 | narrowest clock pulse through single-code quadrant steps and 48 loads of two to four codes up to and away from each boundary, 10 ps skew (divider slips) | at least 60 ps (0) | 68.3 ps (0) | 66.7 ps (0) | 67.2 ps (0) | schematic | `pi_glitch` |
 | clock spacing with 8 mV on every interpolator and buffer transistor, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI | 0.0158, 0.0219 UI |  |  | schematic | `clock_mismatch` |
 | sampler offset after trim, 20 seeds (before trim, stretch at most 48 mV) | at most 12 mV | 5.25 (56.6) mV | 7.25 (55.9) mV | 8.25 (60.4) mV | schematic | `offset` |
@@ -98,10 +166,9 @@ row below), except the jitter tolerance, which assumes 0.03 UI rms.
 | retiming setup, hold, sampler input 1 to 150 mV, six cycles shortened by 9.8 ps, worst of 0 and 100 C | at least 20 ps |  | 31.9, 45.7 ps | 45.1, 38.9 ps | schematic | `retime` |
 | CTLE in-phase gain sign at 1 MHz, both boosts | +1 |  +1 |  |  | schematic | `ctle` |
 
-The lane's boost, trims and codes are the logic's: each lane run characterises the blocks at its
-corner, trains the real logic on the model with those parameters, and drives the transistor lane
-with what the logic holds after tracking. The model's eye is taken for the same bits at the same
-sampler input. `make budget` gives the bang-bang gain 1/(σj√2π) of 39.9 a UI and the sampling
+Each lane run characterises the blocks at its corner, hands the logic's state on the model to the
+logic inside the transistor lane, and lets it run. The model's eye is taken for the same bits at
+the same sampler input. `make budget` gives the bang-bang gain 1/(σj√2π) of 39.9 a UI and the sampling
 margin at ss with the characterised sampler noise (4.60 mV rms at ss, 7.03 sigma at 1e-12 through
 the eye's slope), dither, 0.01 UI rms jitter at 1e-12 and the clock path. On the design targets
 (80 mVppd, 0.5 UI, 3 mV after trim, 0.02 UI even to odd and 0.04 UI data to edge) the sum is
@@ -120,18 +187,22 @@ acquisition: on the short trace every far-end phase locks at the same 0.579 us. 
 register's settling beside it (about 5.3 us) shows the loop itself, which settles during the 4 us
 of acquisition and the first microsecond of tracking.
 
-Not met, and printed by CI from `signoff/pending`: the rows of the closed-loop transistor lane,
-which is not built yet, with the review finding that it mends; the sampler's trim range at one
-crossed corner; the CPU budgets and the time of the whole CI run. The run above took 49.0 minutes
-of wall time and 342.2 CPU minutes on 8 cores with nothing else running, against 30 minutes and
-200 CPU minutes. Its largest benches were the flow (3,129 CPU seconds), the lane (1,755 to 1,997 a
-corner against 600), the model (1,162 to 1,180 against 360, of which the characterisation took 642
-to 709 against 240), `clock_mismatch` (750 against 300), `pi_glitch` (526 to 623 against 120) and
-the offset bench (559 to 580 against 180). Commit a25dc3b, which differs from it by the synthesis
-bench running at three corners instead of one and by documents, ran the same way on another machine
-of the same kind in 41.8 minutes and 295.2 CPU minutes, with the datasheet's rows equal to the
-digits it prints, so CPU seconds vary by about 15 % with the machine. The attempts behind these
-are in `doc/failures.rst`.
+Not met, and printed by CI from `signoff/pending`: the sampler's trim range at one crossed corner,
+the CPU budgets and the time of the whole CI run. The run of 45b53fb took 49.0 minutes of wall time
+and 342.2 CPU minutes on 8 cores with nothing else running, against 30 minutes and 200 CPU
+minutes. Its largest benches were the flow (3,129 CPU seconds), the lane (1,755 to 1,997 a corner
+against 600, with the codes held), the model (1,162 to 1,180 against 360, of which the
+characterisation took 642 to 709 against 240), `clock_mismatch` (750 against 300), `pi_glitch`
+(526 to 623 against 120) and the offset bench (559 to 580 against 180). The closed-loop lane runs
+about 36 ns of transistors instead of 23.5 ns, because the warm registers are written and the
+reset synchroniser run before the compared bits, and the `d_cosim` bridges cost about a quarter
+more a nanosecond. It took 3,520 to 3,915 CPU seconds a corner in the runs above, with eight runs
+sharing the 8 cores, and `lane_ssc` as much again at tt. The interpolator bench sweeps three
+clock sets instead of one, about 550 CPU seconds a corner. Commit a25dc3b, which differs from
+45b53fb by the synthesis bench running at three corners instead of one and by documents, ran the
+same way on another machine of the same kind in 41.8 minutes and 295.2 CPU minutes, with the
+datasheet's rows equal to the digits it prints, so CPU seconds vary by about 15 % with the
+machine. The attempts behind these are in `doc/failures.rst`.
 
 The eye below is the ss lane at the locked code from `make bathtub` (256 bits, schematic, the work
 tree of the wire-load runs below), plotted by `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
@@ -187,6 +258,14 @@ devices, each with its own threshold. The offset bench draws mismatch on the tri
 pair and on the latch as well as on the input pairs, which raises the sigma before trim to about
 25 mV at tt. Three samplers of the 80 then lie beyond the ±48 mV of trim. Calibration raises its
 flag for them and they keep up to 7.75 mV after trim (ss), inside the 12 mV row.
+
+**Interpolator clocks.** At ss the interpolator's output common mode sits near 0.38 V and its
+steering devices reach triode at the peaks, so its linearity follows the clock it is given. The
+`pi` bench sweeps all 64 codes with the nominal bench clocks (0.5 V common mode, 0.4 Vpp a side,
+50 ohm) and again with 0.42 V common mode, 0.32 Vpp a side and 200 ohm, Q and QB 3° off quadrature
+one way and then the other, and its rows take the worst. On commit d7d8290 the INL read 2.51, 4.59
+and 2.62° with the nominal clocks (tt, ss, ff) and 3.48, 5.18 and 3.52° at worst. The +3° set is
+worst at tt and ss and the -3° set at ff, so both stay in. The smallest step stays above 4.37°.
 
 **Short trace on transistors.** The short trace at boost 0 puts the largest swing into the CTLE.
 `make lane CORNER=ss CHANNEL=short` ran on commit 1f01599 (schematic, 256 bits, 1,956 CPU seconds)
@@ -397,7 +476,7 @@ packages of `requirements.txt` first.
 
 | command | what it does |
 |---|---|
-| `make lane` | the typical lane over the long trace: characterisation, the logic trained on the model, then PRBS7 through the transistor lane on the logic's boost, trims and codes, with every row of the lane bench judged (`CORNER=ss`, `CORNER=ff` and `CHANNEL=short` select other runs) |
+| `make lane` | the typical lane over the long trace: characterisation, the logic's state on the model with the lane's own far end at +300 ppm, then PRBS7 through the transistor lane with the logic running in it from that warm state, with every row of the lane bench judged (`CORNER=ss`, `CORNER=ff` and `CHANNEL=short` select other runs, `CHANNEL=NAME` any trace written by `channels/generate.py --name NAME`, and `BOOST=0..7` writes its boost) |
 | `make test` | the pytest tests beside `signoff run signoff/flex_reach.toml`, whole (each printed when it ends) |
 
 Other targets:
@@ -407,14 +486,16 @@ Other targets:
 | `make wake CHANNEL=short` | reset to lock on the model at tt, over the trace that `CHANNEL` names |
 | `make budget` | the loop budget: bang-bang gain, the linearised loop at both gain sets, dither and slew, the spread-spectrum mode's slew, range, pull-in and sawtooth, the sampling-margin sums at ss on the design targets, on the measured eye and in the spread-spectrum mode, and the check against the published table |
 | `make model-params` | regenerates `tests/cases/model_tt.params`, the logic bench's tt model parameters, from the schematic |
-| `make wireload` | reruns the lane at ss and ff, retiming, interpolator, sampler and CTLE with every wire load doubled and writes `doc/wireload.rst` |
-| `make bathtub` | `doc/bathtub_ss_long.png`: model errors and estimated rate against the data code offset at ss, beside five transistor lane runs |
+| `make lane-ssc CORNER=ss` | the spread-spectrum mode on transistors at -5,000 ppm, as the sign-off run's `lane_ssc` at tt (`CORNER=ff` too) |
+| `make lane-acquire` | `doc/acquire_tt.png`: a warm start 16 codes off at tt, the code a word on transistors beside the model's |
+| `make wireload` | reruns the held-code lane at ss and ff, retiming, interpolator, sampler and CTLE with every wire load doubled and writes `doc/wireload.rst` |
+| `make bathtub` | `doc/bathtub_ss_long.png`: model errors and estimated rate against the data code offset at ss, beside five runs of the held-code lane (`lane_held`) |
 | `make startup` | the settling deck from discharged coupling capacitors at three corners and the clocked front end through calibration at ss and ff |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run (`RUN=` names another run folder) and `doc/wireload.rst` |
 | `make flow` | the logic through the stock ASAP7 flow alone (`flow/flow.sh`), with its slack and route figures |
 | `make layout` | `doc/layout_logic.png` from the routed logic of the last sign-off run (`RUN=` names another), drawn by KLayout from `$PYTHON_EXE` |
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus
+The project needs ngspice 45 with OSDI and its `vlnggen` script for `d_cosim`, the ASAP7 kit under `$PDK_ROOT`, Verilator 5, Icarus
 Verilog, Yosys, OpenROAD with its flow scripts in `$FLOW_HOME`, KLayout and the sign-off command
 `signoff`. `signoff` is the project's sign-off: it runs the
 benches at the typical, slow and fast corners and holds every figure to its row. Its last line is
@@ -422,7 +503,7 @@ the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ev
 the list of open items, `signoff/pending`, which CI prints. `.ci/run` calls `make test`.
 
 The plots are made outside CI with matplotlib and Pillow (`requirements-plot.txt`), by
-`channels/plot_loss.py`, `benches/plot_eye.py` and `benches/plot_training.py`.
+`channels/plot_loss.py`, `benches/plot_eye.py`, `benches/plot_training.py` and `benches/plot_acquire.py`.
 
 ## Interfaces
 
@@ -505,9 +586,9 @@ reset.
 | `circuits/` | one subcircuit a file: `rx_term`, `ctle_stage`, `ctle` (a level above `ctle_stage`), `sampler`, `trim_dac`, `pi`, `clkbuf`, `divider`, `deser`, and `rx_lane`, which only wires them |
 | `rtl/` | the clock-recovery logic, one module a file, and its unit benches in `rtl/tb/` |
 | `model/` | the real-number lane model, its harness around the logic, and `budget.py` |
-| `channels/` | the channel generator and the short and long channels it writes |
-| `benches/` | the sign-off benches, each a script that writes ngspice decks or runs the logic |
-| `flexreach/` | the benches' shared code: ngspice and Verilator runs, PRBS, bit comparison, eye, energy, phase, sampler and characterisation measurements, and the lock judge |
+| `channels/` | the channel generator and the short and long channels it writes (`--name` and `--length-mm` write a trace of one's own) |
+| `benches/` | the sign-off benches, each a script that writes ngspice decks or runs the logic, and in `benches/cosim/` the logic's wrapper for `d_cosim` |
+| `flexreach/` | the benches' shared code: ngspice, Verilator and `d_cosim` runs, PRBS, bit comparison, eye, energy, phase, sampler and characterisation measurements, and the lock judge |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, the planted faults in `tests/faults/` |
 | `flow/` | the flow script of the logic, its ORFS `config.mk`, the SDC, the timing script and the layout plot |
 | `signoff/` | the configuration, the locked limits and the list of open items |
