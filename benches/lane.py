@@ -477,15 +477,18 @@ def register_writes(writes):
     return [(addresses[name] if isinstance(name, str) else name, value) for name, value in writes]
 
 
-def lane_deck(channel, far, logic, stop, vcm):
+def lane_deck(channel, title, drives, stop, vcm, watched=()):
+    """The transistor lane over the trace, fed by `drives` (far end and control lines), writing its waveforms.
+
+    watched names nets written to logic.txt beside lane.txt and clocks.txt.
+    """
     outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
     saved = " ".join(f"v({name})" for name in outputs.split())
-    watched = " ".join(f"v({net})" for nets in logic["watched"].values() for net in nets)
+    watched = " ".join(f"v({net})" for net in watched)
     bus = front_end.bus
-    return spice.preamble("* transistor lane: PRBS7 over the trace, the clock-recovery logic closing the loop",
+    return spice.preamble(f"* transistor lane: PRBS7 over the trace, {title}",
                           ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
-        front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), far,
-        logic["controls"], logic["block"],
+        front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), *drives,
         "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias vdd",
         f"+ {bus('pi_d', 18)}",
         f"+ {bus('pi_e', 18)}",
@@ -499,11 +502,11 @@ def lane_deck(channel, far, logic, stop, vcm):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd) {CLOCKS} {watched}",
+        " ".join(filter(None, [f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd) {CLOCKS}", watched])),
         "run",
         f"wrdata lane.txt v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
         f"wrdata clocks.txt {CLOCKS}",
-        f"wrdata logic.txt {watched}",
+        *([f"wrdata logic.txt {watched}"] if watched else []),
         ".endc",
         ".end",
     ]) + "\n"
@@ -576,13 +579,15 @@ class ClosedLoop:
         vcm = front_end.common_mode(spice.run_folder("common_mode"))
         self.folder = spice.run_folder(self.name)
         start = spice.cpu_seconds()
-        spice.run(lane_deck(self.channel, far, logic, self.stop, vcm), self.folder, "lane")
+        watched = logic["watched"]
+        nets = [net for group in watched.values() for net in group]
+        spice.run(lane_deck(self.channel, "the clock-recovery logic closing the loop",
+                            [far, logic["controls"], logic["block"]], self.stop, vcm, nets), self.folder, "lane")
         self.cpu_lane = spice.cpu_seconds() - start
         names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
         names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
         self.time, self.columns = spice.read_vectors(self.folder / "lane.txt", names)
-        watched = logic["watched"]
-        watch_names = [f"v({net})" for nets in watched.values() for net in nets]
+        watch_names = [f"v({net})" for net in nets]
         watch_time, watch = spice.read_vectors(self.folder / "logic.txt", watch_names)
         self.words = lane.watched_words(watch_time, watch[f"v({watched['word_clk'][0]})"],
                                         [watch[f"v({net})"] for net in watched["code_d"]],
@@ -777,35 +782,12 @@ def lane_acquire_bench():
 # the held-code lane
 
 def held_lane_deck(channel, first, bits, setting, table, stop, vcm):
-    outputs = " ".join(f"q_{stream}{index}" for stream in STREAMS for index in range(4))
-    saved = " ".join(f"v({name})" for name in outputs.split())
-    bus = front_end.bus
-    return spice.preamble("* transistor lane: PRBS7 over the trace, codes held",
-                          ["circuits/ctle.sp", "circuits/rx_lane.sp", f"channels/{channel}.sp"]) + "\n".join([
-        front_end.supplies(vcm, "xlane.vcm"), pi_phase.bench_clocks(), front_end.far_end(channel, first, bits),
+    return lane_deck(channel, "codes held", [
+        front_end.far_end(channel, first, bits),
         driven(front_end.statics(setting["boost"], 0, setting["trims"])),
         driven(front_end.levels("pi_d", table[setting["code_d"]], 18)),
         driven(front_end.levels("pi_e", table[setting["code_e"]], 18)),
-        "Xlane pad_p pad_n ck_i ck_q ck_ib ck_qb ibias vdd",
-        f"+ {bus('pi_d', 18)}",
-        f"+ {bus('pi_e', 18)}",
-        "+ boost0 boost1 boost2 cal",
-        f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)}",
-        f"+ {outputs} ck1g6 vdd 0 rx_lane",
-        # the logic's inputs
-        *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in outputs.split() + ["ck1g6"]],
-        front_end.OPTIONS,
-        f".tran {front_end.STEP:g} {stop:.4e} 0 {front_end.STEP:g} uic",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd) {CLOCKS}",
-        "run",
-        f"wrdata lane.txt v(ck1g6) {saved} v(xlane.samp_p) v(xlane.samp_n) i(vdd)",
-        f"wrdata clocks.txt {CLOCKS}",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    ], stop, vcm)
 
 
 def held_lane_bench():
