@@ -161,7 +161,7 @@ def deck(preamble, cells, lane_text, table, name, stop):
         f"+ {bus('pi_d', 18)}",
         f"+ {bus('pi_e', 18)}",
         "+ boost0 boost1 boost2 cal",
-        f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)}",
+        f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)} {bus('trim_ctle', 6)}",
         f"+ {outputs} ck1g6 vdd 0 clock_lane",
         # the logic's inputs, as in the lane bench
         *[f"Cload_{net} {net} 0 {{1f*cscale}}" for net in outputs.split() + ["ck1g6"]],

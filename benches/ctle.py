@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import spice  # noqa: E402
+from flexreach import front_end, spice  # noqa: E402
 
 BOOST = {"short": 0, "long": 6}
 NYQUIST = 6.4e9
@@ -46,7 +46,8 @@ def deck(boost):
         "Cacn srcn1 pad_n 100n",
 
         "Xterm pad_p pad_n vcm vbn vfront vfront 0 rx_term",
-        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vfront 0 ctle",
+        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal trim_ctle0 trim_ctle1 trim_ctle2 trim_ctle3 trim_ctle4 trim_ctle5 vbn vfront 0 ctle",
+        front_end.levels("trim_ctle", front_end.CTLE_TRIM_ZERO, 6),
         "Vcal cal 0 0",
         *[f"Vboost{bit} boost{bit} 0 {{vdd*{(boost >> bit) & 1}}}" for bit in range(3)],
         *samplers(),

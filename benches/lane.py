@@ -493,7 +493,7 @@ def lane_deck(channel, title, drives, stop, vcm, watched=()):
         f"+ {bus('pi_d', 18)}",
         f"+ {bus('pi_e', 18)}",
         "+ boost0 boost1 boost2 cal",
-        f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)}",
+        f"+ {bus('trim_de', 6)} {bus('trim_do', 6)} {bus('trim_ee', 6)} {bus('trim_eo', 6)} {bus('trim_ctle', 6)}",
         f"+ {outputs} ck1g6 vdd 0 rx_lane",
         # the logic's inputs
         *[f"Cload_{name} {name} 0 {{1f*cscale}}" for name in outputs.split() + ["ck1g6"]],
@@ -582,7 +582,9 @@ class ClosedLoop:
         watched = logic["watched"]
         nets = [net for group in watched.values() for net in group]
         spice.run(lane_deck(self.channel, "the clock-recovery logic closing the loop",
-                            [far, logic["controls"], logic["block"]], self.stop, vcm, nets), self.folder, "lane")
+                            [far, logic["controls"], logic["block"],
+                             driven(front_end.levels("trim_ctle", front_end.CTLE_TRIM_ZERO, 6))],
+                            self.stop, vcm, nets), self.folder, "lane")
         self.cpu_lane = spice.cpu_seconds() - start
         names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
         names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import sampler_timing, spice  # noqa: E402
+from flexreach import front_end, sampler_timing, spice  # noqa: E402
 
 SEEDS = 20
 FIRST_SEED = 1
@@ -210,7 +210,8 @@ def front_end(vcm):
         f"Vboost1 boost1 0 {boost[1]}",
         f"Vboost2 boost2 0 {boost[2]}",
         "Vcal cal 0 {vdd}",
-        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal vbn vdd 0 ctle_seed",
+        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal trim_ctle0 trim_ctle1 trim_ctle2 trim_ctle3 trim_ctle4 trim_ctle5 vbn vdd 0 ctle_seed",
+        front_end.levels("trim_ctle", front_end.CTLE_TRIM_ZERO, 6),
         f".ic v(vcm)={vcm:.4f} v(pad_p)={vcm:.4f} v(pad_n)={vcm:.4f} v(vbn)=0.42",
         clock(),
     ])

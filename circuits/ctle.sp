@@ -1,5 +1,5 @@
 * ctle: calibration switches, boost decoding and two ctle_stage in cascade
-.subckt ctle inp inn vcm outp outn boost0 boost1 boost2 cal vbn vdd vss
+.subckt ctle inp inn vcm outp outn boost0 boost1 boost2 cal ctrim0 ctrim1 ctrim2 ctrim3 ctrim4 ctrim5 vbn vdd vss
 
 * cal inverter
 Xcalinv cal calb vdd vss ctle_inv

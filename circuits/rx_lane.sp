@@ -4,11 +4,12 @@
 + pi_e0 pi_e1 pi_e2 pi_e3 pi_e4 pi_e5 pi_e6 pi_e7 pi_e8 pi_e9 pi_e10 pi_e11 pi_e12 pi_e13 pi_e14 pi_e15 pi_e16 pi_e17
 + boost0 boost1 boost2 cal
 + trim_de0 trim_de1 trim_de2 trim_de3 trim_de4 trim_de5 trim_do0 trim_do1 trim_do2 trim_do3 trim_do4 trim_do5 trim_ee0 trim_ee1 trim_ee2 trim_ee3 trim_ee4 trim_ee5 trim_eo0 trim_eo1 trim_eo2 trim_eo3 trim_eo4 trim_eo5
++ trim_ctle0 trim_ctle1 trim_ctle2 trim_ctle3 trim_ctle4 trim_ctle5
 + q_de0 q_de1 q_de2 q_de3 q_do0 q_do1 q_do2 q_do3 q_ee0 q_ee1 q_ee2 q_ee3 q_eo0 q_eo1 q_eo2 q_eo3 ck1g6 vdd vss
 
 * front end
 Xterm pad_p pad_n vcm ibias rst_n vdd vss rx_term
-Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal ibias vdd vss ctle
+Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal trim_ctle0 trim_ctle1 trim_ctle2 trim_ctle3 trim_ctle4 trim_ctle5 ibias vdd vss ctle
 
 * interpolators and clock buffers
 Xpi_d ck_i ck_ib ck_q ck_qb pi_d0 pi_d1 pi_d2 pi_d3 pi_d4 pi_d5 pi_d6 pi_d7 pi_d8 pi_d9 pi_d10 pi_d11 pi_d12 pi_d13 pi_d14 pi_d15 pi_d16 pi_d17 pid_p pid_n ibias vdd vss pi

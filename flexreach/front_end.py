@@ -12,6 +12,8 @@ START = 1.5e-9
 STEP = 2e-12
 # trapezoidal integration stalls on the bias node at clock edges
 OPTIONS = ".options method=gear"
+# offset-binary CTLE offset trim, zero at the middle code
+CTLE_TRIM_ZERO = 32
 
 
 def bus(prefix, count):
@@ -96,9 +98,9 @@ def common_mode(folder):
     return spice.measures(spice.run(deck, folder, "common_mode"), ["common"])["common"]
 
 
-def statics(boost, cal, trims):
-    """Boost, cal and the four trim words as DC levels; trims maps each stream to its code."""
-    lines = [levels("boost", boost, 3), f"Vcal cal 0 {{vdd*{cal}}}"]
+def statics(boost, cal, trims, ctle_trim=CTLE_TRIM_ZERO):
+    """Boost, cal, the four sampler trim words and the CTLE trim as DC levels; trims maps each stream to its code."""
+    lines = [levels("boost", boost, 3), f"Vcal cal 0 {{vdd*{cal}}}", levels("trim_ctle", ctle_trim, 6)]
     for stream in STREAMS:
         lines.append(levels(f"trim_{stream}", trims[stream], 6))
     return "\n".join(lines)

@@ -29,6 +29,6 @@ def test_no_control_source_left_on_a_gate_net():
                          front_end.levels("pi_d", 0x2ffff, 18), front_end.levels("pi_e", 0x10000, 18)])
     driven = lane_bench.driven(sources)
     voltages = re.findall(r"^V\S+ (\S+) 0 ", driven, re.MULTILINE)
-    assert len(voltages) == 64
+    assert len(voltages) == 70
     assert all(node.endswith("_drive") for node in voltages)
-    assert len(re.findall(r"^R\S+ \S+_drive \S+ 1000$", driven, re.MULTILINE)) == 64
+    assert len(re.findall(r"^R\S+ \S+_drive \S+ 1000$", driven, re.MULTILINE)) == 70
