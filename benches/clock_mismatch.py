@@ -9,12 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from flexreach import clock_spacing, front_end, pi_phase, rtl, spice  # noqa: E402
+from flexreach import clock_spacing, front_end, mismatch, pi_phase, rtl, spice  # noqa: E402
 
 SEEDS = 10
 FIRST_SEED = 1
-# one draw a device line, so a line with m= takes one shift for its parallel devices
-SIGMA = 8e-3
 
 # Code 8 puts half the steering current on each pair, where the output phase leans hardest on the
 # ratio of the two pairs' currents, so the cells' mismatch shows most there. Code 24 on the edge
@@ -22,8 +20,9 @@ SIGMA = 8e-3
 CODE_D = 8
 CODE_E = (CODE_D + 16) % 64
 
-# From power-up the spacings settle with a time constant of about 1.8 cycles, within 0.0005 UI
-# after 8 cycles (seed 1 at tt), and then ripple by about +-0.0005 UI with a period of 8 cycles.
+# From power-up the spacings settle with the buffer's bias loops, within about 0.0005 UI after 8
+# cycles with nominal devices at tt, and then ripple by about +-0.0005 UI with a period of 8 cycles.
+# At ss with mismatch some seeds still move by 0.002 UI a cycle after 10 cycles.
 # The step stays at 2 ps because at 4 and 6 ps the run stopped with a time step too small on ibias.
 STEP = 2e-12
 SETTLE_CYCLES = 8
@@ -52,23 +51,34 @@ def instance_cell(text, instance, cell, copy):
     return text
 
 
-def with_mismatch(text, cell, copy, draw, children=()):
-    """The cell renamed to copy, each transistor given delvtrand from draw(), each instance in
-    children (instance, cell, copy) pointed at its own copy. Returns the text and the shifts."""
+def with_mismatch(text, cell, copy, rng, params=None, children=()):
+    """The cell renamed to copy, each transistor given delvtrand drawn from its own area, each
+    instance in children (instance, cell, copy) pointed at its own copy. Returns the text and the
+    draws as (device, sigma, shift)."""
     text = re.sub(rf"^\.subckt\s+{cell}\b", f".subckt {copy}", text, count=1, flags=re.IGNORECASE | re.MULTILINE)
     text = re.sub(rf"^\.ends\s+{cell}\b", f".ends {copy}", text, count=1, flags=re.IGNORECASE | re.MULTILINE)
-    shifts = []
-
-    def shifted(match):
-        shifts.append(draw())
-        return f"{match.group(1)} delvtrand={shifts[-1]:.6e}{match.group(2) or ''}"
-
-    text = re.sub(r"^(N[^\n$;]*?)(\s*[$;].*)?$", shifted, text, flags=re.IGNORECASE | re.MULTILINE)
-    if not shifts:
-        raise spice.SpiceError(f"no transistor in {cell}")
+    try:
+        text, drawn = mismatch.draw(text, rng, params=params)
+    except ValueError as error:
+        raise spice.SpiceError(f"{cell}: {error}") from error
     for instance, child, child_copy in children:
         text = instance_cell(text, instance, child, child_copy)
-    return text, shifts
+    return text, drawn
+
+
+def parameters(line):
+    """Parameters written name=value on a subcircuit or instance line, as numbers."""
+    line = re.split(r"[$;]", line, maxsplit=1)[0]
+    return {name: float(value) for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line)}
+
+
+def instance_parameters(text, instance, cell):
+    """The cell's default parameters, overridden by those on the instance line of `instance`."""
+    header = re.search(rf"^\.subckt\s+{cell}\b[^\n]*", text, re.IGNORECASE | re.MULTILINE)
+    line = re.search(rf"^{instance}\s[^\n]*", text, re.MULTILINE)
+    if header is None or line is None:
+        raise spice.SpiceError(f"no {cell} or no instance {instance}")
+    return {**parameters(header.group(0)), **parameters(line.group(0))}
 
 
 def instances_of(text, cell):
@@ -78,12 +88,9 @@ def instances_of(text, cell):
 
 
 def seed_cells(netlist, seed):
-    """Copies of pi (with its cells and flops) and clkbuf for each lane instance, and the shifts drawn."""
+    """Copies of pi (with its cells and flops) and clkbuf for each lane instance, and the draws
+    (device, sigma, shift) of each copy."""
     rng = np.random.default_rng(seed)
-
-    def draw():
-        return float(rng.normal(0.0, SIGMA))
-
     pi = subckt_text(netlist, "pi")
     parts, shifts = [], {}
     for instance, (cell, side) in INSTANCES.items():
@@ -94,13 +101,15 @@ def seed_cells(netlist, seed):
                 names = instances_of(pi, child)
                 if not names:
                     raise spice.SpiceError(f"pi holds no {child}")
+                child_text = subckt_text(netlist, child)
                 for name in names:
                     copy = f"{child}_{side}_{name[1:].lower()}"
-                    text, drawn = with_mismatch(subckt_text(netlist, child), child, copy, draw)
+                    params = instance_parameters(child_text + "\n" + pi, name, child)
+                    text, drawn = with_mismatch(child_text, child, copy, rng, params)
                     parts.append(text)
                     shifts[f"{instance}.{name}"] = drawn
                     children.append((name, child, copy))
-        text, drawn = with_mismatch(top, cell, f"{cell}_{side}", draw, children)
+        text, drawn = with_mismatch(top, cell, f"{cell}_{side}", rng, children=children)
         parts.append(text)
         shifts[instance] = drawn
     return "\n".join(parts), shifts
@@ -199,8 +208,10 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
     table = rtl.pi_table()
 
-    print(f"# code_d {CODE_D}, code_e {CODE_E}, {SIGMA * 1e3:.0f} mV sigma of delvtrand on every transistor "
-          f"of both interpolators and both clock buffers (schematic)")
+    print(f"# code_d {CODE_D}, code_e {CODE_E}, delvtrand on every transistor of both interpolators and both "
+          f"clock buffers (schematic)")
+    print(f"# sigma {mismatch.ANCHOR_SIGMA * 1e3:.0f} mV x sqrt({mismatch.ANCHOR_FINS}/N) for a device of N = nfin x m, "
+          "one draw a device line, no input-transistor floor in the clock path")
     per_seed = []
     for seed in range(FIRST_SEED, FIRST_SEED + SEEDS):
         errors, shifts = run_seed(folder, preamble, netlist, lane_text, table, seed, vdd)

@@ -1,12 +1,13 @@
 """Sampler clock spacing errors, their spread over seeds, and the mismatch copies of the clock path."""
 
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from flexreach import clock_spacing, spice
+from flexreach import clock_spacing, mismatch, spice
 from flexreach.lane import PERIOD, UI
 
 spec = importlib.util.spec_from_file_location("clock_mismatch_bench",
@@ -150,44 +151,72 @@ def test_worst_without_seeds_or_pair_fails():
 CELL = """* a cell
 .subckt pi_cell gi_p gi_n outp outn vss units=4
 Nip outn gi_p si vss nmos_slvt l=20n nfin={units} $ pair
-Nin outp gi_n si vss nmos_slvt l=20n nfin={units}
+Nt1 si gi_n vss vss nmos_lvt l=20n nfin=2 m={units}
 .ends pi_cell
 """
 TOP = """.subckt pi a b outp outn vdd vss
 Npa x a vdd vdd pmos_lvt l=20n nfin=2 $ inverter
 Xcell0 a b outp outn vss pi_cell units=6
 Xcell1 b a outp outn vss pi_cell units=5  $ second
+Xcell2 b a outp outn vss pi_cell
 .ends pi
 """
 
 
-def test_every_transistor_gets_its_own_draw():
-    values = iter([1e-3, -2e-3, 3e-3])
-    text, shifts = bench.with_mismatch(CELL, "pi_cell", "pi_cell_d_cell0", lambda: next(values))
-    assert shifts == [1e-3, -2e-3]
+class Sigmas:
+    """A stand-in generator whose every draw is its sigma times a fixed factor."""
+
+    def __init__(self, factor=1.0):
+        self.factor = factor
+
+    def normal(self, mean, sigma):
+        return mean + self.factor * sigma
+
+
+def test_every_transistor_draws_from_its_own_area():
+    text, drawn = bench.with_mismatch(CELL, "pi_cell", "pi_cell_d_cell0", Sigmas(), {"units": 2})
+    assert [(name, round(sigma * 1e3, 3)) for name, sigma, _ in drawn] == [("Nip", 16.0), ("Nt1", 11.314)]
     assert ".subckt pi_cell_d_cell0 gi_p" in text and ".ends pi_cell_d_cell0" in text
-    assert "Nip outn gi_p si vss nmos_slvt l=20n nfin={units} delvtrand=1.000000e-03 $ pair" in text
-    assert "Nin outp gi_n si vss nmos_slvt l=20n nfin={units} delvtrand=-2.000000e-03" in text
+    assert "Nip outn gi_p si vss nmos_slvt l=20n nfin={units} delvtrand=1.600000e-02 $ pair" in text
+    assert "Nt1 si gi_n vss vss nmos_lvt l=20n nfin=2 m={units} delvtrand=1.131371e-02" in text
+    # a cell four times as large spreads half as much
+    _, large = bench.with_mismatch(CELL, "pi_cell", "copy", Sigmas(), {"units": 8})
+    assert [sigma for _, sigma, _ in large] == pytest.approx([8e-3, 5.657e-3], rel=1e-3)
+
+
+def test_instance_parameters_override_the_defaults():
+    assert bench.instance_parameters(CELL + TOP, "Xcell0", "pi_cell") == {"units": 6.0}
+    assert bench.instance_parameters(CELL + TOP, "Xcell1", "pi_cell") == {"units": 5.0}
+    assert bench.instance_parameters(CELL + TOP, "Xcell2", "pi_cell") == {"units": 4.0}
+    with pytest.raises(spice.SpiceError):
+        bench.instance_parameters(CELL + TOP, "Xcell3", "pi_cell")
 
 
 def test_instances_point_at_their_copies():
-    assert bench.instances_of(TOP, "pi_cell") == ["Xcell0", "Xcell1"]
+    assert bench.instances_of(TOP, "pi_cell") == ["Xcell0", "Xcell1", "Xcell2"]
     children = [("Xcell0", "pi_cell", "pi_cell_d_cell0"), ("Xcell1", "pi_cell", "pi_cell_d_cell1")]
-    text, shifts = bench.with_mismatch(TOP, "pi", "pi_d", lambda: 4e-3, children)
-    assert len(shifts) == 1
+    text, drawn = bench.with_mismatch(TOP, "pi", "pi_d", Sigmas(), children=children)
+    assert len(drawn) == 1
     assert "Xcell0 a b outp outn vss pi_cell_d_cell0 units=6" in text
     assert "Xcell1 b a outp outn vss pi_cell_d_cell1 units=5  $ second" in text
 
 
-def test_missing_instance_or_transistor_fails():
+def test_missing_instance_transistor_or_size_fails():
     with pytest.raises(spice.SpiceError):
-        bench.instance_cell(TOP, "Xcell2", "pi_cell", "pi_cell_d_cell2")
+        bench.instance_cell(TOP, "Xcell3", "pi_cell", "pi_cell_d_cell3")
     with pytest.raises(spice.SpiceError):
-        bench.with_mismatch(".subckt pi_cell a b\nR1 a b 1k\n.ends pi_cell\n", "pi_cell", "copy", lambda: 0.0)
+        bench.with_mismatch(".subckt pi_cell a b\nR1 a b 1k\n.ends pi_cell\n", "pi_cell", "copy", Sigmas())
+    # nfin={units} with no units given
+    with pytest.raises(spice.SpiceError):
+        bench.with_mismatch(CELL, "pi_cell", "copy", Sigmas())
+
+
+def clock_netlist():
+    return "\n".join((spice.ROOT / "circuits" / f"{name}.sp").read_text() for name in ("pi", "clkbuf"))
 
 
 def test_seed_cells_draw_every_device_of_the_clock_path():
-    netlist = "\n".join((spice.ROOT / "circuits" / f"{name}.sp").read_text() for name in ("pi", "clkbuf"))
+    netlist = clock_netlist()
     cells, shifts = bench.seed_cells(netlist, 3)
     again, repeat = bench.seed_cells(netlist, 3)
     assert cells == again and shifts == repeat
@@ -199,11 +228,12 @@ def test_seed_cells_draw_every_device_of_the_clock_path():
     rank_count = len(bench.instances_of(bench.subckt_text(netlist, "pi"), "pi_dff"))
     assert cell_count == 16 and rank_count == 18
     expected = 2 * (counts["pi"] + cell_count * counts["pi_cell"] + rank_count * counts["pi_dff"] + counts["clkbuf"])
-    drawn = [value for values in shifts.values() for value in values]
+    drawn = [entry for entries in shifts.values() for entry in entries]
     assert len(drawn) == expected
     assert cells.count("delvtrand=") == expected
-    assert len(set(drawn)) == expected
-    assert np.std(drawn) == pytest.approx(bench.SIGMA, rel=0.1)
+    assert len({shift for _, _, shift in drawn}) == expected
+    # each shift in units of its own sigma is a unit normal
+    assert np.std([shift / sigma for _, sigma, shift in drawn]) == pytest.approx(1.0, rel=0.1)
     # every instance of the lane points at its own copy
     lane = bench.clock_lane((spice.ROOT / "circuits/rx_lane.sp").read_text())
     for copy in ("pi_d", "pi_e", "clkbuf_d", "clkbuf_e"):
@@ -212,6 +242,29 @@ def test_seed_cells_draw_every_device_of_the_clock_path():
     assert "Xterm" not in lane and "Xctle" not in lane
 
 
+def test_each_cell_copy_takes_its_own_units():
+    netlist = clock_netlist()
+    _, shifts = bench.seed_cells(netlist, 1)
+    pi = bench.subckt_text(netlist, "pi")
+    for instance in ("Xcell0", "Xcell5"):
+        units = bench.parameters(re.search(rf"^{instance}\s.*$", pi, re.MULTILINE).group(0))["units"]
+        sigmas = {name: sigma for name, sigma, _ in shifts[f"Xpi_e.{instance}"]}
+        assert sigmas["Nip"] == pytest.approx(mismatch.sigma(units))
+    first = {name: sigma for name, sigma, _ in shifts["Xpi_d.Xcell0"]}
+    middle = {name: sigma for name, sigma, _ in shifts["Xpi_d.Xcell5"]}
+    assert first["Nip"] < middle["Nip"]
+
+
+def test_buffer_devices_take_their_own_area():
+    netlist = clock_netlist()
+    _, shifts = bench.seed_cells(netlist, 1)
+    body = bench.subckt_text(netlist, "clkbuf")
+    for name, sigma, _ in shifts["Xclkbuf_d"]:
+        line = re.search(rf"^{name}\s.*$", body, re.MULTILINE).group(0)
+        fins = float(re.search(r"\bnfin=(\d+)", line).group(1))
+        assert sigma == pytest.approx(mismatch.sigma(fins))
+
+
 def test_other_seed_draws_otherwise():
-    netlist = "\n".join((spice.ROOT / "circuits" / f"{name}.sp").read_text() for name in ("pi", "clkbuf"))
+    netlist = clock_netlist()
     assert bench.seed_cells(netlist, 1)[1] != bench.seed_cells(netlist, 2)[1]
