@@ -2,24 +2,25 @@
 .subckt sampler inp inn clk outp outn xp xn vdd vss
 
 * integrating stage
-Ntail tail clk vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} psej={16*fin_perimeter} adej={16*fin_area} pdej={16*fin_perimeter} $ twice the pair, so the tail drop stays small at ss
-Ninp xp inp tail vss nmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ more gm would cut the trim DAC's reach (range goes as 1/gm)
-Ninn xn inn tail vss nmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ matches Ninp
+Ntail tail clk vss vss nmos_lvt l=20n nfin=32 asej={32*fin_area} psej={32*fin_perimeter} adej={32*fin_area} pdej={32*fin_perimeter} $ twice the pair, so the tail drop stays small at ss
+Ninp xp inp tail vss nmos_lvt l=20n nfin=16 asej={16*fin_area} psej={16*fin_perimeter} adej={16*fin_area} pdej={16*fin_perimeter} $ twice the minimum: the gain ahead of the latch halves the latch's share of the offset
+Ninn xn inn tail vss nmos_lvt l=20n nfin=16 asej={16*fin_area} psej={16*fin_perimeter} adej={16*fin_area} pdej={16*fin_perimeter} $ matches Ninp
 
 * regenerative pair
-Nra ra rb xp vss nmos_slvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter} $ slvt: regeneration starts at a smaller drop of xp/xn
-Nrb rb ra xn vss nmos_slvt l=20n nfin=4 asej={4*fin_area} psej={4*fin_perimeter} adej={4*fin_area} pdej={4*fin_perimeter} $ matches Nra
-Npra ra rb vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} psej={3*fin_perimeter} adej={3*fin_area} pdej={3*fin_perimeter} $ pulls the losing side back up within the cycle
-Nprb rb ra vdd vdd pmos_slvt l=20n nfin=3 asej={3*fin_area} psej={3*fin_perimeter} adej={3*fin_area} pdej={3*fin_perimeter} $ matches Npra
+Nra ra rb xp vss nmos_slvt l=20n nfin=24 asej={24*fin_area} psej={24*fin_perimeter} adej={24*fin_area} pdej={24*fin_perimeter} $ slvt: regeneration starts at a smaller drop of xp/xn; its threshold reaches the input about one to one, so it is wide
+Nrb rb ra xn vss nmos_slvt l=20n nfin=24 asej={24*fin_area} psej={24*fin_perimeter} adej={24*fin_area} pdej={24*fin_perimeter} $ matches Nra
+Npra ra rb vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} psej={6*fin_perimeter} adej={6*fin_area} pdej={6*fin_perimeter} $ pulls the losing side back up within the cycle, wide for its mismatch (0.16 of it reaches the input)
+Nprb rb ra vdd vdd pmos_slvt l=20n nfin=6 asej={6*fin_area} psej={6*fin_perimeter} adej={6*fin_area} pdej={6*fin_perimeter} $ matches Npra
 
 * precharge
-Npqa ra clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ restores ra in under 20 ps at ss
-Npqb rb clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ matches Npqa
+Npqa ra clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ restores the 24-fin latch's ra within the half cycle at ss, 2 fins left it unresolved
+Npqb rb clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ matches Npqa
 * xp and xn must reach vdd within the half cycle at ss. With one fin they ended about 40 mV low
-* and 9 mV apart by the previous decision, which read as 2.8 mV of decision memory. Three fins
-* left none but pushed one trim step at ff to 1.84 mV, so two it is.
-Npxp xp clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ 0.016 mV of memory at code 32, 0.16 mV at code 60 (ss)
-Npxn xn clk vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} psej={2*fin_perimeter} adej={2*fin_area} pdej={2*fin_perimeter} $ matches Npxp
+* and 9 mV apart by the previous decision, which read as 2.8 mV of decision memory. Two fins
+* served the 8-fin pair. With the 16-fin pair and the 24-fin latch, four fins here and on ra/rb
+* left the trim steps near code 5 at 1.49 and 2.71 mV (ss), and eight keep them within 1.55 to 1.61.
+Npxp xp clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ scaled with the pair and the latch
+Npxn xn clk vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ matches Npxp
 
 * buffers
 * ra and rb drive only these inverters. A latch gate on ra loads it differently in each latch

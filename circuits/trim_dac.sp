@@ -70,16 +70,16 @@ Rzn zn gn {1.28meg*rscale} $ as Rzp
 * level and scale
 Rlp vdd gp {20k*rscale} $ equal to the units' 20 kohm, lifts the common mode to 3/4 vdd
 Rln vdd gn {20k*rscale} $ as Rlp
-Rs gp gn {3.65k*rscale} $ 1.65 mV of gp - gn a code, 1.5 mV at the sampler input at tt
+Rs gp gn {3.75k*rscale} $ 1.7 mV of gp - gn a code, about 1.55 mV at the sampler input at tt
 * gp and gn must hold against the kickback of the pair and its tail. At 2 fF they kept about
-* 0.5 mV of the previous decisions in the threshold at ff.
-Cgp gp vss {4f*cscale} $ 40 ps with the network
-Cgn gn vss {4f*cscale} $ as Cgp
+* 0.5 mV of the previous decisions in the threshold at ff, and they scale with the pair.
+Cgp gp vss {8f*cscale} $ 80 ps with the network
+Cgn gn vss {8f*cscale} $ as Cgp
 
 * auxiliary pair, a copy of the sampler's input pair and tail
-Nan xn gp atail vss nmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ same as the input device, so the gain ratio is about 1
-Nap xp gn atail vss nmos_lvt l=20n nfin=8 asej={8*fin_area} psej={8*fin_perimeter} adej={8*fin_area} pdej={8*fin_perimeter} $ as Nan
-Nat atail clk vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} psej={16*fin_perimeter} adej={16*fin_area} pdej={16*fin_perimeter} $ same as the sampler's tail, same current density
+Nan xn gp atail vss nmos_lvt l=20n nfin=16 asej={16*fin_area} psej={16*fin_perimeter} adej={16*fin_area} pdej={16*fin_perimeter} $ the input device's size, so the gain ratio is about 1 and the trim stays linear
+Nap xp gn atail vss nmos_lvt l=20n nfin=16 asej={16*fin_area} psej={16*fin_perimeter} adej={16*fin_area} pdej={16*fin_perimeter} $ as Nan
+Nat atail clk vss vss nmos_lvt l=20n nfin=32 asej={32*fin_area} psej={32*fin_perimeter} adej={32*fin_area} pdej={32*fin_perimeter} $ same as the sampler's tail, same current density
 
 * wire loads
 Cw1 b0 vss {0.15f*cscale*wire_scale}
