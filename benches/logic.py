@@ -2,6 +2,7 @@
 # Logic bench: the clock-recovery logic closed around the lane model, and the reset test in Icarus
 
 import functools
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -20,6 +21,18 @@ REGISTER_NS = 50.0
 STATE_ACQUIRE, STATE_TRACK = 2, 3
 SAMPLERS = ("de", "do", "ee", "eo")
 TRIM_RANGE_MV = 48.0
+# The offset row's limit on what a sampler keeps after trim, and a CTLE offset beyond the samplers'
+# reach. With the seeded samplers the majority then needs the CTLE about 4 codes inside the top of its
+# range at tt (62.7 mV at 2.02 mV a code), where the vote at code 63 still reads ones reliably.
+RESIDUAL_MV = 12.0
+CTLE_OFFSET_MV = 55.0
+STATUS_CTLE_FLAG_POS = 3
+# decisions that the final compare of a search counts at each of its two codes, and a sampler noise
+# at which it tells apart residuals 0.17 mV apart
+COMPARE_DECISIONS = 1024
+QUIET_NOISE_MV = 1.0
+# the prbs register also holds the CTLE code that a warm start loads
+WARM_TRIM_CTLE_POS = 8
 STATE_WARM = 4
 CONTROL_SSC, CONTROL_WARM, CONTROL_RELOCK = 1, 2, 4
 CONTROL_WARM_PHASE_POS = 8
@@ -160,10 +173,14 @@ class Bench:
         """Calibration while PRBS31 arrives over the long trace lands where the offsets say (DR-1)."""
         result = self.run("calibration_prbs31", trace="long", pattern="prbs31", run_ns=4000.0)
         last = result.record.words[-1]
-        expected = expected_trims(self.params.read_text())
+        text = self.params.read_text()
+        ctle, ctle_codes = int(last["trim_ctle"]), sorted(allowed_ctle(text))
+        expected = expected_trims(text, ctle_shift(text, ctle))
         found = {name: int(last[f"trim_{name}"]) for name in SAMPLERS}
         worst = max(abs(found[name] - expected[name]) for name in SAMPLERS)
-        return worst <= 1, f"trims {found}, from the offsets {expected}"
+        passed = worst <= 1 and ctle in ctle_codes
+        return passed, (f"CTLE code {ctle} (the majority allows {ctle_codes}), trims {found}, "
+                        f"from the offsets {expected}")
 
     def dither(self):
         """Code spread at the two gain sets, long trace at 0 ppm, as printed figures (DR-5)."""
@@ -208,7 +225,8 @@ class Bench:
             last = words[-1]
             self.cold = {"code": int(round(circular_mean(tail["code_d"]))) % 64,
                          "freq": int(round(float(np.mean(tail["freq"])))),
-                         "trims": {name: int(last[f"trim_{name}"]) for name in SAMPLERS}}
+                         "trims": {name: int(last[f"trim_{name}"]) for name in SAMPLERS},
+                         "ctle": int(last["trim_ctle"])}
         return self.cold
 
     def warm_start(self, target, offset=0):
@@ -225,7 +243,8 @@ class Bench:
         writes = [("control", (loaded << CONTROL_WARM_PHASE_POS) | CONTROL_WARM, 40.0),
                   ("warm_freq", cold["freq"] & 0xFFFF, 50.0),
                   ("warm_trim_data", trims["de"] | trims["do"] << 8, 60.0),
-                  ("warm_trim_edge", trims["ee"] | trims["eo"] << 8, 70.0)]
+                  ("warm_trim_edge", trims["ee"] | trims["eo"] << 8, 70.0),
+                  ("prbs", cold["ctle"] << WARM_TRIM_CTLE_POS, 80.0)]
         name = f"warm_{target}" if offset == 0 else f"warm_{target}_stale_{offset:+d}"
         result = self.run(name, trace="long", far_phase_ui=far_phase_ui, writes=writes)
         words = after(result.record, result.record.releases()[-1])
@@ -237,12 +256,14 @@ class Bench:
         unrendered = int(np.count_nonzero(words["pi_d_code"] < 0))
         walking = int(np.count_nonzero(walk["state"] == STATE_WARM))
         states = sorted(set(int(state) for state in words["state"]))
+        loaded_trims = [int(words[f"trim_{name}"][-1]) for name in SAMPLERS] + [int(words["trim_ctle"][-1])]
         met, detail = lock_detail(wake.judge(result.record, result.sent))
         passed = (met and not outside and unrendered == 0 and 0 < walking <= WARM_WORDS
-                  and states == [0, STATE_TRACK, STATE_WARM])
+                  and states == [0, STATE_TRACK, STATE_WARM]
+                  and loaded_trims == [trims[name] for name in SAMPLERS] + [cold["ctle"]])
         return passed, (f"far end {far_phase_ui:.4f} UI, walk to {loaded} in {walking} words, tracking "
                         f"{tracking[0]} words after the release, rendered outside the walk {outside[:4]}, "
-                        f"unrendered words {unrendered}, states {states}; {detail}")
+                        f"unrendered words {unrendered}, states {states}, trims {loaded_trims}; {detail}")
 
     # data that is not the selected pattern
 
@@ -266,14 +287,52 @@ class Bench:
         return passed, (f"relocks {relocks}, words out of tracking {left}, checker locked words {locked}, "
                         f"tracking flag {track_flag}; {detail}"), relocks
 
-    def calibration_seeded(self):
-        """Trims from the offset bench's seeded offsets, each judged against the nearest code exactly."""
-        result = self.run("calibration_seeded", params=SEEDED_PARAMS, trace="long", run_ns=4000.0)
+    def calibration_seeded(self, noise_mv=None):
+        """Trims from the offset bench's seeded offsets, each judged against the nearest code.
+
+        The CTLE's code comes first, within a code of where the majority of the four samplers flips,
+        and the samplers' nearest codes follow from the output that it leaves. A sampler whose two
+        codes beside its threshold lie too close for the final compare to tell apart at the noise of
+        the run may keep either, and every other one must keep its nearest code exactly. A run with
+        less noise than the characterised figure (noise_mv) judges more of them exactly.
+        """
+        name = "calibration_seeded" if noise_mv is None else f"calibration_seeded_noise_{noise_mv:g}mv"
+        result = self.run(name, params=SEEDED_PARAMS, trace="long", run_ns=4000.0, noise_mv=noise_mv)
         last = result.record.words[-1]
-        expected = expected_trims(SEEDED_PARAMS.read_text())
+        text = SEEDED_PARAMS.read_text()
+        if noise_mv is not None:
+            text = re.sub(r"^noise_mv .*$", f"noise_mv {noise_mv:g}", text, flags=re.MULTILINE)
+        ctle, ctle_codes = int(last["trim_ctle"]), sorted(allowed_ctle(text))
+        shift = ctle_shift(text, ctle)
+        expected = expected_trims(text, shift)
+        allowed = allowed_trims(text, shift)
         found = {name: int(last[f"trim_{name}"]) for name in SAMPLERS}
-        missed = [name for name in SAMPLERS if found[name] != expected[name]]
-        return not missed, f"trims {found}, nearest codes {expected}, missed {missed}"
+        missed = [name for name in SAMPLERS if found[name] not in allowed[name]]
+        exact = [name for name in SAMPLERS if len(allowed[name]) == 1]
+        passed = not missed and ctle in ctle_codes
+        return passed, (f"CTLE code {ctle} (the majority allows {ctle_codes}), trims {found}, "
+                        f"nearest codes {expected}, judged exactly {exact}, missed {missed}")
+
+    def ctle_offset_beyond_samplers(self, params, offset):
+        """A CTLE offset beyond the samplers' own trim range, taken out by the CTLE's trim.
+
+        No flag may be raised and every sampler must keep at most the offset row's residual.
+        """
+        run_name = f"ctle_offset_{offset:+g}mv_{'seeded' if params == SEEDED_PARAMS else 'even'}"
+        result = self.run(run_name, params=params, trace="long", run_ns=4000.0, ctle_offset_mv=offset)
+        last = result.record.words[-1]
+        text = params.read_text()
+        ctle, ctle_codes = int(last["trim_ctle"]), sorted(allowed_ctle(text, offset))
+        found = {name: int(last[f"trim_{name}"]) for name in SAMPLERS}
+        left = residuals(text, ctle_shift(text, ctle, offset), found)
+        status = int(last["status"])
+        flags = status >> STATUS_CTLE_FLAG_POS & 0x1F
+        worst = max(abs(value) for value in left.values())
+        passed = (flags == 0 and int(last["cal_flag"]) == 0 and worst <= RESIDUAL_MV
+                  and ctle in ctle_codes and int(last["cal"]) == 0)
+        shown = ", ".join(f"{name} {value:+.2f}" for name, value in left.items())
+        return passed, (f"CTLE code {ctle} (the majority allows {ctle_codes}), flags {flags:05b} "
+                        f"(eo ee do de ctle), trims {found}, residuals {shown} mV")
 
 
 def spread(codes):
@@ -336,23 +395,103 @@ UNIT_CASES = {
                                              "track_timeout_flag_only"], ("sampler_standin",)),
     "unit_relock": ("tb_timeouts", ["relock_off", "relock_on", "relock_needs_lock", "relock_count_saturates"],
                     ("sampler_standin",)),
+    "unit_ctle_search": ("tb_sequencer", ["ctle_search", "ctle_search_negative", "ctle_beyond", "ctle_beyond_negative",
+                                          "common_offset_beyond_samplers", "ctle_timeout",
+                                          "samplers_held_during_ctle_search"], ("sampler_standin",)),
     "unit_warm_walk": ("tb_warm", [f"warm_{target}" for target in
                                    ("8", "30", "40", "56", "again_30", "again_56", "again_8", "again_40")],
                        ("sampler_standin",)),
 }
 
 
-def expected_trims(text):
-    """Trim code that brings each sampler's threshold nearest zero, from the parameter file."""
-    values = {}
-    for kind in ("offset", "trim_step"):
-        for name in SAMPLERS:
-            match = re.search(rf"^{kind} {name} (\S+)", text, flags=re.MULTILINE)
-            if not match:
-                raise ValueError(f"no '{kind} {name}' line")
-            values[kind, name] = float(match.group(1))
-    return {name: int(np.clip(32 - round(values["offset", name] / values["trim_step", name]), 0, 63))
-            for name in SAMPLERS}
+def file_value(text, key):
+    """The one number on the parameter file's line that starts with key."""
+    found = re.findall(rf"^{key} (\S+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} '{key}' lines, one expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"'{key}' holds {found[0]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"'{key}' is not finite")
+    return value
+
+
+def sampler_values(text):
+    """Offset and trim step (mV) of each sampler from the parameter file."""
+    return {name: (file_value(text, f"offset {name}"), file_value(text, f"trim_step {name}")) for name in SAMPLERS}
+
+
+def ctle_shift(text, code, offset=0.0):
+    """The CTLE's output at the samplers (mV) at its trim code, from its offset and the file's step."""
+    return offset + (code - 32) * file_value(text, "ctle_trim_step")
+
+
+def expected_trims(text, shift=0.0):
+    """Trim code that brings each sampler's threshold nearest the CTLE's output shift, from the parameter file."""
+    return {name: int(np.clip(32 + round((shift - offset) / step), 0, 63))
+            for name, (offset, step) in sampler_values(text).items()}
+
+
+def compare_resolution(text):
+    """Smallest difference (mV) between the residuals of two codes that the final compare tells apart.
+
+    The compare keeps the code whose count of ones over COMPARE_DECISIONS lies nearer half. Near the
+    threshold a count moves N / (sigma sqrt(2 pi)) per mV and each spreads by sqrt(N) / 2, so three
+    standard deviations of the difference of two counts are 3 sigma sqrt(pi / N).
+    """
+    noise = file_value(text, "noise_mv")
+    if noise <= 0:
+        raise ValueError("noise_mv must be positive")
+    return 3 * noise * math.sqrt(math.pi / COMPARE_DECISIONS)
+
+
+def allowed_trims(text, shift=0.0):
+    """Codes each sampler may keep: its nearest, and the code on the threshold's other side as well
+    when the two residuals lie within the compare's resolution."""
+    resolution = compare_resolution(text)
+    allowed = {}
+    for name, (offset, step) in sampler_values(text).items():
+        exact = 32 + (shift - offset) / step
+        nearest = int(np.clip(round(exact), 0, 63))
+        other = int(math.floor(exact)) if nearest > exact else int(math.ceil(exact))
+        codes = {nearest}
+        closer = (abs(other - exact) - abs(nearest - exact)) * step
+        if 0 <= other <= 63 and other != nearest and closer < resolution:
+            codes.add(other)
+        allowed[name] = codes
+    return allowed
+
+
+def residuals(text, shift, trims):
+    """Offset (mV) that each sampler keeps at its trim code with the CTLE's output shifted by shift."""
+    return {name: shift - offset - (trims[name] - 32) * step for name, (offset, step) in sampler_values(text).items()}
+
+
+def ctle_ones(text, code, offset=0.0):
+    """Fraction of ones over the four samplers, at their middle codes, with the CTLE at CODE."""
+    noise = file_value(text, "noise_mv")
+    if noise <= 0:
+        raise ValueError("noise_mv must be positive")
+    shift = ctle_shift(text, code, offset)
+    return float(np.mean([0.5 * (1 + math.erf((shift - value) / (noise * math.sqrt(2))))
+                          for value, _ in sampler_values(text).values()]))
+
+
+def expected_ctle(text, offset=0.0):
+    """CTLE code at which the four samplers, at their middle codes, decide 1 nearest half the time."""
+    return min(range(64), key=lambda code: abs(ctle_ones(text, code, offset) - 0.5))
+
+
+def allowed_ctle(text, offset=0.0):
+    """CTLE codes whose fraction of ones lies as near half as the best code's, within what the final
+    compare tells apart (three standard deviations of the difference of two fractions over
+    COMPARE_DECISIONS). Between two samplers that decide 1 and two that decide 0 the fraction stays at
+    half over several codes, and the search may end on any of them."""
+    distance = {code: abs(ctle_ones(text, code, offset) - 0.5) for code in range(64)}
+    best = min(distance.values())
+    return {code for code, value in distance.items() if value - best < 3 * math.sqrt(0.5 / COMPARE_DECISIONS)}
 
 
 def main():
@@ -394,6 +533,10 @@ def main():
             passed, detail = False, f"run stopped: {error}"
         outcomes.append(Outcome(f"prbs31_unselected_relock_{'on' if relock else 'off'}", passed, detail))
     case("calibration_seeded_offsets", bench.calibration_seeded)
+    case(f"calibration_seeded_offsets_noise_{QUIET_NOISE_MV:g}mv", bench.calibration_seeded, QUIET_NOISE_MV)
+    case(f"ctle_offset_{CTLE_OFFSET_MV:+g}mv", bench.ctle_offset_beyond_samplers, PARAMS, CTLE_OFFSET_MV)
+    case(f"ctle_offset_{-CTLE_OFFSET_MV:+g}mv_seeded", bench.ctle_offset_beyond_samplers, SEEDED_PARAMS,
+         -CTLE_OFFSET_MV)
     for name, (testbench, checks, helpers) in UNIT_CASES.items():
         case(name, unit_checks, testbench, checks, helpers)
     acquiring, tracking = bench.dither()

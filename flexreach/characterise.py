@@ -303,13 +303,14 @@ def _ps(seconds):
 
 
 def params_text(title, corner, pulses, decisions, offsets, steps, cal_residual, cal_dc,
-                noise=1e-3, jitter_ui=0.01, notes=(), delays=None, cursors=None):
+                noise=1e-3, jitter_ui=0.01, notes=(), delays=None, cursors=None, *, ctle_step):
     """Text of the model's parameter file. Times are in seconds and voltages in volts here.
 
     pulses maps (channel, boost) to (t0, dt, values, dc) and cursors maps it to the delay from a
     far-end bit to its cursor at the samplers; delays maps each trace to the delay of the channel
     alone; decisions, offsets and steps map each stream to its 64 decision instants, its threshold
-    at trim code 32 and its trim step.
+    at trim code 32 and its trim step. ctle_step is the rise of the CTLE's output at the samplers
+    a code of its offset trim, which must be positive.
     """
     if not title.startswith("#") or "\n" in title:
         raise ValueError("the title must be one comment line")
@@ -366,6 +367,9 @@ def params_text(title, corner, pulses, decisions, offsets, steps, cal_residual, 
         lines.append(f"offset {stream} {_finite(offsets[stream], 'offset') * 1e3:.4f}")
     for stream in STREAMS:
         lines.append(f"trim_step {stream} {_finite(steps[stream], 'trim step') * 1e3:.4f}")
+    if _finite(ctle_step, "CTLE trim step") <= 0:
+        raise ValueError(f"the CTLE trim step {ctle_step!r} must be positive: a higher code raises the CTLE's output")
+    lines.append(f"ctle_trim_step {ctle_step * 1e3:.4f}")
 
     if _finite(cal_residual, "cal residual") < 0:
         raise ValueError("cal residual must not be negative")

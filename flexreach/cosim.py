@@ -19,7 +19,7 @@ DAC_EDGE = 15e-12
 DRIVER_OHMS = 1000
 
 # lines that drive the lane, and lines only watched
-DRIVEN = ("pi_d", "pi_e", "trim_de", "trim_do", "trim_ee", "trim_eo", "boost", "cal")
+DRIVEN = ("pi_d", "pi_e", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_ctle", "boost", "cal")
 WATCHED = ("word_clk", "code_d", "state", "checker_lock")
 CONTROLS = ("cfg_rst_n", "rst_n", "reg_addr", "reg_wdata", "reg_write")
 LANE_INPUTS = ("ck1g6", "q_de", "q_do", "q_ee", "q_eo")

@@ -15,7 +15,7 @@ from flexreach import characterise
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ("model/rx_model_pkg.sv", "model/rx_model.sv")
 COLUMNS = ("time_ps", "data", "code_d", "code_e", "freq", "state", "cal", "cal_flag", "trim_de", "trim_do",
-           "trim_ee", "trim_eo", "boost", "checker_lock", "checker_errors", "status", "pi_d_code")
+           "trim_ee", "trim_eo", "trim_ctle", "boost", "checker_lock", "checker_errors", "status", "pi_d_code")
 STATUS_FIELD = 1 + COLUMNS.index("status")  # position of the hex status in a word line
 WORD_DTYPE = np.dtype([("time_ps", float)] + [(name, np.int64) for name in COLUMNS[1:]])
 PATTERNS = ("prbs7", "prbs31", "zeros", "ones", "prbs7_inverted")
@@ -164,6 +164,7 @@ class Scenario:
     ssc_start: float = 0.0         # fraction of the sweep period at t = 0
     far_phase_ui: float = 0.0
     max_step: int = None           # largest code step between two samples, by default from the writes
+    ctle_offset_mv: float = 0.0    # CTLE offset at the samplers, common to all four
 
     def largest_step(self):
         """max_step if given, else 4 when a write to control sets ssc (bit 0) or warm (bit 1), else 1."""
@@ -206,6 +207,10 @@ class Scenario:
             arguments.update(ssc_khz=f"{self.ssc_khz:g}", ssc_ppm=f"{self.ssc_ppm:g}", ssc_start=f"{self.ssc_start:g}")
         if self.far_phase_ui:
             arguments["far_phase_ui"] = f"{self.far_phase_ui:g}"
+        if self.ctle_offset_mv:
+            if not math.isfinite(self.ctle_offset_mv):
+                raise ValueError(f"ctle_offset_mv {self.ctle_offset_mv} is not finite")
+            arguments["ctle_offset_mv"] = f"{self.ctle_offset_mv:g}"
         step = self.largest_step()
         if not 1 <= step <= 16:
             raise ValueError(f"max_step {step} is not 1..16")

@@ -12,7 +12,7 @@ module lane_top
   logic        reg_write;
 
   logic [17:0] pi_d, pi_e;
-  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo;
+  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, trim_ctle;
   logic [2:0]  boost;
   logic        cal, ck1g6, word_clk;
   logic [3:0]  q_de, q_do, q_ee, q_eo;
@@ -27,13 +27,13 @@ module lane_top
   int    record_fd = 0;
   real   run_ns, cfg_release_ns, rst_release_ns;
   string record_path;
-  string scenario_keys [17] = '{"params", "trace", "ppm", "pattern", "seed", "noise_mv", "jitter_ui", "sj_uipp",
+  string scenario_keys [18] = '{"params", "trace", "ppm", "pattern", "seed", "noise_mv", "jitter_ui", "sj_uipp",
                                 "sj_mhz", "sj_from_ns", "code_offset_d", "code_offset_from_ns", "ssc_khz", "ssc_ppm",
-                                "ssc_start", "far_phase_ui", "max_step"};
+                                "ssc_start", "far_phase_ui", "max_step", "ctle_offset_mv"};
 
   rx_model model (
     .pi_d(pi_d), .pi_e(pi_e),
-    .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
+    .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo), .trim_ctle(trim_ctle),
     .boost(boost), .cal(cal), .lane_running(rst_n && cfg_rst_n),
     .q_de(q_de), .q_do(q_do), .q_ee(q_ee), .q_eo(q_eo),
     .ck1g6(ck1g6)
@@ -45,7 +45,7 @@ module lane_top
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_write(reg_write),
     .word_clk(word_clk), .reg_rdata(reg_rdata),
     .pi_d(pi_d), .pi_e(pi_e),
-    .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo),
+    .trim_de(trim_de), .trim_do(trim_do), .trim_ee(trim_ee), .trim_eo(trim_eo), .trim_ctle(trim_ctle),
     .boost(boost), .cal(cal),
     .data(data), .code_d(code_d), .code_e(code_e), .freq(freq), .state(state),
     .cal_flag(cal_flag), .checker_lock(checker_lock), .checker_errors(checker_errors)
@@ -89,7 +89,7 @@ module lane_top
       if ($value$plusargs({scenario_keys[i], "=%s"}, text))
         $fwrite(record_fd, "run %s %s\n", scenario_keys[i], text);
     end
-    $fwrite(record_fd, "columns time_ps data code_d code_e freq state cal cal_flag trim_de trim_do trim_ee trim_eo boost checker_lock checker_errors status pi_d_code\n");
+    $fwrite(record_fd, "columns time_ps data code_d code_e freq state cal cal_flag trim_de trim_do trim_ee trim_eo trim_ctle boost checker_lock checker_errors status pi_d_code\n");
     #1;
     cfg_rst_n = 1'b0;
     note("cfg_rst_n 0");
@@ -150,9 +150,9 @@ module lane_top
   // comes back a word late.
   always @(posedge word_clk)
     if (record_fd != 0)
-      $fwrite(record_fd, "word %.3f %h %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %0d\n", $realtime, data,
-              code_d, code_e, $signed(freq), state, cal, cal_flag, trim_de, trim_do, trim_ee, trim_eo, boost,
-              checker_lock, checker_errors, reg_rdata, rx_model_pkg::pi_code(pi_d));
+      $fwrite(record_fd, "word %.3f %h %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %0d\n", $realtime,
+              data, code_d, code_e, $signed(freq), state, cal, cal_flag, trim_de, trim_do, trim_ee, trim_eo, trim_ctle,
+              boost, checker_lock, checker_errors, reg_rdata, rx_model_pkg::pi_code(pi_d));
 
   initial begin
     #1;

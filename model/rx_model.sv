@@ -1,9 +1,10 @@
 // Real-number model of the receive lane, from far end to q_* and ck1g6. The sampler input is the
 // sent sequence convolved with the characterised pulse response of the trace and boost in use,
-// each of the four samplers compares it with its trimmed threshold plus noise at the decision
-// instant of its interpolator code, and the decisions are retimed and deserialised 1:4 as in the
-// transistor lane. The far end may sweep its rate, so we integrate its bit times one bit at a
-// time and find bits by their times. Parameters come from the characterisation file named by +params.
+// each of the four samplers compares it, shifted by the CTLE's offset and trim, with its trimmed
+// threshold plus noise at the decision instant of its interpolator code, and the decisions are
+// retimed and deserialised 1:4 as in the transistor lane. The far end may sweep its rate, so we
+// integrate its bit times one bit at a time and find bits by their times. Parameters come from
+// the characterisation file named by +params.
 `timescale 1ps / 1fs
 module rx_model
   import rx_model_pkg::*;
@@ -14,6 +15,7 @@ module rx_model
   input  logic [5:0]  trim_do,
   input  logic [5:0]  trim_ee,
   input  logic [5:0]  trim_eo,
+  input  logic [5:0]  trim_ctle,
   input  logic [2:0]  boost,
   input  logic        cal,
   input  logic        lane_running,
@@ -55,6 +57,7 @@ module rx_model
   real decision_ps [4][64];
   real offset_mv [4];
   real trim_step_mv [4];
+  real ctle_trim_step_mv, ctle_offset_mv;
   real cal_residual_mvpp, cal_dc_mv;
   real noise_mv, jitter_ui;
   string trace_names [MAX_TRACES];
@@ -127,10 +130,11 @@ module rx_model
 
   typedef enum int {
     KEY_CORNER, KEY_UI, KEY_CK_PERIOD, KEY_START, KEY_PULSE, KEY_DC, KEY_DECISION, KEY_OFFSET,
-    KEY_TRIM_STEP, KEY_CAL_RESIDUAL, KEY_CAL_DC, KEY_NOISE, KEY_JITTER, KEY_TRACE_DELAY, KEY_CURSOR, KEY_UNKNOWN
+    KEY_TRIM_STEP, KEY_CAL_RESIDUAL, KEY_CAL_DC, KEY_NOISE, KEY_JITTER, KEY_TRACE_DELAY, KEY_CURSOR,
+    KEY_CTLE_TRIM_STEP, KEY_UNKNOWN
   } key_t;
 
-  bit seen [16][8 * MAX_TRACES];
+  bit seen [KEY_UNKNOWN][8 * MAX_TRACES];
 
   function automatic void fail_line(string why);
     $fatal(1, "rx_model: %s line %0d: %s", parameter_path, line_number, why);
@@ -176,6 +180,7 @@ module rx_model
     if (name == "jitter_ui") return KEY_JITTER;
     if (name == "trace_delay_ps") return KEY_TRACE_DELAY;
     if (name == "cursor_ps") return KEY_CURSOR;
+    if (name == "ctle_trim_step") return KEY_CTLE_TRIM_STEP;
     return KEY_UNKNOWN;
   endfunction
 
@@ -257,7 +262,7 @@ module rx_model
 
     parameter_path = path;
     pulse_points = 0;
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < KEY_UNKNOWN; i++)
       for (int j = 0; j < 8 * MAX_TRACES; j++) seen[i][j] = 0;
     trace_count = 0;
     for (int c = 0; c < MAX_TRACES; c++)
@@ -352,6 +357,7 @@ module rx_model
             KEY_CAL_RESIDUAL: cal_residual_mvpp = number(1);
             KEY_CAL_DC: cal_dc_mv = number(1);
             KEY_NOISE: noise_mv = number(1);
+            KEY_CTLE_TRIM_STEP: ctle_trim_step_mv = number(1);
             default: jitter_ui = number(1);
           endcase
         end
@@ -371,6 +377,10 @@ module rx_model
       $fatal(1, "rx_model: %s lacks ui_ps, ck_period_ps or start_ps", path);
     if (!seen[KEY_CAL_RESIDUAL][0] || !seen[KEY_CAL_DC][0])
       $fatal(1, "rx_model: %s lacks cal_residual_mvpp or cal_dc_mv", path);
+    if (!seen[KEY_CTLE_TRIM_STEP][0]) $fatal(1, "rx_model: %s has no ctle_trim_step line", path);
+    if (ctle_trim_step_mv <= 0)
+      $fatal(1, "rx_model: %s: ctle_trim_step %g must be positive, a higher code raising the CTLE's output",
+             path, ctle_trim_step_mv);
     if (ui_ps <= 0 || ck_period_ps - 2 * ui_ps > 1e-6 || 2 * ui_ps - ck_period_ps > 1e-6)
       $fatal(1, "rx_model: %s: ck_period_ps %g must be twice ui_ps %g", path, ck_period_ps, ui_ps);
     if (noise_mv < 0 || jitter_ui < 0) $fatal(1, "rx_model: %s: negative noise_mv or jitter_ui", path);
@@ -552,15 +562,21 @@ module rx_model
     return code;
   endfunction
 
-  // Decides 1 when v_in > offset + (trim - 32) * trim_step + noise.
+  // The CTLE's offset and its trim about code 32 move every sampler's input alike.
+  function automatic real ctle_shift_mv();
+    return ctle_offset_mv + (real'(trim_ctle) - 32.0) * ctle_trim_step_mv;
+  endfunction
+
+  // Decides 1 when v_in + CTLE shift > offset + (trim - 32) * trim_step + noise.
   real last_v_mv, last_threshold_mv, last_noise_mv;
 
   function automatic logic decide(int stream, real t);
     check_known({"trim_", stream_name(stream)}, 18'(trim(stream)), t);
+    check_known("trim_ctle", 18'(trim_ctle), t);
     check_known("boost", 18'(boost), t);
     check_known("cal", 18'(cal), t);
     check_known("lane_running", 18'(lane_running), t);
-    last_v_mv = v_in_mv(t, cal, int'(boost));
+    last_v_mv = v_in_mv(t, cal, int'(boost)) + ctle_shift_mv();
     last_threshold_mv = offset_mv[stream] + (real'(trim(stream)) - 32.0) * trim_step_mv[stream];
     last_noise_mv = noise_mv * gaussian(NOISE);
     return last_v_mv > last_threshold_mv + last_noise_mv;
@@ -576,7 +592,7 @@ module rx_model
   // phase margin of the noiseless input
 
   function automatic real level_mv(int stream, real t);
-    return v_in_mv(t, 1'b0, int'(boost))
+    return v_in_mv(t, 1'b0, int'(boost)) + ctle_shift_mv()
            - (offset_mv[stream] + (real'(trim(stream)) - 32.0) * trim_step_mv[stream]);
   endfunction
 
@@ -856,6 +872,11 @@ module rx_model
     if (max_step < 1 || max_step > 16) $fatal(1, "rx_model: +max_step=%0d is not 1..16", max_step);
     void'($value$plusargs("noise_mv=%f", noise_mv));
     void'($value$plusargs("jitter_ui=%f", jitter_ui));
+    ctle_offset_mv = 0.0;
+    if ($value$plusargs("ctle_offset_mv=%s", text)) begin
+      if (!is_number(text)) $fatal(1, "rx_model: +ctle_offset_mv=%s is not a number", text);
+      ctle_offset_mv = text.atoreal();
+    end
     launch_ps = LAUNCH_PS;
     void'($value$plusargs("launch_ps=%f", launch_ps));
     if (launch_ps <= 0 || launch_ps >= 2.0 * ck_period_ps)

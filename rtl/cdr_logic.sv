@@ -21,6 +21,7 @@ module cdr_logic
   output logic [5:0]  trim_do,
   output logic [5:0]  trim_ee,
   output logic [5:0]  trim_eo,
+  output logic [5:0]  trim_ctle,
   output logic [2:0]  boost,
   output logic        cal,
   output logic [15:0] data,
@@ -42,6 +43,7 @@ module cdr_logic
   logic                        loop_enable, checker_enable;
   logic [2:0]                  phase_gain, freq_gain;
   logic [3:0]                  cal_flags;
+  logic                        ctle_flag;
   logic [2:0]                  timeouts, relocks;
   logic                        mode_write, prbs_sel;
   logic [2:0]                  phase_gain_acq, phase_gain_trk;
@@ -53,6 +55,7 @@ module cdr_logic
   logic [2:0]                  ssc_freq_gain_acq, ssc_freq_gain_trk;
   logic signed [FREQ_BITS-1:0] warm_freq;
   logic [5:0]                  warm_trim_de, warm_trim_do, warm_trim_ee, warm_trim_eo;
+  logic [5:0]                  warm_trim_ctle;
   logic                        load, preset, walk, arrived;
 
   // Clocks and resets. The word clock starts when the configuration reset is released, and the
@@ -101,13 +104,14 @@ module cdr_logic
     .mode_write, .ssc_change, .ssc, .warm, .relock, .acq_time, .phase_gain_acq,
     .phase_gain_trk, .freq_gain_acq, .freq_gain_trk, .ssc_phase_gain_acq, .ssc_phase_gain_trk,
     .ssc_freq_gain_acq, .ssc_freq_gain_trk, .warm_trim_de, .warm_trim_do, .warm_trim_ee,
-    .warm_trim_eo, .freq(freq_register), .arrived, .checker_lock, .state(lane_state), .cal,
-    .loop_enable, .checker_enable, .load, .preset, .walk, .phase_gain, .freq_gain, .trim_de,
-    .trim_do, .trim_ee, .trim_eo, .cal_flags, .timeouts, .relocks
+    .warm_trim_eo, .warm_trim_ctle, .freq(freq_register), .arrived, .checker_lock,
+    .state(lane_state), .cal, .loop_enable, .checker_enable, .load, .preset, .walk, .phase_gain,
+    .freq_gain, .trim_de, .trim_do, .trim_ee, .trim_eo, .trim_ctle, .cal_flags, .ctle_flag,
+    .timeouts, .relocks
   );
 
   assign state = lane_state;
-  assign cal_flag = |cal_flags;
+  assign cal_flag = |cal_flags || ctle_flag;
 
   prbs_checker pattern_checker (
     .clk(word_clock), .rst_n(lane_reset_n), .enable(checker_enable), .prbs_sel, .data,
@@ -117,12 +121,14 @@ module cdr_logic
   // registers
   registers control (
     .clk(word_clock), .cfg_reset_n, .addr(reg_addr), .wdata(reg_wdata), .write(reg_write),
-    .state(lane_state), .cal_flags, .timeouts, .relocks, .checker_lock, .checker_errors,
-    .trim_de, .trim_do, .trim_ee, .trim_eo, .freq(freq_register), .code_d, .code_e,
+    .state(lane_state), .cal_flags, .ctle_flag, .timeouts, .relocks, .checker_lock,
+    .checker_errors, .trim_de, .trim_do, .trim_ee, .trim_eo, .trim_ctle, .freq(freq_register),
+    .code_d, .code_e,
     .rdata(reg_rdata), .mode_write, .boost, .phase_gain_acq, .phase_gain_trk,
     .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel, .ssc_change, .ssc, .warm, .relock,
     .warm_phase, .ssc_phase_gain_acq, .ssc_phase_gain_trk, .ssc_freq_gain_acq,
-    .ssc_freq_gain_trk, .warm_freq, .warm_trim_de, .warm_trim_do, .warm_trim_ee, .warm_trim_eo
+    .ssc_freq_gain_trk, .warm_freq, .warm_trim_de, .warm_trim_do, .warm_trim_ee, .warm_trim_eo,
+    .warm_trim_ctle
   );
 
 endmodule

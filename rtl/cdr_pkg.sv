@@ -95,6 +95,7 @@ package cdr_pkg;
   localparam int SSC_FREQ_GAIN_ACQ_POS = 8;
   localparam int SSC_FREQ_GAIN_TRK_POS = 12;
   localparam int STATUS_STATE_POS = 0;
+  localparam int STATUS_CTLE_FLAG_POS = 3;
   localparam int STATUS_CAL_FLAG_POS = 4;
   localparam int STATUS_TIMEOUT_POS = 8;
   localparam int STATUS_LOCK_POS = 12;

@@ -1,5 +1,7 @@
 // Register block on the configuration reset, so that it can be written while the lane is
-// held in reset. Read data follow the address one word later.
+// held in reset. Read data follow the address one word later. Every address is taken, so the
+// CTLE trim in use reads back in the high half of boost (read only there), and the code that a
+// warm start loads into it sits in the high half of prbs.
 `timescale 1ps / 1fs
 module registers
   import cdr_pkg::*;
@@ -11,6 +13,7 @@ module registers
   input  logic                        write,
   input  state_t                      state,
   input  logic [3:0]                  cal_flags,
+  input  logic                        ctle_flag,
   input  logic [2:0]                  timeouts,
   input  logic [2:0]                  relocks,
   input  logic                        checker_lock,
@@ -19,6 +22,7 @@ module registers
   input  logic [5:0]                  trim_do,
   input  logic [5:0]                  trim_ee,
   input  logic [5:0]                  trim_eo,
+  input  logic [5:0]                  trim_ctle,
   input  logic signed [FREQ_BITS-1:0] freq,
   input  logic [5:0]                  code_d,
   input  logic [5:0]                  code_e,
@@ -44,7 +48,8 @@ module registers
   output logic [5:0]                  warm_trim_de,
   output logic [5:0]                  warm_trim_do,
   output logic [5:0]                  warm_trim_ee,
-  output logic [5:0]                  warm_trim_eo
+  output logic [5:0]                  warm_trim_eo,
+  output logic [5:0]                  warm_trim_ctle
 );
 
   logic        mode;
@@ -66,6 +71,7 @@ module registers
       freq_gain_trk <= FREQ_GAIN_TRK_RESET;
       acq_time <= ACQ_TIME_RESET;
       prbs_sel <= PRBS_SEL_RESET;
+      warm_trim_ctle <= WARM_TRIM_RESET;
       ssc <= 1'b0;
       warm <= 1'b0;
       relock <= 1'b0;
@@ -93,7 +99,10 @@ module registers
           freq_gain_trk <= wdata[FREQ_GAIN_TRK_POS +: 2];
         end
         ADDR_ACQ_TIME: acq_time <= wdata;
-        ADDR_PRBS: prbs_sel <= wdata[0];
+        ADDR_PRBS: begin
+          prbs_sel <= wdata[0];
+          warm_trim_ctle <= wdata[HIGH_HALF_POS +: 6];
+        end
         ADDR_CONTROL: begin
           ssc <= wdata[CONTROL_SSC_POS];
           warm <= wdata[CONTROL_WARM_POS];
@@ -134,6 +143,7 @@ module registers
       ADDR_BOOST: begin
         read_word[BOOST_SHORT_POS +: 3] = boost_short;
         read_word[BOOST_LONG_POS +: 3] = boost_long;
+        read_word[HIGH_HALF_POS +: 6] = trim_ctle;
       end
       ADDR_GAIN: begin
         read_word[PHASE_GAIN_ACQ_POS +: 3] = phase_gain_acq;
@@ -142,7 +152,10 @@ module registers
         read_word[FREQ_GAIN_TRK_POS +: 2] = freq_gain_trk;
       end
       ADDR_ACQ_TIME: read_word = acq_time;
-      ADDR_PRBS: read_word[0] = prbs_sel;
+      ADDR_PRBS: begin
+        read_word[0] = prbs_sel;
+        read_word[HIGH_HALF_POS +: 6] = warm_trim_ctle;
+      end
       ADDR_CONTROL: begin
         read_word[CONTROL_SSC_POS] = ssc;
         read_word[CONTROL_WARM_POS] = warm;
@@ -158,6 +171,7 @@ module registers
       ADDR_WARM_FREQ: read_word = warm_freq;
       ADDR_STATUS: begin
         read_word[STATUS_STATE_POS +: 3] = state;
+        read_word[STATUS_CTLE_FLAG_POS] = ctle_flag;
         read_word[STATUS_CAL_FLAG_POS +: 4] = cal_flags;
         read_word[STATUS_TIMEOUT_POS +: 3] = timeouts;
         read_word[STATUS_LOCK_POS] = checker_lock;

@@ -1,49 +1,58 @@
-// Offset calibration of one sampler while its input is tied to vcm.
+// Offset search of one trim while the inputs are tied to vcm, on LINES decisions a word.
 // The decisions at trim codes 0 and 63 come first. If they agree, the offset lies beyond the
 // trim range, so the nearer end code is kept and the flag is raised. Otherwise a successive
-// approximation over six bits keeps each trial bit whose decisions are mostly ones, because a
-// higher code raises the threshold, and ends on the code below the flip. That code and the one
-// above are then read at length, and we keep the one whose count of ones lies nearer half.
+// approximation over six bits keeps each trial bit whose decisions say the code is still low,
+// and ends on the code below the flip. That code and the one above are then read at length, and
+// we keep the one whose count of ones lies nearer half. A sampler's code raises its threshold,
+// so mostly ones means low. The CTLE's code raises its output (RAISES_OUTPUT), so there mostly
+// zeros means low. Every read counts the same number of decisions whatever LINES is.
 `timescale 1ps / 1fs
 module sampler_calibration
   import cdr_pkg::*;
-(
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic       stop,
-  input  logic       load,
-  input  logic [5:0] load_trim,
-  input  logic [7:0] decisions,
-  output logic [5:0] trim,
-  output logic       flag,
-  output logic       done
+#(
+  parameter int LINES = 8,
+  parameter bit RAISES_OUTPUT = 1'b0
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             start,
+  input  logic             stop,
+  input  logic             load,
+  input  logic [5:0]       load_trim,
+  input  logic [LINES-1:0] decisions,
+  output logic [5:0]       trim,
+  output logic             flag,
+  output logic             done
 );
 
   typedef enum logic [1:0] {IDLE, SETTLE, COUNT} phase_t;
 
+  localparam int VOTE_READ_WORDS = VOTE_WORDS * 8 / LINES;
+  localparam int COMPARE_READ_WORDS = COMPARE_WORDS * 8 / LINES;
   localparam int COUNT_BITS = $clog2(COMPARE_WORDS * 8) + 1;
   localparam int COMPARE_HALF = COMPARE_WORDS * 4;
+  localparam int LINE_BITS = $clog2(LINES + 1);
   localparam logic [3:0] FIRST_COMPARE = 4'd8;
 
   phase_t                phase;
   logic [6:0]            words;
   logic [COUNT_BITS-1:0] ones, total, low_ones;
-  logic [3:0]            word_ones;
+  logic [LINE_BITS-1:0]  word_ones;
   logic [3:0]            step;
   logic                  low_decision;
-  logic                  decision;
+  logic                  mostly_ones, decision;
   logic                  keep_low;
 
   // ones in this word
   always_comb begin
     word_ones = '0;
-    for (int i = 0; i < 8; i++) word_ones += 4'(decisions[i]);
+    for (int i = 0; i < LINES; i++) word_ones += LINE_BITS'(decisions[i]);
   end
 
   // the last word of a read is counted as it arrives
   assign total = ones + COUNT_BITS'(word_ones);
-  assign decision = total > COUNT_BITS'(VOTE_MAJORITY);
+  assign mostly_ones = total > COUNT_BITS'(VOTE_MAJORITY);
+  assign decision = mostly_ones ^ RAISES_OUTPUT;
   assign keep_low = distance_from_half(low_ones) <= distance_from_half(total);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -80,7 +89,7 @@ module sampler_calibration
         SETTLE: begin
           if (words == '0) begin
             phase <= COUNT;
-            words <= (step >= FIRST_COMPARE) ? 7'(COMPARE_WORDS - 1) : 7'(VOTE_WORDS - 1);
+            words <= (step >= FIRST_COMPARE) ? 7'(COMPARE_READ_WORDS - 1) : 7'(VOTE_READ_WORDS - 1);
             ones <= '0;
           end else begin
             words <= words - 1'b1;

@@ -1,10 +1,11 @@
 // Wake-up sequencer: calibrate, acquire, then track, or walk to a loaded state and track.
-// After the lane reset is released it raises cal and calibrates the four samplers together,
-// drops cal, runs the loop at the acquisition gains for acq_time, and then tracks at the
-// tracking gains. With warm set it instead loads the trims, the accumulator and the frequency
-// register, holds the loop while the code walks to the accumulator, and tracks. The loop starts
-// a few words into acquisition, once the decisions taken with cal high or at the old boost have
-// left the pipeline.
+// After the lane reset is released it raises cal, searches the CTLE's offset trim on the
+// majority of all four samplers' decisions with their own trims at the middle code, then
+// calibrates the four samplers together, drops cal, runs the loop at the acquisition gains for
+// acq_time, and then tracks at the tracking gains. With warm set it instead loads the trims, the
+// accumulator and the frequency register, holds the loop while the code walks to the
+// accumulator, and tracks. The loop starts a few words into acquisition, once the decisions
+// taken with cal high or at the old boost have left the pipeline.
 `timescale 1ps / 1fs
 module sequencer
   import cdr_pkg::*;
@@ -36,6 +37,7 @@ module sequencer
   input  logic [5:0]                  warm_trim_do,
   input  logic [5:0]                  warm_trim_ee,
   input  logic [5:0]                  warm_trim_eo,
+  input  logic [5:0]                  warm_trim_ctle,
   input  logic signed [FREQ_BITS-1:0] freq,
   input  logic                        arrived,
   input  logic                        checker_lock,
@@ -52,13 +54,17 @@ module sequencer
   output logic [5:0]                  trim_do,
   output logic [5:0]                  trim_ee,
   output logic [5:0]                  trim_eo,
+  output logic [5:0]                  trim_ctle,
   output logic [3:0]                  cal_flags,
+  output logic                        ctle_flag,
   output logic [2:0]                  timeouts,
   output logic [2:0]                  relocks
 );
 
   logic        cal_start, cal_stop, cal_expired;
+  logic        samplers_start, samplers_started;
   logic [3:0]  cal_done;
+  logic        ctle_done;
   logic [16:0] words;
   logic [2:0]  acq_freq_gain;
   logic signed [FREQ_BITS+1:0] near_limit;
@@ -67,24 +73,33 @@ module sequencer
   logic        restart;
   logic        was_locked, lock_lost;
 
-  // four samplers calibrated together
+  // The CTLE's offset reaches all four samplers, so its trim is searched first, on the majority
+  // of their decisions. A trim nulled on one sampler would hand that sampler's own offset to the
+  // other three.
+  sampler_calibration #(.LINES(32), .RAISES_OUTPUT(1'b1)) calibrate_ctle (
+    .clk, .rst_n, .start(cal_start), .stop(cal_stop), .load, .load_trim(warm_trim_ctle),
+    .decisions({edge_odd, edge_even, data_odd, data_even}), .trim(trim_ctle), .flag(ctle_flag),
+    .done(ctle_done)
+  );
+
+  // then the four samplers together
   sampler_calibration calibrate_de (
-    .clk, .rst_n, .start(cal_start), .stop(cal_stop), .load, .load_trim(warm_trim_de),
+    .clk, .rst_n, .start(samplers_start), .stop(cal_stop), .load, .load_trim(warm_trim_de),
     .decisions(data_even), .trim(trim_de), .flag(cal_flags[SAMPLER_DE]),
     .done(cal_done[SAMPLER_DE])
   );
   sampler_calibration calibrate_do (
-    .clk, .rst_n, .start(cal_start), .stop(cal_stop), .load, .load_trim(warm_trim_do),
+    .clk, .rst_n, .start(samplers_start), .stop(cal_stop), .load, .load_trim(warm_trim_do),
     .decisions(data_odd), .trim(trim_do), .flag(cal_flags[SAMPLER_DO]),
     .done(cal_done[SAMPLER_DO])
   );
   sampler_calibration calibrate_ee (
-    .clk, .rst_n, .start(cal_start), .stop(cal_stop), .load, .load_trim(warm_trim_ee),
+    .clk, .rst_n, .start(samplers_start), .stop(cal_stop), .load, .load_trim(warm_trim_ee),
     .decisions(edge_even), .trim(trim_ee), .flag(cal_flags[SAMPLER_EE]),
     .done(cal_done[SAMPLER_EE])
   );
   sampler_calibration calibrate_eo (
-    .clk, .rst_n, .start(cal_start), .stop(cal_stop), .load, .load_trim(warm_trim_eo),
+    .clk, .rst_n, .start(samplers_start), .stop(cal_stop), .load, .load_trim(warm_trim_eo),
     .decisions(edge_odd), .trim(trim_eo), .flag(cal_flags[SAMPLER_EO]),
     .done(cal_done[SAMPLER_EO])
   );
@@ -101,7 +116,7 @@ module sequencer
 
   assign restart = mode_write || ssc_change;
   assign cal_expired = words >= 17'(CAL_TIMEOUT - 1);
-  assign cal_stop = (state == STATE_CALIBRATE) && cal_expired && !(&cal_done);
+  assign cal_stop = (state == STATE_CALIBRATE) && cal_expired && !(ctle_done && &cal_done);
   assign load = (state == STATE_RESET) && warm && rst_n;
   assign lock_lost = was_locked && !checker_lock;
 
@@ -111,6 +126,8 @@ module sequencer
       state <= STATE_RESET;
       cal <= 1'b0;
       cal_start <= 1'b0;
+      samplers_start <= 1'b0;
+      samplers_started <= 1'b0;
       preset <= 1'b0;
       words <= '0;
       timeouts <= '0;
@@ -118,6 +135,7 @@ module sequencer
       was_locked <= 1'b0;
     end else begin
       cal_start <= 1'b0;
+      samplers_start <= 1'b0;
       preset <= 1'b0;
       words <= (words == '1) ? words : words + 1'b1;
       was_locked <= (state == STATE_TRACK) && checker_lock;
@@ -136,8 +154,12 @@ module sequencer
 
         // The time-out stops every search at once, so no trim moves after cal drops.
         STATE_CALIBRATE: begin
-          if (&cal_done || cal_expired) begin
-            if (!(&cal_done)) timeouts[TIMEOUT_CAL] <= 1'b1;
+          if (ctle_done && !samplers_started && !cal_expired) begin
+            samplers_start <= 1'b1;
+            samplers_started <= 1'b1;
+          end
+          if ((samplers_started && &cal_done) || cal_expired) begin
+            if (!(samplers_started && &cal_done)) timeouts[TIMEOUT_CAL] <= 1'b1;
             state <= STATE_ACQUIRE;
             cal <= 1'b0;
             preset <= 1'b1;

@@ -234,7 +234,7 @@ def params(**change):
     pulses, decisions, offsets, steps = good_tables()
     arguments = {"title": "# test", "corner": "tt", "pulses": pulses, "decisions": decisions,
                  "offsets": offsets, "steps": steps, "cal_residual": 1e-8, "cal_dc": -1e-9,
-                 "delays": {"long": 1099.4e-12}, "cursors": {("long", 6): 1092e-12}}
+                 "delays": {"long": 1099.4e-12}, "cursors": {("long", 6): 1092e-12}, "ctle_step": 2.02e-3}
     arguments.update(change)
     return characterise.params_text(**arguments)
 
@@ -251,6 +251,18 @@ def test_parameter_file_lines():
     assert all(len(line) == 2 + 64 for line in decisions)
     assert float(decisions[1][2]) == pytest.approx(40 + 78.125)
     assert words["noise_mv"] == ["noise_mv", "1"] and words["jitter_ui"] == ["jitter_ui", "0.01"]
+    assert words["ctle_trim_step"] == ["ctle_trim_step", "2.0200"]
+
+
+def test_parameter_file_needs_a_rising_ctle_trim():
+    arguments = {"title": "# test", "corner": "tt", "cal_residual": 1e-8, "cal_dc": -1e-9,
+                 "delays": {"long": 1099.4e-12}, "cursors": {("long", 6): 1092e-12}}
+    arguments.update(zip(("pulses", "decisions", "offsets", "steps"), good_tables()))
+    with pytest.raises(TypeError):
+        characterise.params_text(**arguments)
+    for step in (0.0, -2e-3, float("nan"), "2e-3", None):
+        with pytest.raises(ValueError):
+            params(ctle_step=step)
 
 
 def test_decision_table_reads_back_each_stream():
@@ -434,8 +446,10 @@ def test_committed_tt_file_holds_every_front_end():
     # a file written before the delays were measured carries neither delay line
     keys = {row[0] for row in rows}
     assert keys - {"trace_delay_ps", "cursor_ps"} == {"corner", "ui_ps", "ck_period_ps", "start_ps", "pulse", "dc",
-                                                      "decision", "offset", "trim_step", "cal_residual_mvpp",
-                                                      "cal_dc_mv", "noise_mv", "jitter_ui"}
+                                                      "decision", "offset", "trim_step", "ctle_trim_step",
+                                                      "cal_residual_mvpp", "cal_dc_mv", "noise_mv", "jitter_ui"}
+    ctle_steps = [float(row[1]) for row in rows if row[0] == "ctle_trim_step"]
+    assert len(ctle_steps) == 1 and ctle_steps[0] > 0
     if keys & {"trace_delay_ps", "cursor_ps"}:
         for channel, boost in pulses:
             assert characterise.cursor_delay("\n".join(lines), channel, boost) > 0

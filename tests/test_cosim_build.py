@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from flexreach import cosim, lane
+from flexreach import cosim, lane, model
 
 WORD = 16 * lane.UI
 
@@ -25,11 +25,14 @@ def test_build_gives_the_wrapper_ports(build):
 
 def test_warm_start_lands_through_the_bridges(build, tmp_path):
     library, inputs, outputs = build
-    # trims 31/33 and 30/34, frequency register -600, then warm with warm_phase 6
-    writes = [(0xE, 31 | 33 << 8), (0xF, 30 | 34 << 8), (0x7, -600 & 0xFFFF), (0x5, 0b10 | 6 << 8)]
-    levels = cosim.schedule(0.4e-9, writes, 4e-9, 1.5e-9, 10e-9)
+    # trims 31/33 and 30/34, CTLE trim 27, frequency register -600, then warm with warm_phase 6
+    addresses = model.register_addresses()
+    writes = [(addresses["warm_trim_data"], 31 | 33 << 8), (addresses["warm_trim_edge"], 30 | 34 << 8),
+              (addresses["prbs"], 27 << 8), (addresses["warm_freq"], -600 & 0xFFFF),
+              (addresses["control"], 0b10 | 6 << 8)]
+    levels = cosim.schedule(0.4e-9, writes, 4e-9, 1.5e-9, 12e-9)
     watched = cosim.watched_nets(outputs)
-    trims = [f"trim_{stream}{bit}" for stream in ("de", "do", "ee", "eo") for bit in range(6)]
+    trims = [f"trim_{stream}{bit}" for stream in ("de", "do", "ee", "eo", "ctle") for bit in range(6)]
     pins = [f"pi_{side}{bit}" for side in "de" for bit in range(18)] + trims + ["boost0", "boost1", "boost2", "cal"]
     shown = [net for nets in watched.values() for net in nets] + trims
     deck = "\n".join([
@@ -59,14 +62,14 @@ def test_warm_start_lands_through_the_bridges(build, tmp_path):
                                                  [column[net] for net in watched["state"]],
                                                  column[watched["checker_lock"][0]], 0.35)
     # held in reset, then the warm walk (state 4), then tracking from the loaded phase
-    assert set(states[ticks < 10e-9]) == {0}
+    assert set(states[ticks < 12e-9]) == {0}
     assert 4 in states and states[-1] == 3
     tracking = np.nonzero(states == 3)[0]
     assert codes[tracking[0]] == 6
-    assert np.all(np.diff(codes[ticks > 10e-9]) <= 4)
+    assert np.all(np.diff(codes[ticks > 12e-9]) <= 4)
     # with no data the loaded frequency register alone moves the code, downwards for a negative value
     assert np.all(np.diff(codes[tracking]) <= 0) and codes[-1] < 6
     end = -1
-    for stream, value in (("de", 31), ("do", 33), ("ee", 30), ("eo", 34)):
+    for stream, value in (("de", 31), ("do", 33), ("ee", 30), ("eo", 34), ("ctle", 27)):
         read = sum(int(column[f"trim_{stream}{bit}"][end] > 0.35) << bit for bit in range(6))
         assert read == value, stream

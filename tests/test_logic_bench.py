@@ -1,5 +1,5 @@
-# Helpers of the logic bench: the code range of a warm walk, the circular mean, the nearest trims and
-# the grouping of unit testbench checks
+# Helpers of the logic bench: the code range of a warm walk, the circular mean, the nearest trims, the
+# CTLE's code and residuals, and the grouping of unit testbench checks
 
 import importlib.util
 from pathlib import Path
@@ -65,6 +65,72 @@ def test_expected_trims_clip_at_the_ends():
 def test_expected_trims_need_every_line():
     with pytest.raises(ValueError):
         logic.expected_trims(PARAMS.replace("trim_step eo 1.6", ""))
+
+
+def test_expected_trims_follow_the_ctle():
+    # the CTLE's output 3.2 mV up moves every nearest code two codes up, and 3.2 mV down two down
+    assert logic.expected_trims(PARAMS, 3.2) == {"de": 39, "do": 20, "ee": 52, "eo": 30}
+    assert logic.expected_trims(PARAMS, -3.2) == {"de": 35, "do": 16, "ee": 48, "eo": 26}
+
+
+def test_compare_resolution_at_the_model_noise():
+    # 3 sigma sqrt(pi / 1024): 0.707 mV at the characterised 4.256 mV, 0.166 mV at 1 mV
+    assert logic.compare_resolution(PARAMS + "\nnoise_mv 4.256") == pytest.approx(0.7072, abs=1e-4)
+    assert logic.compare_resolution(PARAMS + "\nnoise_mv 1.0") == pytest.approx(0.1661, abs=1e-4)
+    with pytest.raises(ValueError):
+        logic.compare_resolution(PARAMS)
+
+
+def test_allowed_trims_exact_unless_too_close_to_tell():
+    # thresholds at 36.93, 17.70, 49.58 and 28.49 codes: at 1 mV only eo's two codes lie within
+    # 0.166 mV of each other (0.78 and 0.82 mV), at 4.256 mV every sampler but de's
+    quiet = logic.allowed_trims(PARAMS + "\nnoise_mv 1.0")
+    assert quiet == {"de": {37}, "do": {18}, "ee": {50}, "eo": {28, 29}}
+    noisy = logic.allowed_trims(PARAMS + "\nnoise_mv 4.256")
+    assert noisy == {"de": {37}, "do": {17, 18}, "ee": {49, 50}, "eo": {28, 29}}
+    # the CTLE's output 3.2 mV up moves every code two up
+    assert logic.allowed_trims(PARAMS + "\nnoise_mv 1.0", 3.2)["de"] == {39}
+
+
+# the CTLE
+
+CTLE = "\n".join([f"offset {name} 0" for name in ("de", "do", "ee", "eo")]
+                 + [f"trim_step {name} 1.5" for name in ("de", "do", "ee", "eo")]
+                 + ["ctle_trim_step 3.0", "noise_mv 1.0"])
+
+
+def test_ctle_shift_from_the_file():
+    assert logic.ctle_shift(CTLE, 36) == pytest.approx(12.0)
+    assert logic.ctle_shift(CTLE, 28, 5.0) == pytest.approx(-7.0)
+
+
+def test_ctle_shift_needs_its_step():
+    for text in (CTLE.replace("ctle_trim_step 3.0", ""), CTLE.replace("ctle_trim_step 3.0", "ctle_trim_step 3.x"),
+                 CTLE + "\nctle_trim_step 3.0"):
+        with pytest.raises(ValueError):
+            logic.ctle_shift(text, 32)
+
+
+def test_expected_ctle_both_ways():
+    # +40 mV crosses zero between codes 18 (-2 mV) and 19 (+1 mV), -40 mV between 45 (-1) and 46 (+2)
+    assert logic.expected_ctle(CTLE, 40.0) == 19
+    assert logic.expected_ctle(CTLE, -40.0) == 45
+    assert logic.expected_ctle(CTLE) == 32
+
+
+def test_allowed_ctle_codes():
+    # a single crossing allows the nearest code alone, a plateau between +-8 mV every code on it
+    assert logic.allowed_ctle(CTLE, 40.0) == {19}
+    spread = CTLE.replace("offset de 0", "offset de -20").replace("offset do 0", "offset do -8")
+    spread = spread.replace("offset ee 0", "offset ee 8").replace("offset eo 0", "offset eo 20")
+    assert logic.allowed_ctle(spread) == {30, 31, 32, 33, 34}
+    assert logic.ctle_ones(spread, 32) == pytest.approx(0.5)
+
+
+def test_residuals_after_trim():
+    trims = {"de": 32, "do": 34, "ee": 30, "eo": 40}
+    left = logic.residuals(CTLE, 2.0, trims)
+    assert left == pytest.approx({"de": 2.0, "do": -1.0, "ee": 5.0, "eo": -10.0})
 
 
 # unit testbench groups

@@ -188,6 +188,27 @@ def test_threshold_follows_trim(bench):
         assert np.allclose(np.abs(samples["v_mv"]), 0.2)
 
 
+@pytest.mark.parametrize("ctle_code, offset, shift", [(36, 0.0, 12.0), (28, 0.0, -12.0), (32, -9.0, -9.0),
+                                                      (31, 9.0, 6.0)])
+def test_ctle_trim_and_offset_move_every_input(bench, ctle_code, offset, shift):
+    # 3 mV a CTLE code (the single-tap file's step) plus the CTLE's offset, on all four samplers
+    arguments = {"trim_ctle": ctle_code, "cal_until_ns": 1000, "run_ns": 200}
+    if offset:
+        arguments["ctle_offset_mv"] = offset
+    folder, _ = bench(f"ctle_{ctle_code}_{offset:g}", **arguments)
+    _, words = model.read_captures(folder / "words.txt")
+    assert np.all(words[4:] == (0xFFFF if shift > 0 else 0))
+    samples = samples_of(folder)
+    assert set(samples["stream"]) == {"de", "do", "ee", "eo"}
+    assert np.allclose(np.abs(samples["v_mv"] - shift), 0.2)
+    assert np.allclose(samples["threshold_mv"], 0.0)
+
+
+def test_garbled_ctle_offset_is_fatal(bench):
+    _, outcome = bench("ctle_offset_garbled", check=False, ctle_offset_mv="4x")
+    fatal(outcome, "+ctle_offset_mv=4x is not a number")
+
+
 # noise and jitter
 
 def test_jitter_rms(bench):
@@ -307,7 +328,8 @@ def test_unknown_input_is_fatal(tmp_path):
                         check=False)
     fatal(outcome, "pi_d is unknown")
     for name, text in (("pi_e", "pi_e is unknown"), ("trim", "is unknown (000000000000xxxxxx)"), ("boost", "boost is unknown"),
-                       ("cal", "cal is unknown"), ("running", "lane_running is unknown")):
+                       ("cal", "cal is unknown"), ("running", "lane_running is unknown"),
+                       ("trim_ctle", "trim_ctle is unknown")):
         outcome = model.run(command, tmp_path / f"unknown_{name}",
                             {"params": SINGLE_TAP, "run_ns": 60, "unknown_at_ns": 30, "unknown": name}, check=False)
         fatal(outcome, text)
@@ -346,6 +368,12 @@ BAD_FILES = {
     "negative_delay": (lambda lines: lines + ["trace_delay_ps long -5"], "a trace delay must be positive"),
     "nine_traces": (lambda lines: lines + [f"trace_delay_ps extra{index} 100" for index in range(7)],
                     "more than 8 traces"),
+    "no_ctle_trim_step": (lambda lines: [line for line in lines if not line.startswith("ctle_trim_step")],
+                          "has no ctle_trim_step line"),
+    "ctle_trim_step_garbled": (replace("ctle_trim_step", "ctle_trim_step 3.o"), "'3.o' is not a number"),
+    "ctle_trim_step_negative": (replace("ctle_trim_step", "ctle_trim_step -3"), "ctle_trim_step -3 must be positive"),
+    "ctle_trim_step_twice": (lambda lines: lines + ["ctle_trim_step 3"], "'ctle_trim_step' given twice"),
+    "ctle_trim_step_empty": (replace("ctle_trim_step", "ctle_trim_step"), "'ctle_trim_step' has no value"),
 }
 
 

@@ -10,13 +10,13 @@ PARAMS = model.ROOT / "tests/cases/model_single_tap.params"
 RECORD = """# lane_top record of the lane model closed around cdr_logic
 run run_ns 28000.000
 run trace long
-columns time_ps data code_d code_e freq state cal cal_flag trim_de trim_do trim_ee trim_eo boost checker_lock checker_errors status pi_d_code
+columns time_ps data code_d code_e freq state cal cal_flag trim_de trim_do trim_ee trim_eo trim_ctle boost checker_lock checker_errors status pi_d_code
 event 0.000 cfg_rst_n 0
 event 10000.000 cfg_rst_n 1
 event 100000.000 rst_n 1
-word 101250.000 a5f3 16 32 -12 2 0 0 30 33 29 35 6 0 0 0002 16
+word 101250.000 a5f3 16 32 -12 2 0 0 30 33 29 35 32 6 0 0 0002 16
 event 102000.000 write 0 0
-word 102500.000 00ff 17 33 -630 3 0 1 30 33 29 35 0 1 2 1013 -1
+word 102500.000 00ff 17 33 -630 3 0 1 30 33 29 35 27 0 1 2 1013 -1
 end 103000.000
 """
 
@@ -37,6 +37,7 @@ def test_record_fields(tmp_path):
     assert list(words["freq"]) == [-12, -630]
     assert list(words["code_e"]) == [32, 33]
     assert list(words["boost"]) == [6, 0]
+    assert list(words["trim_ctle"]) == [32, 27]
     assert list(words["cal_flag"]) == [0, 1]
     assert list(words["checker_errors"]) == [0, 2]
     assert list(words["status"]) == [0x0002, 0x1013]
@@ -65,7 +66,7 @@ BROKEN = {
     "wrong_columns": lambda text: text.replace("boost checker_lock", "checker_lock boost"),
     "no_comment": lambda text: text.split("\n", 1)[1],
     "falling_time": lambda text: text.replace("word 102500.000", "word 101000.000"),
-    "after_end": lambda text: text + "word 103500.000 00ff 17 33 -630 3 0 1 30 33 29 35 0 1 2 1013 -1\n",
+    "after_end": lambda text: text + "word 103500.000 00ff 17 33 -630 3 0 1 30 33 29 35 27 0 1 2 1013 -1\n",
     "bad_status": lambda text: text.replace(" 1013", " 10z3"),
     "no_word": lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("word")) + "\n",
     "empty": lambda text: "",

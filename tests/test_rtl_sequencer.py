@@ -8,8 +8,9 @@ CHECKS = ["calibrate_after_release", "calibration_under_2us", "trims_inside", "n
           "acquisition_gains", "acquisition_time", "tracking_gains", "no_track_timeout_locked",
           "mode_write_acquires", "mode_write_reacquire_time", "trims_kept", "trims_beyond",
           "flags_beyond", "acquire_timeout_flag", "track_timeout_flag", "end_code_inside_no_flag",
-          "mode_write_restarts_acquisition", "nearest_above_flip", "calibration_timeout",
-          "cal_only_while_calibrating"]
+          "mode_write_restarts_acquisition", "nearest_above_flip", "ctle_search", "ctle_search_negative",
+          "ctle_beyond", "ctle_beyond_negative", "common_offset_beyond_samplers", "ctle_timeout",
+          "calibration_timeout", "cal_only_while_calibrating", "samplers_held_during_ctle_search"]
 
 
 @pytest.fixture(scope="module")
@@ -29,10 +30,14 @@ def test_check(bench, name):
 
 
 def test_calibration_time(bench):
-    # a word for the start pulse, 64 words of settling, the first 8-word read, 7 reads of 8
-    # settling and 8 counted words, the two codes either side of the flip with 8 settling and
-    # 128 counted words each, and a word to leave
-    assert bench.values["calibration_words"] == 1 + 64 + 8 + 7 * 16 + 2 * (8 + 128) + 1
+    # A word for the start pulse. The CTLE search: 64 words of settling, the first 2-word read, 7
+    # reads of 8 settling and 2 counted words, the two codes either side of the flip with 8
+    # settling and 32 counted words each. Two words for its done flag to start the samplers. Their
+    # search: 64 words of settling, the first 8-word read, 7 reads of 8 settling and 8 counted
+    # words, the two codes with 8 settling and 128 counted words each. A word to leave.
+    ctle = 64 + 2 + 7 * (8 + 2) + 2 * (8 + 32)
+    samplers = 64 + 8 + 7 * 16 + 2 * (8 + 128)
+    assert bench.values["calibration_words"] == 1 + ctle + 2 + samplers + 1
 
 
 def test_acquisition_time(bench):

@@ -17,6 +17,7 @@ module cdr_cosim (
   output logic [5:0]  trim_do,
   output logic [5:0]  trim_ee,
   output logic [5:0]  trim_eo,
+  output logic [5:0]  trim_ctle,
   output logic [2:0]  boost,
   output logic        cal,
   output logic        word_clk,
@@ -32,7 +33,7 @@ module cdr_cosim (
 
   cdr_logic logic_core (
     .ck1g6, .cfg_rst_n, .rst_n, .q_de, .q_do, .q_ee, .q_eo, .reg_addr, .reg_wdata, .reg_write,
-    .word_clk, .reg_rdata, .pi_d, .pi_e, .trim_de, .trim_do, .trim_ee, .trim_eo, .boost, .cal,
+    .word_clk, .reg_rdata, .pi_d, .pi_e, .trim_de, .trim_do, .trim_ee, .trim_eo, .trim_ctle, .boost, .cal,
     .data, .code_d, .code_e, .freq, .state, .cal_flag, .checker_lock, .checker_errors
   );
 

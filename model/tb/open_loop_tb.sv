@@ -4,7 +4,7 @@ module open_loop_tb;
 
   logic [5:0]  code_d, code_e;
   logic [17:0] pi_d, pi_e, decoded_d, decoded_e;
-  logic [5:0]  trim;
+  logic [5:0]  trim, trim_ctle;
   logic [2:0]  boost;
   logic        cal;
   logic [3:0]  q_de, q_do, q_ee, q_eo;
@@ -12,7 +12,7 @@ module open_loop_tb;
   logic        running;
   logic        unknown_d, unknown_e;
 
-  int  words_fd, code, step, steps, trim_code, boost_code;
+  int  words_fd, code, step, steps, trim_code, ctle_code, boost_code;
   real run_ns, step_from_ns, step_every_ns, cal_until_ns, unknown_at_ns, boost_at_ns;
   int  boost_later;
   string path;
@@ -25,7 +25,7 @@ module open_loop_tb;
 
   rx_model model (
     .pi_d(pi_d), .pi_e(pi_e),
-    .trim_de(trim), .trim_do(trim), .trim_ee(trim), .trim_eo(trim),
+    .trim_de(trim), .trim_do(trim), .trim_ee(trim), .trim_eo(trim), .trim_ctle(trim_ctle),
     .boost(boost), .cal(cal), .lane_running(running),
     .q_de(q_de), .q_do(q_do), .q_ee(q_ee), .q_eo(q_eo),
     .ck1g6(ck1g6)
@@ -40,6 +40,9 @@ module open_loop_tb;
     trim_code = 32;
     void'($value$plusargs("trim=%d", trim_code));
     trim = trim_code[5:0];
+    ctle_code = 32;
+    void'($value$plusargs("trim_ctle=%d", ctle_code));
+    trim_ctle = ctle_code[5:0];
     boost_code = 6;
     void'($value$plusargs("boost=%d", boost_code));
     boost = boost_code[2:0];
@@ -100,6 +103,7 @@ module open_loop_tb;
       if (name == "pi_d") unknown_d = 1'b1;
       else if (name == "pi_e") unknown_e = 1'b1;
       else if (name == "trim") trim = 6'bx;
+      else if (name == "trim_ctle") trim_ctle = 6'bx;
       else if (name == "boost") boost = 3'bx;
       else if (name == "cal") cal = 1'bx;
       else if (name == "running") running = 1'bx;

@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 module reset_test;
 
-  localparam int OUTPUT_BITS = 1 + 16 + 18 + 18 + 4 * 6 + 3 + 1 + 16 + 6 + 6 + 16 + 3 + 1 + 1 + 16;
+  localparam int OUTPUT_BITS = 1 + 16 + 18 + 18 + 5 * 6 + 3 + 1 + 16 + 6 + 6 + 16 + 3 + 1 + 1 + 16;
 
   logic        ck1g6 = 1'b0;
   logic        cfg_rst_n;
@@ -15,7 +15,7 @@ module reset_test;
   logic        word_clk, cal, cal_flag, checker_lock;
   logic [15:0] reg_rdata, data, checker_errors;
   logic [17:0] pi_d, pi_e;
-  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, code_d, code_e;
+  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, trim_ctle, code_d, code_e;
   logic [2:0]  boost, state;
   logic [15:0] freq;
 
@@ -34,8 +34,8 @@ module reset_test;
     {q_de, q_do, q_ee, q_eo} <= pattern[15:0];
   end
 
-  assign outputs = {word_clk, reg_rdata, pi_d, pi_e, trim_de, trim_do, trim_ee, trim_eo, boost,
-                    cal, data, code_d, code_e, freq, state, cal_flag, checker_lock,
+  assign outputs = {word_clk, reg_rdata, pi_d, pi_e, trim_de, trim_do, trim_ee, trim_eo, trim_ctle,
+                    boost, cal, data, code_d, code_e, freq, state, cal_flag, checker_lock,
                     checker_errors};
 
   initial begin

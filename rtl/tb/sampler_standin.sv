@@ -1,6 +1,7 @@
 // Behavioural stand-in for the four samplers and their deserialisers.
-// While cal is high every sampler decides on zero input against its own offset, its trim
-// (code 32 is zero, 1.5 mV a code, delayed by a few ck1g6 periods) and 1 mV rms of noise.
+// While cal is high every sampler decides on the CTLE's output (its offset plus 3 mV a code of
+// its trim about code 32) against its own offset, its trim (code 32 is zero, 1.5 mV a code) and
+// 1 mV rms of noise. Both trims reach the samplers a few ck1g6 periods late.
 // Otherwise the streams carry a data pattern whose edge samples fall early, late or balanced.
 // Outputs change 40 ps after the falling edge of ck1g6, as the deserialisers launch them.
 `timescale 1ps / 1fs
@@ -11,6 +12,7 @@ module sampler_standin (
   input  logic [5:0] trim_do,
   input  logic [5:0] trim_ee,
   input  logic [5:0] trim_eo,
+  input  logic [5:0] trim_ctle,
   output logic [3:0] q_de,
   output logic [3:0] q_do,
   output logic [3:0] q_ee,
@@ -19,6 +21,7 @@ module sampler_standin (
 
   localparam int TRIM_DELAY = 6;
   localparam real TRIM_STEP_MV = 1.5;
+  localparam real CTLE_STEP_MV = 3.0;
   localparam real NOISE_MV = 1.0;
 
   // patterns
@@ -30,9 +33,11 @@ module sampler_standin (
   localparam int INVERTED_PRBS7 = 5;
 
   real offset_mv [4];
+  real ctle_offset_mv = 0.0;
   int  pattern = QUIET;
 
   logic [5:0]  trim_history [4][TRIM_DELAY];
+  logic [5:0]  ctle_history [TRIM_DELAY];
   logic [31:0] noise_state = 32'h1234_5678;
   logic [30:0] prbs = 31'h7FFF_FFFF;
   logic        next_bit = 1'b0;
@@ -45,6 +50,7 @@ module sampler_standin (
       offset_mv[s] = 0.0;
       for (int k = 0; k < TRIM_DELAY; k++) trim_history[s][k] = 6'd32;
     end
+    for (int k = 0; k < TRIM_DELAY; k++) ctle_history[k] = 6'd32;
     q_de = '0;
     q_do = '0;
     q_ee = '0;
@@ -65,10 +71,11 @@ module sampler_standin (
   endfunction
 
   function automatic logic decide(int sampler);
-    real threshold;
+    real threshold, ctle_output;
     threshold = offset_mv[sampler]
                 + (real'(trim_history[sampler][TRIM_DELAY - 1]) - 32.0) * TRIM_STEP_MV;
-    return NOISE_MV * gaussian() > threshold;
+    ctle_output = ctle_offset_mv + (real'(ctle_history[TRIM_DELAY - 1]) - 32.0) * CTLE_STEP_MV;
+    return ctle_output + NOISE_MV * gaussian() > threshold;
   endfunction
 
   function automatic logic pattern_bit();
@@ -101,6 +108,8 @@ module sampler_standin (
     for (int s = 0; s < 4; s++) begin
       for (int k = TRIM_DELAY - 1; k > 0; k--) trim_history[s][k] = trim_history[s][k - 1];
     end
+    for (int k = TRIM_DELAY - 1; k > 0; k--) ctle_history[k] = ctle_history[k - 1];
+    ctle_history[0] = trim_ctle;
     trim_history[0][0] = trim_de;
     trim_history[1][0] = trim_do;
     trim_history[2][0] = trim_ee;

@@ -15,7 +15,7 @@ module tb_cdr_logic;
   logic        word_clk, cal, cal_flag, checker_lock;
   logic [15:0] reg_rdata, data, checker_errors;
   logic [17:0] pi_d, pi_e, table_d, table_e;
-  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, code_d, code_e;
+  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, trim_ctle, code_d, code_e;
   logic [2:0]  boost, state;
   logic [15:0] freq;
 
@@ -109,7 +109,7 @@ module tb_cdr_logic;
     read_register(ADDR_MODE, value);
     ok = value == 16'h0000;
     read_register(ADDR_BOOST, value);
-    report("registers_written_in_reset", ok && value == 16'h0052 && state == STATE_RESET,
+    report("registers_written_in_reset", ok && value == 16'h2052 && state == STATE_RESET,
            $sformatf("boost field %h state %0d", value, state));
     report("short_boost_in_reset", boost == 3'd2, $sformatf("boost %0d", boost));
 
@@ -129,8 +129,11 @@ module tb_cdr_logic;
     $display("value calibration_ns %0.3f", ($realtime - release_time) / 1000.0);
     report("calibration_under_2us", count > 0 && $realtime - release_time < 2.0e6 && !cal,
            $sformatf("%0d words", count));
-    report("trims", trim_de == 20 && trim_do == 40 && trim_ee == 33 && trim_eo == 63,
-           $sformatf("%0d %0d %0d %0d", trim_de, trim_do, trim_ee, trim_eo));
+    // Two samplers decide 1 at zero input, so the majority flips where ee starts to, and the
+    // CTLE ends on the code below (30, 6 mV down, four sampler codes).
+    report("trims", trim_ctle == 30 && trim_de == 16 && trim_do == 36 && trim_ee == 29
+           && trim_eo == 63, $sformatf("%0d, %0d %0d %0d %0d", trim_ctle, trim_de, trim_do, trim_ee,
+                                       trim_eo));
     report("cal_flag_beyond_range", cal_flag === 1'b1, "no flag");
 
     // latency: early votes from the older capture of one word on

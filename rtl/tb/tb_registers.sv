@@ -18,17 +18,19 @@ module tb_registers;
   logic [5:0]  warm_phase;
   logic [2:0]  ssc_phase_gain_acq, ssc_phase_gain_trk, ssc_freq_gain_acq, ssc_freq_gain_trk;
   logic signed [FREQ_BITS-1:0] warm_freq;
-  logic [5:0]  warm_trim_de, warm_trim_do, warm_trim_ee, warm_trim_eo;
+  logic [5:0]  warm_trim_de, warm_trim_do, warm_trim_ee, warm_trim_eo, warm_trim_ctle;
   state_t      state = STATE_TRACK;
 
   registers dut (
-    .clk, .cfg_reset_n, .addr, .wdata, .write, .state, .cal_flags(4'b1010),
+    .clk, .cfg_reset_n, .addr, .wdata, .write, .state, .cal_flags(4'b1010), .ctle_flag(1'b1),
     .timeouts(3'b101), .relocks(3'd5), .checker_lock(1'b1), .checker_errors(16'hBEEF),
-    .trim_de(6'd1), .trim_do(6'd2), .trim_ee(6'd3), .trim_eo(6'd63), .freq(-16'sd12288),
+    .trim_de(6'd1), .trim_do(6'd2), .trim_ee(6'd3), .trim_eo(6'd63), .trim_ctle(6'd45),
+    .freq(-16'sd12288),
     .code_d(6'd50), .code_e(6'd2), .rdata, .mode_write, .boost, .phase_gain_acq,
     .phase_gain_trk, .freq_gain_acq, .freq_gain_trk, .acq_time, .prbs_sel, .ssc_change, .ssc,
     .warm, .relock, .warm_phase, .ssc_phase_gain_acq, .ssc_phase_gain_trk, .ssc_freq_gain_acq,
-    .ssc_freq_gain_trk, .warm_freq, .warm_trim_de, .warm_trim_do, .warm_trim_ee, .warm_trim_eo
+    .ssc_freq_gain_trk, .warm_freq, .warm_trim_de, .warm_trim_do, .warm_trim_ee, .warm_trim_eo,
+    .warm_trim_ctle
   );
 
   always #625 clk = ~clk;
@@ -72,13 +74,13 @@ module tb_registers;
     read(ADDR_MODE, value);
     ok = value == 16'h0001;
     read(ADDR_BOOST, value);
-    ok = ok && value == 16'h0060;
+    ok = ok && value == 16'h2D60;
     read(ADDR_GAIN, value);
     ok = ok && value == 16'h1336;
     read(ADDR_ACQ_TIME, value);
     ok = ok && value == 16'd3200;
     read(ADDR_PRBS, value);
-    ok = ok && value == 16'h0000;
+    ok = ok && value == 16'h2000 && warm_trim_ctle == 6'd32;
     read(ADDR_CONTROL, value);
     ok = ok && value == 16'h0000;
     read(ADDR_SSC_GAIN, value);
@@ -99,13 +101,14 @@ module tb_registers;
     write_word(ADDR_ACQ_TIME, 16'd64);
     write_word(ADDR_PRBS, 16'hFFFF);
     read(ADDR_BOOST, value);
-    ok = value == 16'h0025;
+    ok = value == 16'h2D25;
     read(ADDR_GAIN, value);
     ok = ok && value == 16'h3377;
     read(ADDR_ACQ_TIME, value);
     ok = ok && value == 16'd64;
     read(ADDR_PRBS, value);
-    report("write_read_back", ok && value == 16'h0001 && prbs_sel && acq_time == 16'd64,
+    report("write_read_back", ok && value == 16'h3F01 && prbs_sel && acq_time == 16'd64
+           && warm_trim_ctle == 6'd63,
            $sformatf("last read %h", value));
 
     // boost follows the selected trace from the next word
@@ -123,7 +126,7 @@ module tb_registers;
 
     // status read-back
     read(ADDR_STATUS, value);
-    ok = value == 16'hB5A3;
+    ok = value == 16'hB5AB;
     read(ADDR_TRIM_DATA, value);
     ok = ok && value == 16'h0201;
     read(ADDR_TRIM_EDGE, value);
@@ -178,6 +181,8 @@ module tb_registers;
     ok = value == 16'h0000;
     read(ADDR_WARM_TRIM_EDGE, value);
     ok = ok && value == 16'h2020;
+    read(ADDR_PRBS, value);
+    ok = ok && value == 16'h2000;
     read(ADDR_GAIN, value);
     report("reset_restores", ok && value == 16'h1336 && boost == 3'd6 && acq_time == 16'd3200,
            $sformatf("gain %h boost %0d", value, boost));

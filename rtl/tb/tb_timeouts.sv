@@ -27,8 +27,9 @@ module tb_timeouts;
   state_t      state;
   logic        cal, loop_enable, checker_enable, load, preset, walk;
   logic [2:0]  phase_gain, freq_gain;
-  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo;
+  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, trim_ctle;
   logic [3:0]  cal_flags;
+  logic        ctle_flag;
   logic [2:0]  timeouts, relocks;
 
   word_clock divider (.ck1g6, .cfg_rst_n, .word_clk, .word_clk_port(), .ck_reset_n);
@@ -43,9 +44,10 @@ module tb_timeouts;
     .phase_gain_trk(3'd4), .freq_gain_acq(2'd3), .freq_gain_trk(2'd1),
     .ssc_phase_gain_acq(3'd6), .ssc_phase_gain_trk(3'd3), .ssc_freq_gain_acq(3'd5),
     .ssc_freq_gain_trk(3'd2), .warm_trim_de(6'd11), .warm_trim_do(6'd22), .warm_trim_ee(6'd33),
-    .warm_trim_eo(6'd44), .freq, .arrived, .checker_lock, .state, .cal, .loop_enable,
+    .warm_trim_eo(6'd44), .warm_trim_ctle(6'd55), .freq, .arrived, .checker_lock, .state, .cal,
+    .loop_enable,
     .checker_enable, .load, .preset, .walk, .phase_gain, .freq_gain, .trim_de, .trim_do,
-    .trim_ee, .trim_eo, .cal_flags, .timeouts, .relocks
+    .trim_ee, .trim_eo, .trim_ctle, .cal_flags, .ctle_flag, .timeouts, .relocks
   );
 
   always #312.5 ck1g6 = ~ck1g6;
@@ -101,17 +103,20 @@ module tb_timeouts;
   int count;
   bit ok;
   logic [23:0] held;
+  logic [5:0]  held_ctle;
 
   initial begin
     #1000;
     cfg_rst_n = 1'b1;
     repeat (8) @(posedge ck1g6);
 
-    // calibration cut off in its third search step: the searches stop where they are
+    // Calibration cut off at the third trial bit of the CTLE search: the search stops there,
+    // and the samplers never start.
     for (int s = 0; s < 4; s++) standin.offset_mv[s] = 1.5 * (32 - 10 * (s + 1)) - 0.4;
     wake();
     words_until(STATE_ACQUIRE, 4 * CAL_WORDS, count);
     held = {trim_de, trim_do, trim_ee, trim_eo};
+    held_ctle = trim_ctle;
     ok = count >= CAL_WORDS && count <= CAL_WORDS + 4 && timeouts == 3'b001 && !cal
          && cal_flags == 4'b0000;
     repeat (400) @(posedge word_clk);
@@ -119,9 +124,12 @@ module tb_timeouts;
     report("cal_timeout_acquires", ok,
            $sformatf("%0d words, timeouts %b cal %b", count, timeouts, cal));
     report("cal_timeout_keeps_codes", held == {trim_de, trim_do, trim_ee, trim_eo}
-           && held != {6'd10, 6'd20, 6'd30, 6'd40} && dut.calibrate_de.phase == 0
+           && held == {4{6'd32}} && held_ctle == trim_ctle && dut.calibrate_ctle.phase == 0
+           && dut.calibrate_ctle.step == 4'd4 && !ctle_flag && dut.calibrate_de.phase == 0
            && dut.calibrate_eo.phase == 0,
-           $sformatf("held %h, now %0d %0d %0d %0d", held, trim_de, trim_do, trim_ee, trim_eo));
+           $sformatf("held %h ctle %0d, now %0d %0d %0d %0d ctle %0d, ctle step %0d", held,
+                     held_ctle, trim_de, trim_do, trim_ee, trim_eo, trim_ctle,
+                     dut.calibrate_ctle.step));
 
     // Every later wake is cut off in calibration too, so only the other flags are compared.
     // Acquisition ending one step inside the limit (-1047 at j = 3) raises the flag, and the
@@ -231,7 +239,8 @@ module tb_timeouts;
     wake();
     words_until(STATE_WARM, 10, count);
     ok = count > 0 && count <= 4 && walk && !loop_enable && !checker_enable && loads == 1
-         && trim_de == 6'd11 && trim_do == 6'd22 && trim_ee == 6'd33 && trim_eo == 6'd44;
+         && trim_de == 6'd11 && trim_do == 6'd22 && trim_ee == 6'd33 && trim_eo == 6'd44
+         && trim_ctle == 6'd55;
     repeat (5) @(posedge word_clk);
     #1;
     ok = ok && state == STATE_WARM;

@@ -14,7 +14,7 @@ module tb_warm;
   logic        word_clk, cal, cal_flag, checker_lock;
   logic [15:0] reg_rdata, data, checker_errors, freq;
   logic [17:0] pi_d, pi_e;
-  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, code_d, code_e;
+  logic [5:0]  trim_de, trim_do, trim_ee, trim_eo, trim_ctle, code_d, code_e;
   logic [2:0]  boost, state;
 
   cdr_logic dut (.*);
