@@ -103,7 +103,8 @@ def main():
               f"The offset steps in at {run['offset_from_ns'] / 1e3:g} us and each point counts "
               f"{bits_text(point['bits'] for point in points)} against the bits sent. The estimate is the mean of "
               f"Q(left/sigma) + Q(right/sigma) over the data samples, with the random jitter of its colour "
-              f"and {run['noise_mv']:g} mV rms sampler noise folded in at each crossing. ")
+              f"and {run['noise_mv']:g} mV rms sampler noise (the characterisation's upper bound, its estimate plus "
+              f"two standard errors) folded in at each crossing. ")
     if factors:
         footer += (f"Where 10 or more errors are counted below a rate of 0.1 the estimate lies within a factor of "
                    f"{np.exp(max(factors)):.1f} of the count. ")
