@@ -13,6 +13,9 @@ import numpy as np
 from scipy import optimize, stats
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from flexreach import margin  # noqa: E402
+
 VALUES = ROOT / "build/signoff/flex_reach/spec/values.csv"
 
 # lane
@@ -32,25 +35,24 @@ GAIN_SETS = {
     "tracking": (2**3 * 2**-6, 2**1 * 2**-12),
 }
 
-# design targets at ss, and the sign-off rows that measure them
-TARGETS = {"eye_height": 80.0, "eye_width": 0.5, "offset_after_trim": 3.0}
-UNITS = {"eye_height": "mVppd", "eye_width": "UI", "offset_after_trim": "mV"}
-WORST = {"eye_height": min, "eye_width": min, "offset_after_trim": max}
-DUTY_ERROR = 0.01
-# sampler_noise_mv and the standard error of its fit at ss, from the lane bench of the sign-off
-# run of .ci/run on commit 785c42c (one sampler at code 32, 200 decisions, schematic)
-SAMPLER_NOISE_MV = 4.595
-SAMPLER_NOISE_ERROR_MV = 0.53
+# design targets at ss, and the sign-off rows that measure them; the height is the worst-case
+# eye of the lane's pulse, which no pattern undercuts, not the PRBS7 eye
+TARGETS = {"eye_height_worst": 80.0, "eye_width": 0.5, "offset_after_trim": 3.0}
+UNITS = {"eye_height_worst": "mVppd", "eye_width": "UI", "offset_after_trim": "mV"}
+WORST = {"eye_height_worst": min, "eye_width": min, "offset_after_trim": max}
+# the model bench's own margin rows at ss, printed beside the sum when a values file has them
+MARGIN_ROWS = {"margin_ss": "normal mode", "margin_ssc_ss": "spread-spectrum mode"}
+# sampler_noise_mv and the standard error of its fit at ss, from the parameters bench on the working
+# tree after 6792c33 with the 16-fin input pair, 24-fin latch and 8-fin precharge (one sampler at
+# code 32, sources on every conducting device and the DAC's resistors, 800 decisions, schematic).
+# The margin takes their bound, sampler_noise_bound_mv = 4.261.
+SAMPLER_NOISE_MV = 3.811
+SAMPLER_NOISE_ERROR_MV = 0.225
 
-# The measured ss eye and clock path when no values file is at hand: the sign-off run of .ci/run on
-# commit 785c42c (lane bench at ss, clock_mismatch bench at tt over 10 seeds, schematic)
-MEASURED_SOURCE = "sign-off run of .ci/run on commit 785c42c at ss, transistors (schematic)"
-MEASURED_SS = {"eye_height": 202.45, "eye_width": 0.793, "offset_after_trim": 7.25}
-CLOCK_PATH_SOURCE = "clock_mismatch bench of the sign-off run of .ci/run on commit 785c42c at tt"
-CLOCK_PATH = {"clock_even_odd_error": 0.0158, "clock_data_edge_error": 0.0219}
-CLOCK_ROWS = tuple(CLOCK_PATH)
-EVEN_ODD_ALLOWANCE = 0.02
-DATA_EDGE_ALLOWANCE = 0.04
+# The measured ss eye when no values file is at hand: the closed-loop lane at ss and the offset
+# bench at ss as README.md records them (schematic)
+MEASURED_SOURCE = "lane and offset benches at ss as recorded in README.md, transistors (schematic)"
+MEASURED_SS = {"eye_height_worst": 185.5, "eye_width": 0.797, "offset_after_trim": 7.25}
 
 # spread-spectrum mode
 SSC_SLEW_CODES = 4
@@ -198,34 +200,43 @@ def ppm_to_codes(ppm):
 
 # sampling margin
 
-def sampling_margin(eye_width, eye_height, offset, duty_error, dither, jitter_rms, jitter_multiple,
-                    noise_rms=0.0, noise_multiple=None, edge_error=None, sawtooth=None):
-    """Terms of the half-eye timing sum in UI, signed, and their total.
+def eye_side(eye_width, eye_height, offset, noise_rms, noise_multiple, jitter_rms, jitter_multiple):
+    """One side of the eye's window at the error rate, in UI, with its terms.
 
     The eye is taken as a diamond, so an offset narrows each side by offset * width / height, and
-    sampler noise (mV rms) by noise_multiple times that much, at jitter_multiple unless given. The
-    duty error is a fraction of the half-rate clock period (2 UI), and moves the falling-edge
-    samplers by that much. The data-to-edge spacing error (UI) moves the data samples off the
-    point that the edge samples centre, and the sawtooth (UI) is the phase that the data gains
-    between two code steps in the spread-spectrum mode; each is a term only when given.
+    sampler noise (mV rms) by noise_multiple times that much. The model bench's margin row takes
+    the statistical eye of the pulse instead; this is the hand check beside it.
     """
-    if noise_multiple is None:
-        noise_multiple = jitter_multiple
     if eye_height <= 0 or eye_width <= 0:
         raise ValueError(f"the eye is closed ({eye_height:g} mVppd, {eye_width:g} UI), so it has no slope to budget")
     terms = [
         ("half the eye width", eye_width / 2),
         ("residual offset through the eye's slope", -abs(offset) * eye_width / eye_height),
         ("sampler noise through the eye's slope", -noise_multiple * abs(noise_rms) * eye_width / eye_height),
-        ("duty-cycle error", -abs(duty_error) * 2),
-        ("dither", -abs(dither)),
-        ("random jitter", -jitter_multiple * jitter_rms),
+        ("random jitter", -jitter_multiple * abs(jitter_rms)),
     ]
-    if edge_error is not None:
-        terms.append(("data-to-edge spacing error", -abs(edge_error)))
-    if sawtooth is not None:
-        terms.append(("spread-spectrum sawtooth", -abs(sawtooth)))
     return terms, sum(value for _, value in terms)
+
+
+def tracking_dither_ui():
+    """The loop's dither in UI at the tracking gain and the most latency, as the margin row takes it."""
+    return margin.dither_codes(LATENCY, GAIN_SETS["tracking"][0]) / CODES_PER_UI
+
+
+def clock_path_ui():
+    """The clock path at its rows' limits, as the margin row takes it."""
+    return margin.clock_path_ui(margin.row_limit(margin.EVEN_ODD_ROW), margin.row_limit(margin.DATA_EDGE_ROW))
+
+
+def sampling_margin(eye_width, eye_height, offset, noise_rms, sawtooth=None, multiple=None):
+    """Eye terms, the margin row's terms on that window, and the total, in UI.
+
+    The losses after the window (dither, clock path at its rows' limits, sawtooth) are margin.py's.
+    """
+    multiple = stats.norm.isf(BER) if multiple is None else multiple
+    side_terms, side = eye_side(eye_width, eye_height, offset, noise_rms, multiple, SIGMA_J, multiple)
+    terms, total = margin.margin_terms(side, side, tracking_dither_ui(), clock_path_ui(), sawtooth)
+    return side_terms, terms, total
 
 
 def read_signoff_values(path):
@@ -247,12 +258,13 @@ def read_signoff_values(path):
             raise ValueError(f"{path}:{number}: value {text!r} is not a number") from None
         if not math.isfinite(value):
             raise ValueError(f"{path}:{number}: value {text!r} is not finite")
-        if row not in UNITS or not re.match(r"ss\b", where):
+        if (row not in UNITS and row not in MARGIN_ROWS) or not re.match(r"ss\b", where):
             continue
-        if unit != UNITS[row]:
-            raise ValueError(f"{path}:{number}: {row} is in {unit!r}, expected {UNITS[row]!r}")
+        expected = UNITS.get(row, "UI")
+        if unit != expected:
+            raise ValueError(f"{path}:{number}: {row} is in {unit!r}, expected {expected!r}")
         found.setdefault(row, []).append((value, netlist))
-    return {row: WORST[row](pairs, key=lambda pair: pair[0]) for row, pairs in found.items()}
+    return {row: WORST.get(row, min)(pairs, key=lambda pair: pair[0]) for row, pairs in found.items()}
 
 
 def margin_inputs(path, named):
@@ -406,68 +418,60 @@ def print_loop():
     print()
 
 
-def clock_path_inputs(path):
-    """Clock-path spacing errors (UI) with their source: the values file's tt rows, else the run typed in above."""
-    found = {}
-    if path.exists():
-        with open(path, newline="") as stream:
-            for fields in list(csv.reader(stream))[1:]:
-                if len(fields) == len(VALUES_HEADER) and fields[0] in CLOCK_ROWS and re.match(r"tt\b", fields[1]):
-                    found[fields[0]] = (float(fields[2]), f"sign-off row {fields[0]} at tt ({fields[4]})")
-    for row, value in CLOCK_PATH.items():
-        found.setdefault(row, (value, f"{CLOCK_PATH_SOURCE} (schematic)"))
-    return found
-
-
-def margin_column(width, height, offset, even_odd, edge_error, sawtooth=None):
-    tracking_step = GAIN_SETS["tracking"][0]
-    # the code is the accumulator's top bits, so the sample sits up to half a code off the
-    # accumulator's phase as well
-    dither = (dither_codes(tracking_step) + 0.5) / CODES_PER_UI
-    multiple = stats.norm.isf(BER)
-    return sampling_margin(width, height, offset, even_odd / 2, dither, SIGMA_J, multiple, SAMPLER_NOISE_MV,
-                           edge_error=edge_error, sawtooth=sawtooth)
-
-
 def print_margin(path, named):
     inputs = margin_inputs(path, named)
     measured = {row: inputs[row] if not inputs[row][1].startswith("design target") else (value, MEASURED_SOURCE)
                 for row, value in MEASURED_SS.items()}
-    clock = clock_path_inputs(path)
+    noise = SAMPLER_NOISE_MV + 2 * SAMPLER_NOISE_ERROR_MV
+    eye = {row: value for row, (value, _) in measured.items()}
     columns = {
-        "design targets": margin_column(TARGETS["eye_width"], TARGETS["eye_height"], TARGETS["offset_after_trim"],
-                                        EVEN_ODD_ALLOWANCE, DATA_EDGE_ALLOWANCE),
-        "measured ss eye": margin_column(measured["eye_width"][0], measured["eye_height"][0],
-                                         measured["offset_after_trim"][0], clock["clock_even_odd_error"][0],
-                                         clock["clock_data_edge_error"][0]),
-        "spread-spectrum": margin_column(measured["eye_width"][0], measured["eye_height"][0],
-                                         measured["offset_after_trim"][0], clock["clock_even_odd_error"][0],
-                                         clock["clock_data_edge_error"][0], ssc_sawtooth_ui()),
+        "design targets": sampling_margin(TARGETS["eye_width"], TARGETS["eye_height_worst"],
+                                          TARGETS["offset_after_trim"], noise),
+        "measured ss eye": sampling_margin(eye["eye_width"], eye["eye_height_worst"], eye["offset_after_trim"], noise),
+        "spread-spectrum": sampling_margin(eye["eye_width"], eye["eye_height_worst"], eye["offset_after_trim"], noise,
+                                           ssc_sawtooth_ui()),
     }
 
-    print("Sampling margin at ss, one side of the eye (model arithmetic), at BER 1e-12")
-    print(f"  design targets: {TARGETS['eye_height']:g} mVppd, {TARGETS['eye_width']:g} UI, "
-          f"{TARGETS['offset_after_trim']:g} mV after trim, even-to-odd {EVEN_ODD_ALLOWANCE:g} UI and "
-          f"data-to-edge {DATA_EDGE_ALLOWANCE:g} UI of clock path")
+    print(f"Sampling margin at ss, one side of the eye (model arithmetic), at BER {BER:g}")
+    print(f"  design targets: {TARGETS['eye_height_worst']:g} mVppd worst-case eye, {TARGETS['eye_width']:g} UI, "
+          f"{TARGETS['offset_after_trim']:g} mV after trim")
     for row, unit in UNITS.items():
         print(f"  measured {row} {measured[row][0]:g} {unit}: {measured[row][1]}")
-    for row, (value, source) in clock.items():
-        print(f"  measured {row} {value:g} UI, three sigma over the mismatch seeds: {source}")
-    print(f"  sampler noise {SAMPLER_NOISE_MV:g} mV rms (standard error {SAMPLER_NOISE_ERROR_MV:g} mV): lane "
-          "bench at ss, schematic, input-referred")
-    print(f"  dither: tracking, {dither_codes(GAIN_SETS['tracking'][0]):g} code + 0.5 code of rounding, both modes")
-    print(f"  {'term':40} " + " ".join(f"{name:>16}" for name in columns))
-    names = [name for name, _ in columns["spread-spectrum"][0]]
-    for name in names:
-        cells = [dict(terms).get(name) for terms, _ in columns.values()]
-        print(f"  {name:40} " + " ".join(f"{'':>16}" if value is None else f"{value:+13.4f} UI" for value in cells))
-    print(f"  {'margin':40} " + " ".join(f"{total:+13.4f} UI" for _, total in columns.values()))
+    print(f"  sampler noise {noise:g} mV rms, the upper bound {SAMPLER_NOISE_MV:g} + 2 x {SAMPLER_NOISE_ERROR_MV:g} mV "
+          "of the sampler noise fit at ss (schematic, input-referred)")
+    print(f"  the eye as a diamond: each side loses the offset and {stats.norm.isf(BER):.3f} sigma of noise through "
+          f"the slope of height over width, and {stats.norm.isf(BER):.3f} sigma of {SIGMA_J:g} UI rms jitter")
+    print(f"  dither: tracking, {margin.dither_codes(LATENCY, GAIN_SETS['tracking'][0])} code of 1/{CODES_PER_UI} UI "
+          f"(the code lands on whole codes either side of the lock, and {LATENCY} x "
+          f"{Fraction(GAIN_SETS['tracking'][0])} code of latency reaches no further), both modes")
+    print("  (the model bench's row takes the larger of this and the excursion that its own lock runs measure)")
+    print(f"  clock path at its rows' limits: data-to-edge {margin.row_limit(margin.DATA_EDGE_ROW):g} UI plus half of "
+          f"even-to-odd {margin.row_limit(margin.EVEN_ODD_ROW):g} UI, {clock_path_ui():g} UI")
+    print(f"  {'term':52} " + " ".join(f"{name:>16}" for name in columns))
+    side_names = [name for name, _ in columns["design targets"][0]]
+    for name in side_names:
+        cells = [dict(side)[name] for side, _, _ in columns.values()]
+        print(f"  {'  ' + name:52} " + " ".join(f"{value:+13.4f} UI" for value in cells))
+    for index in range(len(columns["spread-spectrum"][1])):
+        cells = [terms[index] if index < len(terms) else None for _, terms, _ in columns.values()]
+        name = next(cell[0] for cell in cells if cell is not None)
+        print(f"  {name:52} " + " ".join(f"{'':>16}" if cell is None else f"{cell[1]:+13.4f} UI" for cell in cells))
+    print(f"  {'margin':52} " + " ".join(f"{total:+13.4f} UI" for _, _, total in columns.values()))
+
+    rows = read_signoff_values(path) if path.exists() else {}
+    for row, mode in MARGIN_ROWS.items():
+        if row in rows:
+            value, netlist = rows[row]
+            print(f"  the model bench's statistical margin at ss, {mode}: {value:+.4f} UI ({row}, {netlist})")
+        else:
+            where = f"no {row} row in {path}" if path.exists() else f"no values file at {path}"
+            print(f"  the model bench's statistical margin at ss, {mode}: {where}")
     print()
 
 
 def ssc_sawtooth_ui():
     """Largest phase that the data gains between two code steps, each side, in UI."""
-    return ppm_to_codes(-SSC_LOWEST_PPM) / 2 / CODES_PER_UI
+    return margin.sawtooth_ui(SSC_LOWEST_PPM)
 
 
 def print_spread_spectrum():

@@ -90,64 +90,108 @@ def test_gain_sets_are_unstable_as_linear_loops():
 
 # sampling margin
 
-def test_margin_sum():
-    terms, total = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7)
-    assert [value for _, value in terms] == pytest.approx([0.25, -0.05, 0, -0.02, -0.03125, -0.07])
-    assert total == pytest.approx(0.07875)
+def test_eye_side_sum():
+    terms, side = budget.eye_side(0.5, 80, 8, 0, 7, 0.01, 7)
+    assert [value for _, value in terms] == pytest.approx([0.25, -0.05, 0, -0.07])
+    assert side == pytest.approx(0.13)
 
 
 def test_noise_term():
     # 7 x 2 mV rms through a slope of 80 mV over 0.5 UI
-    terms, total = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, 2)
+    terms, side = budget.eye_side(0.5, 80, 8, 2, 7, 0.01, 7)
     assert dict(terms)["sampler noise through the eye's slope"] == pytest.approx(-0.0875)
-    assert total == pytest.approx(0.07875 - 0.0875)
-    doubled, _ = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, 4)
+    assert side == pytest.approx(0.13 - 0.0875)
+    doubled, _ = budget.eye_side(0.5, 80, 8, 4, 7, 0.01, 7)
     assert dict(doubled)["sampler noise through the eye's slope"] == pytest.approx(-0.175)
-    own, _ = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, 2, noise_multiple=3.5)
+    own, _ = budget.eye_side(0.5, 80, 8, 2, 3.5, 0.01, 7)
     assert dict(own)["sampler noise through the eye's slope"] == pytest.approx(-0.04375)
 
 
 def test_noise_at_ber_takes_as_much_as_that_offset():
     multiple = budget.stats.norm.isf(budget.BER)
     assert multiple == pytest.approx(7.034, abs=1e-3)
-    noisy, _ = budget.sampling_margin(0.5, 80, 0, 0, 0, 0, multiple, 4)
-    offset, _ = budget.sampling_margin(0.5, 80, 4 * multiple, 0, 0, 0, multiple)
+    noisy, _ = budget.eye_side(0.5, 80, 0, 4, multiple, 0, multiple)
+    offset, _ = budget.eye_side(0.5, 80, 4 * multiple, 0, multiple, 0, multiple)
     assert dict(noisy)["sampler noise through the eye's slope"] == pytest.approx(
         dict(offset)["residual offset through the eye's slope"])
 
 
-def test_margin_sign_of_inputs_does_not_matter():
-    _, plus = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7)
-    _, minus = budget.sampling_margin(0.5, 80, -8, -0.01, -0.03125, 0.01, 7)
+def test_eye_side_sign_of_inputs_does_not_matter():
+    _, plus = budget.eye_side(0.5, 80, 8, 2, 7, 0.01, 7)
+    _, minus = budget.eye_side(0.5, 80, -8, -2, 7, -0.01, 7)
     assert minus == pytest.approx(plus)
 
 
-def test_margin_at_eye_floor():
-    terms, _ = budget.sampling_margin(0.35, 50, 12, 0, 0, 0, 0)
+def test_eye_side_at_eye_floor():
+    terms, _ = budget.eye_side(0.35, 50, 12, 0, 0, 0, 0)
     assert terms[0][1] + terms[1][1] == pytest.approx(0.175 - 0.084)
 
 
 def test_closed_eye_raises():
     with pytest.raises(ValueError):
-        budget.sampling_margin(0.3, 0, 3, 0.01, 0.03, 0.01, 7)
+        budget.eye_side(0.3, 0, 3, 1, 7, 0.01, 7)
+    with pytest.raises(ValueError):
+        budget.sampling_margin(0, 80, 3, 1)
+
+
+def test_margin_takes_the_rows_terms_from_margin_py():
+    # one side of 0.13 UI less 1 code of dither and 0.04 + 0.02 / 2 UI of clock path
+    side_terms, terms, total = budget.sampling_margin(0.5, 80, 8, 0, multiple=7)
+    assert sum(value for _, value in side_terms) == pytest.approx(0.13)
+    assert [name for name, _ in terms] == [name for name, _ in budget.margin.margin_terms(0.1, 0.1, 0.03, 0.05)[0]]
+    assert [value for _, value in terms] == pytest.approx([0.13, -1 / 32, -0.05])
+    assert total == pytest.approx(0.13 - 1 / 32 - 0.05)
+    _, ssc, with_sawtooth = budget.sampling_margin(0.5, 80, 8, 0, budget.ssc_sawtooth_ui(), multiple=7)
+    assert dict(ssc)["spread-spectrum sawtooth"] == pytest.approx(-0.0424, abs=1e-4)
+    assert with_sawtooth == pytest.approx(total - budget.ssc_sawtooth_ui())
+
+
+def test_dither_follows_the_logic_package():
+    assert budget.tracking_dither_ui() == pytest.approx(1 / 32)
+    assert budget.GAIN_SETS["tracking"][0] == pytest.approx(budget.margin.tracking_phase_step())
+
+
+def test_worst_eye_lowers_the_margin():
+    _, _, prbs7 = budget.sampling_margin(0.797, 202.45, 7.25, 5.655)
+    _, _, worst = budget.sampling_margin(0.797, 185.5, 7.25, 5.655)
+    assert worst < prbs7 - 0.01
 
 
 # values file
 
 def test_values_worst_at_ss_either_order(tmp_path):
     rows = [
-        ["eye_height", "ss temp=0", "60", "mVppd", "schematic"],
-        ["eye_height", "ss temp=100", "55", "mVppd", "schematic"],
-        ["eye_height", "tt", "40", "mVppd", "schematic"],
+        ["eye_height_worst", "ss temp=0", "60", "mVppd", "schematic"],
+        ["eye_height_worst", "ss temp=100", "55", "mVppd", "schematic"],
+        ["eye_height_worst", "tt", "40", "mVppd", "schematic"],
+        ["eye_height", "ss", "30", "mVppd", "schematic"],
         ["eye_width", "ss", "0.41", "UI", "schematic"],
         ["offset_after_trim", "ss", "4", "mV", "schematic"],
         ["offset_after_trim", "ss temp=0", "9", "mV", "schematic"],
+        ["margin_ss", "ss", "0.012", "UI", "model"],
+        ["margin_ssc_ss", "ss", "-0.004", "UI", "model"],
         ["ctle_peaking_long", "ss temp=0", "13.0", "dB", "schematic"],
     ]
     for order in (rows, rows[::-1]):
         found = budget.read_signoff_values(values_file(tmp_path / "values.csv", order))
-        assert found == {"eye_height": (55.0, "schematic"), "eye_width": (0.41, "schematic"),
-                         "offset_after_trim": (9.0, "schematic")}
+        assert found == {"eye_height_worst": (55.0, "schematic"), "eye_width": (0.41, "schematic"),
+                         "offset_after_trim": (9.0, "schematic"), "margin_ss": (0.012, "model"),
+                         "margin_ssc_ss": (-0.004, "model")}
+
+
+def test_printout_reads_the_worst_eye_and_the_margin_rows(tmp_path, capsys):
+    rows = [["eye_height_worst", "ss", "150", "mVppd", "schematic"],
+            ["eye_height", "ss", "333", "mVppd", "schematic"],
+            ["eye_width", "ss", "0.8", "UI", "schematic"],
+            ["offset_after_trim", "ss", "5", "mV", "schematic"],
+            ["margin_ss", "ss", "0.0123", "UI", "model"]]
+    budget.print_margin(values_file(tmp_path / "values.csv", rows), True)
+    text = capsys.readouterr().out
+    assert "measured eye_height_worst 150 mVppd" in text and "333" not in text
+    assert "+0.0123 UI (margin_ss, model)" in text
+    assert "no margin_ssc_ss row" in text
+    _, _, total = budget.sampling_margin(0.8, 150, 5, budget.SAMPLER_NOISE_MV + 2 * budget.SAMPLER_NOISE_ERROR_MV)
+    assert f"{total:+13.4f} UI" in text.splitlines()[-4]
 
 
 def test_targets_when_no_values_file(tmp_path):
@@ -160,15 +204,16 @@ def test_targets_for_rows_the_file_lacks(tmp_path):
     path = values_file(tmp_path / "values.csv", [["eye_width", "ss", "0.4", "UI", "schematic"]])
     inputs = budget.margin_inputs(path, named=False)
     assert inputs["eye_width"][0] == 0.4 and "sign-off" in inputs["eye_width"][1]
-    assert inputs["eye_height"][0] == 80 and "has no ss value" in inputs["eye_height"][1]
+    assert inputs["eye_height_worst"][0] == 80 and "has no ss value" in inputs["eye_height_worst"][1]
 
 
 @pytest.mark.parametrize("header, rows", [
     (["row", "where", "value"], []),
-    (HEADER, [["eye_height", "ss", "fifty", "mVppd", "schematic"]]),
-    (HEADER, [["eye_height", "ss", "nan", "mVppd", "schematic"]]),
-    (HEADER, [["eye_height", "ss", "0.05", "V", "schematic"]]),
-    (HEADER, [["eye_height", "ss", "50", "mVppd"]]),
+    (HEADER, [["eye_height_worst", "ss", "fifty", "mVppd", "schematic"]]),
+    (HEADER, [["eye_height_worst", "ss", "nan", "mVppd", "schematic"]]),
+    (HEADER, [["eye_height_worst", "ss", "0.05", "V", "schematic"]]),
+    (HEADER, [["eye_height_worst", "ss", "50", "mVppd"]]),
+    (HEADER, [["margin_ss", "ss", "0.01", "mV", "model"]]),
     (HEADER, [["", "ss", "50", "mVppd", "schematic"]]),
     (HEADER, [["ctle_peaking_long", "tt", "?", "dB", "schematic"]]),
 ])
@@ -212,26 +257,6 @@ def test_sawtooth_at_5300_ppm():
     assert budget.ssc_sawtooth_ui() == pytest.approx(0.0424, abs=1e-4)
 
 
-def test_edge_and_sawtooth_terms_only_when_given():
-    plain, total = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7)
-    both, with_both = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, edge_error=0.02, sawtooth=0.04)
-    assert len(both) == len(plain) + 2
-    assert dict(both)["data-to-edge spacing error"] == pytest.approx(-0.02)
-    assert dict(both)["spread-spectrum sawtooth"] == pytest.approx(-0.04)
-    assert with_both == pytest.approx(total - 0.06)
-    _, negative = budget.sampling_margin(0.5, 80, 8, 0.01, 0.03125, 0.01, 7, edge_error=-0.02, sawtooth=-0.04)
-    assert negative == pytest.approx(with_both)
-
-
 def test_ppm_and_codes_round_trip():
     assert budget.codes_to_ppm(1) == pytest.approx(1953.125)
     assert budget.codes_to_ppm(budget.ppm_to_codes(-2500)) == pytest.approx(-2500)
-
-
-def test_clock_path_rows_from_values_file(tmp_path):
-    rows = [["clock_even_odd_error", "tt", "0.03", "UI", "schematic"],
-            ["clock_data_edge_error", "ss", "0.5", "UI", "schematic"]]
-    found = budget.clock_path_inputs(values_file(tmp_path / "values.csv", rows))
-    assert found["clock_even_odd_error"][0] == pytest.approx(0.03)
-    # no tt row of the other, so the typed-in figure stands
-    assert found["clock_data_edge_error"][0] == pytest.approx(budget.CLOCK_PATH["clock_data_edge_error"])
