@@ -5,14 +5,16 @@ import math
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
+from time import perf_counter
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import parameters  # noqa: E402
 from flexreach import characterise, cosim, front_end, lane, measure, model, pi_phase, prbs, rtl, spice, wake  # noqa: E402
-from flexreach import jitter  # noqa: E402
+from flexreach import jitter, margin  # noqa: E402
 
 UI = lane.UI
 STREAMS = lane.STREAMS
@@ -83,9 +85,9 @@ class Training:
 
     def __init__(self, pairs):
         start = spice.cpu_seconds()
-        self.params = parameters.write_parameters(pairs)
         self.folder = spice.run_folder("model")
-        self.command = model.build(self.folder / "build")
+        self.params, self.command = lane.in_parallel([lambda: parameters.write_parameters(pairs),
+                                                      lambda: model.build(self.folder / "build")], 2)
         self.cpu_build = spice.cpu_seconds() - start
 
     def run(self, name, channel, **settings):
@@ -111,7 +113,8 @@ class Training:
             raise model.ModelError(f"the logic is not tracking with its checker locked after {TRAIN_NS:g} ns "
                                    f"(state {int(last['state'])}, lock {int(last['checker_lock'])})")
         return {"boost": int(last["boost"]), "code_d": int(last["code_d"]), "code_e": int(last["code_e"]),
-                "trims": {stream: int(last[f"trim_{stream}"]) for stream in STREAMS}}
+                "trims": {stream: int(last[f"trim_{stream}"]) for stream in STREAMS},
+                "ctle_trim": int(last["trim_ctle"])}
 
 
 def model_bench():
@@ -134,7 +137,56 @@ def model_bench():
 
     jitter_tolerance(training, float(assumed["noise_mv"]))
     spread_spectrum(training)
+    sampling_margins(training)
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+
+
+def model_excursion(training, *patterns):
+    """Furthest that the data samplers strayed from their median place in the model runs named, in UI.
+
+    Each run counts from LIMIT_NS after its last reset release, when it must be locked.
+    """
+    text = training.params.read_text()
+    tables = [characterise.decision_table(text, stream) for stream in ("de", "do")]
+    folders = sorted(folder for pattern in patterns for folder in training.folder.glob(pattern))
+    if not folders:
+        raise RuntimeError(f"no model runs {' or '.join(patterns)} to measure the loop's excursion on")
+    worst = 0.0
+    for folder in folders:
+        record, sent = model.read_record(folder / "record.txt"), model.read_sent(folder / "sent.txt")
+        begin = record.releases()[-1] + 1e3 * LIMIT_NS
+        places = [margin.sampling_places(record.words, sent, table, begin, tables[0][0]) for table in tables]
+        worst = max(worst, margin.excursion_ui(*places))
+    return worst, len(folders)
+
+
+def sampling_margins(training):
+    """Timing margin of the data code at an estimated 1e-12 over the long trace, in both modes."""
+    start = spice.cpu_seconds()
+    normal, normal_runs = model_excursion(training, "lock_long_*")
+    ssc, ssc_runs = model_excursion(training, "ssc_lock_long_*", "ssc_period")
+    found = margin.margins(training.params.read_text(), "long", BOOST["long"],
+                           excursions={"normal": normal, "ssc": ssc})
+    print(f"# sampling margin, long trace at boost {BOOST['long']}: statistical eye of the fitted pulse over every "
+          f"pattern of its span with {found['noise_mv']:g} mV rms of sampler noise and {found['jitter_ui']:g} UI rms "
+          f"of random jitter, open at {margin.TARGET_RATE:g} from {found['left_ui']:.4f} UI before to "
+          f"{found['right_ui']:.4f} UI after the data sample, which sits half a UI before the edge samples' "
+          f"median crossing ({found['lock_ps']:.1f} ps after the far-end bit)")
+    print(f"# dither bound: the code lands on the whole codes either side of the lock point, and {found['latency']} "
+          f"words of latency at the tracking phase step ({found['normal']['phase_step']:g} code) carry it no further, "
+          f"so {found['normal']['dither_codes']} code of the largest data-code step, {found['code_ui']:.4f} UI")
+    print(f"# dither measured: the data samplers strayed up to {normal:.4f} UI from their median place in the "
+          f"{normal_runs} long-trace lock runs at +-{PPM} ppm and up to {ssc:.4f} UI at the word clock in the "
+          f"{ssc_runs} spread-spectrum runs, from {LIMIT_NS / 1e3:g} us on; each mode takes the larger figure")
+    print(f"# clock path: data samplers displaced by the data-to-edge row's {found['data_edge_ui']:g} UI plus half "
+          f"the even-to-odd row's {found['even_odd_ui']:g} UI; threshold offset {found['offset_mv']:.2f} mV, the offset "
+          f"row's limit after trim and the front end's dc (the model's own samplers keep "
+          f"{found['own_offset_mv']:.2f} mV)")
+    for mode, name in (("normal", "margin_ui"), ("ssc", "margin_ssc_ui")):
+        for term, value in found[mode]["terms"]:
+            print(f"# {mode} mode, {term}: {value:+.4f} UI")
+        print(f"{name} = {found[mode]['margin_ui']:.4f}")
+    print(f"# sampling margin arithmetic: {spice.cpu_seconds() - start:.1f} CPU seconds")
 
 
 def lock_name(ppm):
@@ -378,8 +430,9 @@ class Handover:
     where the far end stands as it did then: the planned start of tracking plus whole drift periods.
     """
 
-    def __init__(self, training, channel, ppm, ssc, release, span, boost_field):
+    def __init__(self, training, channel, ppm, ssc, release, span, boost_field, whole=0):
         self.training, self.channel, self.ppm, self.ssc = training, channel, ppm, ssc
+        self.whole = whole
         self.release = release
         self.period = lane.drift_period(ppm)
         self.span = span
@@ -438,14 +491,18 @@ class Handover:
         return best
 
     def choose_phase(self):
-        """Far-end phase whose read code lies nearest code 0, where the lane's walk starts."""
+        """Far-end phase whose read code lies nearest code 0, where the lane's walk starts.
+
+        The phase is sought in the UI after `whole` UIs, which shift the pattern by whole bits.
+        """
         tried = {}
-        tried[0.0] = (self.run(0.0),)
-        tried[0.0] += self.settled(tried[0.0][0], 0.0)
-        if tried[0.0][1] > NEAR_ZERO:
-            code = int(tried[0.0][4]["code_d"])
+        base = float(self.whole)
+        tried[base] = (self.run(base),)
+        tried[base] += self.settled(tried[base][0], base)
+        if tried[base][1] > NEAR_ZERO:
+            code = int(tried[base][4]["code_d"])
             for sign in (-1, 1):
-                phase = (sign * lane.code_distance(code, 0) / 32) % 1.0
+                phase = base + (sign * lane.code_distance(code, 0) / 32) % 1.0
                 tried[phase] = (self.run(phase),)
                 tried[phase] += self.settled(tried[phase][0], phase)
                 if tried[phase][1] <= NEAR_ZERO:
@@ -460,13 +517,17 @@ class Handover:
         return int(self.word(self.result, self.read + (time - self.align))["code_d"])
 
     def writes(self, offset=0):
-        """Register writes of the warm start: the setup, the trims, the frequency register, then control."""
+        """Register writes of the warm start: the setup, the trims, the frequency register, then control.
+
+        The CTLE's warm code sits in the high half of the prbs register, whose pattern bit stays 0 (PRBS7).
+        """
         state = self.state
         code = (int(state["code_d"]) + offset) % 64
         control = (1 << 1) | (1 if self.ssc else 0) | (code << 8)
         writes = [(register, value) for register, value, _ in self.setup if register != "control"]
         writes += [("warm_trim_data", int(state["trim_de"]) | int(state["trim_do"]) << 8),
                    ("warm_trim_edge", int(state["trim_ee"]) | int(state["trim_eo"]) << 8),
+                   ("prbs", int(state["trim_ctle"]) << 8),
                    ("warm_freq", int(state["freq"]) & 0xFFFF),
                    ("control", control)]
         return writes, code
@@ -523,39 +584,60 @@ def recover(time, columns, vdd, settle, words_wanted=COMPARE_WORDS):
     return lane.unpack_words(words[:words_wanted])
 
 
-class ClosedLoop:
-    """One transistor lane run with the logic in it, from a warm start handed over by the model."""
+class Shared:
+    """What every piece of a closed-loop lane takes: the characterisation and model, the logic's
+    d_cosim build and the common mode, made at once."""
 
-    def __init__(self, name, ppm, ssc=False, compare_words=COMPARE_WORDS, offset=0, extra_words=0):
-        self.name, self.ppm, self.ssc, self.compare_words, self.offset = name, ppm, ssc, compare_words, offset
+    def __init__(self):
         self.channel = lane_channel()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.boost, boost_field = boost_setting(self.channel)
-        start = spice.cpu_seconds()
-        self.training = Training([(self.channel, self.boost)])
-        self.library, self.inputs, self.outputs = cosim.build(spice.run_folder("cosim"))
-        self.cpu_training = spice.cpu_seconds() - start
+        self.boost, self.boost_field = boost_setting(self.channel)
+        start, clock = spice.cpu_seconds(), perf_counter()
+        self.training, (self.library, self.inputs, self.outputs), self.vcm = lane.in_parallel([
+            lambda: Training([(self.channel, self.boost)]),
+            lambda: cosim.build(spice.run_folder("cosim")),
+            lambda: front_end.common_mode(spice.run_folder("common_mode_lane"))], 3)
+        self.cpu, self.wall = spice.cpu_seconds() - start, perf_counter() - clock
+
+    def describe(self):
+        print(f"# characterisation at the corner, the model and the logic's d_cosim build: {self.cpu:.1f} CPU "
+              f"seconds, {self.wall:.1f} s of wall time")
+
+
+class ClosedLoop:
+    """One transistor lane run with the logic in it, from a warm start handed over by the model.
+
+    whole delays the far end by whole UIs, so that a piece carries its own stretch of the pattern.
+    """
+
+    def __init__(self, name, ppm, shared, ssc=False, compare_words=COMPARE_WORDS, offset=0, extra_words=0, whole=0):
+        self.name, self.ppm, self.ssc, self.compare_words, self.offset = name, ppm, ssc, compare_words, offset
+        self.shared = shared
+        self.channel, self.vdd, self.boost, boost_field = shared.channel, shared.vdd, shared.boost, shared.boost_field
+        self.training = shared.training
+        self.library, self.inputs, self.outputs = shared.library, shared.inputs, shared.outputs
 
         setup_writes = len(mode_writes(self.channel)) + (boost_field is not None) + (1 if ssc else 0)
-        self.release = WRITE_FROM + (setup_writes + 4) * WRITE_HOLD
+        self.release = WRITE_FROM + (setup_writes + 5) * WRITE_HOLD
         self.planned_span = (TRACK_WORDS + 2 + extra_words) * WORD + (compare_words + 1) * CK_PERIOD + END_MARGIN
-        start = spice.cpu_seconds()
-        self.handover = Handover(self.training, self.channel, ppm, ssc, self.release, self.planned_span, boost_field)
+        clock = perf_counter()
+        self.handover = Handover(self.training, self.channel, ppm, ssc, self.release, self.planned_span, boost_field,
+                                 whole)
         self.writes, self.warm_code = self.handover.writes(offset)
         walk = abs(lane.code_distance(self.warm_code, 0))
         self.track_planned = self.handover.track_start(-(-walk // WALK_CODES))
         self.stop = self.track_planned + (compare_words + 1 + 2 * extra_words) * CK_PERIOD + END_MARGIN
-        self.cpu_handover = spice.cpu_seconds() - start
+        self.wall_handover = perf_counter() - clock
 
     def describe(self):
         state = self.handover.state
-        print(f"# characterisation at the corner and the logic's d_cosim build: {self.cpu_training:.1f} CPU seconds")
-        print(f"# far end {self.ppm:+g} ppm{', spread-spectrum mode' if self.ssc else ''}, phase "
+        print(f"# {self.name}: far end {self.ppm:+g} ppm{', spread-spectrum mode' if self.ssc else ''}, phase "
               f"{self.handover.phase:.4f} UI; the model's state is read at {self.handover.read * 1e9:.3f} ns, the "
               f"lane's planned start of tracking {self.handover.align * 1e9:.3f} ns plus {self.handover.turns} drift "
-              f"periods of {self.handover.period * 1e9:.3f} ns; {self.cpu_handover:.1f} CPU seconds")
+              f"periods of {self.handover.period * 1e9:.3f} ns; {self.wall_handover:.1f} s of wall time")
         print(f"# warm state: code {int(state['code_d'])}, frequency register {int(state['freq'])}, trims "
               f"{int(state['trim_de'])} {int(state['trim_do'])} {int(state['trim_ee'])} {int(state['trim_eo'])}, "
+              f"CTLE trim {int(state['trim_ctle'])}, "
               f"boost {int(state['boost'])}" + (f"; warm_phase written {self.offset:+d} codes off, {self.warm_code}"
                                                  if self.offset else ""))
         print(f"# bridges: adc_bridge {cosim.ADC_DELAY * 1e12:g} ps, d_cosim {cosim.LOGIC_DELAY * 1e12:g} ps, "
@@ -564,7 +646,9 @@ class ClosedLoop:
     def far_end(self):
         ui = UI / (1 + self.ppm * 1e-6)
         begin = START + self.handover.phase * UI
-        first = -math.floor(begin / ui)
+        # the pattern runs from t = 0, bit k at begin + k * ui
+        first = -math.floor((begin - front_end.EDGE) / ui)
+        self.first_bit = begin + first * ui
         count = math.ceil((self.stop - begin) / ui) + 1
         period = prbs.prbs7(127)
         bits = [period[k % 127] for k in range(first, count)]
@@ -576,16 +660,14 @@ class ClosedLoop:
         logic = {"controls": cosim.control_sources(levels), "block": cosim.logic_block(self.library, self.inputs,
                                                                                         self.outputs),
                  "watched": cosim.watched_nets(self.outputs)}
-        vcm = front_end.common_mode(spice.run_folder("common_mode"))
+        vcm = self.shared.vcm
         self.folder = spice.run_folder(self.name)
-        start = spice.cpu_seconds()
+        clock = perf_counter()
         watched = logic["watched"]
         nets = [net for group in watched.values() for net in group]
         spice.run(lane_deck(self.channel, "the clock-recovery logic closing the loop",
-                            [far, logic["controls"], logic["block"],
-                             driven(front_end.levels("trim_ctle", front_end.CTLE_TRIM_ZERO, 6))],
-                            self.stop, vcm, nets), self.folder, "lane")
-        self.cpu_lane = spice.cpu_seconds() - start
+                            [far, logic["controls"], logic["block"]], self.stop, vcm, nets), self.folder, "lane")
+        self.wall_lane = perf_counter() - clock
         names = ["v(ck1g6)", "v(xlane.samp_p)", "v(xlane.samp_n)", "i(vdd)"]
         names += [f"v(q_{stream}{index})" for stream in STREAMS for index in range(4)]
         self.time, self.columns = spice.read_vectors(self.folder / "lane.txt", names)
@@ -596,21 +678,23 @@ class ClosedLoop:
                                         [watch[f"v({net})"] for net in watched["state"]],
                                         watch[f"v({watched['checker_lock'][0]})"], self.vdd / 2)
         times, codes, states, locks = self.words
-        for time, code, state, lock in zip(*self.words):
-            print(f"# word at {time * 1e9:7.3f} ns: state {state}, code_d {code}, checker lock {lock}")
+        # pieces run at once, so each keeps its lines until the bench prints them in order
+        self.notes = [f"# {self.name}: word at {time * 1e9:7.3f} ns: state {state}, code_d {code}, checker lock {lock}"
+                      for time, code, state, lock in zip(*self.words)]
         tracking = np.nonzero(states == STATE_TRACK)[0]
         if tracking.size == 0 or np.any(states[tracking[0]:] != STATE_TRACK):
-            raise RuntimeError("the logic does not reach tracking and stay there in the lane")
+            raise RuntimeError(f"{self.name}: the logic does not reach tracking and stay there in the lane")
         # the word clock's falling edge reads a state that its rising edge set half a word before
         self.track = times[tracking[0]] - WORD / 2
-        arrival = self.begin + self.cursor_delay() + SETTLE_BITS * UI
+        arrival = self.first_bit + self.cursor_delay() + SETTLE_BITS * UI
         if self.track < arrival:
-            raise RuntimeError(f"tracking starts at {self.track * 1e9:.3f} ns, before the data has settled at "
-                               f"the samplers ({arrival * 1e9:.3f} ns)")
+            raise RuntimeError(f"{self.name}: tracking starts at {self.track * 1e9:.3f} ns, before the data has "
+                               f"settled at the samplers ({arrival * 1e9:.3f} ns)")
         self.compared = (times >= self.track) & (times <= self.time[-1])
-        print(f"# rst_n released at {self.release * 1e9:.3f} ns, tracking from {self.track * 1e9:.3f} ns "
-              f"(planned {self.track_planned * 1e9:.3f}), run to {self.stop * 1e9:.3f} ns; transistor lane "
-              f"{self.cpu_lane:.1f} CPU seconds")
+        self.notes.append(f"# {self.name}: rst_n released at {self.release * 1e9:.3f} ns, tracking from "
+                          f"{self.track * 1e9:.3f} ns (planned {self.track_planned * 1e9:.3f}), run to "
+                          f"{self.stop * 1e9:.3f} ns; transistor lane {self.wall_lane:.1f} s of wall time")
+        return self
 
     def cursor_delay(self):
         return characterise.cursor_delay(self.training.params.read_text(), self.channel, self.boost)
@@ -646,9 +730,188 @@ class ClosedLoop:
         return lane_distance, model_distance, reference, replay_words
 
 
+# Pieces of the closed-loop lane. Each piece compares its own stretch of the pattern from its own
+# warm start, and the pieces run at once, one ngspice thread each. Every piece pays the whole
+# start, about 14 ns to tracking (500 CPU seconds at 36 a ns on a quiet machine), before it
+# compares a bit, so a piece more saves about 60 s of wall time for 500 CPU seconds. Two pieces
+# keep a corner near 44 CPU minutes with the characterisation, and four would take about 54. In
+# the spread-spectrum lane a piece of 128 bits also turns the code by about 20 codes (0.64 UI) on
+# its own, more than half the eye, so no piece passes on a frozen code.
+LANE_PIECES = 2
+SSC_PIECES = 2
+# a spare word a piece, so that pieces whose first bits land a few bits apart still follow one another
+SPARE_WORDS = 1
+MAX_JOBS = 4
+
+
+def piece_plan(default):
+    """Pieces and the runs at once: PIECES and LANE_JOBS override the bench's own count and the
+    one-run-a-piece default (at most MAX_JOBS)."""
+    counts = {}
+    for name, value in (("PIECES", default), ("LANE_JOBS", None)):
+        text = os.environ.get(name, "").strip()
+        if text and not re.fullmatch(r"[1-9]\d*", text):
+            raise ValueError(f"{name}={text!r} is not a positive whole number")
+        counts[name] = int(text) if text else value
+    pieces = counts["PIECES"]
+    return pieces, min(counts["LANE_JOBS"] or pieces, pieces, MAX_JOBS)
+
+
+class Pieces:
+    """The closed-loop lane in pieces and what their union reads."""
+
+    def __init__(self, name, ppm, pieces, jobs, ssc=False):
+        self.name, self.ppm, self.jobs = name, ppm, jobs
+        self.shared = Shared()
+        self.shared.describe()
+        self.words = lane.piece_words(COMPARE_WORDS, pieces)
+        self.bits = [8 * words for words in self.words]
+        self.starts = lane.piece_starts(self.bits)
+        shifts = lane.piece_shifts(self.bits)
+        print(f"# {pieces} pieces of {', '.join(str(bits) for bits in self.bits)} compared bits and a spare word "
+              f"each, at most {jobs} at once; piece k's far end starts {', '.join(str(shift) for shift in shifts)} "
+              f"UI late so that it carries the pattern from the union's bit {', '.join(map(str, self.starts))} on")
+
+        # a warm start for each piece, from the model at that piece's own far end
+        clock = perf_counter()
+        self.loops = self.handovers(ppm, shifts, ssc)
+        print(f"# handovers: {perf_counter() - clock:.1f} s of wall time")
+        for loop in self.loops:
+            loop.describe()
+
+    def handovers(self, ppm, shifts, ssc):
+        """A warm start for each piece. A piece whose longer walk starts its tracking whole words
+        after the first piece's has its far end started as many bits later again, so that the
+        pieces still follow one another, and its handover is read anew at that far end."""
+        ui = UI / (1 + ppm * 1e-6)
+
+        def piece(index, whole):
+            return partial(ClosedLoop, f"{self.name}_{index}", ppm, self.shared, ssc=ssc,
+                           compare_words=self.words[index] + SPARE_WORDS, whole=whole)
+
+        loops = lane.in_parallel([piece(index, shift) for index, shift in enumerate(shifts)], self.jobs)
+        for _ in range(3):
+            late = [round((loop.track_planned - loops[0].track_planned) / ui) for loop in loops]
+            wanted = [(shift + bits) % len(PATTERN) for shift, bits in zip(shifts, late)]
+            moved = [index for index, loop in enumerate(loops) if loop.handover.whole != wanted[index]]
+            if not moved:
+                return loops
+            print(f"# pieces {', '.join(map(str, moved))} start tracking "
+                  f"{', '.join(str(late[index]) for index in moved)} bits after the first piece, so their far ends "
+                  "start as much later")
+            again = lane.in_parallel([piece(index, wanted[index]) for index in moved], self.jobs)
+            for index, loop in zip(moved, again):
+                loops[index] = loop
+        raise RuntimeError("the pieces' starts of tracking do not settle as their far ends move")
+
+    def run(self, model_eye=False):
+        """The transistor pieces, with the model's eye over a window as long as the union's beside them."""
+        clock = perf_counter()
+        loops = self.loops
+        first = loops[0]
+        self.eye_from = min(loop.track_planned for loop in loops)
+        self.eye_to = self.eye_from + (COMPARE_WORDS + 1) * CK_PERIOD + END_MARGIN
+        tasks = [loop.run for loop in loops]
+        if model_eye:
+            tasks.append(lambda: model.eye(first.training.command, first.training.folder / "eye",
+                                           first.training.params, first.channel, first.boost, self.eye_from * 1e9,
+                                           self.eye_to * 1e9, ppm=self.ppm))
+        results = lane.in_parallel(tasks, self.jobs)
+        self.dump = results[-1] if model_eye else None
+        for loop in loops:
+            print("\n".join(loop.notes))
+        print(f"# transistor pieces: {perf_counter() - clock:.1f} s of wall time")
+
+        # the model's own warm starts over the same bits
+        clock = perf_counter()
+        self.distances = lane.in_parallel([loop.distances for loop in loops], self.jobs)
+        print(f"# model replays: {perf_counter() - clock:.1f} s of wall time")
+
+    def union(self):
+        """Bits, edges, codes and q delays of every piece, laid end to end as one stream."""
+        recovered = [loop.bits() for loop in self.loops]
+        placed = [lane.best_rotation(data, PATTERN) for data, _ in recovered]
+        self.first, self.skips = lane.tile([rotation for rotation, _ in placed], [len(data) for data, _ in recovered],
+                                           self.bits)
+        rows = []
+        for index, (loop, (data, edges)) in enumerate(zip(self.loops, recovered)):
+            skip, bits, start = self.skips[index], self.bits[index], self.starts[index]
+            data, edges = np.asarray(data[skip:skip + bits]), edges[skip:skip + bits]
+            sent = np.resize(np.roll(PATTERN, -((self.first + start) % len(PATTERN))), bits)
+            checked = measure.check_edges(data, edges)
+            compared_codes = loop.words[1][loop.compared]
+            lane_distance, model_distance, reference, _ = self.distances[index]
+            delays = self.q_delays(loop)
+            rows.append({"errors": int(np.count_nonzero(data != sent)), "bits_compared": bits,
+                         "edge_errors": checked["edge_errors"], "edges_checked": checked["edges_checked"],
+                         "code_travel": lane.code_travel(compared_codes), "code_distance": lane_distance,
+                         "model_code_distance": model_distance, "q_delay_min": delays["min"],
+                         "q_delay_max": delays["max"]})
+            print(f"# {loop.name}: far-end phase {loop.handover.phase:.4f} UI, {bits} bits from the union's bit "
+                  f"{start} (skips {skip} of {len(recovered[index][0])} recovered), {rows[-1]['errors']} errors, "
+                  f"{checked['edge_errors']} edge errors in {checked['edges_checked']}; code_d {compared_codes[0]} "
+                  f"to {compared_codes[-1]}, {rows[-1]['code_travel']:+d} codes, the model's {reference} at the end "
+                  f"(lane {lane_distance:+d}, model {model_distance:+d}); q delays {delays['min'] * 1e12:.2f} to "
+                  f"{delays['max'] * 1e12:.2f} ps")
+        return lane.union_figures(rows)
+
+    def q_delays(self, loop):
+        window = loop.time >= loop.track
+        outputs = np.column_stack([loop.columns[f"v(q_{stream}{index})"] for stream in STREAMS for index in range(4)])
+        return measure.launch_delays(loop.time[window], loop.columns["v(ck1g6)"][window], outputs[window],
+                                     loop.vdd / 2, "fall")
+
+    def windows(self):
+        """Each piece's window on a common time axis on which the union's bit s leaves the far end at s UI.
+
+        The windows follow one another, so the waveforms laid end to end carry the union's bits in
+        order, and each starts no earlier than its piece's own start of tracking.
+        """
+        shifts = []
+        for loop, skip, start in zip(self.loops, self.skips, self.starts):
+            # far-end index of the piece's first union bit: the pattern fixes it modulo a period, and
+            # the first capture after tracking, less a word and the cursor delay, picks the period
+            capture = measure.crossings(loop.time[loop.time >= loop.track], loop.columns["v(ck1g6)"][
+                loop.time >= loop.track], loop.vdd / 2, "rise")[0]
+            guess = (capture - CK_PERIOD - loop.cursor_delay() - loop.begin) / loop.ui_far + skip
+            index = guess + ((self.first + start - guess) + len(PATTERN) / 2) % len(PATTERN) - len(PATTERN) / 2
+            shifts.append(start * loop.ui_far - loop.begin - round(index) * loop.ui_far)
+        ui = self.loops[0].ui_far
+        latest = max(loop.track + shift - start * ui for loop, shift, start in zip(self.loops, shifts, self.starts))
+        return [(shift, start * ui + latest, (start + bits) * ui + latest)
+                for shift, start, bits in zip(shifts, self.starts, self.bits)]
+
+    def eye(self):
+        """Eye at the sampler input over the union's windows, and the supply energy a bit over them."""
+        windows = self.windows()
+        segments, charge = [], 0.0
+        for loop, (shift, begin, end) in zip(self.loops, windows):
+            volts = loop.columns["v(xlane.samp_p)"] - loop.columns["v(xlane.samp_n)"]
+            segments.append((loop.time, volts, shift, begin, end))
+            inside = (loop.time + shift >= begin) & (loop.time + shift < end)
+            charge += measure.energy_per_bit(loop.time[inside], -loop.columns["i(vdd)"][inside], loop.vdd, 1.0)
+        times, volts = lane.stitch(segments)
+        ui = self.loops[0].ui_far
+        eye = measure.eye(times, volts, ui, PATTERN, times[0])
+        energy = charge / ((windows[-1][2] - windows[0][1]) / UI)
+        return eye, energy, windows
+
+    def edge_places(self):
+        """Edge clock after data clock in every piece, even and odd, from its start of tracking."""
+        places = []
+        for loop in self.loops:
+            clock_time, clocks = spice.read_vectors(loop.folder / "clocks.txt", CLOCKS.split())
+            keep = clock_time >= loop.track
+            for data_clock, edge_clock in (("ckd", "cke"), ("ckdb", "ckeb")):
+                places.append(lane.edge_place(clock_time[keep], clocks[f"v(xlane.{data_clock})"][keep],
+                                              clocks[f"v(xlane.{edge_clock})"][keep], loop.vdd / 2))
+        return places[0::2], places[1::2]
+
+
 def lane_bench():
-    loop = ClosedLoop("lane", LANE_PPM)
-    loop.describe()
+    clock = perf_counter()
+    pieces = Pieces("lane", LANE_PPM, *piece_plan(LANE_PIECES))
+    loop = pieces.loops[0]
     print("code_offset = 0")
     print(f"model_cpu_seconds = {spice.cpu_seconds():.1f}")
     text = loop.training.params.read_text()
@@ -661,46 +924,31 @@ def lane_bench():
           f"({(worst['phase'] - worst['peak']) * 1e12:+.1f} ps from the peak), ISI {worst['isi'] * 1e3:.2f} mV "
           f"over the precursors and {worst['reach_ui']} UI of tail")
 
-    loop.run()
-    time, columns, vdd = loop.time, loop.columns, loop.vdd
-    data, edges = loop.bits()
-    result = measure.compare_bits(data, PATTERN)
-    checked = measure.check_edges(data, edges)
-    times, codes, states, _ = loop.words
-    compared_codes = codes[loop.compared]
-    settle = loop.track
-
-    window = time >= settle
-    eye = measure.eye(time[window], (columns["v(xlane.samp_p)"] - columns["v(xlane.samp_n)"])[window],
-                      loop.ui_far, PATTERN, settle)
-    energy = measure.energy_per_bit(time[window], -columns["i(vdd)"][window], vdd,
-                                    (time[window][-1] - time[window][0]) / UI)
-    outputs = np.column_stack([columns[f"v(q_{stream}{index})"] for stream in STREAMS for index in range(4)])
-    delays = measure.launch_delays(time[window], columns["v(ck1g6)"][window], outputs[window], vdd / 2, "fall")
-
-    # the model's eye over the same bits and window
-    dump = model.eye(loop.training.command, loop.training.folder / "eye", loop.training.params, loop.channel,
-                     loop.boost, settle * 1e9, loop.stop * 1e9, ppm=loop.ppm)
-    model_eye = measure.eye(dump.times, dump.volts, loop.ui_far, PATTERN, settle)
+    pieces.run(model_eye=True)
+    union = pieces.union()
+    eye, energy, windows = pieces.eye()
+    dump = pieces.dump
+    model_eye = measure.eye(dump.times, dump.volts, loop.ui_far, PATTERN, pieces.eye_from)
     height_error = abs(model_eye["height"] - eye["height"]) / eye["height"] * 100
     width_error = abs(model_eye["width"] - eye["width"]) / eye["width"] * 100
+    print(f"# the schematic's eye and energy over the pieces' windows laid end to end, {len(windows)} windows of "
+          f"{', '.join(f'{(end - begin) / loop.ui_far:.0f}' for _, begin, end in windows)} UI; the model's eye "
+          f"over {(pieces.eye_to - pieces.eye_from) / UI:.0f} UI from {pieces.eye_from * 1e9:.3f} ns, every bit "
+          f"of the pattern at least twice as in the union")
 
     # the model's tables at the middle code of the compared words
-    code = int(np.round(np.median(compared_codes)))
+    codes = np.concatenate([piece.words[1][piece.compared] for piece in pieces.loops])
+    code = int(np.round(np.median(codes)))
 
-    lane_distance, model_distance, reference, _ = loop.distances()
-    travel = lane.code_travel(compared_codes)
-
-    print(f"errors = {result['errors']}")
-    print(f"bits_compared = {result['bits_compared']}")
-    print(f"edge_errors = {checked['edge_errors']}")
-    print(f"edges_checked = {checked['edges_checked']}")
-    print(f"# code_d over the compared words runs {compared_codes[0]} to {compared_codes[-1]}, "
-          f"{travel:+d} codes net; the model's code at the matching time is {reference}")
-    print(f"code_d = {compared_codes[-1]}")
-    print(f"code_travel = {travel}")
-    print(f"code_distance = {lane_distance}")
-    print(f"model_code_distance = {model_distance}")
+    print("# over the pieces: errors, edge errors and code travel summed, code distances the largest of any "
+          "piece, q delays the extremes of every piece")
+    print(f"errors = {union['errors']}")
+    print(f"bits_compared = {union['bits_compared']}")
+    print(f"edge_errors = {union['edge_errors']}")
+    print(f"edges_checked = {union['edges_checked']}")
+    print(f"code_travel = {union['code_travel']}")
+    print(f"code_distance = {union['code_distance']}")
+    print(f"model_code_distance = {union['model_code_distance']}")
     print(f"eye_height_mv = {eye['height'] * 1e3:.2f}")
     print(f"eye_width_ui = {eye['width']:.4f}")
     print(f"eye_height_worst_mv = {worst['height'] * 1e3:.2f}")
@@ -710,55 +958,51 @@ def lane_bench():
     print(f"eye_height_error_pct = {height_error:.2f}")
     print(f"eye_width_error_pct = {width_error:.2f}")
     print(f"energy_pj_per_bit = {energy:.4f}")
-    print(f"q_delay_min_ps = {delays['min'] * 1e12:.2f}")
-    print(f"q_delay_max_ps = {delays['max'] * 1e12:.2f}")
+    print(f"q_delay_min_ps = {union['q_delay_min'] * 1e12:.2f}")
+    print(f"q_delay_max_ps = {union['q_delay_max'] * 1e12:.2f}")
 
     # edge samplers half a UI after the data samplers: the lane's clock crossings, and the model's tables
-    clock_time, clocks = spice.read_vectors(loop.folder / "clocks.txt", CLOCKS.split())
-    keep = clock_time >= settle
-    places, model_places = [], []
-    for data_clock, edge_clock, data_stream, edge_stream in (("ckd", "cke", "de", "ee"), ("ckdb", "ckeb", "do", "eo")):
-        places.append(lane.edge_place(clock_time[keep], clocks[f"v(xlane.{data_clock})"][keep],
-                                      clocks[f"v(xlane.{edge_clock})"][keep], vdd / 2))
-        model_places.append(lane.decision_place(characterise.decision_table(text, data_stream),
-                                                characterise.decision_table(text, edge_stream),
-                                                code, (code + 16) % 64))
-    print(f"# edge clock after data clock, even {places[0]:.4f} UI, odd {places[1]:.4f} UI (schematic, code moving); "
-          f"model tables even {model_places[0]:.4f} UI, odd {model_places[1]:.4f} UI at code {code}")
+    places = [float(np.mean(values)) for values in pieces.edge_places()]
+    model_places = [lane.decision_place(characterise.decision_table(text, data_stream),
+                                        characterise.decision_table(text, edge_stream), code, (code + 16) % 64)
+                    for data_stream, edge_stream in (("de", "ee"), ("do", "eo"))]
+    print(f"# edge clock after data clock, even {places[0]:.4f} UI, odd {places[1]:.4f} UI (schematic, code moving, "
+          f"mean over the pieces); model tables even {model_places[0]:.4f} UI, odd {model_places[1]:.4f} UI at code "
+          f"{code}")
     print(f"edge_place_ui = {np.mean(places):.4f}")
     print(f"model_edge_place_ui = {np.mean(model_places):.4f}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    print(f"wall_seconds = {perf_counter() - clock:.1f}")
 
 
 def lane_ssc_bench():
     """Spread-spectrum mode on transistors, the far end at the bottom of the sweep."""
-    loop = ClosedLoop("lane_ssc", SSC_LANE_PPM, ssc=True)
-    loop.describe()
-    loop.run()
-    data, edges = loop.bits()
-    result = measure.compare_bits(data, PATTERN)
-    checked = measure.check_edges(data, edges)
-    compared_codes = loop.words[1][loop.compared]
-    travel = lane.code_travel(compared_codes)
-    lane_distance, model_distance, reference, _ = loop.distances()
-    print(f"errors = {result['errors']}")
-    print(f"bits_compared = {result['bits_compared']}")
-    print(f"edge_errors = {checked['edge_errors']}")
-    print(f"edges_checked = {checked['edges_checked']}")
-    print(f"# code_d over the compared words runs {compared_codes[0]} to {compared_codes[-1]}; the model's code at "
-          f"the matching time is {reference}")
-    print(f"code_travel = {abs(travel)}")
-    print(f"code_distance = {lane_distance}")
-    print(f"model_code_distance = {model_distance}")
+    clock = perf_counter()
+    pieces = Pieces("lane_ssc", SSC_LANE_PPM, *piece_plan(SSC_PIECES), ssc=True)
+    pieces.run()
+    union = pieces.union()
+    print("# over the pieces: errors, edge errors and the codes turned summed (each piece turns its own "
+          "codes), code distances the largest of any piece")
+    print(f"errors = {union['errors']}")
+    print(f"bits_compared = {union['bits_compared']}")
+    print(f"edge_errors = {union['edge_errors']}")
+    print(f"edges_checked = {union['edges_checked']}")
+    print(f"code_travel = {abs(union['code_travel'])}")
+    print(f"code_distance = {union['code_distance']}")
+    print(f"model_code_distance = {union['model_code_distance']}")
     print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    print(f"wall_seconds = {perf_counter() - clock:.1f}")
 
 
 def lane_acquire_bench():
     """A warm start ACQUIRE_OFFSET codes off the model's code: the code against time, transistors and model."""
-    loop = ClosedLoop("lane_acquire", LANE_PPM, compare_words=COMPARE_WORDS // 2, offset=ACQUIRE_OFFSET,
+    shared = Shared()
+    shared.describe()
+    loop = ClosedLoop("lane_acquire", LANE_PPM, shared, compare_words=COMPARE_WORDS // 2, offset=ACQUIRE_OFFSET,
                       extra_words=ACQUIRE_WORDS)
     loop.describe()
     loop.run()
+    print("\n".join(loop.notes))
     data, edges = loop.bits()
     result = measure.compare_bits(data, PATTERN)
     lane_distance, model_distance, reference, replay = loop.distances()
@@ -786,7 +1030,7 @@ def lane_acquire_bench():
 def held_lane_deck(channel, first, bits, setting, table, stop, vcm):
     return lane_deck(channel, "codes held", [
         front_end.far_end(channel, first, bits),
-        driven(front_end.statics(setting["boost"], 0, setting["trims"])),
+        driven(front_end.statics(setting["boost"], 0, setting["trims"], setting["ctle_trim"])),
         driven(front_end.levels("pi_d", table[setting["code_d"]], 18)),
         driven(front_end.levels("pi_e", table[setting["code_e"]], 18)),
     ], stop, vcm)
@@ -813,7 +1057,7 @@ def held_lane_bench():
         setting["code_d"] = (setting["code_d"] + offset) % 64
     print(f"code_offset = {offset}")
     print(f"# the logic on the model holds boost {setting['boost']}, code_d {setting['code_d']}, "
-          f"code_e {setting['code_e']}, trims {setting['trims']}")
+          f"code_e {setting['code_e']}, trims {setting['trims']}, CTLE trim {setting['ctle_trim']}")
     print(f"code_d = {setting['code_d']}")
     print(f"code_e = {setting['code_e']}")
     print(f"model_cpu_seconds = {spice.cpu_seconds():.1f}")

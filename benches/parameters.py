@@ -3,7 +3,9 @@
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import monotonic
 
 # one thread for the fits, as for every ngspice run
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -14,7 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 import cal_feedthrough  # noqa: E402
-from flexreach import characterise, front_end, lane, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
+from flexreach import characterise, front_end, lane, measure, pi_phase, prbs, rtl, sampler_timing, spice  # noqa: E402
 from flexreach import sampler_noise  # noqa: E402
 
 UI = lane.UI
@@ -25,6 +27,8 @@ STREAMS = lane.STREAMS
 
 # front ends the logic selects, and the other two for the logic bench's mode change
 PAIRS = (("long", 6), ("short", 0))
+# characterisation runs at once within one bench
+CHARACTERISE_WORKERS = 4
 EXTRA_PAIRS = (("long", 0), ("short", 6))
 
 # The far end sends a PRBS9 stretch from t = 0 rather than the lane's PRBS7, so that the lane's
@@ -54,7 +58,9 @@ CODE_STRIDE = 4
 # The chain settles within four periods of power-up: the delays moved by under 0.1 ps against a
 # settling time of 16 periods, at 60 % of the CPU.
 SWEEP_SETTLE = 4
-SWEEP_CYCLES = 2
+# After each code step ckb moves against ck for a few cycles at ss (up to +2 ps a cycle after the
+# step, falling by about 0.6 a cycle), so six cycles a code leave under 0.3 ps.
+SWEEP_CYCLES = 6
 APERTURE_STEPS = 8
 
 NOMINAL_STEP = 1.5e-3
@@ -62,6 +68,11 @@ NOMINAL_STEP = 1.5e-3
 TRIM_CODES = (32, 0, 63)
 TRIM_FIRST = (12e-3, 10)
 TRIM_LATER = (8e-3, 10)
+
+# CTLE offset trim: its output at the samplers with cal high at these codes. A step below the
+# floor means the trim lines do not reach the CTLE's output.
+CTLE_TRIM_CODES = (32, 0, 63)
+CTLE_STEP_FLOOR = 0.1e-3
 
 # The cal run takes the first front end's trace and boost. It sends the trace's delay in bits and
 # CAL_DATA_BITS more, and needs CAL_DATA_UI of data at the pads.
@@ -232,6 +243,25 @@ def pulse_response(channel, boost, vcm, channels=None):
 
 # decision instants
 
+def complement_rises(times, volts, level, edges, period):
+    """The complement clock's first rising crossing of level after each ck edge, in the same cycle.
+
+    Each must come about half a period after its ck edge: a quarter period off means a missing or
+    swapped clock.
+    """
+    found = measure.crossings(times, volts, level, "rise")
+    rises = []
+    for edge in np.asarray(edges, float):
+        later = found[found > edge]
+        if later.size == 0:
+            raise spice.SpiceError(f"no complement rising edge after the ck edge at {edge * 1e12:.1f} ps")
+        if abs(later[0] - edge - period / 2) > period / 4:
+            raise spice.SpiceError(f"the complement rises {(later[0] - edge) * 1e12:.1f} ps after the ck edge at "
+                                   f"{edge * 1e12:.1f} ps, not about half a period")
+        rises.append(later[0])
+    return np.array(rises)
+
+
 def decision_instants(table, vdd):
     """Decision instant of every code for each stream, the aperture, the skew of ckb and the sweep CPU.
 
@@ -241,32 +271,27 @@ def decision_instants(table, vdd):
     """
     measured = list(range(0, 64, CODE_STRIDE))
     windows = characterise.sweep_windows(measured, SWEEP_CYCLES, SWEEP_SETTLE, pi_phase.PERIOD, pi_phase.CHANGE_PHASE)
-    # The odd samplers fire as ckb rises. The sweep writes ck alone, so ckb's first rising
-    # crossing in each code's window comes from measures added to the sweep's deck.
-    names = [f"ckb_rise_{code}" for code in measured]
-    # They go into the control block: with a dot .meas line, ngspice in batch mode runs the
-    # transient a second time.
-    measures = "".join(f"meas tran {name} when v(ckb)={0.5 * vdd:g} rise=1 td={begin:.6e}\n"
-                       for name, (begin, _) in zip(names, windows))
     folder = spice.run_folder("pi_phase")
     start = spice.cpu_seconds()
+    # one period past the last window for the last code's ckb edge
     sweep = pi_phase.sweep(folder, spice.preamble("* decision instant against code"), table,
-                           cycles=SWEEP_CYCLES, settle=SWEEP_SETTLE, measured=measured, measures=measures,
-                           smooth=True)
+                           cycles=SWEEP_CYCLES, settle=SWEEP_SETTLE, measured=measured, smooth=True,
+                           vectors=("v(ckb)",), past=1)
     sweep_cpu = spice.cpu_seconds() - start
 
-    time, data = pi_phase.read_columns(folder / "pi_phase.txt", 3)
-    reference, clock = data[:, 0], data[:, 1]
+    time, data = pi_phase.read_columns(folder / "pi_phase.txt", 4)
+    reference, clock, complement_clock = data[:, 0], data[:, 1], data[:, 3]
     rising_edges = characterise.last_crossings(time, clock, 0.5 * vdd, "rise", windows)
     raw = characterise.after_reference(time, reference, rising_edges)
     miss = np.abs(lane.wrap(raw - sweep.delays, PERIOD))
     if miss.max() > 1e-14:
         raise spice.SpiceError(f"ck delays read back {miss.max() * 1e12:.3f} ps off the sweep's: its windows have moved")
-    rises = spice.measures(sweep.log, names)
-    moments = np.array([rises[name] for name in names])
-    if any(not begin < moment <= end for moment, (begin, end) in zip(moments, windows)):
-        raise spice.SpiceError("a ckb rising edge falls outside its code's window")
-    complement = characterise.follow(sweep.delays, raw, characterise.after_reference(time, reference, moments), PERIOD)
+
+    # The odd samplers fire as ckb rises. The ckb edge is taken half a period after the ck edge
+    # read, not at the start of the window: the first ckb edge of a window comes from the
+    # interpolator output just after the rank takes the code and reads 3 to 10 ps early at ss.
+    complement_edges = complement_rises(time, complement_clock, 0.5 * vdd, rising_edges, PERIOD)
+    complement = sweep.delays + complement_edges - rising_edges
 
     aperture = sampler_timing.decision_offset(spice.run_folder("aperture"), steps=APERTURE_STEPS)
     rising = lane.interpolate_delays(measured, sweep.delays) + aperture
@@ -292,6 +317,53 @@ def trim_line():
     step = (thresholds[63] - thresholds[0]) / 63
     bow = thresholds[32] - (thresholds[0] + 32 * step)
     return thresholds[32], step, bow
+
+
+# CTLE offset trim
+
+def ctle_trim_deck(boost, code):
+    """Operating point of the CTLE with cal high and its trim at CODE, the four samplers as load."""
+    deck = spice.preamble(f"* CTLE output at the samplers with cal high, offset trim code {code}", ["circuits/ctle.sp"])
+    return deck + "\n".join([
+        "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Ibias vbench vbn 50u",
+        "Xterm pad_p pad_n vcm vbn vdd vdd 0 rx_term",
+        "Xctle pad_p pad_n vcm samp_p samp_n boost0 boost1 boost2 cal trim_ctle0 trim_ctle1 trim_ctle2 trim_ctle3 "
+        "trim_ctle4 trim_ctle5 vbn vdd 0 ctle",
+        front_end.levels("trim_ctle", code, 6),
+        "Vcal cal 0 {vdd}",
+        front_end.levels("boost", boost, 3),
+        *cal_feedthrough.samplers(),
+        front_end.OPTIONS,
+        ".control",
+        "op",
+        "let ctle_output = v(samp_p) - v(samp_n)",
+        "print ctle_output",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def ctle_trim_line(boost):
+    """The CTLE's output at the samplers at trim code 32, its rise a code and its bow, from codes 0, 32 and 63.
+
+    cal is high, so the CTLE's input is tied to vcm and only its own offset and trim reach the
+    samplers. The boost switches only capacitance, so one boost serves both modes. A higher code
+    must raise samp_p - samp_n, and a step under CTLE_STEP_FLOOR raises SpiceError.
+    """
+    folder = spice.run_folder("ctle_trim")
+    outputs = {}
+    for code in CTLE_TRIM_CODES:
+        log = spice.run(ctle_trim_deck(boost, code), folder, f"ctle_trim_{code}")
+        outputs[code] = spice.measures(log, ["ctle_output"])["ctle_output"]
+    step = (outputs[63] - outputs[0]) / 63
+    if not math.isfinite(step) or step < CTLE_STEP_FLOOR:
+        raise spice.SpiceError(f"the CTLE's output at the samplers moves {step * 1e3:+.4f} mV a trim code from code 0 "
+                               f"to 63 ({outputs[0] * 1e3:+.3f} to {outputs[63] * 1e3:+.3f} mV); a higher code must "
+                               f"raise it by at least {CTLE_STEP_FLOOR * 1e3:g} mV")
+    bow = outputs[32] - (outputs[0] + 32 * step)
+    return outputs[32], step, bow
 
 
 # calibration residual
@@ -394,20 +466,13 @@ def write_parameters(pairs, channels=None):
     if not corner:
         raise spice.SpiceError("SIGNOFF_CORNER is not set: run benches through signoff")
     vdd = pi_phase.supply_voltage()
-    cpu = {}
-    first = mark = spice.cpu_seconds()
-
-    def lap(name):
-        nonlocal mark
-        now = spice.cpu_seconds()
-        cpu[name] = now - mark
-        mark = now
+    first = spice.cpu_seconds()
+    wall = monotonic()
 
     table = rtl.pi_table()
     vcm = front_end.common_mode(spice.run_folder("common_mode"))
-    lap("setup")
 
-    # trace delays, the channel alone
+    # trace delays, the channel alone; every front-end run reads them
     delays = {}
     for channel, _ in pairs:
         if channel not in delays:
@@ -415,12 +480,24 @@ def write_parameters(pairs, channels=None):
             print(f"# {channel} trace alone: a far-end bit peaks {delays[channel] * 1e12:.1f} ps after it starts, "
                   f"so the front-end run sends {bits_after_start(delays[channel])} bits after START")
             print(f"trace_delay_{channel}_ps = {delays[channel] * 1e12:.1f}")
-    lap("delay")
+
+    # The runs below share nothing but the delays above, so they run at once, each ngspice on one
+    # thread in its own folder. The noise run sits at the threshold that the trim run finds.
+    def trim_and_noise():
+        found = trim_line()
+        return found, sampler_noise.characterise(spice.run_folder("noise"), threshold=found[0])
+
+    with ThreadPoolExecutor(max_workers=CHARACTERISE_WORKERS) as pool:
+        pulse_jobs = {pair: pool.submit(pulse_response, pair[0], pair[1], vcm, channels) for pair in pairs}
+        decision_job = pool.submit(decision_instants, table, vdd)
+        trim_job = pool.submit(trim_and_noise)
+        ctle_job = pool.submit(ctle_trim_line, pairs[0][1])
+        cal_job = pool.submit(cal_residual, pairs[0][0], pairs[0][1], channels)
 
     # front ends
     pulses, cursors = {}, {}
     for channel, boost in pairs:
-        result = pulse_response(channel, boost, vcm, channels)
+        result = pulse_jobs[(channel, boost)].result()
         pulses[(channel, boost)] = (result["t0"], GRID, result["values"], result["dc"])
         cursors[(channel, boost)] = result["delay"]
         name = f"{channel}_{boost}"
@@ -445,12 +522,9 @@ def write_parameters(pairs, channels=None):
             print(f"# {channel} trace, boost {boost}: eye open by under a quarter of the pulse peak, width not compared")
         else:
             print(f"fit_eye_width_error_{name}_ui = {width:.4f}")
-        lap(f"pulse_{name}")
 
     # decision instants
-    decisions, aperture, skew, sweep_cpu = decision_instants(table, vdd)
-    lap("decision")
-    cpu["pi_sweep"], cpu["aperture"] = sweep_cpu, cpu.pop("decision") - sweep_cpu
+    decisions, aperture, skew, _ = decision_job.result()
     print(f"# sampler decision {aperture * 1e12:.2f} ps after its clock; "
           f"ckb rises {skew * 1e12:+.2f} ps from half a period after ck")
     for code in (0, 16, 32, 48):
@@ -458,24 +532,28 @@ def write_parameters(pairs, channels=None):
         print(f"decision_do_{code}_ps = {decisions['do'][code] * 1e12:.2f}")
 
     # threshold and trim step
-    offset, step, bow = trim_line()
-    lap("trim")
+    (offset, step, bow), noise = trim_job.result()
     print(f"# code 32 lies {bow * 1e3:+.3f} mV off the line through codes 0 and 63")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
 
+    # CTLE offset trim at the samplers
+    ctle_output, ctle_step, ctle_bow = ctle_job.result()
+    print(f"# CTLE with cal high: code 32 lies {ctle_bow * 1e3:+.3f} mV off the line through codes 0 and 63")
+    print(f"ctle_output_mv = {ctle_output * 1e3:.3f}")
+    print(f"ctle_trim_step_mv = {ctle_step * 1e3:.4f}")
+
     # sampler noise, around the threshold just found
-    noise = sampler_noise.characterise(spice.run_folder("noise"), threshold=offset)
-    lap("noise")
     print(f"# sampler noise (schematic, input-referred): {noise['decisions']} decisions at each of "
           f"{sampler_noise.LEVELS} levels {noise['spacing'] * 1e3:g} mV apart, fitted threshold "
-          f"{noise['threshold'] * 1e3:+.2f} mV, standard error of sigma {noise['error'] * 1e3:.2f} mV")
+          f"{noise['threshold'] * 1e3:+.2f} mV, standard error of sigma {noise['error'] * 1e3:.2f} mV; "
+          "the model takes the bound, the estimate plus two standard errors")
     print(f"sampler_noise_mv = {noise['sigma'] * 1e3:.3f}")
+    print(f"sampler_noise_bound_mv = {noise['bound'] * 1e3:.3f}")
 
     # calibration residue
-    cal_channel, cal_boost = pairs[0]
-    residual, cal_dc, span = cal_residual(cal_channel, cal_boost, channels)
-    lap("cal")
+    cal_channel = pairs[0][0]
+    residual, cal_dc, span = cal_job.result()
     print(f"# cal residue over {span / UI:.0f} UI of data at the pads, {cal_channel} trace")
     print(f"cal_residual_mvpp = {residual * 1e3:.4g}")
     print(f"cal_dc_mv = {cal_dc * 1e3:.4g}")
@@ -483,7 +561,7 @@ def write_parameters(pairs, channels=None):
     text = characterise.params_text(
         title(corner, pairs), corner, pulses, decisions,
         {stream: offset for stream in STREAMS}, {stream: step for stream in STREAMS}, residual, cal_dc,
-        noise["sigma"], JITTER_UI, delays=delays, cursors=cursors,
+        noise["bound"], JITTER_UI, delays=delays, cursors=cursors, ctle_step=ctle_step,
         notes=[f"pulse, dc: least-squares fit of a front-end run of {fit_source(pairs[0][0], channels)}, "
                "loaded by the four clocked samplers",
                "trace_delay_ps: start of a far-end bit to its peak at the end of the trace alone, 50 ohm both "
@@ -491,14 +569,17 @@ def write_parameters(pairs, channels=None):
                "decision: interpolator and clock buffer every fourth code (ck for de, ckb for do), straight "
                "lines between, plus the sampler's own decision offset; ee and eo take de and do's instants",
                "offset, trim_step: one sampler at codes 0, 32 and 63, the same for all four (no mismatch)",
-               "noise_mv: one sampler at code 32 with seeded thermal-noise currents on its integrating "
-               "devices, a Gaussian cumulative fitted to its decisions at five levels; jitter_ui: the model's "
-               "stated assumption, not characterised"])
+               "ctle_trim_step: the CTLE's output at the samplers with cal high, operating points at its offset "
+               "trim codes 0, 32 and 63, the four samplers as load",
+               f"noise_mv: the upper bound (estimate {noise['sigma'] * 1e3:.3f} mV plus two standard errors of "
+               f"{noise['error'] * 1e3:.3f} mV) of one sampler's input-referred noise at code 32, with seeded "
+               "thermal-noise currents on every device that conducts around its clock edge and on the trim "
+               "DAC's resistors, a Gaussian cumulative fitted to its decisions at five levels; jitter_ui: the "
+               "model's stated assumption, not characterised"])
     path = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/run") / "model.params"
     path.write_text(text)
     print(f"# wrote {path}")
 
-    for name, seconds in cpu.items():
-        print(f"cpu_{name} = {seconds:.1f}")
     print(f"characterise_cpu_seconds = {spice.cpu_seconds() - first:.1f}")
+    print(f"characterise_wall_seconds = {monotonic() - wall:.1f}")
     return path

@@ -1,5 +1,7 @@
 """Lane bench arithmetic: code delays, sampling margins, edge placement, and the bits read off the outputs."""
 
+import math
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -187,3 +189,140 @@ def read_acquire(path):
     if missing:
         raise ValueError(f"{path} has no {', '.join(missing)} codes")
     return {source: np.array(rows) for source, rows in found.items()}
+
+
+# pieces of the closed-loop lane
+
+PRBS_PERIOD = 127
+
+
+def piece_words(words, pieces):
+    """Compared words of each piece: `words` split as evenly as they go, the longer pieces first."""
+    if isinstance(pieces, bool) or not isinstance(pieces, (int, np.integer)) or pieces < 1:
+        raise ValueError("at least one piece is needed")
+    if words < pieces:
+        raise ValueError(f"{words} words cannot fill {pieces} pieces")
+    base, extra = divmod(int(words), int(pieces))
+    return [base + (index < extra) for index in range(pieces)]
+
+
+def piece_starts(bits):
+    """Place of each piece's first bit in the union, its bits following the pieces before it."""
+    return [int(value) for value in np.cumsum([0] + list(bits)[:-1])]
+
+
+def piece_shifts(bits, period=PRBS_PERIOD):
+    """Whole UIs by which each piece's far end starts late, so that at any time piece k carries the
+    pattern as it stands piece_starts[k] bits later than in piece 0."""
+    return [-start % period for start in piece_starts(bits)]
+
+
+def best_rotation(received, pattern, shortest=32):
+    """Offset and errors of the rotation of the periodic pattern that best fits `received`.
+
+    received[i] is compared with pattern[(i + offset) % len(pattern)]. Unlike
+    measure.compare_bits, the bits may be fewer than a period, down to `shortest`. A tie between
+    two rotations fails, because the bits then do not say where they lie in the pattern.
+    """
+    received = np.asarray(received)
+    pattern = np.asarray(pattern)
+    if received.ndim != 1 or received.size < shortest:
+        raise ValueError(f"{received.size} bits received, at least {shortest} needed to place them")
+    if not np.isin(received, (0, 1)).all() or not np.isin(pattern, (0, 1)).all():
+        raise ValueError("bits must be 0 or 1")
+    tiled = np.resize(pattern, received.size + pattern.size)
+    errors = np.array([np.count_nonzero(received != tiled[offset:offset + received.size])
+                       for offset in range(pattern.size)])
+    order = np.argsort(errors, kind="stable")
+    if errors[order[0]] == errors[order[1]]:
+        raise ValueError(f"rotations {order[0]} and {order[1]} fit equally well ({errors[order[0]]} errors)")
+    return int(order[0]), int(errors[order[0]])
+
+
+def tile(rotations, recovered, wanted, period=PRBS_PERIOD):
+    """Bits each piece skips so that the pieces' bits follow one another as one stream, each once.
+
+    rotations[k] is the pattern index of piece k's first recovered bit, recovered[k] its number of
+    recovered bits and wanted[k] the bits it gives the union. Piece k gives the stream's bits from
+    first + piece_starts(wanted)[k] on, for one `first` common to every piece. Returns first and
+    the skips; pieces more than their spare bits apart fail.
+    """
+    count = len(wanted)
+    if count == 0 or len(rotations) != count or len(recovered) != count:
+        raise ValueError("every piece needs a rotation, a count of recovered bits and a count of wanted bits")
+    if any(value is None for value in list(rotations) + list(recovered)):
+        raise ValueError("a piece is missing")
+    spare = [int(have) - int(want) for have, want in zip(recovered, wanted)]
+    if min(spare) < 0:
+        raise ValueError(f"piece {spare.index(min(spare))} recovered fewer bits than it must give")
+    starts = piece_starts(wanted)
+    best = None
+    for first in range(period):
+        skips = [(first + start - int(rotation)) % period for start, rotation in zip(starts, rotations)]
+        if all(skip <= room for skip, room in zip(skips, spare)) and (best is None or max(skips) < max(best[1])):
+            best = (first, skips)
+    if best is None:
+        raise ValueError(f"the pieces' first bits (pattern indices {list(rotations)}) lie too far apart for "
+                         f"their {min(spare)} spare bits: their bits cannot follow one another")
+    return best
+
+
+def union_figures(rows):
+    """The lane's figures over its pieces: counts and travels summed, code distances at their largest
+    magnitude (the first piece's on a tie), and the q delays at their extremes."""
+    if not rows or any(row is None for row in rows):
+        raise ValueError("a piece is missing")
+    summed = ("errors", "bits_compared", "edge_errors", "edges_checked", "code_travel")
+    union = {name: int(sum(row[name] for row in rows)) for name in summed}
+    for name in ("code_distance", "model_code_distance"):
+        values = [int(row[name]) for row in rows]
+        union[name] = max(values, key=abs)
+    union["q_delay_min"] = min(row["q_delay_min"] for row in rows)
+    union["q_delay_max"] = max(row["q_delay_max"] for row in rows)
+    return union
+
+
+def stitch(segments):
+    """One waveform from windows of several runs laid end to end on a common time axis.
+
+    Each segment is (times, volts, shift, begin, end): the run's samples moved by `shift` seconds,
+    of which those from begin to end (common axis) are kept. The windows must follow one another
+    without a gap or an overlap, and each run must cover its own window.
+    """
+    if not segments:
+        raise ValueError("no segment")
+    ordered = sorted(segments, key=lambda segment: segment[3])
+    times, volts = [], []
+    for index, (time, value, shift, begin, end) in enumerate(ordered):
+        time = np.asarray(time, dtype=float) + shift
+        value = np.asarray(value, dtype=float)
+        if end <= begin:
+            raise ValueError(f"window {index} ends before it begins")
+        if index and not math.isclose(begin, ordered[index - 1][4], rel_tol=0, abs_tol=1e-15):
+            raise ValueError(f"window {index} starts {(begin - ordered[index - 1][4]) * 1e12:+.3f} ps from the end "
+                             "of the window before it")
+        if time.size < 2 or time[0] > begin or time[-1] < end:
+            raise ValueError(f"run {index} does not cover its window")
+        keep = (time >= begin) & (time < end)
+        times.append(time[keep])
+        volts.append(value[keep])
+    return np.concatenate(times), np.concatenate(volts)
+
+
+def in_parallel(tasks, jobs):
+    """Results of the callables in `tasks`, at most `jobs` at a time, in order; any failure fails them all."""
+    if not tasks:
+        raise ValueError("nothing to run")
+    if jobs < 1:
+        raise ValueError("at least one job is needed")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        wait(futures)
+    failed = [(index, future.exception()) for index, future in enumerate(futures) if future.exception()]
+    if failed:
+        index, error = failed[0]
+        raise RuntimeError(f"{len(failed)} of {len(tasks)} runs failed, the first (number {index}): {error}") from error
+    results = [future.result() for future in futures]
+    if any(result is None for result in results):
+        raise RuntimeError(f"run number {results.index(None)} returned nothing")
+    return results

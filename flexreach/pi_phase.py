@@ -197,7 +197,7 @@ def unwrap(raw):
 
 
 def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measured=tuple(range(64)), chain=None,
-          smooth=False, measures=None, clocks=None):
+          smooth=False, measures=None, clocks=None, vectors=(), past=0):
     """Step through the measured codes and back to the first, each for a few cycles, and return their ck delays.
 
     chain is the deck text from the interpolator on (pi_chain's by default). With one cycle a code,
@@ -209,6 +209,9 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measure
     In batch mode ngspice runs the transient a second time for a dot .meas line, so measures, when
     given, holds `meas` lines for the control block, and the supply measure joins them there. None
     keeps the supply as a dot .meas line.
+
+    vectors are written to pi_phase.txt after the three the sweep reads. past runs the transient
+    that many periods beyond the last window, so that an edge after the last ck edge is there too.
     """
     if len(words) != 64:
         raise ValueError("64 control words are needed")
@@ -223,10 +226,12 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measure
     changes = [settle * PERIOD + index * hold + CHANGE_PHASE for index in range(len(codes))]
     schedule = [(0.0, words[0])] + [(time, words[code]) for time, code in zip(changes[1:], codes[1:])]
     windows = read_windows(changes, cycles, hold)
-    stop = windows[-1][1]
+    if past < 0:
+        raise ValueError(f"the run cannot stop before its last window, got past={past}")
+    stop = windows[-1][1] + past * PERIOD
     if chain is None:
         chain, _ = pi_chain()
-    supply_measure = f"meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={stop:.4e}\n"
+    supply_measure = f"meas tran ipi avg i(vdd_pi) from={changes[0]:.4e} to={windows[-1][1]:.4e}\n"
     dot, after = ("." + supply_measure, "") if measures is None else ("", supply_measure + measures)
     if clocks is None:
         clocks = bench_clocks()
@@ -234,11 +239,11 @@ def sweep(folder, preamble, words, cycles=2, settle=16, name="pi_phase", measure
             + "* run\n" + OPTIONS
             + f".tran {STEP:g} {stop:.4e} 0 {STEP:g} uic\n"
             + dot + ".control\nset wr_singlescale\nrun\n" + after
-            + "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n)\n"
+            + f"wrdata pi_phase.txt {' '.join(('v(ck_i)-v(ck_ib)', 'v(ck)', 'v(pi_p)-v(pi_n)') + tuple(vectors))}\n"
             ".endc\n.end\n")
     log = spice.run(deck, folder, name)
     supply = -spice.measures(log, ["ipi"])["ipi"] * 1e3
-    time, data = read_columns(Path(folder) / "pi_phase.txt", 3)
+    time, data = read_columns(Path(folder) / "pi_phase.txt", 3 + len(vectors))
     reference = measure.crossings(time, data[:, 0], 0.0, "rise")
     edges = measure.crossings(time, data[:, 1], 0.5 * supply_voltage(), "rise")
     raw = dict(zip(codes[1:], window_delays(reference, edges, windows, codes[1:])))

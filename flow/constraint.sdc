@@ -20,10 +20,12 @@ set_input_transition 20 [all_inputs]
 set_load 2 [all_outputs]
 
 # Deserialiser outputs, launched by the lane on the falling edge of ck1g6. The delays are the
-# earliest and latest launch over the corners in the lane bench (ff 24.3 ps, ss 57.9 ps).
+# latest and earliest launch that doc/wireload.rst records for the lane at wire_scale 1 and 2
+# (make wireload at 7d0a9d3+changes): 73.26 ps at ss with doubled wire loads, 27.00 ps at ff
+# with the estimated ones. The flow benches fail when these fall inside the recorded figures.
 set q_ports [get_ports {q_de* q_do* q_ee* q_eo*}]
-set_input_delay -clock ck1g6 -clock_fall -max 57.9 $q_ports
-set_input_delay -clock ck1g6 -clock_fall -min 24.3 $q_ports
+set_input_delay -clock ck1g6 -clock_fall -max 73.26 $q_ports
+set_input_delay -clock ck1g6 -clock_fall -min 27.00 $q_ports
 
 # register port, synchronous to the word clock
 set reg_ports [get_ports {reg_addr* reg_wdata* reg_write}]
@@ -43,7 +45,7 @@ set pi_ports [get_ports {pi_d* pi_e*}]
 set_max_delay 449 -ignore_clock_latency -from [get_clocks word_clk] -to $pi_ports
 
 # trims, boost and cal settle into the analog within half a word
-set analog_ports [get_ports {trim_de* trim_do* trim_ee* trim_eo* boost* cal}]
+set analog_ports [get_ports {trim_de* trim_do* trim_ee* trim_eo* trim_ctle* boost* cal}]
 set_output_delay -clock word_clk -max 625 $analog_ports
 set_output_delay -clock word_clk -min 0 $analog_ports
 

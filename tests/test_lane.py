@@ -1,5 +1,9 @@
 # Lane bench arithmetic: sampling margin, delay interpolation, word unpacking
 
+import importlib.util
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -103,3 +107,82 @@ def test_unpack_rejects_garbled_words():
         lane.unpack_words([[0] * 15 + [2]])
     with pytest.raises(ValueError):
         lane.unpack_words([])
+
+
+# the piece plans of the lane benches
+
+def lane_bench():
+    root = Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root / "benches"))
+    spec = importlib.util.spec_from_file_location("lane_bench", root / "benches/lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_each_plan_compares_what_its_rows_ask(monkeypatch):
+    bench = lane_bench()
+    monkeypatch.delenv("PIECES", raising=False)
+    monkeypatch.delenv("LANE_JOBS", raising=False)
+    for default, least in ((bench.LANE_PIECES, 254), (bench.SSC_PIECES, 127)):
+        pieces, jobs = bench.piece_plan(default)
+        assert pieces == default >= 2
+        assert 1 <= jobs <= min(pieces, bench.MAX_JOBS)
+        bits = [8 * words for words in lane.piece_words(bench.COMPARE_WORDS, pieces)]
+        assert sum(bits) >= least
+        # a piece must be long enough to place in the pattern, and its spare word must hold a slip of a few bits
+        assert min(bits) >= 32 and bench.SPARE_WORDS >= 1
+
+
+def test_plan_overrides_and_refusals(monkeypatch):
+    bench = lane_bench()
+    monkeypatch.setenv("PIECES", "4")
+    monkeypatch.setenv("LANE_JOBS", "2")
+    assert bench.piece_plan(2) == (4, 2)
+    monkeypatch.setenv("PIECES", "6")
+    monkeypatch.delenv("LANE_JOBS")
+    assert bench.piece_plan(2) == (6, bench.MAX_JOBS)
+    for value in ("0", "two", "-1"):
+        monkeypatch.setenv("PIECES", value)
+        with pytest.raises(ValueError):
+            bench.piece_plan(2)
+
+
+class FakeLoop:
+    """A piece whose start of tracking depends on its name and far end as `track` says."""
+
+    def __init__(self, track, name, ppm, shared, ssc=False, compare_words=0, whole=0):
+        self.name, self.handover = name, type("Handover", (), {"whole": whole})()
+        self.track_planned = track(name, whole)
+
+
+def pieces_with(bench, track, monkeypatch):
+    monkeypatch.setattr(bench, "ClosedLoop", lambda *args, **kwargs: FakeLoop(track, *args, **kwargs))
+    pieces = bench.Pieces.__new__(bench.Pieces)
+    pieces.name, pieces.jobs, pieces.shared, pieces.words = "lane_ssc", 2, None, [16, 16]
+    return pieces
+
+
+def test_a_piece_tracking_later_starts_its_far_end_later(monkeypatch):
+    bench = lane_bench()
+    word = bench.WORD
+
+    def track(name, whole):
+        # the second piece walks two words longer
+        return 15.125e-9 + (2 * word if name.endswith("_1") else 0.0)
+
+    pieces = pieces_with(bench, track, monkeypatch)
+    loops = pieces.handovers(-5000, [0, 126], True)
+    # 32 UI of local time hold 31.84 far-end bits at -5,000 ppm, so 32 more bits of delay
+    assert [loop.handover.whole for loop in loops] == [0, (126 + 32) % 127]
+
+
+def test_starts_that_never_settle_fail(monkeypatch):
+    bench = lane_bench()
+
+    def track(name, whole):
+        return 15e-9 + (whole % 5) * bench.WORD if name.endswith("_1") else 15e-9
+
+    pieces = pieces_with(bench, track, monkeypatch)
+    with pytest.raises(RuntimeError):
+        pieces.handovers(300, [0, 126], False)

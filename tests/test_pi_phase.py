@@ -104,3 +104,55 @@ def test_skew_groups_both_orders(monkeypatch):
     for skew in boundary:
         assert sorted(skew) == [15, 16]
         assert sorted(skew.values()) == [-10e-12, 10e-12]
+
+
+# extra vectors and a longer run for the decision-instant sweep
+
+class Deck(Exception):
+    pass
+
+
+def sweep_deck(monkeypatch, **kwargs):
+    from flexreach import rtl, spice
+
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        raise Deck
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(Deck):
+        pi_phase.sweep("/nonexistent", "* deck\n", rtl.pi_table(), **kwargs)
+    return decks[0]
+
+
+def test_sweep_writes_extra_vectors_and_runs_past_its_windows(monkeypatch):
+    hold = 2 * PERIOD + PERIOD / 64
+    end = 16 * PERIOD + 65 * hold + pi_phase.CHANGE_PHASE
+    plain = sweep_deck(monkeypatch)
+    assert "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n)\n" in plain
+    assert f".tran 2e-12 {end:.4e} " in plain
+    deck = sweep_deck(monkeypatch, vectors=("v(ckb)",), past=1)
+    assert "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n) v(ckb)\n" in deck
+    assert f".tran 2e-12 {end + PERIOD:.4e} " in deck
+    # the supply is still averaged over the windows alone
+    assert f"to={end:.4e}\n" in deck and f"to={end:.4e}\n" in plain
+
+
+def test_sweep_refuses_to_stop_before_its_last_window(monkeypatch):
+    with pytest.raises(ValueError, match="past"):
+        sweep_deck(monkeypatch, past=-1)
+
+
+def test_sweep_reads_the_extra_column(monkeypatch, tmp_path):
+    from flexreach import rtl, spice
+
+    # a file of the plain sweep, time and three vectors, where two more were asked for
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "ipi = -1e-3\n")
+    monkeypatch.setattr(spice, "measures", lambda log, names: {"ipi": -1e-3})
+    np.savetxt(tmp_path / "pi_phase.txt", np.zeros((4, 4)))
+    with pytest.raises(spice.SpiceError, match="4 columns, expected 6"):
+        pi_phase.sweep(tmp_path, "* deck\n", rtl.pi_table(), vectors=("v(ckb)", "v(ckx)"))
