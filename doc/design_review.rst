@@ -615,3 +615,161 @@ cannot show the 32 codes that ``lane_ssc_code_travel`` asks at -5,000 ppm.
        design targets, on the measured ss eye and in the spread-spectrum mode). ``lane_ssc`` runs
        at tt and ``make lane-ssc CORNER=ss`` and ``CORNER=ff`` are recorded in the README. It
        compares 256 bits, not 128, because 128 bits at -5,000 ppm turn the code 20.5 codes.
+
+Review of the spread-spectrum mode, the warm start and the closed-loop lane as built
+-----------------------------------------------------------------------------------
+
+With every locked row met and the loop closed on the transistors, the lane was read again by a
+reviewer with no part in it, who reran the benches with their statistics made honest. The
+findings on the statistics (R7-1 to R7-4) and the constraints (R7-9) are fixed here. The findings
+on the warm start and the replay (R7-5 to R7-8) belong to the adaptive equaliser's work and stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - ``clock_mismatch`` drew 8 mV on every device line whatever its size, and the clock buffer
+       was split into 1- and 2-fin units with a draw each, so a stage of unchanged area spread 2
+       to 2.8 times less. With each draw scaled by area the same seeds read 0.0331 UI even to odd
+       and 0.0451 UI data to edge.
+     - serious
+     - Mismatch follows each device's area (``flexreach/mismatch.py``: 8 mV x sqrt(8/N) for N fins
+       times its multiplier, at least 8 mV on the input transistors of the CTLE and samplers, one
+       draw a line with ``m=``). The clock buffer's units went back to single devices, and its
+       stages grew.
+     - ``tests/test_mismatch.py`` (one 4-fin device and four 1-fin units spread alike over 4,000
+       draws, a factor of 2 either way caught), rows ``clock_even_odd_error`` and
+       ``clock_data_edge_error`` at tt and ss. Even to odd at ss is not met yet and stands in
+       ``signoff/pending`` with its best figure.
+   * - R7-2
+     - The regenerative pair, its PMOS pair and their precharge carried no noise source, and each
+       source was sized from a conductance averaged over the window. 800 decisions at tt read
+       4.06 mV without the latch and 5.71 mV with it.
+     - serious
+     - Every device that conducts around the clock edge carries a noise current that follows its own
+       conductance through the window (the devices found from the netlist by their nodes), and the
+       model and every margin take the fit's upper bound, the estimate plus two standard errors.
+     - ``tests/test_sampler_noise.py`` (with every source off five levels 0.3 mV apart read as a
+       clean step, and the latch's sources alone flip decisions), the ``sampler_noise_mv`` and
+       ``sampler_noise_bound_mv`` lines of every characterisation, and the rows that the model's
+       noise moves (``margin_ss``, ``margin_ssc_ss``, ``jitter_tolerance``).
+   * - R7-3
+     - The offset before trim spread about 25 mV at tt, so 4, 3 and 6 of the 80 samplers (tt, ss,
+       ff) lay beyond the trim and about one lane in five would raise its calibration flag.
+     - serious
+     - A 6-bit CTLE offset trim searched with ``cal`` high on the majority of all four samplers'
+       decisions before their own searches, and a sampler whose regenerative pair (24 fins) and
+       trim DAC auxiliary pair (16 fins) add about 9.7 mV beside the input pair instead of 19 mV.
+     - Row ``offset_beyond_trim`` at every corner (``offset`` bench, 20 seeds, 80 samplers), the
+       ``logic`` bench case of a CTLE offset beyond the sampler trims alone.
+   * - R7-4
+     - The margin sum took the 256-bit PRBS7 eye, the clock path measured at tt and the point noise,
+       so it read +0.102 UI at ss where the worst-case eye, area-scaled mismatch and the latch's
+       noise put it near -0.009 UI.
+     - serious
+     - The margin is a row of the ``model`` bench at ss in both modes (``flexreach/margin.py``):
+       the window at an estimated 1e-12 of the statistical eye of the fitted pulse over every
+       pattern of its span, with the noise's upper bound, 0.01 UI rms of jitter and the offset row's
+       12 mV, about the loop's own lock point, less the larger of the bang-bang dither bound and the
+       data samples' excursion in the bench's own lock runs, less the clock path at its rows'
+       limits and, in the spread-spectrum mode, the sawtooth. ``make budget`` takes the lane's
+       worst-case eye and prints the same terms.
+     - Rows ``margin_ss`` and ``margin_ssc_ss``, ``tests/test_margin.py`` (a single cursor with
+       known noise gives the analytic window, every term lowers the figure, unequal sides in both
+       orders, missing and garbled parameters fail). No planted fault is aimed at ``margin_ss``
+       yet (``signoff/pending``: ``fault-margin-ss``).
+   * - R7-5
+     - A spread-spectrum warm start tracks from a frequency saved at another point of the host's
+       sweep, and slipped half its bits for up to 18.7 us on the model.
+     - serious
+     - Not yet covered. With ``ssc`` set a warm start is to acquire from the -2,500 ppm preset for
+       ``warm_acq_time`` after its walk, and a loss of lock from the loop is to return it to
+       acquisition.
+     - Not yet covered (``signoff/pending``: ``warm-ssc-preset``).
+   * - R7-6
+     - The model's turn check cannot fire, and its step bound comes from the bench's register
+       writes, so a two-code step while tracking passes.
+     - minor
+     - Not yet covered. The turn count is to be checked against the sampling instant's own move and
+       the step against the logic's slew of that word.
+     - Not yet covered (``signoff/pending``: ``model-step-check``).
+   * - R7-7
+     - The spread-spectrum replay shifts ``rst_n`` but not ``cfg_rst_n`` by whole drift periods,
+       so replays 0, 1 and 2 periods apart differ by up to 2 codes.
+     - minor
+     - Not yet covered. Both resets are to move by a common multiple of the drift period and the
+       word, and the distance is to be a circular mean over about 8 words.
+     - Not yet covered (``signoff/pending``: ``ssc-replay-distance``).
+   * - R7-8
+     - A warm walk from a held code of 2 to 33 takes nine words against the eight that the bench
+       allows.
+     - minor
+     - Not yet covered. The bound is to be stated from a held code of 2 as well.
+     - Not yet covered (``signoff/pending``: ``warm-walk-nine-words``).
+   * - R7-9
+     - The SDC took 57.9 ps as the latest ``q_*`` launch, where the lane measures 62.3 ps at ss
+       and 73.3 ps with doubled wire loads.
+     - minor
+     - The SDC takes the ``q_*`` launch from the lane's recorded delays with doubled wire loads
+       (``doc/wireload.rst``: 73.26 ps latest at ss, 27.00 ps earliest at ff).
+     - The ``flow`` and ``flow_synth`` benches print the constraint beside the recorded figure and
+       fail when the constraint is the looser or the figure cannot be read (``tests/test_flow.py``).
+
+Review of the plan for area-scaled statistics, adaptive equalisation and the status flags
+-----------------------------------------------------------------------------------------
+
+The plan for honest statistics, the adaptive equaliser and the status flags was read by a reviewer
+with no part in it, with hand calculation and a word-level model of the loops. R8-3 and R8-5 are
+fixed here. The others belong to the adaptive equaliser and the status flags.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - With live traffic and ``relock`` set, a relock that waits for the checker's lock alternates
+       acquisition and tracking for ever.
+     - serious
+     - Not yet covered. Both relock triggers are to follow loss of lock from the loop.
+     - Not yet covered (``signoff/pending``: ``relock-on-loss-of-lock``).
+   * - R8-2
+     - Window sums of the votes read at most 13 when locked, 9 to 31 when slipping at +2,000 ppm and
+       55 to 63 over a sweep, so no single threshold flags a slip.
+     - serious
+     - Not yet covered. Loss of lock is to be built from short stretches of votes, with the ramp's
+       bias removed and a threshold a mode.
+     - Not yet covered (rows ``lol_time`` and ``lol_false`` in ``signoff/pending``).
+   * - R8-3
+     - A lane corner of 254 bits costs 27.5 CPU minutes of transistors with every core busy, and
+       one serial lane run sets the wall time of CI.
+     - serious
+     - The ``lane`` and ``lane_ssc`` benches split their 256 compared bits into two pieces that run
+       at once, each from its own warm start and far-end stretch of the pattern, with the rows taken
+       over the union (every bit compared once). The characterisation runs its decks at once.
+     - Each bench's printed ``cpu_seconds``, CI's printed total, and the open rows ``lane-cpu``,
+       ``bench-cpu`` and ``ci-time`` in ``signoff/pending`` with the figures of the last quiet run.
+   * - R8-4
+     - A sign-sign boost loop settles one to two codes below the widest eye and toggles for ever.
+     - serious
+     - Not yet covered. The counter is to take a programmable bias, and the row is judged on the eye.
+     - Not yet covered (rows ``eq_eye_loss`` and ``eq_settle_time`` in ``signoff/pending``).
+   * - R8-5
+     - Code 32 is zero, so the trim reaches 32 steps down and 31 up, -41.6 to +40.3 mV at the
+       smallest allowed step, and 0.1 % beyond needs about 12.4 mV before the sampler trim.
+     - serious
+     - The row is taken against the range that the bench's own DAC reaches at the corner, and a
+       CTLE offset trim is searched on the majority of all four samplers before their own
+       searches.
+     - Row ``offset_beyond_trim`` at every corner.

@@ -581,3 +581,93 @@ Warm start half a UI off does not pull in
    phase, within 2 codes in every run, and a state that may be stale by more than a few codes must
    go through acquisition instead of a warm start.
 
+
+Statistics by area
+------------------
+
+Sampler spread three times its input pair
+   With every device drawn by its area, the sampler alone spread about 22.8 mV at tt, not the
+   11.3 mV of its input pair. A 10 mV shift on the 4-fin regenerative pair moved the threshold by
+   10 mV, and one on the auxiliary pair by 9.5 mV, whatever their size or threshold flavour. Their
+   offset falls only with their area, so the sampler now has a 16-fin input pair, a 24-fin
+   regenerative pair and a 16-fin auxiliary pair. A 32-fin latch with the old 2-fin precharge no
+   longer resolved 1 mV within the cycle. An auxiliary pair at half the input pair's gain doubled
+   the swing on its gates, and its compression at the ends cut the end steps to 1.14 mV at ss.
+   Everything 1.5 times larger again bought only 5 % more for three times the clock load.
+
+Decision memory on the wider latch
+   With 4-fin precharge devices the sampler bench stopped at ss on a threshold outside its search
+   window, and one trim step read 2.71 mV, because the wider latch carried the previous decision
+   over. The precharge devices are now 8 fins.
+
+CTLE trim not monotonic
+   The first CTLE offset trim used lvt steering switches of 1 to 4 fins. At ss the 4-fin switch of
+   the largest bit left its stack 0.1 V, so that bit came out 11 % short and the step from code 31
+   to 32 read -3.4 mV. The switches are slvt now, sized to their current.
+
+Four-sampler vote on a plateau
+   With two samplers deciding 1 and two deciding 0, half of a 64-decision vote is ones over the
+   whole span between the middle two offsets, so a vote that breaks the tie by one sampler nulls
+   the CTLE on that sampler. The CTLE search holds its code on a 2-2 tie in the offset bench, and
+   the logic's unit benches judge each sampler's code against the CTLE code actually found.
+
+CTLE cases at the end of the trim
+   The logic bench case of a 60 mV CTLE offset common to all samplers sat two codes from the end of
+   the CTLE trim once the measured 2.02 mV step replaced a typed-in one, and the vote at code 63
+   read about 0.57 ones, so the search called both ends low about one run in six and raised the
+   CTLE flag. The cases now use 55 mV, still 7 mV beyond the samplers' own reach.
+
+Seeded calibration case at a near tie
+   ``calibration_seeded_offsets`` failed once on one sampler whose two codes beside its threshold
+   lay 0.69 and 0.91 mV off, closer than the final compare resolves at 4.26 mV of noise over 1,024
+   decisions (about 0.7 mV). The case now lets such a sampler keep either code, judges every other
+   sampler exactly as before, and runs a second time at 1 mV of noise, where every sampler but one
+   is judged exactly.
+
+Clock spacing at ss (open)
+   With area scaling the clock buffer of 1- and 2-fin units read 0.0331 and 0.0451 UI at tt. Its
+   units went back to single devices and its early stages grew (attempt 1: 12, 16 and 24 fins and
+   an 8-fin cross pair), which met both rows at tt (0.0178 and 0.0199 UI) and data to edge at ss,
+   but left even to odd at 0.0285 UI at ss. Faster bias loops rang (attempt 2), a second stage
+   biased from its own output kept its sensitivity (attempt 3), and an extra AC-coupled 12-fin
+   gain stage cut the spread on a buffer-only deck but added a fixed +0.006 UI once its mismatch
+   was drawn, and three seeds of the bench read worse (attempt 4). Doubling the first two stages
+   (24 and 32 fins) read 0.0258 UI at ss (attempt 5). At ss the interpolator's swing at the buffer
+   is smaller and the buffer's sensitivity grows as its input edges slow, and on the lane clock
+   deck the interpolator's own mismatch gives about as much as the buffer's, so a larger buffer
+   alone does not close the row. The ss spacings are also still settling after 8 cycles.
+
+Noise currents as long PWL sources
+   Two PWL sources of 30,000 points took 60 s on a plain RC, because ngspice scans a PWL from its
+   start at each evaluation, and behavioural ``pwl()`` sources in blocks took 149 CPU s for 800
+   decisions. The draws are played in through XSPICE file sources, 83 s for 800 decisions at tt.
+
+Replayed clock off its own edge
+   The noise deck replays the clock buffer's waveform, and the first replay sat 0.5 ps off because
+   the buffer's phase still wandered a few cycles after start. At ss one run stopped with the clock
+   moving 5.6 mV over a period, where the period had been cut just before a rising edge. The
+   operating run now lasts five cycles, the period is cut where the clock sits low, and the knots
+   follow the replayed period's own crossing.
+
+Odd samplers' clock read in the wrong cycle
+   The characterisation put ckb 6.8 ps early at ss, against half a period after ck, while the
+   clock-mismatch deck read 0.1 ps, and both decks agreed with the code held. The sweep took ckb's
+   first rise after each code change, which still carries part of the old code's phase, and ck's
+   last rise of the window, which does not. The odd samplers' table then moved the model's data
+   samples about 0.08 UI off their place, and ``margin_ssc_ss`` read -0.0056 UI. The sweep now
+   reads ckb after the ck edge it reads and gives each code six cycles (a step's disturbance falls
+   to about 0.6 of itself a cycle), which costs about 480 CPU seconds more a characterisation.
+
+Spread-spectrum margin below zero before the clock reading was mended
+   Three attempts were made on ``margin_ssc_ss`` while it read -0.0056 UI. Boost 4 in the long mode
+   gave +0.022 UI, but moves every long-trace row and was not adopted. The spread-spectrum tracking
+   frequency gain at j 3 moved it by no more than a change of seed. An odd-sampler table exactly
+   half a period after the even one gave +0.087 UI, which led to the clock reading above.
+
+Margin fault not yet found (open)
+   A circuit fault must move ``margin_ss`` below zero and still leave a figure. The CTLE's boost
+   switches at 8 fins instead of 48 (8.7 dB of peaking at ss) left the margin at +0.084 UI, and at
+   4 fins the characterisation refused its own pulse fit (the fitted eye 5.8 % of the peak off).
+   The degeneration resistor at 650 and 800 ohm instead of 500 narrowed the worse side of the window
+   from 0.285 to 0.250 and 0.225 UI, still a positive margin, and at 1 kohm the eye closes at 1e-12
+   at every phase, which the margin code reports as an error rather than a figure.

@@ -21,7 +21,8 @@ a saved state in a few words.
                                     |
  pad_p/pad_n  rx_term: 150 fF, 50 ohm to vcm a side, bias reference (ibias 50 uA)
                                     |
-              ctle: series switches, cal ties the gates to vcm, 2 x ctle_stage, boost[2:0]
+              ctle: series switches, cal ties the gates to vcm, 2 x ctle_stage, boost[2:0],
+                    offset trim DAC into the second stage's loads (trim_ctle[5:0])
                                     |
            +-----------+------------+------------+
         sampler     sampler      sampler      sampler      each with trim_dac (trim[5:0])
@@ -38,7 +39,7 @@ a saved state in a few words.
                                        phase detectors, vote, loop filter, pi_control + pi_decoder,
                                        sequencer, calibration, PRBS checker, registers
                              |
-        pi_d[17:0], pi_e[17:0], trim_*[5:0], boost[2:0], cal, data[15:0]
+        pi_d[17:0], pi_e[17:0], trim_*[5:0], trim_ctle[5:0], boost[2:0], cal, data[15:0]
 
  ck_i ck_q ck_ib ck_qb (6.4 GHz, 50 ohm) --+-- pi (pi_d) -- clkbuf -- ckd, ckdb, divider clock
                                            +-- pi (pi_e) -- clkbuf -- cke, ckeb
@@ -112,6 +113,42 @@ to its peak, against 1099.4 ps for the long trace) and sized its runs from it. T
 sampler input was 172.9 mVppd and 0.824 UI, and the model's over the same bits 172.7 mVppd and
 0.836 UI (0.13 % and 1.42 % off). The trace file is not committed.
 
+### Area-scaled statistics
+
+Mismatch now follows each device's area, the sampler's noise counts every device that conducts
+in its window and the model takes its upper bound, the offset has a CTLE trim ahead of the sampler
+trims, and the sampling margin is a row of the model at ss. The figures below are from
+`signoff sim` runs of single benches on the working tree of this change, while other runs shared
+the 8 cores (so CPU seconds read up to about twice a quiet machine's), schematic unless the
+source says model. The margin section below gives the method behind each.
+
+| figure | limit | tt | ss | ff | source | bench |
+|---|---|---|---|---|---|---|
+| samplers beyond the trim's reach at the corner, Gaussian estimate over 80 samplers (none beyond in the run) | at most 0.1 % | 0.0274 % | 0.0723 % | 0.0399 % | schematic | `offset` |
+| sigma of the offset before the sampler trim, after the CTLE trim | | 14.27 mV | 14.65 mV | 14.92 mV | schematic | `offset` |
+| sampler offset after trim, 20 seeds | at most 12 mV | 1.50 mV | 1.50 mV | 2.50 mV | schematic | `offset` |
+| CTLE offset trim step at the samplers | | 2.02 mV | 2.28 mV | 1.73 mV | schematic | `offset`, `model` |
+| clock spacing by area, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI at tt and ss | 0.0158, 0.0176 UI | 0.0258 (not met), 0.0191 UI | | schematic | `clock_mismatch` |
+| sampler input-referred noise, estimate and upper bound, 800 decisions | | 3.09, 3.49 mV | 3.81, 4.26 mV | 3.01, 3.40 mV | schematic | characterisation |
+| sampling margin at an estimated 1e-12, long trace, normal and spread-spectrum mode | at least 0 UI each at ss | | +0.176, +0.080 UI | | model | `model` |
+| sampler clock to output | at most 45 ps | 25.8 ps | 35.0 ps | 20.0 ps | schematic | `sampler` |
+| sampler input load a side | at most 4 fF | 1.06 fF | 0.88 fF | 1.27 fF | schematic | `sampler` |
+| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 104.4 mV, 1.61 to 1.69 mV | 99.8 mV, 1.46 to 1.61 mV | 107.7 mV, 1.69 to 1.76 mV | schematic | `sampler` |
+| CTLE peaking at 6.4 GHz, long boost; the same with passives 15 % low; boost 0 | at least 10 dB; at least 10 dB; at most 3 dB | | 13.66 dB, 10.27 dB, 1.17 dB | | schematic | `ctle` |
+| logic bench cases failed (cases run), CTLE offsets of ±55 mV beyond the sampler trims among them | 0 (at least 8) | 0 (37) | | | RTL around the model | `logic` |
+| routed logic: setup slack slow and fast, hold slack slow and fast, route violations | at least 0 ns, 0 | +0.0762, +0.2037 ns; +0.0352, +0.0152 ns; 0 | | | routed logic | `flow` |
+| latest and earliest `q_*` launch in the SDC against the lane's recorded delays with doubled wire loads | not below them | 73.26, 27.00 ps (recorded 73.26, 27.00 ps) | | | SDC and `doc/wireload.rst` | `flow_synth` |
+
+The margin at ss, from the model bench on the working tree before the clock buffer's front stages
+were doubled, is the worse side of the statistical window (0.2799 UI), less the larger of the
+dither bound and the data samples' excursion in the bench's own lock runs (0.0541 UI normal,
+0.1071 UI spread-spectrum), less the clock path at its rows' limits (0.05 UI) and, in the
+spread-spectrum mode, the sawtooth (0.0424 UI). The offset bench took 859 to 920 CPU seconds a
+corner, `clock_mismatch` 708 to 779, and the model bench at ss 1,536. The lane in two pieces of
+128 bits at tt (before the CTLE trim was wired into the logic) made no error in 256 bits with no
+edge error, an eye of 189.0 mVppd and 0.848 UI against the model's 190.5 mVppd and 0.859 UI, code
+distance 0, in 4,811 CPU seconds and 3,193 s of wall time.
+
 ### Every row
 
 Every figure below is from the schematic (no analog block is drawn), simulated in ngspice with
@@ -119,7 +156,8 @@ BSIM-CMG and junction areas on every device, from the RTL around the model, or f
 through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 45b53fb (`signoff
 run`, bench named in the last column, at the corner of its column), except the lane rows and the
 interpolator rows, which are from the closed-loop lane runs above and from `signoff sim ... pi`
-at each corner on commit d7d8290. That run of 45b53fb ended `SIGNOFF OPEN` with only the rows of
+at each corner on commit d7d8290. The rows that the area-scaled statistics changed are in the
+section above. That run of 45b53fb ended `SIGNOFF OPEN` with only the rows of
 the closed-loop lane open, which was not built then, and the five planted faults were caught. A
 transient run proves no low error rate: the lane figures are the bits of one run, not a rate.
 Model figures are estimates at 0.01 UI rms random jitter and the sampler noise characterised at
@@ -134,7 +172,6 @@ the same corner (its row below), except the jitter tolerance, which assumes 0.03
 | eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.848 UI | 0.797 UI | 0.887 UI | schematic | `lane` |
 | model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | 0.81 %, 1.38 % | 0.16 %, 1.96 % | 0.66 %, 0.44 % | model and schematic | `lane` |
 | edge clocks' rise after the data clocks, code moving (L-6) | 0.5 UI | 0.500 UI | 0.500 UI | 0.499 UI | schematic | `lane` |
-| sampler input-referred noise, 200 decisions (lane bench's characterisation) |  | 4.26 mV rms | 4.60 mV rms | 3.72 mV rms | schematic | `lane` |
 | supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.244 pJ/bit | 0.217 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
 | q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.4 to 43.9 ps | 52.6 to 62.3 ps | 26.9 to 33.0 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (349,632) | 0 (349,520) | 0 (349,712) | model on that corner's characterisation | `model` |
@@ -146,19 +183,11 @@ the same corner (its row below), except the jitter tolerance, which assumes 0.03
 | logic bench cases failed (cases run) | 0 (at least 8) | 0 (33) |  |  | RTL around the model, tt parameters | `logic` |
 | calibration flag raised for an offset beyond the trim range | at least 1 | 1 |  |  | RTL | `logic` |
 | unknown outputs after reset, Icarus | 0 | 0 |  |  | RTL | `logic` |
-| worst setup slack of the routed logic, 5 % derate, 14.8 ps uncertainty, slow and fast corner | at least 0 ns | 0.0981, 0.2096 ns |  |  | routed logic | `flow` |
-| worst hold slack of the routed logic, 5 % derate, 14.8 ps uncertainty, slow and fast corner | at least 0 ns | 0.0344, 0.0126 ns |  |  | routed logic | `flow` |
-| detailed-route violations of the routed logic | 0 | 0 |  |  | routed logic | `flow` |
 | setup slack of the interpolator lines after synthesis, slow corner | at least 0 ns | 0.3728 ns |  |  | synthesised logic | `flow_synth` |
 | PRBS7 feedthrough at the samplers with cal high, worst trace | at most 0.5 mVpp | 1.4e-05 mVpp | 0.0017 mVpp | 2e-06 mVpp | schematic | `cal_feedthrough` |
 | interpolator INL over 64 codes, worst of the bench clocks and two degraded sets (R5-6) | at most 18 deg | 3.48 deg | 5.18 deg | 3.52 deg | schematic | `pi` |
 | smallest interpolator step, wrap included, worst of the same | at least 0.1 deg | 4.40 deg | 4.38 deg | 4.39 deg | schematic | `pi` |
 | narrowest clock pulse through single-code quadrant steps and 48 loads of two to four codes up to and away from each boundary, 10 ps skew (divider slips) | at least 60 ps (0) | 68.3 ps (0) | 66.7 ps (0) | 67.2 ps (0) | schematic | `pi_glitch` |
-| clock spacing with 8 mV on every interpolator and buffer transistor, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI | 0.0158, 0.0219 UI |  |  | schematic | `clock_mismatch` |
-| sampler offset after trim, 20 seeds (before trim, stretch at most 48 mV) | at most 12 mV | 5.25 (56.6) mV | 7.25 (55.9) mV | 8.25 (60.4) mV | schematic | `offset` |
-| sampler clock to output | at most 45 ps | 28.5 ps | 39.0 ps | 22.3 ps | schematic | `sampler` |
-| sampler input load a side | at most 4 fF | 0.57 fF | 0.44 fF | 0.63 fF | schematic | `sampler` |
-| trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 100.9 mV, 1.46 to 1.69 mV | 96.6 mV, 1.31 to 1.69 mV | 104.4 mV, 1.61 to 1.69 mV | schematic | `sampler` |
 | CTLE peaking at 6.4 GHz, long boost, at 0 and 100 C | at least 10 dB at ss |  | 15.4, 13.8 dB |  | schematic | `ctle` |
 | the same with passives 15 % low, at 0 and 100 C | at least 10 dB |  | 11.5, 10.3 dB |  | schematic | `ctle` |
 | the same at 0.665 V and 100 C | at least 10 dB |  |  | 12.1 dB | schematic | `ctle` |
@@ -168,15 +197,16 @@ the same corner (its row below), except the jitter tolerance, which assumes 0.03
 
 Each lane run characterises the blocks at its corner, hands the logic's state on the model to the
 logic inside the transistor lane, and lets it run. The model's eye is taken for the same bits at
-the same sampler input. `make budget` gives the bang-bang gain 1/(σj√2π) of 39.9 a UI and the sampling
-margin at ss with the characterised sampler noise (4.60 mV rms at ss, 7.03 sigma at 1e-12 through
-the eye's slope), dither, 0.01 UI rms jitter at 1e-12 and the clock path. On the design targets
-(80 mVppd, 0.5 UI, 3 mV after trim, 0.02 UI even to odd and 0.04 UI data to edge) the sum is
--0.132 UI, so the design targets do not close. On the measured ss eye (202.45 mVppd and 0.793 UI,
-7.25 mV after trim, and the `clock_mismatch` bench's 0.0158 and 0.0219 UI) it is +0.102 UI, and
-+0.060 UI in the spread-spectrum mode with its ±0.042 UI sawtooth. `make budget` takes the
-measured figures from a sign-off run's `values.csv` when one is given, and otherwise from the
-run of commit 785c42c, whose lane figures this run repeats.
+the same sampler input. `make budget` gives the bang-bang gain 1/(σj√2π) of 39.9 a UI and a
+hand check of the sampling margin at ss. It takes the eye as a diamond of the lane's worst-case
+(peak-distortion) eye height and its PRBS7 width, and the same terms as the model's row: the noise's
+upper bound (4.26 mV at ss), 0.01 UI rms jitter, the dither bound of one code, and the clock path at
+its rows' limits. On the measured ss eye (185.5 mVppd worst case, 0.797 UI, 7.25 mV after trim) it
+reads +0.087 UI, and +0.045 UI in the spread-spectrum mode. On the design targets (80 mVppd worst
+case, 0.5 UI, 3 mV after trim) it reads -0.108 UI. The diamond understates the window, because the
+real eye's sides are far steeper than its straight edges: the model bench's statistical window at
+ss is about 0.11 UI wider a side. `make budget` prints the model bench's own margin rows beside the
+hand check when a sign-off run's `values.csv` is given.
 
 The jitter tolerance is searched at the nominal case (seed 1, 0 ppm) and then checked at that
 amplitude for seeds 1 to 3 at -300, 0 and +300 ppm, searching downwards only where a case fails
@@ -228,17 +258,23 @@ fin, so a 100-fin device at tt reads 3.87 fF of drain capacitance against 1.13 f
 
 **Sampler noise.** Transient simulation carries no device noise, so every characterisation
 measures the sampler's input-referred noise (`flexreach/sampler_noise.py`). A deck of one sampler
-with its trim DAC at code 32 and its clock buffer gives each device of the integrating stage (input
-pair, tail, the precharge devices on the integrating nodes, and the trim DAC's auxiliary pair and
-tail) a seeded Gaussian current from drain to source (`trrandom`, held for 6 ps). Each is sized to
-the thermal noise 4kT·γ·(gm + gds) with γ = 1, averaged over the 10 ps around the clock edge in
-which the sampler answers to charge on its integrating nodes, and to the 83 GHz noise bandwidth of
-the hold. The sampler then takes 40 decisions at each of five input levels 4 mV apart around its
-threshold, and a Gaussian cumulative fitted to the counts gives the sigma. The method leaves out
-flicker noise, the noise of the latch and of the clock buffer, and about 6 % of sigma above the
-hold's bandwidth. With the sources off the same deck flips within 0.1 mV, under a fortieth of the
-figure. The model takes the figure of its own corner in place of an assumed 1 mV, and so do its
-error counts, the jitter tolerance and the bathtub.
+with its trim DAC at code 32 gives every device that conducts around the clock edge a seeded
+Gaussian current from drain to source: the input pair and tail, the precharge devices, the
+regenerative pair with its PMOS pair and their precharge, the trim DAC's auxiliary pair and tail,
+and the DAC's resistors. The devices are found from the netlist by the nodes they touch. Each
+current follows its device's own conductance 4kT·γ·(gm + gds) through a window from 32 ps before to
+20 ps after the clock edge, never an average over it, so a precharge device that switches off
+inside the window keeps its full noise while it conducts. The currents are drawn in Python from the
+run's seed and played in through XSPICE file sources, and the clock is a replay of the buffer's own
+waveform, whose noiseless threshold agreed with the full deck within 0.0001 mV. The sampler then
+takes 160 decisions at each of five input levels 4.5 mV apart, and a Gaussian cumulative fitted to
+the counts gives the estimate and its standard error. The model, the jitter tolerance, the bathtub
+and every margin take the upper bound, the estimate plus two standard errors, because 800
+decisions pin sigma only to about ±6 %. With the sizes of commit 6792c33 the latch's sources moved
+the figure at tt from 3.86 to 5.78 mV, the figure that the design review found. With the present
+sampler (16-fin input pair, 24-fin latch) the driver runs on the working tree of this change read
+3.09 ± 0.20 mV at tt (bound 3.49 mV), 3.81 ± 0.23 mV at ss (bound 4.26 mV) and 3.01 ± 0.20 mV at ff
+(bound 3.40 mV), 800 decisions each, under 120 CPU seconds a corner (schematic).
 
 **Worst-case eye.** The model's pulse response is fitted from a front-end run of 128 bits of a
 PRBS9 stretch, more than twice the 40 UI span of the pulse, so its tail is pinned (under 0.25 mV
@@ -247,17 +283,73 @@ twice the cursor less the magnitudes of every other UI-spaced sample at the best
 (`eye_height_worst_mv`), which no pattern can undercut. The lane sends PRBS7, which the fit never
 saw, so the model's eye is compared with the transistors' on bits of its own.
 
+**Sampling margin.** The `model` bench at ss prints `margin_ui` and `margin_ssc_ui` from its own
+characterisation (`flexreach/margin.py`). At each phase of a 1/256 UI grid it convolves the
+fitted pulse's cursor with the distribution of every other UI-spaced sample of its 40 UI span
+under random bits, adds Gaussian noise at the characterisation's upper bound and a threshold
+offset at the offset row's 12 mV (plus the front end's dc that the trim never sees), and smears
+the result with 0.01 UI rms of jitter. The window is where the estimated rate stays at or below
+1e-12. The lock point is where the edge votes balance over every transition, with the data sample
+half a UI before it, not the eye's centre. The margin is the worse side of the window about that
+point, less the larger of the bang-bang dither bound (one code of the largest data-code step) and
+the furthest the data samples strayed from their median place in the bench's own lock runs from
+20 us on, less the clock path at its rows' limits (the data-to-edge limit in full, because the
+loop centres the edge samples, and half the even-to-odd limit, because it centres the mean of
+even and odd), and in the spread-spectrum mode less the ±0.042 UI sawtooth. Taking the clock path
+and the offset at their rows' limits makes the figure hold for any lane that meets those rows. A
+Monte Carlo of 2 million patterns on the ss pulse agreed with the computed rates (1.26e-2 against
+1.25e-2, 1.60e-3 against 1.65e-3), and with the noise near zero the window is the
+peak-distortion window. The review's estimate of -0.009 UI came from the diamond sum of
+`make budget`, whose straight sides understate the window.
+
+**Mismatch by area.** Every mismatch bench draws a threshold shift for each transistor from its
+own area, through one function (`flexreach/mismatch.py`): 8 mV × √(8/N) for a device of N fins
+times its multiplier, anchored at the 8 fins of the sampler's input device, and never less than the
+specification's 8 mV on an input transistor of the CTLE or a sampler. A device split into k units,
+each with its own draw, then spreads exactly as the whole device does, so no bench rewards a split
+(`tests/test_mismatch.py` checks a 4-fin device against four 1-fin units over 4,000 draws). A line
+with `m=` is one draw at the sigma of its whole area.
+
 **Clock-path mismatch.** The loop cannot trim the spacing between the clocks, so the
-`clock_mismatch` bench draws 8 mV sigma of threshold on every transistor of both interpolators and
-both clock buffers (936 devices, 10 fixed seeds, tt, code 8 and 24, the lane's loads). It prints
-the bound |mean| + 3 sigma over the seeds of the odd clocks against half a cycle after the even
-ones, and of the edge clocks against half a UI after the data clocks. The first buffer read
-0.044 and 0.048 UI. Its second stage is now AC-coupled and biased from its own side's clock
-output, so the later stages sit inside that bias loop, and each later stage is made of unit
-devices, each with its own threshold. The offset bench draws mismatch on the trim DAC's auxiliary
-pair and on the latch as well as on the input pairs, which raises the sigma before trim to about
-25 mV at tt. Three samplers of the 80 then lie beyond the ±48 mV of trim. Calibration raises its
-flag for them and they keep up to 7.75 mV after trim (ss), inside the 12 mV row.
+`clock_mismatch` bench draws that mismatch on every transistor of both interpolators and both
+clock buffers (10 fixed seeds, code 8 and 24, the lane's loads) at tt and ss. It prints the bound
+|mean| + 3 sigma over the seeds of the odd clocks against half a cycle after the even ones, and of
+the edge clocks against half a UI after the data clocks. With area scaling the earlier buffer,
+built of 1- and 2-fin units, read 0.0331 and 0.0451 UI at tt. Its units are now single devices and
+its early stages carry the area (12, 16 and 24 fins, an 8-fin cross pair), because a threshold
+shift there moves an edge the most. The first two stages were then doubled
+again (24 and 32 fins). On the working tree of this change the bench reads 0.0158 UI even to odd
+and 0.0176 UI data to edge at tt, and 0.0191 UI data to edge at ss, each met, but 0.0258 UI even to
+odd at ss against 0.02 (schematic, 792 and 779 CPU seconds). At ss the interpolator's swing at the
+buffer is smaller and the buffer's edges slower, and on the lane's clock deck the interpolator's
+own mismatch gives about as much as the buffer's, so that row stays open with its five attempts in
+`doc/failures.rst`. The interpolator's INL at ss rose to 7.76° (from 5.79°) under the larger
+buffer input, still well inside 18°.
+
+**Offset and its trim.** With every device of the CTLE, the samplers and the trim DACs drawn by
+area, the sampler alone spread about 22.8 mV at tt, not the 11.3 mV of its input pair: the
+regenerative NMOS pair and the trim DAC's auxiliary pair each reach the threshold about one to one
+(16 and 10.8 mV). Their input-referred offset falls only with their area, so the sampler now has a
+16-fin input pair on a 32-fin tail, a 24-fin regenerative pair, a 6-fin PMOS pair and 8-fin
+precharge devices, and the auxiliary pair copies the input pair (16 fins on 32). The CTLE's own
+offset, about 9.6 mV at the samplers and common to all four, is taken out by a 6-bit CTLE offset
+trim (`ctle_offset_dac` in `circuits/ctle.sp`, binary current steering of about 4.2 uA units into
+the second stage's loads), 2.02 mV a code at tt, 2.28 mV at ss and 1.73 mV at ff, monotonic at
+every code. Calibration searches it on the majority of the four samplers' decisions before their
+own searches. A 2-2 tie holds the code, because a tie broken by one sampler would null the CTLE on
+that sampler and leave the other three more spread. The `offset` bench (20 seeds, 80 samplers,
+working tree of this change, schematic) measures the trim's reach on a nominal sampler in the same
+run and takes the Gaussian fraction of samplers beyond it:
+
+| corner | trim reach | sigma before the sampler trim | mean | beyond the trim (row at most 0.1 %) | worst after trim (row at most 12 mV) | CPU seconds |
+|---|---|---|---|---|---|---|
+| tt | -51.33 to +52.92 mV | 14.27 mV | -0.47 mV | 0.0274 % | 1.50 mV | 859 |
+| ss | -49.08 to +50.77 mV | 14.65 mV | -1.01 mV | 0.0723 % | 1.50 mV | 920 |
+| ff | -52.83 to +54.52 mV | 14.92 mV | -1.88 mV | 0.0399 % | 2.50 mV | 897 |
+
+No sampler of the 80 lay beyond its trim at any corner, against 4, 3 and 6 before. Without the
+CTLE trim the samplers would see about 17 mV, which would need about ±57 mV of trim at the
+smallest step the rows allow, beyond a 6-bit DAC at 1.8 mV.
 
 **Interpolator clocks.** At ss the interpolator's output common mode sits near 0.38 V and its
 steering devices reach triode at the peaks, so its linearity follows the clock it is given. The
@@ -314,12 +406,16 @@ lines and two signs, and a sign changes half a word after the steering lines of 
 its pair carries no current. From a sample to the code change it drives takes at most four words.
 
 After `rst_n` is released, the sequencer reads `mode`, sets that mode's boost and raises `cal`. It
-calibrates the four samplers together: the decisions at trim codes 0 and 63 tell whether the
-offset lies inside the trim range, and if it does not, the sampler's calibration flag is raised
-and the nearer end code is kept. Otherwise a six-step binary search, each step a majority of 64
-decisions, finds where the decision flips, and the two codes either side of the flip are read with
-1,024 decisions each. The one whose count of ones lies nearer half is kept, so the residual is at
-most half a trim step. Calibration takes 458 words (0.57 us). The sequencer then drops `cal`,
+first trims the CTLE's own offset, with every sampler trim at 32, on the majority of all four
+samplers' decisions. A CTLE trim nulled on one sampler would hand that sampler's own offset to the
+other three, while the majority lands between the four, so each sampler's own trim then has the
+least left to cover. It then calibrates the four samplers together. For the CTLE and for each
+sampler the decisions at codes 0 and 63 tell whether the offset lies inside the trim range, and if
+it does not, the calibration flag is raised and the nearer end code is kept. Otherwise a six-step
+binary search, each step a majority of 64 decisions, finds where the decision flips, and the two
+codes either side of the flip are read with 1,024 decisions each. The one whose count of ones lies
+nearer half is kept, so the residual is at most half a trim step. Calibration takes 676 words
+(0.85 us), 216 of them for the CTLE. The sequencer then drops `cal`,
 acquires at the acquisition gains for `acq_time` words and tracks at the tracking gains. A write
 to `mode` while tracking returns the loop to acquisition. The PRBS7 or PRBS31 checker never seeds
 from zeros and counts a run longer than the pattern allows as an error, so a dead lane never reads
@@ -408,10 +504,10 @@ routed block with OpenSTA one corner at a time, with parasitics from the flow's 
 | `ck1g6` | 625 ps |
 | word clock | generated on the divider's clock buffer, `ck1g6` divided by 2 from its falling edge |
 | every clock | 14.8 ps of uncertainty: 5 ps, plus the 9.8 ps by which a four-code step of the spread-spectrum mode shortens one cycle |
-| `q_*` | launched after the falling edge of `ck1g6`, 24.3 ps earliest (ff) and 57.9 ps latest (ss), the lane bench's launch delays |
+| `q_*` | launched after the falling edge of `ck1g6`, 27.00 ps earliest (ff) and 73.26 ps latest (ss with every wire load doubled), the lane's recorded launch delays in `doc/wireload.rst`; the flow benches print both beside the recorded figures and fail where the constraint is looser |
 | `reg_*` | 250 ps after the word clock |
 | `pi_d`, `pi_e` | settled within 449 ps of the launching word-clock edge: three cycles of the interpolator's 6.4 GHz rank clock, less 20 ps for its setup, so the rank holds the steering lines before the signs move half a word later |
-| `trim_*`, `boost`, `cal` | settled within half a word |
+| `trim_*` (with `trim_ctle`), `boost`, `cal` | settled within half a word |
 | status and read data | 250 ps before the next word-clock edge |
 | `cfg_rst_n`, `rst_n` | false paths, released through synchronisers |
 
@@ -519,6 +615,7 @@ The plots are made outside CI with matplotlib and Pillow (`requirements-plot.txt
 | `boost` | in | 3 | CTLE boost, 0 is minimum, 6 is the long-trace setting |
 | `cal` | in | 1 | opens the CTLE's series input switches and ties its gates to vcm |
 | `trim_de`, `trim_do`, `trim_ee`, `trim_eo` | in | 6 each | sampler offset trims, code 32 is zero |
+| `trim_ctle` | in | 6 | CTLE offset trim, code 32 is zero, a higher code moves the CTLE output up |
 | `q_de`, `q_do`, `q_ee`, `q_eo` | out | 4 each | deserialised data and edge decisions, `q0` oldest |
 | `ck1g6` | out | 1 | 1.6 GHz clock of `q_*`; `q_*` change after its falling edge and are captured on its rising edge |
 
@@ -547,6 +644,7 @@ capture's `q_ee0`.
 | `reg_rdata` | out | 16 | read data of `reg_addr`, a word later |
 | `pi_d`, `pi_e` | out | 18 each | interpolator lines |
 | `trim_de`, `trim_do`, `trim_ee`, `trim_eo` | out | 6 each | sampler trims |
+| `trim_ctle` | out | 6 | CTLE offset trim |
 | `boost`, `cal` | out | 3, 1 | CTLE boost and calibration switch |
 | `data` | out | 16 | received data word |
 | `code_d`, `code_e`, `freq`, `state` | out | 6, 6, 16, 3 | loop state, also in the registers |
@@ -557,14 +655,14 @@ capture's `q_ee0`.
 | address | name | bits | reset | meaning |
 |---|---|---|---|---|
 | 0x0 | `mode` | [0] | 1 | 1 long trace, 0 short trace; read at the release of `rst_n`, and a write while acquiring or tracking returns to acquisition |
-| 0x1 | `boost` | [2:0] short, [6:4] long | 0, 6 | CTLE boost of each mode |
+| 0x1 | `boost` | [2:0] short, [6:4] long, [13:8] `trim_ctle` | 0, 6 | CTLE boost of each mode; the CTLE trim in use reads back in [13:8], and a write leaves it alone |
 | 0x2 | `gain` | [2:0] k acquire, [6:4] k track, [9:8] j acquire, [13:12] j track | 6, 3, 3, 1 | phase gain 2^k × 2^-6 codes, frequency gain 2^j × 2^-12 codes; k is held to 3..6 |
 | 0x3 | `acq_time` | [15:0] | 3200 | acquisition time in words (4 us) |
-| 0x4 | `prbs` | [0] | 0 | checker pattern, 0 PRBS7, 1 PRBS31 |
+| 0x4 | `prbs` | [0], [13:8] `warm_trim_ctle` | 0, 32 | checker pattern, 0 PRBS7, 1 PRBS31, and the CTLE trim that a warm start loads. A write sets both fields, so a write of the pattern alone must carry the CTLE trim too |
 | 0x5 | `control` | [0] `ssc`, [1] `warm`, [2] `relock`, [13:8] `warm_phase` | 0, 0, 0, 0 | spread-spectrum mode (a change while acquiring or tracking returns to acquisition), warm start at the release of `rst_n`, relock on a loss of the checker's lock, and the integer part of the accumulator that a warm start loads |
 | 0x6 | `ssc_gain` | [2:0] k acquire, [6:4] k track, [10:8] j acquire, [14:12] j track | 6, 3, 5, 2 | gains of the spread-spectrum mode; j above 5 is taken as 5 |
 | 0x7 | `warm_freq` | [15:0] | 0 | frequency register that a warm start loads, signed |
-| 0x8 | `status` | [2:0] state, [4] to [7] calibration flags of de, do, ee, eo, [8] to [10] time-outs of calibrate, acquire, track, [12] checker lock, [15:13] relocks | | read only; state 0 reset, 1 calibrate, 2 acquire, 3 track, 4 warm walk; the relock count saturates at 7 |
+| 0x8 | `status` | [2:0] state, [3] CTLE calibration flag, [4] to [7] calibration flags of de, do, ee, eo, [8] to [10] time-outs of calibrate, acquire, track, [12] checker lock, [15:13] relocks | | read only; state 0 reset, 1 calibrate, 2 acquire, 3 track, 4 warm walk; the relock count saturates at 7 |
 | 0x9 | `trim_data` | [5:0] de, [13:8] do | | read only |
 | 0xA | `trim_edge` | [5:0] ee, [13:8] eo | | read only |
 | 0xB | `errors` | [15:0] | | read only, checker errors |
@@ -573,8 +671,9 @@ capture's `q_ee0`.
 | 0xE | `warm_trim_data` | [5:0] de, [13:8] do | 32, 32 | trims that a warm start loads |
 | 0xF | `warm_trim_edge` | [5:0] ee, [13:8] eo | 32, 32 | trims that a warm start loads |
 
-A module saves its state for a warm start by reading `trim_data`, `trim_edge`, `code` (whose
-`code_d` serves as `warm_phase`) and `freq`. Every register reads back at its own address.
+A module saves its state for a warm start by reading `trim_data`, `trim_edge`, `boost` (whose
+`trim_ctle` field serves as `warm_trim_ctle`), `code` (whose `code_d` serves as `warm_phase`) and
+`freq`. Every register reads back at its own address.
 
 Every register is reset by `cfg_rst_n` only, so it can be written while `rst_n` holds the lane in
 reset.
