@@ -59,8 +59,9 @@ CODE_STRIDE = 4
 # settling time of 16 periods, at 60 % of the CPU.
 SWEEP_SETTLE = 4
 # After each code step ckb moves against ck for a few cycles at ss (up to +2 ps a cycle after the
-# step, falling by about 0.6 a cycle), so six cycles a code leave under 0.3 ps.
-SWEEP_CYCLES = 6
+# step, falling by about 0.6 a cycle), so four cycles a code leave under 0.6 ps (0.007 UI), at
+# two thirds of the CPU of six.
+SWEEP_CYCLES = 4
 APERTURE_STEPS = 8
 
 NOMINAL_STEP = 1.5e-3

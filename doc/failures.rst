@@ -655,8 +655,10 @@ Odd samplers' clock read in the wrong cycle
    first rise after each code change, which still carries part of the old code's phase, and ck's
    last rise of the window, which does not. The odd samplers' table then moved the model's data
    samples about 0.08 UI off their place, and ``margin_ssc_ss`` read -0.0056 UI. The sweep now
-   reads ckb after the ck edge it reads and gives each code six cycles (a step's disturbance falls
-   to about 0.6 of itself a cycle), which costs about 480 CPU seconds more a characterisation.
+   reads ckb after the ck edge it reads and gives each code four cycles instead of two (a step's
+   disturbance falls to about 0.6 of itself a cycle, and reads at most 0.55 ps at the fourth),
+   which costs about 300 CPU seconds more a characterisation. Six cycles, as first chosen, kept the
+   lane_ssc bench's characterisation on the sign-off run's critical path for about 17 minutes.
 
 Spread-spectrum margin below zero before the clock reading was mended
    Three attempts were made on ``margin_ssc_ss`` while it read -0.0056 UI. Boost 4 in the long mode
