@@ -673,3 +673,10 @@ Margin fault not yet found (open)
    The degeneration resistor at 650 and 800 ohm instead of 500 narrowed the worse side of the window
    from 0.285 to 0.250 and 0.225 UI, still a positive margin, and at 1 kohm the eye closes at 1e-12
    at every phase, which the margin code reports as an error rather than a figure.
+
+Flow bench timed out under load
+   In the sign-off run of commit 9bc2ad0 the larger logic (7,552 cells with the CTLE search) took
+   the stock flow 39 minutes to its final report with every core busy, and the flow bench hit its
+   own 40-minute time-out before it timed the routed block, so its rows read nothing. The flow's
+   time-out is now 90 minutes, and the model and logic benches' time-outs went up by half for the
+   same reason.

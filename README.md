@@ -130,7 +130,10 @@ source says model. The margin section below gives the method behind each.
 | CTLE offset trim step at the samplers | | 2.02 mV | 2.28 mV | 1.73 mV | schematic | `offset`, `model` |
 | clock spacing by area, even to odd, data to edge, 10 seeds | at most 0.02 UI, 0.04 UI at tt and ss | 0.0158, 0.0176 UI | 0.0258 (not met), 0.0191 UI | | schematic | `clock_mismatch` |
 | sampler input-referred noise, estimate and upper bound, 800 decisions | | 3.09, 3.49 mV | 3.81, 4.26 mV | 3.01, 3.40 mV | schematic | characterisation |
-| sampling margin at an estimated 1e-12, long trace, normal and spread-spectrum mode | at least 0 UI each at ss | | +0.176, +0.080 UI | | model | `model` |
+| sampling margin at an estimated 1e-12, long trace, normal and spread-spectrum mode (sign-off run of 9bc2ad0) | at least 0 UI each at ss | +0.205, +0.118 UI | +0.168, +0.092 UI | +0.218, +0.126 UI | model | `model` |
+| closed-loop lane in two pieces, +300 ppm: bits in error (bits compared), edge errors, end code against the model's lock (sign-off run of 9bc2ad0) | 0 (at least 254), 0, -4 to 4 codes | 0 (256), 0, -1 | 0 (256), 0, 0 | 0 (256), 0, 0 | schematic | `lane` |
+| eye at the sampler input, and the model's error on it, height and width (sign-off run of 9bc2ad0) | at least 50 mVppd and 0.35 UI at ss; at most 20 % | 185.0 mVppd, 0.848 UI; 0.80 %, 2.30 % | 194.3 mVppd, 0.797 UI; 0.10 %, 2.45 % | 155.6 mVppd, 0.883 UI; 0.62 %, 1.33 % | schematic, model | `lane` |
+| supply energy of the lane (stretch), sign-off run of 9bc2ad0 | at most 0.5 pJ/bit | 0.305 pJ/bit | 0.269 pJ/bit | 0.353 pJ/bit | schematic | `lane` |
 | sampler clock to output | at most 45 ps | 25.8 ps | 35.0 ps | 20.0 ps | schematic | `sampler` |
 | sampler input load a side | at most 4 fF | 1.06 fF | 0.88 fF | 1.27 fF | schematic | `sampler` |
 | trim range, smallest and largest step | at least 94.5 mV, 1.3 to 1.8 mV | 104.4 mV, 1.61 to 1.69 mV | 99.8 mV, 1.46 to 1.61 mV | 107.7 mV, 1.69 to 1.76 mV | schematic | `sampler` |
@@ -139,15 +142,16 @@ source says model. The margin section below gives the method behind each.
 | routed logic: setup slack slow and fast, hold slack slow and fast, route violations | at least 0 ns, 0 | +0.0762, +0.2037 ns; +0.0352, +0.0152 ns; 0 | | | routed logic | `flow` |
 | latest and earliest `q_*` launch in the SDC against the lane's recorded delays with doubled wire loads | not below them | 73.26, 27.00 ps (recorded 73.26, 27.00 ps) | | | SDC and `doc/wireload.rst` | `flow_synth` |
 
-The margin at ss, from the model bench on the working tree before the clock buffer's front stages
-were doubled, is the worse side of the statistical window (0.2799 UI), less the larger of the
+The sign-off run of 9bc2ad0 printed the margin rows above. On the working tree before the clock
+buffer's front stages were doubled, the margin at ss was the worse side of the statistical window
+(0.2799 UI), less the larger of the
 dither bound and the data samples' excursion in the bench's own lock runs (0.0541 UI normal,
 0.1071 UI spread-spectrum), less the clock path at its rows' limits (0.05 UI) and, in the
 spread-spectrum mode, the sawtooth (0.0424 UI). The offset bench took 859 to 920 CPU seconds a
-corner, `clock_mismatch` 708 to 779, and the model bench at ss 1,536. The lane in two pieces of
-128 bits at tt (before the CTLE trim was wired into the logic) made no error in 256 bits with no
-edge error, an eye of 189.0 mVppd and 0.848 UI against the model's 190.5 mVppd and 0.859 UI, code
-distance 0, in 4,811 CPU seconds and 3,193 s of wall time.
+corner, `clock_mismatch` 708 to 779, and the model bench at ss 1,536. The lane's energy rose from
+about 0.24 to 0.27 to 0.35 pJ/bit, because the clock buffers' larger front stages and the doubled
+sampler clock load draw more, still inside the 0.5 pJ/bit stretch. A transient run proves no low
+error rate: the lane figures are the bits of one run each.
 
 ### Every row
 
@@ -217,22 +221,14 @@ acquisition: on the short trace every far-end phase locks at the same 0.579 us. 
 register's settling beside it (about 5.3 us) shows the loop itself, which settles during the 4 us
 of acquisition and the first microsecond of tracking.
 
-Not met, and printed by CI from `signoff/pending`: the sampler's trim range at one crossed corner,
-the CPU budgets and the time of the whole CI run. The run of 45b53fb took 49.0 minutes of wall time
-and 342.2 CPU minutes on 8 cores with nothing else running, against 30 minutes and 200 CPU
-minutes. Its largest benches were the flow (3,129 CPU seconds), the lane (1,755 to 1,997 a corner
-against 600, with the codes held), the model (1,162 to 1,180 against 360, of which the
-characterisation took 642 to 709 against 240), `clock_mismatch` (750 against 300), `pi_glitch`
-(526 to 623 against 120) and the offset bench (559 to 580 against 180). The closed-loop lane runs
-about 36 ns of transistors instead of 23.5 ns, because the warm registers are written and the
-reset synchroniser run before the compared bits, and the `d_cosim` bridges cost about a quarter
-more a nanosecond. It took 3,520 to 3,915 CPU seconds a corner in the runs above, with eight runs
-sharing the 8 cores, and `lane_ssc` as much again at tt. The interpolator bench sweeps three
-clock sets instead of one, about 550 CPU seconds a corner. Commit a25dc3b, which differs from
-45b53fb by the synthesis bench running at three corners instead of one and by documents, ran the
-same way on another machine of the same kind in 41.8 minutes and 295.2 CPU minutes, with the
-datasheet's rows equal to the digits it prints, so CPU seconds vary by about 15 % with the
-machine. The attempts behind these are in `doc/failures.rst`.
+Not met, and printed by CI from `signoff/pending`: the even-to-odd clock spacing at ss, a planted
+fault aimed at the sampling margin, the sampler's trim range at one crossed corner, the CPU
+budgets, the time of the whole CI run, and the rows and blocks of the adaptive equaliser and the
+status flags, which are not built yet. The sign-off run of `.ci/run` on a clean clone of commit
+9bc2ad0 (nothing else running, 8 cores) took the lane 4,260 to 4,552 s of wall time a corner in two
+pieces, 5,083 to 5,491 CPU seconds, and the model bench 1,434 to 1,537 CPU seconds; each
+characterisation took about 1,000 CPU seconds with the interpolator sweep then at six cycles a
+code. Its whole time is in `signoff/pending`.
 
 The eye below is the ss lane at the locked code from `make bathtub` (256 bits, schematic, the work
 tree of the wire-load runs below), plotted by `benches/plot_eye.py`; the channel loss is from ngspice `.ac` runs of the generated channels,
