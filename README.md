@@ -225,7 +225,7 @@ Not met, and printed by CI from `signoff/pending`: the even-to-odd clock spacing
 fault aimed at the sampling margin, the sampler's trim range at one crossed corner, the CPU
 budgets, the time of the whole CI run, and the rows and blocks of the adaptive equaliser and the
 status flags, which are not built yet. The sign-off run of `.ci/run` on a clean clone of commit
-9bc2ad0 (nothing else running, 8 cores) took the lane 4,260 to 4,552 s of wall time a corner in two
+9bc2ad0 (nothing else running, 8 cores) took 114.2 minutes of wall time and 634.9 CPU minutes, and the lane 4,260 to 4,552 s of wall time a corner in two
 pieces, 5,083 to 5,491 CPU seconds, and the model bench 1,434 to 1,537 CPU seconds; each
 characterisation took about 1,000 CPU seconds with the interpolator sweep then at six cycles a
 code. Its whole time is in `signoff/pending`.
