@@ -137,3 +137,31 @@ def test_sweep_takes_the_given_bench_clocks(monkeypatch):
     deck = captured_deck(monkeypatch, clocks=clocks)
     assert clocks in deck and pi_phase.bench_clocks() not in deck
     assert deck.count("* bench clocks") == 1
+
+
+def test_sweep_writes_extra_vectors_and_runs_past_its_windows(monkeypatch):
+    hold = 2 * PERIOD + PERIOD / 64
+    end = 16 * PERIOD + 65 * hold + pi_phase.CHANGE_PHASE
+    plain = captured_deck(monkeypatch)
+    assert "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n)\n" in plain
+    assert f".tran 2e-12 {end:.4e} " in plain
+    deck = captured_deck(monkeypatch, vectors=("v(ckb)",), past=1)
+    assert "wrdata pi_phase.txt v(ck_i)-v(ck_ib) v(ck) v(pi_p)-v(pi_n) v(ckb)\n" in deck
+    assert f".tran 2e-12 {end + PERIOD:.4e} " in deck
+    # the supply is still averaged over the windows alone
+    assert f"to={end:.4e}\n" in deck and f"to={end:.4e}\n" in plain
+
+
+def test_sweep_refuses_to_stop_before_its_last_window(monkeypatch):
+    with pytest.raises(ValueError, match="past"):
+        captured_deck(monkeypatch, past=-1)
+
+
+def test_sweep_reads_the_extra_column(monkeypatch, tmp_path):
+    # a file of the plain sweep, time and three vectors, where two more were asked for
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "ipi = -1e-3\n")
+    monkeypatch.setattr(spice, "measures", lambda log, names: {"ipi": -1e-3})
+    np.savetxt(tmp_path / "pi_phase.txt", np.zeros((4, 4)))
+    with pytest.raises(spice.SpiceError, match="4 columns, expected 6"):
+        pi_phase.sweep(tmp_path, "* deck\n", rtl.pi_table(), vectors=("v(ckb)", "v(ckx)"))
