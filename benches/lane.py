@@ -172,6 +172,9 @@ def sampling_margins(training):
           f"of random jitter, open at {margin.TARGET_RATE:g} from {found['left_ui']:.4f} UI before to "
           f"{found['right_ui']:.4f} UI after the data sample, which sits half a UI before the edge samples' "
           f"median crossing ({found['lock_ps']:.1f} ps after the far-end bit)")
+    if found["closed"]:
+        print(f"# the eye is closed at {margin.TARGET_RATE:g} at every phase (lowest rate {found['best_rate']:.3g}): "
+              f"the window is empty and each margin is its other terms alone")
     print(f"# dither bound: the code lands on the whole codes either side of the lock point, and {found['latency']} "
           f"words of latency at the tracking phase step ({found['normal']['phase_step']:g} code) carry it no further, "
           f"so {found['normal']['dither_codes']} code of the largest data-code step, {found['code_ui']:.4f} UI")

@@ -291,13 +291,19 @@ def open_window(phases, rates, centre, target=TARGET_RATE):
     """Phases either side of `centre` where the rate crosses `target`, from the open stretch nearest it.
 
     The crossings are interpolated on the logarithm of the rate. A centre outside every open stretch
-    gives a side beyond it, which the caller reads as a negative distance.
+    gives a side beyond it, which the caller reads as a negative distance. An eye closed at `target`
+    at every phase has no open stretch: its window is empty, both sides at the centre, so the margin
+    that the caller builds on it is its other terms alone, below zero.
     """
     phases = np.asarray(phases, dtype=float)
     rates = np.asarray(rates, dtype=float)
+    if phases.shape != rates.shape or phases.size < 2:
+        raise ValueError("phases and rates must match, two or more")
+    if not (np.all(np.isfinite(rates)) and np.all(rates >= 0)):
+        raise ValueError("rates must be finite figures of 0 or more")
     below = rates <= target
     if not below.any():
-        raise ValueError(f"the eye is closed at {target:g} at every phase")
+        return centre, centre
     if below[0] or below[-1]:
         raise ValueError("the eye is still open at an end of the phases searched")
     starts = np.nonzero(~below[:-1] & below[1:])[0] + 1
@@ -319,7 +325,8 @@ def statistical_window(times, pulse, noise, jitter_ui=JITTER_UI, offset=0.0, tar
     phases = centre + UI * np.arange(-PHASES_PER_UI, PHASES_PER_UI + 1) / PHASES_PER_UI
     phases, rates = error_rates(times, pulse, noise, jitter_ui, offset, phases)
     left, right = open_window(phases, rates, centre, target)
-    return {"lock": centre, "left": left, "right": right, "phases": phases, "rates": rates}
+    return {"lock": centre, "left": left, "right": right, "phases": phases, "rates": rates,
+            "closed": bool(np.all(rates > target))}
 
 
 # the budget
@@ -454,7 +461,8 @@ def margins(text, channel, boost, offset=None, latency=LATENCY, package=PACKAGE,
     result = {"noise_mv": noise * 1e3, "jitter_ui": JITTER_UI, "offset_mv": offset * 1e3, "own_offset_mv": own * 1e3,
               "code_ui": code_ui, "lock_ps": window["lock"] * 1e12, "left_ui": left, "right_ui": right,
               "even_odd_ui": even_odd, "data_edge_ui": data_edge, "clock_ui": clock_path_ui(even_odd, data_edge),
-              "sawtooth_ui": sawtooth_ui(), "latency": latency}
+              "sawtooth_ui": sawtooth_ui(), "latency": latency, "closed": window["closed"],
+              "best_rate": float(np.min(window["rates"]))}
     for mode, ssc in (("normal", False), ("ssc", True)):
         step = tracking_phase_step(ssc, package)
         codes = dither_codes(latency, step)

@@ -339,10 +339,30 @@ def test_missing_pulse_or_decisions_fails():
         margin.margins(replaced(text, "decision", None), "long", 6)
 
 
-def test_closed_eye_fails():
-    times, pulse = trapezoid(0.4, 0.3, 0.4, height=0.02)
-    with pytest.raises(ValueError, match="closed"):
-        margin.statistical_window(times, pulse, 5e-3)
+def test_closed_eye_gives_an_empty_window_and_a_negative_margin():
+    times, pulse = synthetic()
+    closed = margin.statistical_window(times, 0.15 * pulse, 5e-3)
+    assert closed["closed"]
+    assert closed["left"] == closed["lock"] == closed["right"]
+    shown = margin.statistical_window(times, pulse, 5e-3)
+    assert not shown["closed"] and shown["left"] < shown["lock"] < shown["right"]
+    found = margin.margins(parameter_text(times, 0.15 * pulse), "long", 6)
+    assert found["closed"] and found["left_ui"] == found["right_ui"] == 0.0
+    for mode in ("normal", "ssc"):
+        others = sum(value for _, value in found[mode]["terms"][1:])
+        assert found[mode]["margin_ui"] == pytest.approx(others) and others < -0.05
+    assert found["ssc"]["margin_ui"] < found["normal"]["margin_ui"]
+
+
+def test_open_window_refuses_garbled_rates():
+    phases = np.arange(5.0)
+    with pytest.raises(ValueError):
+        margin.open_window(phases, np.ones(4), 2.0)
+    with pytest.raises(ValueError):
+        margin.open_window(phases, np.array([1.0, 1e-20, np.nan, 1e-20, 1.0]), 2.0)
+    with pytest.raises(ValueError):
+        margin.open_window(phases, np.array([1.0, 1e-20, -1e-20, 1e-20, 1.0]), 2.0)
+    assert margin.open_window(phases, np.full(5, 0.1), 2.0) == (2.0, 2.0)
 
 
 @pytest.mark.parametrize("noise, jitter", [(0.0, 0.01), (-1e-3, 0.01), (math.nan, 0.01), (5e-3, -0.01),
