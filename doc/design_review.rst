@@ -683,8 +683,9 @@ in ``signoff/pending``.
        worst-case eye and prints the same terms.
      - Rows ``margin_ss`` and ``margin_ssc_ss``, ``tests/test_margin.py`` (a single cursor with
        known noise gives the analytic window, every term lowers the figure, unequal sides in both
-       orders, missing and garbled parameters fail). No planted fault is aimed at ``margin_ss``
-       yet (``signoff/pending``: ``fault-margin-ss``).
+       orders, missing and garbled parameters fail, a closed eye gives a negative figure), and the
+       planted fault ``tests/faults/ctle_degeneration.patch`` (900 ohm of degeneration), which the
+       model bench at ss reads at -0.0751 UI on ``margin_ssc_ss``.
    * - R7-5
      - A spread-spectrum warm start tracks from a frequency saved at another point of the host's
        sweep, and slipped half its bits for up to 18.7 us on the model.

@@ -666,13 +666,19 @@ Spread-spectrum margin below zero before the clock reading was mended
    frequency gain at j 3 moved it by no more than a change of seed. An odd-sampler table exactly
    half a period after the even one gave +0.087 UI, which led to the clock reading above.
 
-Margin fault not yet found (open)
-   A circuit fault must move ``margin_ss`` below zero and still leave a figure. The CTLE's boost
+Margin fault that left no figure
+   A circuit fault must move a sampling margin below zero and still leave a figure. The CTLE's boost
    switches at 8 fins instead of 48 (8.7 dB of peaking at ss) left the margin at +0.084 UI, and at
    4 fins the characterisation refused its own pulse fit (the fitted eye 5.8 % of the peak off).
    The degeneration resistor at 650 and 800 ohm instead of 500 narrowed the worse side of the window
-   from 0.285 to 0.250 and 0.225 UI, still a positive margin, and at 1 kohm the eye closes at 1e-12
-   at every phase, which the margin code reports as an error rather than a figure.
+   from 0.285 to 0.250 and 0.225 UI, still a positive margin, and at 1 kohm the pulse fit was refused
+   (the fitted eye 0.055 UI wider than the simulated one). The sampler's input pair at 2 fins put
+   the threshold at code 0 outside its search window, and the boost bits in reversed order left the
+   margin where it was (+0.1695 UI). An eye closed at every phase was also reported as an error
+   instead of a figure. It now gives an empty window, so its margin is the other terms alone. With
+   the resistor at 900 ohm the model bench at ss reads -0.0045 UI in the normal mode and -0.0751 UI
+   in the spread-spectrum mode, and that slip is the planted fault (``tests/faults/ctle_degeneration.patch``),
+   aimed at ``margin_ssc_ss``, the figure further from its limit.
 
 Flow bench timed out under load
    In the sign-off run of commit 9bc2ad0 the larger logic (7,552 cells with the CTLE search) took
