@@ -39,7 +39,10 @@ CONTROL_WARM_PHASE_POS = 8
 STATUS_TIMEOUT_POS, STATUS_RELOCK_POS = 8, 13
 SSC_KHZ = 33.0
 WARM_CODES = (8, 30, 40, 56)
-WARM_WORDS = 8
+# A walk stops on each quadrant boundary that it crosses, so one of up to 32 codes takes at most nine
+# words (2 to 33: 6, 10, 14, 16, 20, 24, 28, 32, 33).
+WARM_WORDS = 9
+WARM_HELD_CODE, WARM_HELD_TARGET = 2, 33
 
 
 @dataclass
@@ -240,11 +243,7 @@ class Bench:
         loaded = (target + offset) % 64
         far_phase_ui = ((target - cold["code"]) % 64) / 32.0
         trims = cold["trims"]
-        writes = [("control", (loaded << CONTROL_WARM_PHASE_POS) | CONTROL_WARM, 40.0),
-                  ("warm_freq", cold["freq"] & 0xFFFF, 50.0),
-                  ("warm_trim_data", trims["de"] | trims["do"] << 8, 60.0),
-                  ("warm_trim_edge", trims["ee"] | trims["eo"] << 8, 70.0),
-                  ("prbs", cold["ctle"] << WARM_TRIM_CTLE_POS, 80.0)]
+        writes = warm_writes(cold, loaded, CONTROL_WARM)
         name = f"warm_{target}" if offset == 0 else f"warm_{target}_stale_{offset:+d}"
         result = self.run(name, trace="long", far_phase_ui=far_phase_ui, writes=writes)
         words = after(result.record, result.record.releases()[-1])
@@ -264,6 +263,48 @@ class Bench:
         return passed, (f"far end {far_phase_ui:.4f} UI, walk to {loaded} in {walking} words, tracking "
                         f"{tracking[0]} words after the release, rendered outside the walk {outside[:4]}, "
                         f"unrendered words {unrendered}, states {states}, trims {loaded_trims}; {detail}")
+
+    def warm_start_held(self):
+        """A warm start from a code held through a lane reset alone, one of the longest walks.
+
+        A first warm start walks to WARM_HELD_CODE and rst_n falls on its first word of tracking, so
+        the code holds there (cfg_rst_n stays high). The second walks to WARM_HELD_TARGET, where the
+        far end puts the lock point. Every word of that walk must render a code between the two, and
+        the walk must take at most WARM_WORDS words.
+        """
+        cold = self.cold_state()
+        far_phase_ui = ((WARM_HELD_TARGET - cold["code"]) % 64) / 32.0
+        writes = warm_writes(cold, WARM_HELD_CODE, CONTROL_WARM)
+        first = self.run("warm_held_find", trace="long", far_phase_ui=far_phase_ui, writes=writes, run_ns=1000.0)
+        words = after(first.record, first.record.releases()[-1])
+        tracking = words[words["state"] == STATE_TRACK]
+        if tracking.size == 0 or int(tracking["code_d"][0]) != WARM_HELD_CODE:
+            return False, f"the first warm start did not track from code {WARM_HELD_CODE}"
+        at_ns = float(tracking["time_ps"][0]) / 1e3 + 0.3
+        width_ns = 40.0
+        writes.append(("control", (WARM_HELD_TARGET << CONTROL_WARM_PHASE_POS) | CONTROL_WARM, at_ns + 10.0))
+        result = self.run("warm_held", trace="long", far_phase_ui=far_phase_ui, writes=writes,
+                          rst_pulses=[(at_ns, width_ns)], run_ns=at_ns + width_ns + RUN_NS)
+        words = result.record.words
+        held = words[(words["time_ps"] > 1e3 * at_ns + 2500) & (words["time_ps"] < 1e3 * (at_ns + width_ns))]
+        held_codes = sorted(set(int(code) for code in held["code_d"]))
+        words = after(result.record, result.record.releases()[-1])
+        tracking = np.flatnonzero(words["state"] == STATE_TRACK)
+        if tracking.size == 0:
+            return False, f"code_d while rst_n was low {held_codes}, never tracked after it"
+        walk = words[:tracking[0]]
+        outside = [int(code) for code in walk["pi_d_code"]
+                   if not between(WARM_HELD_CODE, WARM_HELD_TARGET, int(code))]
+        unrendered = int(np.count_nonzero(words["pi_d_code"] < 0))
+        walking = int(np.count_nonzero(walk["state"] == STATE_WARM))
+        states = sorted(set(int(state) for state in words["state"]))
+        met, detail = lock_detail(wake.judge(result.record, result.sent))
+        passed = (met and held_codes == [WARM_HELD_CODE] and not outside and unrendered == 0
+                  and 0 < walking <= WARM_WORDS and states == [0, STATE_TRACK, STATE_WARM]
+                  and int(words["code_d"][tracking[0]]) == WARM_HELD_TARGET)
+        return passed, (f"code_d while rst_n was low {held_codes}, walk {WARM_HELD_CODE} to {WARM_HELD_TARGET} "
+                        f"in {walking} words (at most {WARM_WORDS}), rendered outside the walk {outside[:4]}, "
+                        f"unrendered words {unrendered}, states {states}; {detail}")
 
     # data that is not the selected pattern
 
@@ -335,6 +376,18 @@ class Bench:
                         f"(eo ee do de ctle), trims {found}, residuals {shown} mV")
 
 
+def warm_writes(cold, code, control, warm_freq=None):
+    """Register writes of a warm state while rst_n is low: CODE as warm_phase, the cold run's trims and
+    CTLE code, and warm_freq (by default the cold run's frequency register)."""
+    trims = cold["trims"]
+    freq = cold["freq"] if warm_freq is None else warm_freq
+    return [("control", (code << CONTROL_WARM_PHASE_POS) | control, 40.0),
+            ("warm_freq", freq & 0xFFFF, 50.0),
+            ("warm_trim_data", trims["de"] | trims["do"] << 8, 60.0),
+            ("warm_trim_edge", trims["ee"] | trims["eo"] << 8, 70.0),
+            ("prbs", cold["ctle"] << WARM_TRIM_CTLE_POS, 80.0)]
+
+
 def spread(codes):
     """Peak-to-peak code excursion about the circular mean, in codes."""
     codes = np.asarray(codes, dtype=float)
@@ -399,8 +452,10 @@ UNIT_CASES = {
                                           "common_offset_beyond_samplers", "ctle_timeout",
                                           "samplers_held_during_ctle_search"], ("sampler_standin",)),
     "unit_warm_walk": ("tb_warm", [f"warm_{target}" for target in
-                                   ("8", "30", "40", "56", "again_30", "again_56", "again_8", "again_40")],
+                                   ("8", "30", "40", "56", "again_30", "again_56", "again_8", "again_40",
+                                    "again_2", "again_33")],
                        ("sampler_standin",)),
+    "unit_walk_every_pair": ("tb_loop_filter", ["walk_every_pair"], ()),
 }
 
 
@@ -525,6 +580,7 @@ def main():
     for target in WARM_CODES:
         case(f"warm_start_code_{target}", bench.warm_start, target)
     case("warm_start_stale_16_codes", bench.warm_start, 30, 16)
+    case(f"warm_start_held_code_{WARM_HELD_CODE}", bench.warm_start_held)
     relock_counts = {}
     for relock in (False, True):
         try:

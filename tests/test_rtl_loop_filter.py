@@ -12,7 +12,7 @@ CHECKS = ["phase_gain_3", "phase_gain_4", "phase_gain_5", "phase_gain_6", "phase
           "freq_gain_ssc_7", "freq_gain_clamped", "freq_saturates_ssc", "freq_limit_follows_mode",
           "slew_four_codes_ssc", "slew_four_codes_down_ssc", "quadrant_stops",
           "clamp_half_turn_ahead", "clamp_half_turn_behind", "clamp_fixed_mode", "load_and_walk",
-          "load_saturates", "preset_ssc"]
+          "load_saturates", "preset_ssc", "walk_every_pair"]
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ import pytest
 
 from flexreach import rtl
 
-TARGETS = ["8", "30", "40", "56", "again_30", "again_56", "again_8", "again_40"]
+TARGETS = ["8", "30", "40", "56", "again_30", "again_56", "again_8", "again_40", "again_2", "again_33"]
 
 
 @pytest.fixture(scope="module")
@@ -26,3 +26,8 @@ def test_walk_lengths(bench):
     # four codes a word with quadrant stops, from code 0: 8 takes 2 words, 30 takes 8 (4, 8, ...,
     # 28, 30), 40 takes 6 down through 0 (60, 56, 52, 48, 44, 40) and 56 takes 2
     assert [bench.values[f"warm_words_{target}"] for target in TARGETS[:4]] == [2, 8, 6, 2]
+
+
+def test_walk_from_a_held_code_of_2(bench):
+    # 2 to 33 stops at 16 and 32: 6, 10, 14, 16, 20, 24, 28, 32, 33, the longest walk
+    assert bench.values["warm_words_again_33"] == 9

@@ -77,6 +77,30 @@ module tb_loop_filter;
     return 1'b1;
   endfunction
 
+  // Words of a warm walk from the code where it stands to TARGET, each step checked; -1 when
+  // the code has not arrived within LIMIT words or a step was not legal.
+  task automatic walk_to(input int target, input int limit, output int words);
+    logic [CODE_BITS-1:0] previous;
+    @(negedge clk);
+    load = 1'b1;
+    load_phase = CODE_BITS'(target);
+    @(posedge clk);
+    #1;
+    @(negedge clk);
+    load = 1'b0;
+    walk = 1'b1;
+    words = 0;
+    while (code != CODE_BITS'(target) && words >= 0) begin
+      previous = code;
+      @(posedge clk);
+      #1;
+      words++;
+      if (!legal_step(previous, code, SLEW_CODES_FAST) || words > limit) words = -1;
+    end
+    @(negedge clk);
+    walk = 1'b0;
+  endtask
+
   int expected;
   logic [CODE_BITS-1:0] last_code;
   int wrapped;
@@ -84,6 +108,7 @@ module tb_loop_filter;
   int steps [$];
   string seen;
   int targets [5] = '{14, 18, 13, 2, 62};
+  int walk_words, longest, longest_from, longest_to, failed_from, failed_to, from_2_to_33;
 
   initial begin
     #100;
@@ -444,6 +469,38 @@ module tb_loop_filter;
     @(negedge clk);
     preset = 1'b0;
     report("preset_ssc", ok && freq == FREQ_PRESET_SSC, $sformatf("freq %0d", freq));
+
+    // Every warm walk, from each code to each other one. A walk of up to 32 codes stops on
+    // the two boundaries it may cross, so the longest walks take nine words (2 to 33: 6, 10, 14,
+    // 16, 20, 24, 28, 32, 33).
+    restart();
+    enable = 1'b0;
+    longest = 0;
+    failed_from = -1;
+    failed_to = -1;
+    longest_from = -1;
+    longest_to = -1;
+    from_2_to_33 = -1;
+    for (int from = 0; from < 64; from++) begin
+      for (int to = 0; to < 64; to++) begin
+        walk_to(from, 40, walk_words);
+        if (walk_words >= 0) walk_to(to, 40, walk_words);
+        if (walk_words < 0 && failed_from < 0) begin
+          failed_from = from;
+          failed_to = to;
+        end
+        if (walk_words > longest) begin
+          longest = walk_words;
+          longest_from = from;
+          longest_to = to;
+        end
+        if (from == 2 && to == 33) from_2_to_33 = walk_words;
+      end
+    end
+    report("walk_every_pair", failed_from < 0 && longest == 9 && from_2_to_33 == 9,
+           $sformatf("longest %0d words (%0d to %0d), 2 to 33 in %0d, first failed walk %0d to %0d",
+                     longest, longest_from, longest_to, from_2_to_33, failed_from, failed_to));
+    $display("value walk_words_longest %0d", longest);
 
     $display("done");
     $finish(0);

@@ -20,6 +20,10 @@ module tb_warm;
   cdr_logic dut (.*);
   sampler_standin standin (.*);
 
+  // A walk stops on each quadrant boundary that it crosses, so one of up to 32 codes takes at
+  // most nine words (2 to 33: 6, 10, 14, 16, 20, 24, 28, 32, 33).
+  localparam int WALK_WORDS = 9;
+
   always #312.5 ck1g6 = ~ck1g6;
 
   task automatic report(input string name, input bit passed, input string detail);
@@ -67,7 +71,7 @@ module tb_warm;
 
   // one warm start from wherever the code is, checked on both edges of every word
   int   rendered_outside, unrendered, warm_words, release_words, track_code, track_rendered;
-  int   track_freq;
+  int   track_freq, walk_start;
   bit   cal_seen, other_state, walking;
 
   task automatic warm_start(input int target, input logic signed [15:0] warm_freq,
@@ -80,6 +84,7 @@ module tb_warm;
     write_register(ADDR_WARM_TRIM_DATA, 16'h1C24);
     write_register(ADDR_WARM_TRIM_EDGE, 16'h2A17);
     start = code_d;
+    walk_start = start;
     rendered_outside = 0;
     unrendered = 0;
     walking = 1'b1;
@@ -110,7 +115,7 @@ module tb_warm;
       if (pi_code(pi_d) < 0) unrendered++;
       if (release_words == n + 1) track_rendered = pi_code(pi_d);
     end
-    passed = rendered_outside == 0 && unrendered == 0 && warm_words > 0 && warm_words <= 8
+    passed = rendered_outside == 0 && unrendered == 0 && warm_words > 0 && warm_words <= WALK_WORDS
              && release_words > 0 && track_code == target && track_rendered == target
              && !cal_seen && !other_state && trim_de == 6'h24 && trim_do == 6'h1C
              && trim_ee == 6'h17 && trim_eo == 6'h2A && track_freq == warm_freq;
@@ -120,7 +125,7 @@ module tb_warm;
                        release_words, track_code, track_rendered, cal_seen, track_freq);
   endtask
 
-  int targets [8] = '{8, 30, 40, 56, 30, 56, 8, 40};
+  int targets [10] = '{8, 30, 40, 56, 30, 56, 8, 40, 2, 33};
   bit passed;
   string detail;
 
@@ -133,7 +138,10 @@ module tb_warm;
     #5000;
     standin.pattern = standin.QUIET;
 
-    // the first four from the configuration reset, at code 0, the others from the last target
+    // The first four start from the configuration reset, at code 0, and the others from where
+    // the last one left the code, a few codes past its target because the loaded frequency moves
+    // the code while tracking. The start at 2 tracks at zero frequency, so the walk to 33 after
+    // it starts from a held code of 2, one of the longest walks.
     foreach (targets[i]) begin
       if (i < 4) begin
         cfg_rst_n = 1'b0;
@@ -141,7 +149,11 @@ module tb_warm;
         cfg_rst_n = 1'b1;
         repeat (4) @(posedge word_clk);
       end
-      warm_start(targets[i], -16'sd629 + 16'(i), passed, detail);
+      warm_start(targets[i], (targets[i] == 2) ? 16'sd0 : -16'sd629 + 16'(i), passed, detail);
+      if (i > 0 && targets[i - 1] == 2 && walk_start != 2) begin
+        passed = 1'b0;
+        detail = $sformatf("from %0d instead of the held code 2", walk_start);
+      end
       report($sformatf("warm_%0s%0d", i < 4 ? "" : "again_", targets[i]), passed, detail);
       $display("value warm_words_%0s%0d %0d", i < 4 ? "" : "again_", targets[i], warm_words);
     end

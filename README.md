@@ -478,14 +478,21 @@ starts from its preset and then follows the far end's rate (dashed, sign reverse
 
 ### Warm start
 
-With `warm` set when `rst_n` is released, the sequencer skips calibration and acquisition. It
-loads the four trims from `warm_trim_*`, the accumulator from `warm_phase` (the middle of that
-code) and the frequency register from `warm_freq`, and holds the loop and the checker while
-`code_d` walks to the accumulator at up to four codes a word (at most eight words, state 4). It
-then tracks at the tracking gains of the mode. The code itself is never loaded, because a sign
-changes only over an idle pair: a code loaded from 0 to 30 would keep the I sign of code 0,
-render about code 2 and run the loop backwards. A module that keeps the status registers over a
-power-down relocks in a few words instead of about 0.6 us.
+With `warm` set when `rst_n` is released, the sequencer skips calibration and acquisition. It loads
+the four trims from `warm_trim_*`, the accumulator from `warm_phase` (the middle of that code) and
+the frequency register from `warm_freq`, and holds the loop and the checker while `code_d` walks to
+the accumulator at up to four codes a word (state 4). It then tracks at the tracking gains of the
+mode. The code itself is never loaded, because a sign changes only over an idle pair: a code loaded
+from 0 to 30 would keep the I sign of code 0, render about code 2 and run the loop backwards. A
+module that keeps the status registers over a power-down relocks in a few words instead of about
+0.6 us.
+
+The walk takes at most nine words. Like every step, a step of the walk stops on a quadrant
+boundary, so that the idle pair's sign can change there, and a walk of up to 32 codes may cross two
+boundaries. From code 2 to 33 it runs 6, 10, 14, 16, 20, 24, 28, 32, 33. A lane reset alone leaves
+the code where it was, so a warm start can begin from any code. `tb_loop_filter` walks from each
+code to each other one, and the logic bench walks from a code of 2 held through a lane reset to 33
+on the model, checking the code that the interpolator lines render every word.
 
 ## Logic layout
 
