@@ -8,7 +8,8 @@ from flexreach import rtl
 CHECKS = ["cal_timeout_acquires", "cal_timeout_keeps_codes", "acq_timeout_near_limit",
           "acq_inside_no_flag", "acq_timeout_ssc", "track_timeout_flag_only", "relock_off",
           "relock_on", "relock_needs_lock", "relock_count_saturates", "ssc_gains",
-          "ssc_change_acquires", "fixed_gains", "warm_order"]
+          "ssc_change_acquires", "fixed_gains", "warm_order", "warm_ssc_order", "warm_ssc_restart",
+          "warm_ssc_no_acquisition"]
 
 
 @pytest.fixture(scope="module")
