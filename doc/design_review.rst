@@ -690,10 +690,14 @@ in ``signoff/pending``.
      - A spread-spectrum warm start tracks from a frequency saved at another point of the host's
        sweep, and slipped half its bits for up to 18.7 us on the model.
      - serious
-     - Not yet covered. With ``ssc`` set a warm start is to acquire from the -2,500 ppm preset for
-       ``warm_acq_time`` after its walk, and a loss of lock from the loop is to return it to
-       acquisition.
-     - Not yet covered (``signoff/pending``: ``warm-ssc-preset``).
+     - With ``ssc`` set, a warm start acquires after its walk from the -2,500 ppm preset at the
+       spread-spectrum acquisition gains for ``warm_acq_time`` words (0 skips it and keeps the saved
+       frequency), then tracks. Relock on a loss of lock from the loop waits for that detector.
+     - Logic bench cases ``warm_ssc_sweep_*`` at eight points of the sweep with ``warm_freq`` from
+       the opposite end, each locked within the cold-start 20 us (0.000 to 0.141 us at tt on the
+       model at 320 words, where the sequencer without the acquisition took 8.9 to 19.8 us and
+       failed at 0.75 of the period), and ``tb_timeouts`` (order, restart, a time of 0). The relock
+       half is not yet covered (``signoff/pending``: ``warm-ssc-preset``).
    * - R7-6
      - The model's turn check cannot fire, and its step bound comes from the bench's register
        writes, so a two-code step while tracking passes.
@@ -712,8 +716,12 @@ in ``signoff/pending``.
      - A warm walk from a held code of 2 to 33 takes nine words against the eight that the bench
        allows.
      - minor
-     - Not yet covered. The bound is to be stated from a held code of 2 as well.
-     - Not yet covered (``signoff/pending``: ``warm-walk-nine-words``).
+     - The bound is nine words. A walk stops on every quadrant boundary that it crosses, so 2 to 33
+       needs at least 4 + 4 + 1 words, and a step that crossed a boundary only from a boundary
+       could not bring it to eight.
+     - ``tb_loop_filter`` (every start and end code, longest walk 9 words, every step legal),
+       ``tb_warm`` from a held code of 2, and the logic bench case ``warm_start_held_code_2``
+       (9 words, the rendered code checked every word).
    * - R7-9
      - The SDC took 57.9 ps as the latest ``q_*`` launch, where the lane measures 62.3 ps at ss
        and 73.3 ps with doubled wire loads.
