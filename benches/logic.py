@@ -38,21 +38,11 @@ CONTROL_SSC, CONTROL_WARM, CONTROL_RELOCK = 1, 2, 4
 CONTROL_WARM_PHASE_POS = 8
 STATUS_TIMEOUT_POS, STATUS_RELOCK_POS = 8, 13
 SSC_KHZ = 33.0
-SSC_PPM = -5000.0
 WARM_CODES = (8, 30, 40, 56)
 # A walk stops on each quadrant boundary that it crosses, so one of up to 32 codes takes at most nine
 # words (2 to 33: 6, 10, 14, 16, 20, 24, 28, 32, 33).
 WARM_WORDS = 9
 WARM_HELD_CODE, WARM_HELD_TARGET = 2, 33
-# A spread-spectrum warm start acquires from the preset for the eight held words and WARM_ACQ_WORDS
-# (cdr_pkg's WARM_ACQ_TIME_WORDS) after its walk.
-LOOP_HOLD_WORDS = 8
-WARM_ACQ_WORDS = 320
-FREQ_PRESET_SSC = 5243
-PPM = 300
-SSC_WARM_STARTS = tuple(index / 8 for index in range(8))
-# frequency register steps of 2^-12 codes a word for each ppm of the far end: 16 UI of 32 codes a word
-FREQ_STEPS_PER_PPM = 16 * 32 * 4096 * 1e-6
 
 
 @dataclass
@@ -316,34 +306,6 @@ class Bench:
                         f"in {walking} words (at most {WARM_WORDS}), rendered outside the walk {outside[:4]}, "
                         f"unrendered words {unrendered}, states {states}; {detail}")
 
-    def warm_ssc(self, start):
-        """Spread-spectrum warm start with the host at START of its sweep and warm_freq from the other end.
-
-        After its walk the lane must acquire from the preset for the warm acquisition time, whatever
-        warm_freq holds, and lock within the limit of a cold start.
-        """
-        cold = self.cold_state()
-        ppm, warm_freq = warm_ssc_point(start)
-        writes = warm_writes(cold, cold["code"], CONTROL_WARM | CONTROL_SSC, warm_freq)
-        result = self.run(f"warm_ssc_{start:g}", trace="long", ppm=ppm, ssc_khz=SSC_KHZ, ssc_ppm=SSC_PPM,
-                          ssc_start=start, writes=writes)
-        met, detail = lock_detail(wake.judge(result.record, result.sent))
-        words = after(result.record, result.record.releases()[-1])
-        walking = int(np.count_nonzero(words["state"] == STATE_WARM))
-        acquiring = np.flatnonzero(words["state"] == STATE_ACQUIRE)
-        if acquiring.size == 0:
-            return False, f"{ppm:+d} ppm, warm_freq {warm_freq}: never acquired after the walk; {detail}"
-        contiguous = bool(np.all(np.diff(acquiring) == 1))
-        held = words["freq"][acquiring[1:LOOP_HOLD_WORDS]]
-        preset = bool(held.size) and bool(np.all(held == FREQ_PRESET_SSC))
-        states = [int(state) for state in words["state"]]
-        order = [state for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
-        passed = (met and 0 < walking <= WARM_WORDS and contiguous and preset
-                  and acquiring.size == LOOP_HOLD_WORDS + WARM_ACQ_WORDS
-                  and order == [0, STATE_WARM, STATE_ACQUIRE, STATE_TRACK])
-        return passed, (f"{ppm:+d} ppm, warm_freq {warm_freq}, walk {walking} words, acquisition "
-                        f"{acquiring.size} words from the preset {preset}, states in order {order}; {detail}")
-
     # data that is not the selected pattern
 
     def prbs31_unselected(self, relock):
@@ -426,27 +388,6 @@ def warm_writes(cold, code, control, warm_freq=None):
             ("prbs", cold["ctle"] << WARM_TRIM_CTLE_POS, 80.0)]
 
 
-def freq_steps(ppm):
-    """Frequency register that follows a far end at PPM, negative for a faster far end."""
-    return -round(ppm * FREQ_STEPS_PER_PPM)
-
-
-def warm_ssc_point(start):
-    """Static offset and stale warm_freq for a spread-spectrum warm start with the host at START of its sweep.
-
-    The saved frequency comes from the end of the sweep away from the host: the bottom (SSC_PPM less PPM)
-    while the host lies in the upper half, the top (+PPM) while it lies in the lower half, and at the
-    middle the end that the host is leaving. The static offset pushes the host further from it.
-    """
-    if not 0 <= start < 1:
-        raise ValueError(f"sweep start {start} is not in 0..1")
-    down = 2 * start if start < 0.5 else 2 * (1 - start)
-    low = down > 0.5 or (down == 0.5 and start < 0.5)
-    if low:
-        return -PPM, freq_steps(PPM)
-    return PPM, freq_steps(SSC_PPM - PPM)
-
-
 def spread(codes):
     """Peak-to-peak code excursion about the circular mean, in codes."""
     codes = np.asarray(codes, dtype=float)
@@ -515,8 +456,6 @@ UNIT_CASES = {
                                     "again_2", "again_33")],
                        ("sampler_standin",)),
     "unit_walk_every_pair": ("tb_loop_filter", ["walk_every_pair"], ()),
-    "unit_warm_ssc": ("tb_timeouts", ["warm_order", "warm_ssc_order", "warm_ssc_restart", "warm_ssc_no_acquisition"],
-                      ("sampler_standin",)),
 }
 
 
@@ -642,8 +581,6 @@ def main():
         case(f"warm_start_code_{target}", bench.warm_start, target)
     case("warm_start_stale_16_codes", bench.warm_start, 30, 16)
     case(f"warm_start_held_code_{WARM_HELD_CODE}", bench.warm_start_held)
-    for start in SSC_WARM_STARTS:
-        case(f"warm_ssc_sweep_{start:.3f}", bench.warm_ssc, start)
     relock_counts = {}
     for relock in (False, True):
         try:

@@ -48,7 +48,7 @@ module cdr_logic
   logic                        mode_write, prbs_sel;
   logic [2:0]                  phase_gain_acq, phase_gain_trk;
   logic [1:0]                  freq_gain_acq, freq_gain_trk;
-  logic [15:0]                 acq_time, warm_acq_time;
+  logic [15:0]                 acq_time;
   logic                        ssc_change, ssc, warm, relock;
   logic [5:0]                  warm_phase;
   logic [2:0]                  ssc_phase_gain_acq, ssc_phase_gain_trk;
@@ -99,11 +99,9 @@ module cdr_logic
   );
 
   // wake-up
-  assign warm_acq_time = 16'(WARM_ACQ_TIME_WORDS);
-
   sequencer wake (
     .clk(word_clock), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
-    .mode_write, .ssc_change, .ssc, .warm, .relock, .acq_time, .warm_acq_time, .phase_gain_acq,
+    .mode_write, .ssc_change, .ssc, .warm, .relock, .acq_time, .phase_gain_acq,
     .phase_gain_trk, .freq_gain_acq, .freq_gain_trk, .ssc_phase_gain_acq, .ssc_phase_gain_trk,
     .ssc_freq_gain_acq, .ssc_freq_gain_trk, .warm_trim_de, .warm_trim_do, .warm_trim_ee,
     .warm_trim_eo, .warm_trim_ctle, .freq(freq_register), .arrived, .checker_lock,

@@ -43,9 +43,6 @@ package cdr_pkg;
   // words at the start of acquisition before the loop runs
   localparam int LOOP_HOLD_WORDS = 8;
 
-  // acquisition after a spread-spectrum warm start, 0.4 us
-  localparam int WARM_ACQ_TIME_WORDS = 320;
-
   // time-outs, in words of 1.25 ns
   localparam int CAL_TIMEOUT_WORDS = 1600;
   localparam int TRACK_TIMEOUT_WORDS = 12800;

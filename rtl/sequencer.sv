@@ -4,10 +4,8 @@
 // calibrates the four samplers together, drops cal, runs the loop at the acquisition gains for
 // acq_time, and then tracks at the tracking gains. With warm set it instead loads the trims, the
 // accumulator and the frequency register, holds the loop while the code walks to the
-// accumulator, and tracks, or in the spread-spectrum mode first acquires from the preset for
-// warm_acq_time (0 skips it), because the saved frequency belongs to another point of the host's
-// sweep. The loop starts a few words into acquisition, once the decisions taken with cal high,
-// at the old boost or during the walk have left the pipeline.
+// accumulator, and tracks. The loop starts a few words into acquisition, once the decisions
+// taken with cal high or at the old boost have left the pipeline.
 `timescale 1ps / 1fs
 module sequencer
   import cdr_pkg::*;
@@ -27,7 +25,6 @@ module sequencer
   input  logic                        warm,
   input  logic                        relock,
   input  logic [15:0]                 acq_time,
-  input  logic [15:0]                 warm_acq_time,
   input  logic [2:0]                  phase_gain_acq,
   input  logic [2:0]                  phase_gain_trk,
   input  logic [1:0]                  freq_gain_acq,
@@ -75,8 +72,6 @@ module sequencer
   logic        loop_started;
   logic        restart;
   logic        was_locked, lock_lost;
-  logic        warm_acquire;
-  logic [16:0] acquire_words;
 
   // The CTLE's offset reaches all four samplers, so its trim is searched first, on the majority
   // of their decisions. A trim nulled on one sampler would hand that sampler's own offset to the
@@ -124,7 +119,6 @@ module sequencer
   assign cal_stop = (state == STATE_CALIBRATE) && cal_expired && !(ctle_done && &cal_done);
   assign load = (state == STATE_RESET) && warm && rst_n;
   assign lock_lost = was_locked && !checker_lock;
-  assign acquire_words = 17'(LOOP_HOLD_WORDS) + 17'(warm_acquire ? warm_acq_time : acq_time);
 
   // state and time in state
   always_ff @(posedge clk or negedge rst_n) begin
@@ -139,7 +133,6 @@ module sequencer
       timeouts <= '0;
       relocks <= '0;
       was_locked <= 1'b0;
-      warm_acquire <= 1'b0;
     end else begin
       cal_start <= 1'b0;
       samplers_start <= 1'b0;
@@ -174,17 +167,14 @@ module sequencer
           end
         end
 
-        // A restart runs the whole acquisition, even after a warm start.
         STATE_ACQUIRE: begin
           if (restart) begin
             preset <= 1'b1;
             words <= '0;
-            warm_acquire <= 1'b0;
-          end else if (words >= acquire_words - 1'b1) begin
+          end else if (words >= 17'(LOOP_HOLD_WORDS) + 17'(acq_time) - 1'b1) begin
             if (freq_at_limit) timeouts[TIMEOUT_ACQ] <= 1'b1;
             state <= STATE_TRACK;
             words <= '0;
-            warm_acquire <= 1'b0;
           end
         end
 
@@ -206,11 +196,6 @@ module sequencer
             state <= STATE_ACQUIRE;
             preset <= 1'b1;
             words <= '0;
-          end else if (arrived && ssc && warm_acq_time != '0) begin
-            state <= STATE_ACQUIRE;
-            preset <= 1'b1;
-            words <= '0;
-            warm_acquire <= 1'b1;
           end else if (arrived) begin
             state <= STATE_TRACK;
             words <= '0;
@@ -220,7 +205,6 @@ module sequencer
         default: begin
           state <= STATE_RESET;
           cal <= 1'b0;
-          warm_acquire <= 1'b0;
         end
       endcase
     end

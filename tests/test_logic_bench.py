@@ -1,8 +1,7 @@
-# Helpers of the logic bench: the code range of a warm walk, the spread-spectrum warm points, the
-# circular mean, the nearest trims, the CTLE's code and residuals, and the grouping of unit testbench checks
+# Helpers of the logic bench: the code range of a warm walk, the circular mean, the nearest trims, the
+# CTLE's code and residuals, and the grouping of unit testbench checks
 
 import importlib.util
-import re
 from pathlib import Path
 
 import pytest
@@ -32,35 +31,6 @@ def test_between_both_orders():
 
 def test_between_rejects_no_code():
     assert not logic.between(0, 8, -1)
-
-
-# spread-spectrum warm starts
-
-def test_freq_steps_known_values():
-    # +300 ppm is the top of the sweep (-629), -2,500 ppm the preset (+5,243), -5,300 ppm the bottom
-    assert [logic.freq_steps(ppm) for ppm in (300, -2500, -5300, 0)] == [-629, 5243, 11115, 0]
-
-
-def test_warm_ssc_points_take_the_other_end():
-    top, bottom = logic.freq_steps(300), logic.freq_steps(-5300)
-    # the host high in its sweep gets the bottom, low the top, and at the middle the end it leaves
-    expected = [(300, bottom), (300, bottom), (-300, top), (-300, top), (-300, top), (-300, top),
-                (300, bottom), (300, bottom)]
-    assert [logic.warm_ssc_point(start) for start in logic.SSC_WARM_STARTS] == expected
-
-
-def test_warm_ssc_point_outside_the_period():
-    for start in (-0.1, 1.0):
-        with pytest.raises(ValueError):
-            logic.warm_ssc_point(start)
-
-
-def test_warm_constants_follow_the_logic():
-    text = (Path(__file__).resolve().parent.parent / "rtl/cdr_pkg.sv").read_text()
-    values = {name: int(value) for name, value in re.findall(r"localparam int (\w+) = (\d+);", text)}
-    assert logic.WARM_ACQ_WORDS == values["WARM_ACQ_TIME_WORDS"]
-    assert logic.LOOP_HOLD_WORDS == values["LOOP_HOLD_WORDS"]
-    assert logic.FREQ_PRESET_SSC == values["FREQ_PRESET_SSC"]
 
 
 # circular mean

@@ -8,8 +8,7 @@ from flexreach import rtl
 CHECKS = ["cal_timeout_acquires", "cal_timeout_keeps_codes", "acq_timeout_near_limit",
           "acq_inside_no_flag", "acq_timeout_ssc", "track_timeout_flag_only", "relock_off",
           "relock_on", "relock_needs_lock", "relock_count_saturates", "ssc_gains",
-          "ssc_change_acquires", "fixed_gains", "warm_order", "warm_ssc_order", "warm_ssc_restart",
-          "warm_ssc_no_acquisition"]
+          "ssc_change_acquires", "fixed_gains", "warm_order"]
 
 
 @pytest.fixture(scope="module")

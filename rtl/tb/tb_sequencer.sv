@@ -32,7 +32,6 @@ module tb_sequencer;
   sequencer dut (
     .clk(word_clk), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
     .mode_write, .ssc_change(1'b0), .ssc(1'b0), .warm(1'b0), .relock(1'b0), .acq_time,
-    .warm_acq_time(16'd20),
     .phase_gain_acq(3'd6), .phase_gain_trk(3'd3), .freq_gain_acq(2'd3), .freq_gain_trk(2'd1),
     .ssc_phase_gain_acq(3'd6), .ssc_phase_gain_trk(3'd3), .ssc_freq_gain_acq(3'd5),
     .ssc_freq_gain_trk(3'd2), .warm_trim_de(6'd32), .warm_trim_do(6'd32), .warm_trim_ee(6'd32),

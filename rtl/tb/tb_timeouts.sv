@@ -1,5 +1,5 @@
 // Sequencer with its time-outs forced short: what each state does next, relock, the
-// spread-spectrum gains and preset, and the warm starts' order of states
+// spread-spectrum gains and preset, and the warm start's order of states
 `timescale 1ps / 1fs
 module tb_timeouts;
   import cdr_pkg::*;
@@ -21,7 +21,6 @@ module tb_timeouts;
   logic        relock = 1'b0;
   logic        arrived = 1'b0;
   logic [15:0] acq_time = 16'd50;
-  logic [15:0] warm_acq_time = 16'd20;
   logic signed [FREQ_BITS-1:0] freq = '0;
   logic        checker_lock = 1'b0;
 
@@ -41,8 +40,7 @@ module tb_timeouts;
   sampler_standin standin (.*);
   sequencer #(.CAL_TIMEOUT(CAL_WORDS), .TRACK_TIMEOUT(TRACK_WORDS)) dut (
     .clk(word_clk), .rst_n(lane_reset_n), .data_even, .data_odd, .edge_even, .edge_odd,
-    .mode_write, .ssc_change, .ssc, .warm, .relock, .acq_time, .warm_acq_time,
-    .phase_gain_acq(3'd5),
+    .mode_write, .ssc_change, .ssc, .warm, .relock, .acq_time, .phase_gain_acq(3'd5),
     .phase_gain_trk(3'd4), .freq_gain_acq(2'd3), .freq_gain_trk(2'd1),
     .ssc_phase_gain_acq(3'd6), .ssc_phase_gain_trk(3'd3), .ssc_freq_gain_acq(3'd5),
     .ssc_freq_gain_trk(3'd2), .warm_trim_de(6'd11), .warm_trim_do(6'd22), .warm_trim_ee(6'd33),
@@ -255,66 +253,6 @@ module tb_timeouts;
            $sformatf("ok %b state %0d loads %0d cal words %0d", ok, state, loads, cal_words));
     warm = 1'b0;
     arrived = 1'b0;
-
-    // spread-spectrum warm start: after the walk, acquisition from the preset at the
-    // spread-spectrum gains for warm_acq_time, then tracking
-    ssc = 1'b1;
-    warm = 1'b1;
-    loads = 0;
-    cal_words = 0;
-    presets = 0;
-    wake();
-    words_until(STATE_WARM, 10, count);
-    ok = count > 0 && walk && !loop_enable && !checker_enable && loads == 1 && presets == 0;
-    repeat (3) @(posedge word_clk);
-    @(negedge word_clk);
-    arrived = 1'b1;
-    @(posedge word_clk);
-    #1;
-    @(negedge word_clk);
-    arrived = 1'b0;
-    ok = ok && state == STATE_ACQUIRE && preset && !walk && !loop_enable && !checker_enable
-         && phase_gain == 3'd6 && freq_gain == 3'd5;
-    words_until(STATE_TRACK, 1000, count);
-    report("warm_ssc_order", ok && count == LOOP_HOLD_WORDS + 20 && presets == 1 && loads == 1
-           && cal_words == 0 && loop_enable && checker_enable && phase_gain == 3'd3
-           && freq_gain == 3'd2 && timeouts == 3'b000,
-           $sformatf("ok %b, %0d words acquiring, presets %0d loads %0d cal words %0d", ok, count,
-                     presets, loads, cal_words));
-
-    // a restart during that acquisition runs the whole acq_time
-    wake();
-    words_until(STATE_WARM, 10, count);
-    @(negedge word_clk);
-    arrived = 1'b1;
-    @(posedge word_clk);
-    #1;
-    @(negedge word_clk);
-    arrived = 1'b0;
-    ok = state == STATE_ACQUIRE;
-    repeat (10) @(posedge word_clk);
-    ssc_write();
-    words_until(STATE_TRACK, 1000, count);
-    report("warm_ssc_restart", ok && count == LOOP_HOLD_WORDS + 50,
-           $sformatf("state %0d after the walk, %0d words after the restart", state, count));
-
-    // a warm_acq_time of 0 tracks straight after the walk, from the loaded frequency
-    warm_acq_time = '0;
-    presets = 0;
-    wake();
-    words_until(STATE_WARM, 10, count);
-    @(negedge word_clk);
-    arrived = 1'b1;
-    @(posedge word_clk);
-    #1;
-    @(negedge word_clk);
-    arrived = 1'b0;
-    report("warm_ssc_no_acquisition", state == STATE_TRACK && presets == 0 && loop_enable
-           && phase_gain == 3'd3 && freq_gain == 3'd2,
-           $sformatf("state %0d presets %0d after the walk", state, presets));
-    warm_acq_time = 16'd20;
-    ssc = 1'b0;
-    warm = 1'b0;
 
     $display("done");
     $finish(0);

@@ -478,14 +478,14 @@ starts from its preset and then follows the far end's rate (dashed, sign reverse
 
 ### Warm start
 
-With `warm` set when `rst_n` is released, the sequencer skips calibration. It loads the four trims
-from `warm_trim_*`, the accumulator from `warm_phase` (the middle of that code) and the frequency
-register from `warm_freq`, and holds the loop and the checker while `code_d` walks to the
-accumulator at up to four codes a word (state 4). It then tracks at the tracking gains of the mode,
-except in the spread-spectrum mode, where it acquires first (below). The code itself is never
-loaded, because a sign changes only over an idle pair: a code loaded from 0 to 30 would keep the I
-sign of code 0, render about code 2 and run the loop backwards. A module that keeps the status
-registers over a power-down relocks in a few words instead of about 0.6 us.
+With `warm` set when `rst_n` is released, the sequencer skips calibration and acquisition. It loads
+the four trims from `warm_trim_*`, the accumulator from `warm_phase` (the middle of that code) and
+the frequency register from `warm_freq`, and holds the loop and the checker while `code_d` walks to
+the accumulator at up to four codes a word (state 4). It then tracks at the tracking gains of the
+mode. The code itself is never loaded, because a sign changes only over an idle pair: a code loaded
+from 0 to 30 would keep the I sign of code 0, render about code 2 and run the loop backwards. A
+module that keeps the status registers over a power-down relocks in a few words instead of about
+0.6 us.
 
 The walk takes at most nine words. Like every step, a step of the walk stops on a quadrant
 boundary, so that the idle pair's sign can change there, and a walk of up to 32 codes may cross two
@@ -493,22 +493,6 @@ boundaries. From code 2 to 33 it runs 6, 10, 14, 16, 20, 24, 28, 32, 33. A lane 
 the code where it was, so a warm start can begin from any code. `tb_loop_filter` walks from each
 code to each other one, and the logic bench walks from a code of 2 held through a lane reset to 33
 on the model, checking the code that the interpolator lines render every word.
-
-In the spread-spectrum mode the saved frequency is stale, because the host's place in its sweep
-when the lane resumes has nothing to do with its place when the state was read. With `ssc` set, a
-warm start therefore acquires after its walk, from the -2,500 ppm preset at the spread-spectrum
-acquisition gains, for the loop's usual eight held words and `warm_acq_time` words (320, 0.41 us,
-fixed in `cdr_pkg.sv` until it has a register field), and then tracks. A `warm_acq_time` of 0 skips
-that acquisition and tracks from `warm_freq`, which suits a state read at the far end's present
-phase, such as the model's state that the `lane_ssc` bench hands to the transistor lane. Outside
-the spread-spectrum mode a warm start always tracks from `warm_freq`, since a static host keeps its
-offset. A loss of lock does not yet return a tracking lane to acquisition.
-
-The logic bench checks this from eight points of the sweep, each with `warm_freq` from the other
-end of the sweep (+300 or -5,300 ppm). On the model at tt the lane locked within 0.141 us at every
-point, where tracking from the saved frequency took 8.9 to 19.8 us and missed the 20 us limit at
-0.75 of the period (the same cases with the acquisition left out of the sequencer). A cold start in
-the same mode locks in 0.85 to 0.96 us.
 
 ## Logic layout
 
@@ -678,7 +662,7 @@ capture's `q_ee0`.
 | 0x2 | `gain` | [2:0] k acquire, [6:4] k track, [9:8] j acquire, [13:12] j track | 6, 3, 3, 1 | phase gain 2^k × 2^-6 codes, frequency gain 2^j × 2^-12 codes; k is held to 3..6 |
 | 0x3 | `acq_time` | [15:0] | 3200 | acquisition time in words (4 us) |
 | 0x4 | `prbs` | [0], [13:8] `warm_trim_ctle` | 0, 32 | checker pattern, 0 PRBS7, 1 PRBS31, and the CTLE trim that a warm start loads. A write sets both fields, so a write of the pattern alone must carry the CTLE trim too |
-| 0x5 | `control` | [0] `ssc`, [1] `warm`, [2] `relock`, [13:8] `warm_phase` | 0, 0, 0, 0 | spread-spectrum mode (a change while acquiring or tracking returns to acquisition), warm start at the release of `rst_n` (with `ssc` set it acquires from the preset after its walk instead of tracking from `warm_freq`), relock on a loss of the checker's lock, and the integer part of the accumulator that a warm start loads |
+| 0x5 | `control` | [0] `ssc`, [1] `warm`, [2] `relock`, [13:8] `warm_phase` | 0, 0, 0, 0 | spread-spectrum mode (a change while acquiring or tracking returns to acquisition), warm start at the release of `rst_n`, relock on a loss of the checker's lock, and the integer part of the accumulator that a warm start loads |
 | 0x6 | `ssc_gain` | [2:0] k acquire, [6:4] k track, [10:8] j acquire, [14:12] j track | 6, 3, 5, 2 | gains of the spread-spectrum mode; j above 5 is taken as 5 |
 | 0x7 | `warm_freq` | [15:0] | 0 | frequency register that a warm start loads, signed |
 | 0x8 | `status` | [2:0] state, [3] CTLE calibration flag, [4] to [7] calibration flags of de, do, ee, eo, [8] to [10] time-outs of calibrate, acquire, track, [12] checker lock, [15:13] relocks | | read only; state 0 reset, 1 calibrate, 2 acquire, 3 track, 4 warm walk; the relock count saturates at 7 |
