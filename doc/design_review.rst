@@ -690,14 +690,11 @@ in ``signoff/pending``.
      - A spread-spectrum warm start tracks from a frequency saved at another point of the host's
        sweep, and slipped half its bits for up to 18.7 us on the model.
      - serious
-     - With ``ssc`` set, a warm start acquires after its walk from the -2,500 ppm preset at the
-       spread-spectrum acquisition gains for ``warm_acq_time`` words (0 skips it and keeps the saved
-       frequency), then tracks. Relock on a loss of lock from the loop waits for that detector.
-     - Logic bench cases ``warm_ssc_sweep_*`` at eight points of the sweep with ``warm_freq`` from
-       the opposite end, each locked within the cold-start 20 us (0.000 to 0.141 us at tt on the
-       model at 320 words, where the sequencer without the acquisition took 8.9 to 19.8 us and
-       failed at 0.75 of the period), and ``tb_timeouts`` (order, restart, a time of 0). The relock
-       half is not yet covered (``signoff/pending``: ``warm-ssc-preset``).
+     - Not yet covered. With ``ssc`` set a warm start is to acquire from the -2,500 ppm preset for
+       ``warm_acq_time`` after its walk, and a loss of lock from the loop is to return it to
+       acquisition. The handover of the ``lane_ssc`` bench is such a warm start, so it waits for the
+       register that lets it skip that acquisition.
+     - Not yet covered (``signoff/pending``: ``warm-ssc-preset``).
    * - R7-6
      - The model's turn check cannot fire, and its step bound comes from the bench's register
        writes, so a two-code step while tracking passes.

@@ -687,13 +687,6 @@ Flow bench timed out under load
    time-out is now 90 minutes, and the model and logic benches' time-outs went up by half for the
    same reason.
 
-Spread-spectrum warm start locked late
-   A warm start in the spread-spectrum mode tracked from a frequency saved at another point of the
-   host's sweep and took 8.9 to 19.8 us to lock on the model, missing the 20 us limit at 0.75 of the
-   period. The saved frequency belongs to the host's place in its sweep when it was saved, not when
-   the lane resumes. Such a warm start now acquires from the sweep's middle preset for
-   ``warm_acq_time`` after its walk.
-
 Warm walk bound understated
    The warm walk's bound of eight words held only from code 0. From a held code of 2 the walk to 33
    takes nine, because it stops on both boundaries that it crosses. The bound is now nine and is
