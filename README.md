@@ -221,8 +221,8 @@ acquisition: on the short trace every far-end phase locks at the same 0.579 us. 
 register's settling beside it (about 5.3 us) shows the loop itself, which settles during the 4 us
 of acquisition and the first microsecond of tracking.
 
-Not met, and printed by CI from `signoff/pending`: the even-to-odd clock spacing at ss, a planted
-fault aimed at the sampling margin, the sampler's trim range at one crossed corner, the CPU
+Not met, and printed by CI from `signoff/pending`: the even-to-odd clock spacing at ss, the
+sampler's trim range at one crossed corner, the CPU
 budgets, the time of the whole CI run, and the rows and blocks of the adaptive equaliser and the
 status flags, which are not built yet. The sign-off run of `.ci/run` on a clean clone of commit
 9bc2ad0 (nothing else running, 8 cores) took 114.2 minutes of wall time and 634.9 CPU minutes, and the lane 4,260 to 4,552 s of wall time a corner in two
