@@ -167,11 +167,14 @@ def corner_cells(points):
     return [", ".join(cells[corner]) or "" for corner in CORNERS]
 
 
-def status_text(item, stretch):
+def status_text(item, stretch, pending=False):
+    """The row's outcome in the run; a failure that signoff/pending lists reads as not met and pending."""
     if item is None:
         return "not in the run"
     if "not measured" in item["text"]:
-        return "not measured"
+        return "not measured" + (", pending" if pending else "")
+    if item["status"] == "fail" and pending:
+        return "not met, pending"
     text = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
     return text + (", printed only" if stretch else "")
 
@@ -182,14 +185,15 @@ def cell(text):
 
 # the document
 
-def performance_table(rows, values, items):
+def performance_table(rows, values, items, pending):
     lines = ["| row | limit | tt | ss | ff | source | status |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         points = values.get(name, [])
         cells = corner_cells(points) if points else ["not measured"] * 3
         stretch = " (stretch)" if row.get("stretch") else ""
+        status = status_text(items.get(name), row.get("stretch"), f"flex_reach:spec:{name}" in pending)
         lines.append(f"| `{name}`: {cell(row['about'])}{stretch} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {source(row)} | {status_text(items.get(name), row.get('stretch'))} |")
+                     + f" | {source(row)} | {status} |")
     return "\n".join(lines)
 
 
@@ -216,13 +220,18 @@ def faults_table(root, faults):
     return "\n".join(lines)
 
 
-def pending_list(root):
+def pending_entries(root):
+    """signoff/pending as (key, reason), in its order."""
     entries = []
     for line in read_text(root / "signoff/pending").splitlines():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
-            entries.append(f"- `{key}`: {reason.strip()}")
-    return "\n".join(entries)
+            entries.append((key, reason.strip()))
+    return entries
+
+
+def pending_list(root):
+    return "\n".join(f"- `{key}`: {reason}" for key, reason in pending_entries(root))
 
 
 def energy_line(values):
@@ -287,7 +296,7 @@ def build(root, run):
         f"{commit}, whose verdict was SIGNOFF {verdict}. The lane and block figures are from the schematic with "
         "estimated wire loads (no analog block is drawn). Model figures are estimates at the noise and jitter "
         "the model states, and the transistor lane's bit counts are those of one short run, not an error rate.",
-        performance_table(rows, values, items),
+        performance_table(rows, values, items, {key for key, _ in pending_entries(root)}),
         "## Logic layout",
         f"The logic (`rtl/`) is the only drawn part. The flow bench of the same run took it through the kit's stock "
         f"OpenROAD flow (`flow/flow.sh`): {cells:,} standard cells in {area:.1f} um², routed, and timed by OpenSTA "

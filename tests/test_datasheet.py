@@ -52,6 +52,42 @@ def test_status_of_unmeasured_row():
     assert datasheet.status_text(None, False) == "not in the run"
 
 
+def test_status_of_a_pending_row():
+    failed = {"status": "fail", "text": "0.0258 UI"}
+    assert datasheet.status_text(failed, False, pending=True) == "not met, pending"
+    assert datasheet.status_text(failed, False) == "missed"
+    assert datasheet.status_text({"status": "pass", "text": "0.0158 UI"}, False, pending=True) == "met"
+    assert datasheet.status_text({"status": "fail", "text": "not measured"}, False, pending=True) == \
+        "not measured, pending"
+
+
+def test_performance_table_marks_the_pending_row_alone():
+    rows = {name: {"name": name, "figure": f"clock_mismatch.{name}", "max": 0.02, "unit": "UI", "about": name}
+            for name in ("even_odd", "data_edge")}
+    values = {"even_odd": [("tt", 0.0158, "UI"), ("ss", 0.0258, "UI")],
+              "data_edge": [("tt", 0.0176, "UI"), ("ss", 0.0291, "UI")]}
+    items = {"even_odd": {"status": "fail", "text": "0.0258 UI"},
+             "data_edge": {"status": "fail", "text": "0.0291 UI"}}
+    lines = datasheet.performance_table(rows, values, items, {"flex_reach:spec:even_odd"}).splitlines()
+    assert lines[2].startswith("| `even_odd`")
+    assert lines[2].endswith("| 0.0158 | 0.0258 |  | schematic | not met, pending |")
+    assert lines[3].startswith("| `data_edge`") and lines[3].endswith("| schematic | missed |")
+
+
+def test_pending_entries(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text(
+        "# open items\n\nflex_reach:spec:clock_even_odd_error  even to odd at ss, best 0.0258 UI\n"
+        "los_detect   cell not built\n")
+    assert datasheet.pending_entries(tmp_path) == [
+        ("flex_reach:spec:clock_even_odd_error", "even to odd at ss, best 0.0258 UI"), ("los_detect", "cell not built")]
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.pending_entries(tmp_path)
+
+
 def test_wireload_table(tmp_path):
     (tmp_path / "doc").mkdir()
     (tmp_path / "doc" / "wireload.rst").write_text(
