@@ -86,9 +86,21 @@ def clock_uncertainty(root):
     return found[0]
 
 
+STRETCH_NOTE = re.compile(r"^stretch row (\w+), (.+)$")
+
+
 def statuses_of(run):
+    """Verdict, each spec row's outcome by name, and the faults. A stretch row is no item of the
+    spec check but one of its notes ('stretch row NAME, met ...'); a note that says anything other
+    than met counts as a miss."""
     report = json.loads(read_text(run / "report.json"))
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+    for note in spec.get("notes", []):
+        match = STRETCH_NOTE.match(note)
+        if match and match[1] not in items:
+            met = match[2].startswith("met ") or match[2] == "met"
+            items[match[1]] = {"name": match[1], "status": "pass" if met else "fail", "text": match[2]}
     faults = report["checks"].get("faults", {}).get("items", [])
     return report["verdict"], items, faults
 
@@ -167,11 +179,12 @@ def corner_cells(points):
     return [", ".join(cells[corner]) or "" for corner in CORNERS]
 
 
-def status_text(item, stretch, pending=False):
-    """The row's outcome in the run; a failure that signoff/pending lists reads as not met and pending."""
+def status_text(item, stretch, pending=False, measured=True):
+    """The row's outcome in the run; a failure that signoff/pending lists reads as not met and pending,
+    and a failed row that printed no figure as not measured."""
     if item is None:
         return "not in the run"
-    if "not measured" in item["text"]:
+    if "not measured" in item["text"] or (item["status"] == "fail" and not measured):
         return "not measured" + (", pending" if pending else "")
     if item["status"] == "fail" and pending:
         return "not met, pending"
@@ -191,7 +204,7 @@ def performance_table(rows, values, items, pending):
         points = values.get(name, [])
         cells = corner_cells(points) if points else ["not measured"] * 3
         stretch = " (stretch)" if row.get("stretch") else ""
-        status = status_text(items.get(name), row.get("stretch"), f"flex_reach:spec:{name}" in pending)
+        status = status_text(items.get(name), row.get("stretch"), f"flex_reach:spec:{name}" in pending, bool(points))
         lines.append(f"| `{name}`: {cell(row['about'])}{stretch} | {limit(row)} | " + " | ".join(cells)
                      + f" | {source(row)} | {status} |")
     return "\n".join(lines)

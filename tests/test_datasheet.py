@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -59,6 +60,10 @@ def test_status_of_a_pending_row():
     assert datasheet.status_text({"status": "pass", "text": "0.0158 UI"}, False, pending=True) == "met"
     assert datasheet.status_text({"status": "fail", "text": "not measured"}, False, pending=True) == \
         "not measured, pending"
+    unbuilt = {"status": "fail", "text": "there is no [[bench]] named los yet"}
+    assert datasheet.status_text(unbuilt, False, pending=True, measured=False) == "not measured, pending"
+    assert datasheet.status_text(unbuilt, False, measured=False) == "not measured"
+    assert datasheet.status_text({"status": "pass", "text": "0 bits"}, False, measured=False) == "met"
 
 
 def test_performance_table_marks_the_pending_row_alone():
@@ -73,6 +78,37 @@ def test_performance_table_marks_the_pending_row_alone():
     assert lines[2].endswith("| 0.0158 | 0.0258 |  | schematic | not met, pending |")
     assert lines[3].startswith("| `data_edge`") and lines[3].endswith("| schematic | missed |")
 
+
+def write_report(folder, notes):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps({
+        "verdict": "OPEN",
+        "checks": {"spec": {"items": [{"name": "eye_height", "status": "pass", "text": "194.3 mVppd"}],
+                            "notes": notes},
+                   "faults": {"items": []}}}))
+
+
+def test_stretch_rows_read_from_the_notes(tmp_path):
+    write_report(tmp_path, ["eye_height: the specification sets the eye at the slow corner",
+                            "stretch row energy_per_bit, met on the schematic: 0.3528 pJ/bit (at most 0.5) at ff",
+                            "stretch row jitter_tolerance, missed on the model: 0.04 UIpp (at least 0.05) at ss"])
+    verdict, items, _ = datasheet.statuses_of(tmp_path)
+    assert verdict == "OPEN"
+    assert datasheet.status_text(items["energy_per_bit"], True) == "met, printed only"
+    assert datasheet.status_text(items["jitter_tolerance"], True) == "missed, printed only"
+    assert datasheet.status_text(items["eye_height"], False) == "met"
+    assert "offset_before_trim" not in items
+
+
+def test_stretch_note_that_does_not_say_met_is_a_miss(tmp_path):
+    write_report(tmp_path, ["stretch row energy_per_bit, metered oddly: 0.3 pJ/bit"])
+    _, items, _ = datasheet.statuses_of(tmp_path)
+    assert items["energy_per_bit"]["status"] == "fail"
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.statuses_of(tmp_path)
 
 def test_pending_entries(tmp_path):
     (tmp_path / "signoff").mkdir()
