@@ -81,7 +81,7 @@ carries 256 bits, which prove no low error rate.
 | `rst_n` release to tracking |  | 4.81 ns | 4.85 ns | 4.15 ns | schematic |
 | eye at the sampler input, height and width | at least 50 mVppd and 0.35 UI at ss | 189.0 mVppd, 0.848 UI | 202.9 mVppd, 0.797 UI | 157.6 mVppd, 0.887 UI | schematic |
 | model eye against the transistors', height and width | at most 20 % each | 0.81 %, 1.38 % | 0.16 %, 1.96 % | 0.66 %, 0.44 % | model and schematic |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.244 pJ/bit | 0.217 pJ/bit | 0.271 pJ/bit | schematic |
+| supply energy of the lane (stretch), sign-off run of 9bc2ad0 | at most 0.5 pJ/bit | 0.305 pJ/bit | 0.269 pJ/bit | 0.353 pJ/bit | schematic |
 | spread-spectrum mode, far end at -5,000 ppm: bits in error (bits compared) | 0 (at least 127) at tt | 0 (256) | 0 (256) | 0 (256) | schematic |
 | codes that `code_d` turned through over the compared bits | at least 32 at tt | 42 | 41 | 39 | schematic |
 | end code against the model's own lock, lane (model from the same warm start) | -4 to 4 codes at tt | 1 (-1) | 0 (-2) | -2 (-6) | schematic and model |
@@ -160,10 +160,11 @@ BSIM-CMG and junction areas on every device, from the RTL around the model, or f
 through the flow, by the sign-off run of `.ci/run` in a clean clone of commit 45b53fb (`signoff
 run`, bench named in the last column, at the corner of its column), except the lane rows and the
 interpolator rows, which are from the closed-loop lane runs above and from `signoff sim ... pi`
-at each corner on commit d7d8290. The rows that the area-scaled statistics changed are in the
-section above. That run of 45b53fb ended `SIGNOFF OPEN` with only the rows of
-the closed-loop lane open, which was not built then, and the five planted faults were caught. A
-transient run proves no low error rate: the lane figures are the bits of one run, not a rate.
+at each corner on commit d7d8290, and the rows that name another sign-off run. The rows that the
+area-scaled statistics changed are in the section above. That run of 45b53fb ended `SIGNOFF OPEN`
+with only the rows of the closed-loop lane open, which was not built then, and the five planted
+faults were caught. A transient run proves no low error rate: the lane figures are the bits of one
+run, not a rate.
 Model figures are estimates at 0.01 UI rms random jitter and the sampler noise characterised at
 the same corner (its row below), except the jitter tolerance, which assumes 0.03 UI rms.
 
@@ -176,13 +177,13 @@ the same corner (its row below), except the jitter tolerance, which assumes 0.03
 | eye width at 0 V at the sampler input, long trace | at least 0.35 UI at ss | 0.848 UI | 0.797 UI | 0.887 UI | schematic | `lane` |
 | model eye height and width against the transistors', on bits the fit did not use | at most 20 % each | 0.81 %, 1.38 % | 0.16 %, 1.96 % | 0.66 %, 0.44 % | model and schematic | `lane` |
 | edge clocks' rise after the data clocks, code moving (L-6) | 0.5 UI | 0.500 UI | 0.500 UI | 0.499 UI | schematic | `lane` |
-| supply energy of the lane (stretch) | at most 0.5 pJ/bit | 0.244 pJ/bit | 0.217 pJ/bit | 0.271 pJ/bit | schematic | `lane` |
+| supply energy of the lane (stretch), sign-off run of 9bc2ad0 | at most 0.5 pJ/bit | 0.305 pJ/bit | 0.269 pJ/bit | 0.353 pJ/bit | schematic | `lane` |
 | q_* launch delay after ck1g6 falls | 10 to 200 ps | 36.4 to 43.9 ps | 52.6 to 62.3 ps | 26.9 to 33.0 ps | schematic | `lane` |
 | short trace at boost 0 from reset, bits in error (bits in the last error-free stretch) | 0 (at least 100,000) | 0 (349,632) | 0 (349,520) | 0 (349,712) | model on that corner's characterisation | `model` |
-| reset to error-free data, worst of eight far-end phases a quarter of a UI apart at ±300 ppm on both traces (32 runs) | at most 20 us | 0.592 us | 0.594 us | 0.593 us | model | `model` |
-| frequency register within 5 % of its final value, worst of the same runs (printed only) |  | 5.26 us | 5.33 us | 5.33 us | model | `model` |
+| reset to error-free data, worst of eight far-end phases a quarter of a UI apart at ±300 ppm on both traces (32 runs), sign-off run of 1be7348 | at most 20 us | 0.867 us | 0.868 us | 0.864 us | model | `model` |
+| frequency register within 5 % of its final value, worst of the same runs (printed only), sign-off run of 1be7348 |  | 5.587 us | 5.596 us | 5.569 us | model | `model` |
 | sinusoidal jitter tolerated at 7.68 MHz, 0.03 UI rms random jitter, rate estimate at most 1e-12, worst of seeds 1 to 3 at -300, 0 and +300 ppm (stretch) | at least 0.05 UIpp | 0.402 UIpp | 0.210 UIpp | 0.424 UIpp | model (estimate) | `model` |
-| spread-spectrum mode: reset to error-free data, worst of eight points of the 33 kHz sweep at ±300 ppm on the long trace and four on the short trace (20 runs) | at most 20 us | 0.633 us | 0.644 us | 0.648 us | model | `model` |
+| spread-spectrum mode: reset to error-free data, worst of eight points of the 33 kHz sweep at ±300 ppm on the long trace and four on the short trace (20 runs), sign-off run of 1be7348 | at most 20 us | 0.877 us | 0.884 us | 0.936 us | model | `model` |
 | spread-spectrum mode: bits in error after 20 us over one 30 kHz period, long trace, 33 kHz sweep on -300 ppm (bits in the last error-free stretch) | 0 (at least 426,667) | 0 (672,032) | 0 (672,032) | 0 (672,032) | model (estimate) | `model` |
 | logic bench cases failed (cases run) | 0 (at least 8) | 0 (33) |  |  | RTL around the model, tt parameters | `logic` |
 | calibration flag raised for an offset beyond the trim range | at least 1 | 1 |  |  | RTL | `logic` |
@@ -216,10 +217,11 @@ The jitter tolerance is searched at the nominal case (seed 1, 0 ppm) and then ch
 amplitude for seeds 1 to 3 at -300, 0 and +300 ppm, searching downwards only where a case fails
 (18 to 30 model runs a corner). At ss the worst case is 0.210 UIpp.
 
-The lock time is set mostly by calibration (458 words), and the loop keeps the data clean through
-acquisition: on the short trace every far-end phase locks at the same 0.579 us. The frequency
-register's settling beside it (about 5.3 us) shows the loop itself, which settles during the 4 us
-of acquisition and the first microsecond of tracking.
+The lock time is set mostly by calibration (676 words, 0.85 us), and the loop keeps the data clean
+through acquisition: in the sign-off run of 1be7348, 46 of the 48 short-trace runs lock at 0.852 us,
+and the other two (-300 ppm at tt) at 0.860 and 0.862 us. The frequency register's settling beside
+it (about 5.6 us) shows the loop itself, which settles during the 4 us of acquisition and the first
+microsecond of tracking.
 
 Not met, and printed by CI from `signoff/pending`: the even-to-odd clock spacing at ss, the
 sampler's trim range at one crossed corner, the CPU
@@ -485,7 +487,7 @@ the accumulator at up to four codes a word (state 4). It then tracks at the trac
 mode. The code itself is never loaded, because a sign changes only over an idle pair: a code loaded
 from 0 to 30 would keep the I sign of code 0, render about code 2 and run the loop backwards. A
 module that keeps the status registers over a power-down relocks in a few words instead of about
-0.6 us.
+0.85 us.
 
 The walk takes at most nine words. Like every step, a step of the walk stops on a quadrant
 boundary, so that the idle pair's sign can change there, and a walk of up to 32 codes may cross two
@@ -530,8 +532,8 @@ cell area on a 42.8 µm square, no detailed-route violation and no gated interpo
 spread-spectrum arithmetic and the wider frequency register account for the growth from 4,534
 cells. Its worst setup slack is +98.1 ps at the slow corner and +210 ps at the fast corner, and its
 worst hold slack +34.4 ps and +12.6 ps, with 14.8 ps of clock uncertainty. The flow bench took
-3,129 CPU seconds in that run, most of it in detailed routing, and the plot below is its layout
-(`make layout`).
+3,129 CPU seconds in that run, most of it in detailed routing. The plot below is the routed logic
+of the sign-off run of 1be7348 (7,552 standard cells, 845 µm² of cell area), drawn by `make layout`.
 
 
 ![routed logic, metal layers](doc/layout_logic.png)
@@ -545,7 +547,7 @@ then charge through the far end, the termination and the precharge, about 70 to 
 mode, instead of through the 10 kohm divider. The largest coupling capacitor is 100 nF, and
 `rst_n` must be held low for at least 100 us once the supply and the far end are up. After the
 release a residual error decays through the 10 kohm divider over milliseconds, so it stays still
-through the 0.57 us of calibration. The clocked runs below were made with the calibration of that
+through the 0.85 us of calibration. The clocked runs below were made with the calibration of that
 commit, which took 236 ns, and were not repeated for the longer one.
 
 `make startup` shows this on the schematic (run on commit 4b68d0c). The settling deck holds the
