@@ -110,6 +110,7 @@ def test_missing_report_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.statuses_of(tmp_path)
 
+
 def test_pending_entries(tmp_path):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text(
